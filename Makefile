@@ -1,0 +1,73 @@
+# onpitch slice checks. `make` builds and signs off the library, `make test` runs the tests.
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+# The machine may set PDK to another kit; every tool here runs on IHP SG13G2
+export PDK := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold $(PDK))
+endif
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+ONPITCH := $(PYTHON) -m onpitch.cli
+CONFIG := signoff/slices.toml
+CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+SOURCES := $(shell find onpitch -name '*.py') spec/spec.toml spec/template.toml pyproject.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all venv gds extract views review signoff pending test update-views clean
+
+all: signoff pending
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: cells/%/layout.py $(SOURCES) | venv
+	$(ONPITCH) gds $*
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+views: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
+	$(ONPITCH) lef --out build/lef $*
+
+review: build/review/review_cases.md
+
+build/review/review_cases.md: $(wildcard tests/cases/review/*.sp) $(SOURCES) | venv
+	$(ONPITCH) review --out $@
+
+signoff: $(GDS) $(EXTRACTED) $(LEF) build/review/review_cases.md
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+# Copy rebuilt views over the committed ones, after a change that moves them
+update-views: $(LEF) build/review/review_cases.md
+	cp $(LEF) lef/
+	cp build/review/review_cases.md results/review_cases.md
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

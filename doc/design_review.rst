@@ -1,0 +1,234 @@
+Design review
+=============
+
+This table holds the faults found when the plan was read against the
+requirements. Each row gives the fault with the case that fails, its
+severity, the fix now in the plan, the test or run that covers it, and where
+that test or run lives. A part in the status column is a part of the plan's
+order of work (onpitch slice checks: architecture, section Order of work).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Number
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 1
+     - The level check judged a node against the whole band and not against
+       its expected value. The 3T XOR at A = 0, B = 0 reads about 0.45 V,
+       which lies inside the band, so the proof row failed and full-swing
+       nodes counted as confirmed.
+     - high
+     - A node expected at 0 is out of band above vol_max times vdd, and a
+       node expected at 1 is out of band below voh_min times vdd. A level
+       exactly at a bound is good.
+     - Unit tests just below, at and just above each bound for both expected
+       values, and the same levels with the expected value swapped. The
+       xor3t_flagged row.
+     - Part 4, with the degraded-level ERC.
+   * - 2
+     - The bench's inverting drivers flipped every vector. A vector written
+       at the ramp sources reached the cell inverted, so the 3T XOR's
+       (0, 0) was measured as (1, 1), which gives a strong 0.
+     - high
+     - Vectors, edges and delays are defined at the cell's pins, and the
+       ramp at each driver is their complement.
+     - A sweep test that reads back the voltages at the cell's pins and
+       compares them with the vector.
+     - Part 4, with the sweep bench.
+   * - 3
+     - A level fault that the static rule missed never failed a library
+       cell. A feedback restorer in onp_faxxm that does not fire at ss leaves
+       about 0.6 V, which is listed as a miss while the cell ships as clean.
+     - high
+     - For each full-swing cell the binding level row counts out_of_band,
+       which is confirmed plus missed, and allows none.
+     - The locked level rows. A case with a keeper too weak to restore its
+       node.
+     - The rows are locked now and are judged from part 4, when the sweep
+       bench reports them. The keeper case comes with the ERC cases in
+       part 4.
+   * - 4
+     - A cell moved between a library configuration and a study
+       configuration on the ERC's verdict, and the two were judged at
+       different corners. A fight seen only at ff was confirmed in one and
+       not in the other.
+     - medium
+     - Every cell is in one configuration at tt and ss. A reduced-swing cell
+       states its swing with levels inside the spec's receiver bound, and
+       the swing column of every table comes from the ERC.
+     - A test that the ERC confirms every cell with stated levels and that
+       every stated level lies inside the spec's bound.
+     - Part 4, with onp_xor2pt3_1 and onp_mux2pt2_1.
+   * - 5
+     - caught_pct counted clean cases as catches. With 20 clean cases, 10
+       faulty cases and 8 catches it read 93 %, and a deck that crashed
+       could count as a catch.
+     - high
+     - caught_pct is the share of faulty cases caught with the expected
+       rule. A crash is not a catch, and clean cases give a false-alarm
+       figure of their own.
+     - Unit tests of the scorer with only clean cases, only faulty cases, a
+       crash and a catch by the wrong rule.
+     - Part 4, with the scorer and the ERC cases.
+   * - 6
+     - The abutment deck failed the clean end-cap, whose closed side has no
+       carry and no open well edge. It never read a drawn array either, so
+       a tiler that placed slices 5 nm short passed both the deck and the
+       kit's DRC.
+     - high
+     - Each side edge has an open or a closed profile. The deck reads every
+       drawn array from its instance origins and its flattened shapes. The
+       off-pitch fault moves a slice in the frame, and later in the array
+       generator.
+     - The slice_off_pitch fault. Cases with a tiler one grid step short and
+       with a closed side on the wrong edge.
+     - Part 5, with the abutment deck. The array generator's half of the
+       fault comes with onp_rca8 in the second release.
+   * - 7
+     - Listing onp_rca8 as a library cell asked for Liberty on about 97
+       arcs, some 19,000 points and hours of CI, and for an ERC sweep over
+       2^17 vectors, about a day for each corner.
+     - high
+     - The array's operand bench stands in for logic and arcs. The ERC and
+       the sweep run on cells only, and the sweep takes every ordered pair
+       of vectors up to three inputs and a fixed-seed sample above that.
+     - The CI time in each closing note. The rca8 operand row.
+     - The CI time as for number 9. The operand row comes with onp_rca8 in
+       the second release.
+   * - 8
+     - The planted TG XOR fault left the select net floating, so the
+       confirmation had no opposite level to start from and could not run.
+       A patch of the layout alone failed LVS before the ERC was reached.
+     - high
+     - The patch edits the generator and the schematic together and ties off
+       the TG halves that lost their drive, so each TG passes one polarity.
+       A floating flag counts as flagged and is marked as not simulated.
+     - The tgxor_no_restoring fault. A case with the select net left
+       floating.
+     - Part 4, with the TG XOR fault.
+   * - 9
+     - The first plan's CI steps summed to 77 minutes against the 60
+       allowed. Characterisation alone took about twice its share, 36
+       minutes on 2 cores for 12 cells at 0.93 s a point.
+     - high
+     - We plan for 45 minutes on 2 cores. Benches run once, under signoff,
+       and the tables read its values. The characteriser probes the side
+       states at one point and runs the full grid only for the slowest
+       state, in one ngspice process for each grid.
+     - The CI run timed on 2 cores and recorded in each closing note.
+     - Part 1 covers it only through the CI timing in each closing note.
+       Part 3 brings the CI timing against the budget.
+   * - 10
+     - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
+       stand-in chain reached CO after 2.16 ns, so the demonstrator's
+       verdict depended on the random draw.
+     - medium
+     - The array has a period of its own. Directed vectors that ripple a
+       carry through all eight slices in both directions run ahead of the
+       random operands.
+     - The rca8 operand bench with its directed vectors.
+     - Second release, with onp_rca8.
+   * - 11
+     - Blanket pending rows such as slices:* held every later failure open,
+       so a regression of a locked proof row passed CI.
+     - high
+     - The pending list has one row for each check and one for each binding
+       row. Signoff fails a row under which nothing fails, so a row goes
+       when its item passes and a later regression fails CI.
+     - The locked pending list.
+     - Part 1, through the locked pending list, which we copy.
+   * - 12
+     - ngspice runs two threads by default, so a run did not keep to one
+       thread and the budget's timings on 2 cores did not hold.
+     - medium
+     - Our copy of the kit's .spiceinit adds ``set num_threads=1``.
+     - A test that reads our copy of the .spiceinit.
+     - Part 2, with the characteriser.
+   * - 13
+     - A Liberty header that named its run by date or commit would differ
+       from the rebuilt file on every clone, so the rebuilt check would
+       fail.
+     - medium
+     - The header names the generator and the make target only.
+     - Signoff's rebuilt check in CI.
+     - Part 2 on, through signoff's rebuilt check. Part 1 already writes LEF
+       with no date or commit.
+
+Second review
+-------------
+
+A second reading of the plan found four more cases. Each was simulated at
+schematic level on the kit's models by ``onpitch review``, which writes its
+figures to the report Second-review cases (results folder). All four hold,
+and each fix belongs to a part that is not built yet, so its rule is written
+into that part's row of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Number
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 1
+     - A stated-swing output may drive a pass device's gate. The 3T XOR's
+       low of 0.40 V on the select of onp_mux2pt2_1 leaves the mux output
+       at 0.65 V where 0 is expected at tt, and the next inverter reads 1,
+       although each cell alone stays inside its stated swing.
+     - high
+     - Inputs that reach a pass device are declared full-swing. The ERC
+       refuses any block or array net that joins a stated-swing output to
+       such an input, and reduced-swing row cells are dont_use.
+     - Case 1 of ``onpitch review`` at tt and ss. An ERC case joining the two
+       cells must fail.
+     - Part 4, with the ERC and both cells.
+   * - 2
+     - The 8T adders cannot give a valid carry. In onp_fa8 H falls only to
+       0.43 V and CO stays at 0.66 V where 0 is expected at tt, 0.61 V with
+       every device four times wider. onp_fa8n's CO reaches only 0.46 V
+       where 1 is expected.
+     - high
+     - The first XOR or XNOR output is restored to full swing before it
+       gates the mux, which makes the slice 10 transistors. A schematic sweep
+       puts every carry level inside the stated swing before the slice is
+       drawn.
+     - Case 2 of ``onpitch review`` at tt and ss. The schematic sweep of each
+       restored slice, then its sweep bench under signoff.
+     - Second release, with onp_fa8 and onp_fa8n.
+   * - 3
+     - Liberty hides the load behind a pass input. With 50 fF on the mux
+       output, its data input takes the charge of 27.6 fF against a pin
+       capacitance of 1.4 fF, and the path is 26 ps (rising) and 55 ps
+       (falling) slower than timing analysis adds up. The case's 170 ps is
+       too large, because the pass device shields the load until the driver
+       is past its 50% point.
+     - medium
+     - Unbuffered pass outputs get a small max_capacitance, and each pass
+       input publishes its capacitance in the conducting state with that
+       load attached.
+     - Case 3 of ``onpitch review`` at tt. A characteriser test of the
+       published pass-input capacitance.
+     - Part 2 for the rule, part 4 for the pass cells.
+   * - 4
+     - A floating gate-feeding node counts as zero. A NAND2 missing one
+       pull-up leaves Y floating, and one period later it holds 1.27 V or
+       -0.10 V at tt depending on the vector before. As a floating flag is
+       not simulated, out_of_band stays 0 for a full-swing cell.
+     - high
+     - Every gate-feeding node that floats in some vector counts in
+       out_of_band, whatever level it holds, and the sweep still reports its
+       levels.
+     - Case 4 of ``onpitch review`` at tt and ss. An ERC case with this NAND2
+       must report out_of_band = 1.
+     - Part 4, with the ERC.

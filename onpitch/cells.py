@@ -1,0 +1,123 @@
+"""The library's cells: their generators, schematics and built files."""
+
+import importlib.util
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from onpitch.spec import ROOT
+
+CONFIG = ROOT / "signoff" / "slices.toml"
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build"
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = ("VDD", "VSS")
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Schematic:
+    name: str
+    ports: tuple[str, ...]
+    directions: dict[str, str]
+
+    @property
+    def inputs(self) -> list[str]:
+        return [port for port in self.ports if self.directions[port] == "INPUT"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [port for port in self.ports if self.directions[port] == "OUTPUT"]
+
+
+def cell_names(config: Path = CONFIG) -> list[str]:
+    if not config.is_file():
+        raise CellError(f"{config} is missing")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{config.name}: not readable as TOML: {error}") from None
+    names = list(data.get("library", {}).get("cells", []))
+    names += [cell["name"] for cell in data.get("cell", []) if cell["name"] not in names]
+    if not names:
+        raise CellError(f"{config.name} lists no cells")
+    return names
+
+
+def schematic_path(name: str) -> Path:
+    return CELLS / name / f"{name}.cdl"
+
+
+def gds_path(name: str) -> Path:
+    return BUILD / "gds" / f"{name}.gds"
+
+
+def read_schematic(path: Path, name: str | None = None) -> Schematic:
+    """Ports of a CDL subcircuit and their directions from its *.PININFO line."""
+    if not path.is_file():
+        raise CellError(f"schematic {path} is missing")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    subckt = None
+    directions: dict[str, str] = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].upper() == ".SUBCKT" and subckt is None:
+            if len(words) < 2 or (name and words[1] != name):
+                raise CellError(f"{path.name}: first .SUBCKT is not {name}")
+            subckt = (words[1], tuple(words[2:]))
+        elif words[0].upper() == "*.PININFO" and subckt is not None:
+            for item in words[1:]:
+                match = re.fullmatch(r"([^:\s]+):([IOB])", item)
+                if not match:
+                    raise CellError(f"{path.name}: garbled PININFO entry {item!r}")
+                directions[match.group(1)] = DIRECTIONS[match.group(2)]
+    if subckt is None:
+        raise CellError(f"{path.name}: no .SUBCKT line")
+    ports = subckt[1]
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise CellError(f"{path.name}: PININFO gives no direction for {', '.join(missing)}")
+    extra = [port for port in directions if port not in ports]
+    if extra:
+        raise CellError(f"{path.name}: PININFO names {', '.join(extra)}, which are not ports")
+    return Schematic(subckt[0], ports, directions)
+
+
+def load_generator(name: str):
+    path = CELLS / name / "layout.py"
+    if not path.is_file():
+        raise CellError(f"generator {path} is missing")
+    module_spec = importlib.util.spec_from_file_location(f"onpitch_cell_{name}", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    if not hasattr(module, "draw"):
+        raise CellError(f"{path} has no draw()")
+    return module
+
+
+def build_layout(name: str):
+    """Run a cell's generator and return its flat layout."""
+    from onpitch.generator import CellBuilder
+
+    builder = CellBuilder(name)
+    load_generator(name).draw(builder)
+    return builder.finish()
+
+
+def write_gds(name: str, path: Path | None = None) -> Path:
+    path = path or gds_path(name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    build_layout(name).write(str(path))
+    return path

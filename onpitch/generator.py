@@ -1,0 +1,74 @@
+"""What a cell generator (cells/NAME/layout.py) draws with: our PCells and a painter."""
+
+import klayout.db as db
+
+from onpitch.pcells import LIBRARY_NAME, register
+from onpitch.pcells.draw import DrawError, Painter, rule_nm
+from onpitch.pcells.frame import check_row_width
+from onpitch.pcells.mos import Stack, finger_ends, stack_geometry
+
+
+class CellBuilder:
+    def __init__(self, name: str):
+        register()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.paint = Painter(self.layout, self.top)
+
+    def pcell(self, pcell_name: str, parameters: dict, x: int = 0, y: int = 0) -> db.Cell:
+        variant = self.layout.create_cell(pcell_name, LIBRARY_NAME, parameters)
+        if variant is None:
+            raise DrawError(f"PCell {pcell_name} is not in the {LIBRARY_NAME} library")
+        if variant.bbox().empty():
+            raise DrawError(f"PCell {pcell_name} drew nothing for {parameters} (see its error above)")
+        self.paint.check_grid(x, y)
+        self.top.insert(db.CellInstArray(variant.cell_index(), db.Trans(x, y)))
+        return variant
+
+    def row_frame(self, width_um: float) -> None:
+        check_row_width(width_um)
+        self.pcell("RowFrame", {"width": width_um})
+
+    def stack(self, x: int, y: int, device: str, w_um: float, fingers: int = 1, pattern: str = "cc",
+              spans: tuple[int, ...] | None = None, gate_below: int | tuple[int, ...] = 180,
+              gate_above: int | tuple[int, ...] = 180) -> Stack:
+        """A MOS stack with its Activ's lower left corner at (x, y), all lengths in nm."""
+        geometry = stack_geometry(x, y, device, w_um, fingers, pattern, spans)
+        below = finger_ends(gate_below, fingers)
+        above = finger_ends(gate_above, fingers)
+        if min(below + above) < rule_nm("Gat_c"):
+            raise DrawError(f"GatPoly must pass the Activ by at least {rule_nm('Gat_c')} nm")
+        self.pcell("MosStack", {
+            "device": device, "w": w_um, "fingers": fingers, "pattern": pattern,
+            "spans": " ".join(f"{span / 1000:g}" for span in geometry_spans(geometry)),
+            "gate_below": " ".join(f"{end / 1000:g}" for end in below),
+            "gate_above": " ".join(f"{end / 1000:g}" for end in above),
+        }, x, y)
+        return geometry
+
+    def finish(self) -> db.Layout:
+        """Flatten the cell and merge each layer, so the GDS holds one cell."""
+        self.top.flatten(-1, True)
+        for index in self.layout.layer_indexes():
+            shapes = self.top.shapes(index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            region = db.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+            for text in texts:
+                shapes.insert(text)
+        for cell in list(self.layout.each_cell()):
+            if cell.cell_index() != self.top.cell_index():
+                self.layout.delete_cell(cell.cell_index())
+        return self.layout
+
+
+def geometry_spans(stack: Stack) -> list[int]:
+    """Diffusion widths of a drawn stack, read back from its gate positions."""
+    edges = [stack.x]
+    for left in stack.gate_left:
+        edges += [left, left + stack.length]
+    edges.append(stack.right)
+    return [edges[index + 1] - edges[index] for index in range(0, len(edges), 2)]

@@ -1,0 +1,98 @@
+"""ngspice in batch mode on the kit's models, one thread a run."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from onpitch import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+ERROR = re.compile(r"^\s*error\b|\berror:", re.IGNORECASE)
+FAILED = re.compile(r"\bfailed\b", re.IGNORECASE)
+PLACEHOLDER = re.compile(r"\$[A-Z][A-Z_]*\b")
+
+
+class NgspiceError(Exception):
+    pass
+
+
+def write_spiceinit(folder: Path) -> Path:
+    """The kit's .spiceinit plus one thread, which the kit's file does not set."""
+    source = kit.root() / "libs.tech/ngspice/.spiceinit"
+    if not source.is_file():
+        raise NgspiceError(f"{source} is missing")
+    text = source.read_text()
+    if not text.endswith("\n"):
+        text += "\n"
+    path = folder / ".spiceinit"
+    path.write_text(text + "set num_threads=1\n")
+    return path
+
+
+def fill(name: str, text: str, values: dict) -> str:
+    filled = {"PDK_ROOT": str(kit.root().parent), **{key: str(value) for key, value in values.items()}}
+    # longest first, so $PDK_ROOT is never taken for a shorter key
+    for key in sorted(filled, key=len, reverse=True):
+        text = text.replace(f"${key}", filled[key])
+    left = sorted(set(PLACEHOLDER.findall(text)))
+    if left:
+        raise NgspiceError(f"{name}: no value for {', '.join(left)}")
+    return text
+
+
+def parse_figures(name: str, output: str) -> dict[str, float]:
+    """Every `name = number` line of ngspice's output. Later lines win."""
+    figures = {}
+    for line in output.splitlines():
+        if FAILED.search(line):
+            raise NgspiceError(f"{name}: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        figure, value = match.groups()
+        if not NUMBER.fullmatch(value):
+            raise NgspiceError(f"{name}: figure {figure} is not a number ({value or 'empty'})")
+        figures[figure] = float(value)
+    return figures
+
+
+def run(deck: Path, folder: Path, values: dict | None = None, expected=()) -> dict[str, float]:
+    """Run one deck in folder and return its figures.
+
+    `values` fills the deck's $NAME placeholders besides $PDK_ROOT, and every name in
+    `expected` must be among the figures.
+    """
+    deck = Path(deck)
+    name = deck.name
+    if not deck.is_file():
+        raise NgspiceError(f"{name}: deck is missing ({deck})")
+    program = shutil.which("ngspice")
+    if program is None:
+        raise NgspiceError(f"{name}: ngspice is not on PATH")
+    text = fill(name, deck.read_text(), values or {})
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    (folder / name).write_text(text)
+
+    # The kit's .spiceinit finds its OSDI models through $PDK_ROOT/$PDK.
+    environment = dict(os.environ, PDK=kit.KIT)
+    result = subprocess.run(
+        [program, "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / f"{deck.stem}.out").write_text(result.stdout + result.stderr)
+
+    if result.returncode != 0:
+        tail = " | ".join(line.strip() for line in result.stderr.splitlines() if line.strip())[-400:]
+        raise NgspiceError(f"{name}: ngspice exit {result.returncode}: {tail}")
+    for line in (result.stdout + "\n" + result.stderr).splitlines():
+        if ERROR.search(line):
+            raise NgspiceError(f"{name}: {line.strip()}")
+    figures = parse_figures(name, result.stdout)
+    missing = [figure for figure in expected if figure not in figures]
+    if missing:
+        raise NgspiceError(f"{name}: figure {', '.join(missing)} is missing")
+    return figures

@@ -1,0 +1,106 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from onpitch import cells, kit, spec
+
+NAMES = cells.cell_names()
+
+
+@pytest.fixture(scope="module", params=NAMES)
+def built(request):
+    name = request.param
+    layout = cells.build_layout(name)
+    return name, layout, layout.cell(name)
+
+
+def region(layout, cell, name, purpose="drawing"):
+    index = layout.find_layer(*kit.layer(name, purpose))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def lef_size(name):
+    text = (spec.ROOT / "lef" / f"{name}.lef").read_text()
+    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    assert match, f"{name}.lef has no SIZE"
+    return round(float(match.group(1)) * 1000), round(float(match.group(2)) * 1000)
+
+
+def test_boundary_is_the_lef_size(built):
+    name, layout, cell = built
+    boundary = region(layout, cell, "prBoundary", "boundary")
+    assert boundary.count() == 1
+    box = boundary.bbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert (box.width(), box.height()) == lef_size(name)
+
+
+def test_boundary_is_a_row_of_sites(built):
+    _, layout, cell = built
+    box = region(layout, cell, "prBoundary", "boundary").bbox()
+    template = spec.current().template
+    assert box.height() == round(template["row"]["height_um"] * 1000)
+    assert box.width() % round(template["row"]["site_width_um"] * 1000) == 0
+
+
+def test_every_port_has_a_pin_and_label(built):
+    name, layout, cell = built
+    schematic = cells.read_schematic(cells.schematic_path(name), name)
+    pins = region(layout, cell, "Metal1", "pin")
+    labels = {}
+    text_index = layout.find_layer(*kit.layer("Metal1", "text"))
+    for shape in cell.shapes(text_index).each():
+        labels[shape.text.string] = shape.text.trans.disp
+    for port in schematic.ports:
+        assert port in labels, f"{name}: no label for {port}"
+        point = db.Box(labels[port], labels[port]).enlarged(1, 1)
+        assert not (pins & db.Region(point)).is_empty(), f"{name}: label {port} is not on a pin shape"
+
+
+def test_gates_are_kit_length(built):
+    name, layout, cell = built
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    length = round(spec.current()["template"]["l_um"] * 1000)
+    assert gates.count() > 0
+    for polygon in gates.each():
+        assert polygon.is_box(), f"{name}: gate at {polygon.bbox()} is not a rectangle"
+        assert polygon.bbox().width() == length, f"{name}: gate at {polygon.bbox()} is not {length} nm long"
+
+
+def test_gate_count_and_kinds_match_the_schematic(built):
+    name, layout, cell = built
+    gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
+    pmos = gates & region(layout, cell, "pSD") & region(layout, cell, "NWell")
+    nmos = gates - region(layout, cell, "pSD") - region(layout, cell, "NWell")
+    text = cells.schematic_path(name).read_text()
+    devices = re.findall(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)
+    assert set(devices) <= set(spec.current()["template"]["devices"])
+    assert pmos.count() == devices.count("sg13_lv_pmos")
+    assert nmos.count() == devices.count("sg13_lv_nmos")
+    assert pmos.count() + nmos.count() == gates.count()
+
+
+def test_schematic_devices_are_allowed_at_kit_length(built):
+    name, _, _ = built
+    length = spec.current()["template"]["l_um"]
+    for line in cells.schematic_path(name).read_text().splitlines():
+        if not line.startswith("M"):
+            continue
+        words = line.split()
+        assert words[5] in spec.current()["template"]["devices"], line
+        values = dict(word.split("=") for word in words[6:])
+        assert values["L"] == f"{length}u", line
+
+
+def test_every_shape_is_on_the_grid(built):
+    name, layout, cell = built
+    step = round(spec.current().grid * 1000)
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                continue
+            for point in shape.polygon.each_point_hull():
+                assert point.x % step == 0 and point.y % step == 0, f"{name}: {point} off grid"

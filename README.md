@@ -1,0 +1,39 @@
+# onpitch slice checks
+
+We build QA decks for pitch-matched adder slices on IHP SG13G2 and prove them on our own XOR and full-adder cells. The aim is the least energy per add at 1.2 V with no hidden level fault. Every cell is drawn by a generator of ours on our own KLayout PCells, extracted, checked and signed off on the kit as installed under `PDK_ROOT`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs the package into `.venv`, draws every cell, extracts it, writes its views, runs the second review's simulations and signs off the library, then prints the open items |
+| `make test` | runs the tests |
+
+`make update-views` copies freshly built views over the committed ones after a change that moves them. The sign-off compares the two on every run.
+
+## Tools
+
+The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Python 3.11, GNU Make, ngspice, Magic, Netgen and KLayout, and the machine's sign-off command `signoff`. `signoff` runs the kit's DRC, LVS and extraction and judges the views, the benches and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items in `signoff/pending`, and no release is cut while that list holds a row.
+
+The extraction that every bench and characterisation simulates is the one `signoff extract` writes with Magic. KLayout-PEX, the extractor named for the project, is served only for Python 3.12, so we do not use it.
+
+## Cells
+
+| cell | circuit | width (sites) |
+|---|---|---|
+| onp_xnor2_1 | static CMOS XNOR2, a NAND2 driving an OAI21 | 8 |
+| onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 |
+
+Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `onpitch/` | the Python package and its command line `onpitch` |
+| `cells/NAME/` | each cell's generator `layout.py` and its schematic `NAME.cdl` |
+| `spec/` | the specification and the template |
+| `signoff/` | the sign-off configuration, its locked limits and the open items |
+| `lef/`, `results/` | committed views and reports, each naming the command that writes it |
+| `doc/` | the design-review table |
+| `tests/` | the tests, `cases/` for inputs we write and `fixtures/` for files from elsewhere |
