@@ -1,5 +1,5 @@
 case 3: load that a conducting 2T mux puts on the inverter driving its data input
-* The mux selects D1 throughout. D1 is 0, 1, 0 at the pin, one value per 2 ns period
+* The mux selects D1 throughout. D1 is 0, 1, 0 at the pin, one value per period
 * after a settling period. The mux output carries 50 fF in the loaded copy and nothing
 * in the open copy, which sees only the capacitance a pin table would list. The model
 * copy drives D1 of a loaded mux from an ideal source that follows the open driver, as a
@@ -8,8 +8,11 @@ case 3: load that a conducting 2T mux puts on the inverter driving its data inpu
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $CORNER
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=$VDD ramp={100p/0.6}
+.param vdd=$VDD period={$PERIOD_NS*1n} ramp={$EDGE_PS*1p/0.6}
 .temp $TEMP
+
+* Copy period to a vector, because braced times in .control see vectors, not parameters.
+.csparam period={period}
 
 * 2T carry mux: NMOS passes D1 when S is 1, PMOS passes D0 when S is 0
 .subckt onp_mux2pt2_1 S D0 D1 Y VDD VSS
@@ -20,7 +23,7 @@ XP Y S D0 VDD sg13_lv_pmos w=0.75u l=0.13u
 VSUPPLY vdd 0 {vdd}
 
 * ramps at the driver inputs, the complement of the pin vectors
-VDATA ramp_data 0 pwl(0 {vdd} 2n {vdd} {2n+ramp} 0 4n 0 {4n+ramp} {vdd})
+VDATA ramp_data 0 pwl(0 {vdd} {period} {vdd} {period+ramp} 0 {2*period} 0 {2*period+ramp} {vdd})
 VSELECT ramp_select 0 0
 VZERO ramp_zero 0 {vdd}
 
@@ -50,8 +53,11 @@ CMODEL out_model 0 50f
 XDD drive_direct ramp_data vdd 0 sg13g2_inv_1
 CDIRECT drive_direct 0 50f
 
+* Give the run as a card, because a tran command in .control takes no expression.
+.tran 1p {3*period}
+
 .control
-tran 1p 6n
+run
 
 * driver delay, ramp 50% to driver output 50%
 let half = 0.5 * v(vdd)[0]
@@ -70,13 +76,13 @@ meas tran path_rise_loaded trig v(ramp_data) val=half fall=1 targ v(out_loaded) 
 meas tran path_fall_loaded trig v(ramp_data) val=half rise=1 targ v(out_loaded) val=quarter fall=1
 meas tran path_rise_model trig v(ramp_data) val=half fall=1 targ v(out_model) val=quarter rise=1
 meas tran path_fall_model trig v(ramp_data) val=half rise=1 targ v(out_model) val=quarter fall=1
-meas tran out_high_loaded find v(out_loaded) at=4n
+meas tran out_high_loaded find v(out_loaded) at={2*period}
 
 * charge into D1 over each edge's period
-meas tran charge_rise_loaded integ i(vml) from=2n to=4n
-meas tran charge_fall_loaded integ i(vml) from=4n to=6n
-meas tran charge_rise_open integ i(vmo) from=2n to=4n
-meas tran charge_fall_open integ i(vmo) from=4n to=6n
+meas tran charge_rise_loaded integ i(vml) from={period} to={2*period}
+meas tran charge_fall_loaded integ i(vml) from={2*period} to={3*period}
+meas tran charge_rise_open integ i(vmo) from={period} to={2*period}
+meas tran charge_fall_open integ i(vmo) from={2*period} to={3*period}
 
 let vdd_level = v(vdd)[0]
 let driver_rise_open_ps = rise_open * 1e12
