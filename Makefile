@@ -22,8 +22,10 @@ SOURCES := $(shell find onpitch -name '*.py') spec/spec.toml spec/template.toml 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
+LIBERTY := build/lib/characterised
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv gds extract views review signoff pending test update-views clean
+.PHONY: all venv gds extract views lib review signoff pending test update-views clean
 
 all: signoff pending
 
@@ -44,17 +46,26 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
-views: $(LEF)
+views: $(LEF) $(LIBERTY) $(VERILOG)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
 	$(ONPITCH) lef --out build/lef $*
+
+lib: $(LIBERTY)
+
+$(LIBERTY): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(SOURCES)
+	$(ONPITCH) char --out build/lib
+	touch $@
+
+build/verilog/%.v: $(LIBERTY) cells/$$*/layout.py cells/$$*/$$*.cdl $(SOURCES)
+	$(ONPITCH) verilog --lib-folder build/lib --out build/verilog $*
 
 review: build/review/review_cases.md
 
 build/review/review_cases.md: $(wildcard tests/cases/review/*.sp) $(SOURCES) | venv
 	$(ONPITCH) review --out $@
 
-signoff: $(GDS) $(EXTRACTED) $(LEF) build/review/review_cases.md
+signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md
 	signoff run $(CONFIG)
 
 pending:
@@ -62,8 +73,10 @@ pending:
 	@grep -v '^#' signoff/pending
 
 # Copy rebuilt views over the committed ones, after a change that moves them
-update-views: $(LEF) build/review/review_cases.md
+update-views: $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md
 	cp $(LEF) lef/
+	cp build/lib/*.lib lib/
+	cp $(VERILOG) verilog/
 	cp build/review/review_cases.md results/review_cases.md
 
 test: venv
@@ -71,3 +84,4 @@ test: venv
 
 clean:
 	rm -rf build
+

@@ -107,6 +107,22 @@ def load_generator(name: str):
     return module
 
 
+def functions(name: str):
+    """The logic a cell's generator declares for each output, checked against its schematic."""
+    from onpitch import logic
+
+    schematic = read_schematic(schematic_path(name), name)
+    declared = getattr(load_generator(name), "FUNCTIONS", None)
+    if not isinstance(declared, dict):
+        raise CellError(f"cells/{name}/layout.py declares no FUNCTIONS")
+    if set(declared) != set(schematic.outputs):
+        raise CellError(f"{name}: FUNCTIONS covers {sorted(declared)}, the outputs are {schematic.outputs}")
+    try:
+        return [logic.parse(output, declared[output], tuple(schematic.inputs)) for output in schematic.outputs]
+    except logic.LogicError as error:
+        raise CellError(f"{name}: {error}") from None
+
+
 def build_layout(name: str):
     """Run a cell's generator and return its flat layout."""
     from onpitch.generator import CellBuilder

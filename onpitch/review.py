@@ -1,17 +1,15 @@
 """The second review's cases, simulated at the corners each needs."""
 
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import kit, spec
+from onpitch import corners, kit, spec
 from onpitch.spice import ngspice
 
 DECKS = spec.ROOT / "tests" / "cases" / "review"
 BUILD = spec.ROOT / "build" / "review"
 RESULT = spec.ROOT / "results" / "review_cases.md"
-LIMITS = spec.ROOT / "signoff" / "slices.limits.toml"
 
 
 class ReviewError(Exception):
@@ -113,36 +111,7 @@ CASES = (
 )
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def values(self) -> dict:
-        return {"CORNER": f"mos_{self.process}", "VDD": f"{self.vdd:g}", "TEMP": f"{self.temp:g}"}
-
-    def describe(self) -> str:
-        return f"{self.name} is mos_{self.process} at {self.vdd:g} V and {self.temp:g} C"
-
-
-def corners(path: Path = LIMITS) -> dict[str, Corner]:
-    if not path.is_file():
-        raise ReviewError(f"{path.name} is missing ({path})")
-    try:
-        data = tomllib.loads(path.read_text())
-        return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                      float(entry["temp"]))
-                for entry in data["corner"]}
-    except tomllib.TOMLDecodeError as error:
-        raise ReviewError(f"{path.name}: not readable as TOML: {error}") from None
-    except KeyError as error:
-        raise ReviewError(f"{path.name}: corner key {error} is missing") from None
-
-
-def values(corner: Corner) -> dict:
+def values(corner: corners.Corner) -> dict:
     stimulus = spec.current()["stimulus"]
     return {**corner.values, "EDGE_PS": stimulus["edge_ps"], "PERIOD_NS": stimulus["period_ns"],
             "LOAD_WIRE_FF": stimulus["load_wire_ff"]}
@@ -165,19 +134,19 @@ def number(value: float, unit: str) -> str:
     return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
-def simulate(case: Case, known: dict[str, Corner]) -> dict[str, dict[str, float]]:
+def simulate(case: Case, known: dict[str, corners.Corner]) -> dict[str, dict[str, float]]:
     results = {}
     for name in case.corners:
         corner = known.get(name)
         if corner is None:
-            raise ReviewError(f"{case.deck}: corner {name} is not in {LIMITS.name}")
+            raise ReviewError(f"{case.deck}: corner {name} is not in {corners.LIMITS.name}")
         folder = BUILD / f"case{case.number}_{name}"
         results[name] = ngspice.run(DECKS / case.deck, folder, values(corner),
                                     [figure.name for figure in case.figures])
     return results
 
 
-def write(results: dict[int, dict], known: dict[str, Corner], levels: dict, stimulus: dict,
+def write(results: dict[int, dict], known: dict[str, corners.Corner], levels: dict, stimulus: dict,
           path: Path) -> Path:
     used = [known[name] for name in known if any(name in case.corners for case in CASES)]
     lines = [
@@ -224,12 +193,13 @@ def write(results: dict[int, dict], known: dict[str, Corner], levels: dict, stim
 
 def main(path: Path = RESULT) -> int:
     try:
-        known = corners()
+        known = corners.read()
         levels = spec.current()["levels"]
         stimulus = spec.current()["stimulus"]
         results = {case.number: simulate(case, known) for case in CASES}
         path = write(results, known, levels, stimulus, path)
-    except (ReviewError, ngspice.NgspiceError, kit.KitError, spec.SpecError, OSError) as error:
+    except (ReviewError, corners.CornerError, ngspice.NgspiceError, kit.KitError, spec.SpecError,
+            OSError) as error:
         print(f"onpitch review: {error}", file=sys.stderr)
         return 2
     print(f"wrote {path}")

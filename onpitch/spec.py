@@ -122,6 +122,8 @@ def check_spec(data: dict) -> None:
     check_keys("spec.toml", data, SPEC_KEYS)
     template = data["template"]
     known = kit_mos_devices()
+    if not template["devices"]:
+        raise SpecError("spec.toml: template.devices is empty")
     for device in template["devices"]:
         if device not in known:
             raise SpecError(
@@ -156,10 +158,18 @@ def check_template(data: dict) -> None:
             value = data[table][key]
             if kind is NUMBER and key.endswith("_um") and not on_grid(value, step):
                 raise SpecError(f"template.toml: {table}.{key} = {value} is off the {step} um grid")
+    for table, key in (("rails", "width_um"), ("buses", "width_um"), ("carry", "width_um"),
+                       ("carry", "track_pitch_um"), ("taps", "activ_height_um"), ("taps", "cont_pitch_um")):
+        if data[table][key] <= 0:
+            raise SpecError(f"template.toml: {table}.{key} = {data[table][key]} is not positive")
+    if data["slice"]["height_um"] != data["row"]["height_um"]:
+        raise SpecError("template.toml: slice.height_um differs from row.height_um")
     for profile in ("open", "closed"):
         for key in SIDE_KEYS:
-            if not isinstance(data["sides"][profile].get(key), bool):
+            if key not in data["sides"][profile]:
                 raise SpecError(f"template.toml: key sides.{profile}.{key} is missing")
+            if not isinstance(data["sides"][profile][key], bool):
+                raise SpecError(f"template.toml: key sides.{profile}.{key} is not true or false")
     site = data["row"]["site_width_um"]
     if site <= 0:
         raise SpecError(f"template.toml: row.site_width_um = {site} is not positive")

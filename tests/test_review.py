@@ -1,11 +1,11 @@
-from onpitch import review, spec
+from onpitch import corners, review, spec
 from onpitch.spice import ngspice
 
 
 def test_stimulus_is_filled_from_the_spec(monkeypatch):
     stimulus = {**spec.current()["stimulus"], "edge_ps": 55, "period_ns": 3.5, "load_wire_ff": 2.5}
     monkeypatch.setattr(spec, "current", lambda: {"stimulus": stimulus})
-    corner = review.Corner("tt", "tt", 1.2, 25)
+    corner = corners.Corner("tt", "tt", 1.2, 25)
 
     for case in review.CASES:
         deck = review.DECKS / case.deck

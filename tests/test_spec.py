@@ -181,3 +181,25 @@ def test_layer_not_in_kit(tmp_path):
     refused(tmp_path, "rails.layer", "nokit_metal",
             spec_data=changed(SPEC, "template", "rail_layer", "nokit_metal"),
             template_data=changed(TEMPLATE, "rails", "layer", "nokit_metal"))
+
+
+def test_empty_device_list(tmp_path):
+    data = copy.deepcopy(SPEC)
+    data["template"]["devices"] = []
+    refused(tmp_path, "template.devices", "empty", spec_data=data)
+
+
+@pytest.mark.parametrize("table, key", [("rails", "width_um"), ("buses", "width_um"), ("carry", "width_um")])
+def test_width_not_positive(tmp_path, table, key):
+    refused(tmp_path, f"{table}.{key}", "not positive", template_data=changed(TEMPLATE, table, key, 0.0))
+
+
+def test_slice_height_differs_from_row(tmp_path):
+    data = changed(TEMPLATE, "slice", "height_um", TEMPLATE["row"]["height_um"] + 0.005)
+    refused(tmp_path, "slice.height_um", template_data=data)
+
+
+def test_side_value_not_boolean(tmp_path):
+    data = copy.deepcopy(TEMPLATE)
+    data["sides"]["open"]["rails"] = "yes"
+    refused(tmp_path, "sides.open.rails", "true or false", template_data=data)

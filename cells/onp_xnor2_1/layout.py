@@ -1,5 +1,7 @@
 """onp_xnor2_1: static CMOS XNOR2, a NAND2 feeding an OAI21 (Y = !((A + B) & !(A & B)))."""
 
+FUNCTIONS = {"Y": "!(A^B)"}
+
 WIDTH_UM = 3.84
 NMOS_W = 0.71
 PMOS_W = 0.74

@@ -1,5 +1,7 @@
 """onp_xor2tg_1: transmission-gate XOR2 with select, data and output inverters."""
 
+FUNCTIONS = {"Y": "A^B"}
+
 WIDTH_UM = 4.80
 NMOS_W = 0.50
 PMOS_W = 0.74

@@ -1,5 +1,6 @@
 """ngspice in batch mode on the kit's models, one thread a run."""
 
+import math
 import os
 import re
 import shutil
@@ -57,6 +58,33 @@ def parse_figures(name: str, output: str) -> dict[str, float]:
             raise NgspiceError(f"{name}: figure {figure} is not a number ({value or 'empty'})")
         figures[figure] = float(value)
     return figures
+
+
+def read_columns(path: Path) -> dict[str, list[float]]:
+    """The vectors that `wrdata` wrote under `set wr_singlescale` and `set wr_vecnames`, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path.name}: ngspice wrote no data")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise NgspiceError(f"{path.name}: no data")
+    names = [name.lower() for name in lines[0].split()]
+    columns: dict[str, list[float]] = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise NgspiceError(f"{path.name}: line {number} has {len(words)} values, not {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise NgspiceError(f"{path.name}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise NgspiceError(f"{path.name}: line {number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    if len(lines) < 3:
+        raise NgspiceError(f"{path.name}: fewer than two samples")
+    return columns
 
 
 def run(deck: Path, folder: Path, values: dict | None = None, expected=()) -> dict[str, float]:

@@ -1,0 +1,63 @@
+"""The sign-off corners, as the locked limits give them."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from onpitch.spec import ROOT
+
+LIMITS = ROOT / "signoff" / "slices.limits.toml"
+TYPICAL = "tt"
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def values(self) -> dict:
+        return {"CORNER": f"mos_{self.process}", "VDD": f"{self.vdd:g}", "TEMP": f"{self.temp:g}"}
+
+    @property
+    def conditions(self) -> str:
+        """Voltage and temperature as the kit names its Liberty files, such as 1p20V_25C."""
+        temperature = f"{self.temp:g}".replace("-", "m")
+        return f"{self.vdd:.2f}".replace(".", "p") + f"V_{temperature}C"
+
+    @property
+    def library(self) -> str:
+        return f"onpitch_{self.name}_{self.conditions}"
+
+    def describe(self) -> str:
+        return f"{self.name} is mos_{self.process} at {self.vdd:g} V and {self.temp:g} C"
+
+
+def read(path: Path = LIMITS) -> dict[str, Corner]:
+    if not path.is_file():
+        raise CornerError(f"{path.name} is missing ({path})")
+    try:
+        data = tomllib.loads(path.read_text())
+        found = {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                       float(entry["temp"]))
+                 for entry in data["corner"]}
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path.name}: not readable as TOML: {error}") from None
+    except KeyError as error:
+        raise CornerError(f"{path.name}: corner key {error} is missing") from None
+    if not found:
+        raise CornerError(f"{path.name} has no [[corner]]")
+    return found
+
+
+def typical(path: Path = LIMITS) -> Corner:
+    found = [corner for corner in read(path).values() if corner.process == TYPICAL]
+    if len(found) != 1:
+        raise CornerError(f"{path.name} has {len(found)} corners of process {TYPICAL}, not one")
+    return found[0]

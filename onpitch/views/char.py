@@ -1,0 +1,569 @@
+"""Characterisation of the library's cells on the netlists that signoff extracts."""
+
+import concurrent.futures
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from onpitch import cells, corners, kit, logic, spec
+from onpitch.spice import measure, ngspice
+from onpitch.spice.measure import FALL, RISE
+from onpitch.views import libparse, liberty
+
+EXTRACTED = cells.BUILD / "extracted"
+WORK = cells.BUILD / "char"
+OUT = cells.BUILD / "lib"
+LEF_DIR = spec.ROOT / "lef"
+
+KIT_CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+MIDDLE = 3
+
+# Each transient holds its inputs for LEAD, ramps one, then waits for the outputs to settle.
+# SETTLE_OHMS is seven time constants of a 14 kOhm pull, as weak as a _1 output at ss, so the
+# window grows with the load and an output ends well within SETTLED_SHARE of its rail.
+LEAD = 10e-12
+SETTLE_TIME = 1e-9
+SETTLE_OHMS = 100e3
+STEPS = 400
+SETTLED_SHARE = 0.02
+OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The kit's input transitions (ns) and loads (pF) at one corner."""
+
+    transitions: tuple[float, ...]
+    loads: tuple[float, ...]
+
+    @property
+    def middle(self) -> tuple[float, float]:
+        return self.transitions[MIDDLE], self.loads[MIDDLE]
+
+    def points(self) -> list[tuple[float, float]]:
+        return [(transition, load) for transition in self.transitions for load in self.loads]
+
+
+@dataclass(frozen=True)
+class Plan:
+    """One cell as the characteriser sees it."""
+
+    name: str
+    netlist: Path
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: tuple[logic.Function, ...]
+    area: float
+
+    def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
+        values = dict(zip(self.inputs, inputs))
+        return {**values, **{function.output: function.value(values) for function in self.functions}}
+
+
+@dataclass(frozen=True)
+class Case:
+    """One transient: every input from one level to another, with one transition (ns) and load (pF)."""
+
+    before: tuple[int, ...]
+    after: tuple[int, ...]
+    transition: float
+    load: float
+
+
+@dataclass(frozen=True)
+class Result:
+    """What one transient measured, in SI units: delays and slews by output, charges by input."""
+
+    delays: dict[str, float]
+    slews: dict[str, float]
+    energy: float
+    charges: dict[str, float]
+
+
+# Corners, grids and cells
+
+def read_corners() -> list[corners.Corner]:
+    try:
+        return list(corners.read().values())
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
+
+
+def kit_liberty(corner: corners.Corner) -> Path:
+    if corner.process not in KIT_CORNERS:
+        raise CharError(f"corner {corner.name}: the kit has no Liberty for process {corner.process}")
+    name = f"sg13g2_stdcell_{KIT_CORNERS[corner.process]}_{corner.conditions}.lib"
+    return kit.stdcell_dir() / "lib" / name
+
+
+def read_grid(corner: corners.Corner) -> Grid:
+    """index_1 and index_2 of the kit's delay and power templates, which must agree."""
+    path = kit_liberty(corner)
+    try:
+        library = libparse.read(path)
+        if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
+            raise CharError(f"{path.name}: units are not ns and pF")
+        indices = []
+        for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE)):
+            template = library.child(kind, name)
+            indices.append((tuple(template.floats("index_1")), tuple(template.floats("index_2"))))
+    except libparse.LibertyError as error:
+        raise CharError(f"corner {corner.name}: {error}") from None
+    if indices[0] != indices[1]:
+        raise CharError(f"{path.name}: {liberty.DELAY_TEMPLATE} and {liberty.POWER_TEMPLATE} have other indices")
+    transitions, loads = indices[0]
+    if len(transitions) <= MIDDLE or len(loads) <= MIDDLE:
+        raise CharError(f"{path.name}: {liberty.DELAY_TEMPLATE} has too few points")
+    return Grid(transitions, loads)
+
+
+def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
+    """Ports of the extracted subcircuit, in its order."""
+    if not path.is_file():
+        raise CharError(f"{name}: extracted netlist {path} is missing (make extract)")
+    lines = path.read_text(errors="replace").splitlines()
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    heads = [words for words in heads if len(words) > 1 and words[1] == name]
+    if len(heads) != 1:
+        raise CharError(f"{name}: extracted netlist {path.name} has {len(heads)} .subckt {name} lines, not one")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise CharError(f"{name}: extracted netlist {path.name} has no .ends")
+    if not any(re.match(r"[xXmM]\S*\s", line) for line in lines):
+        raise CharError(f"{name}: extracted netlist {path.name} holds no device")
+    return tuple(heads[0][2:])
+
+
+def lef_area(name: str, folder: Path = LEF_DIR) -> float:
+    path = folder / f"{name}.lef"
+    if not path.is_file():
+        raise CharError(f"{name}: {path} is missing, so the area is unknown")
+    found = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
+    if not found:
+        raise CharError(f"{name}: {path.name} has no SIZE")
+    return round(float(found.group(1)) * float(found.group(2)), 6)
+
+
+def plan(name: str, extracted: Path | None = None) -> Plan:
+    try:
+        schematic = cells.read_schematic(cells.schematic_path(name), name)
+        functions = tuple(cells.functions(name))
+    except cells.CellError as error:
+        raise CharError(f"{name}: {error}") from None
+    path = (extracted or EXTRACTED) / f"{name}.spice"
+    ports = netlist_ports(name, path)
+    if sorted(ports) != sorted(schematic.ports):
+        raise CharError(f"{name}: extracted netlist ports {' '.join(ports)} are not the schematic's "
+                        f"{' '.join(schematic.ports)}")
+    others = set(ports) - set(schematic.inputs) - set(schematic.outputs) - set(cells.SUPPLIES)
+    if others:
+        raise CharError(f"{name}: ports {', '.join(sorted(others))} are no input, output or supply")
+    return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name))
+
+
+# Arcs and side states
+
+def state_levels(plan: Plan, pin: str, state, level: int) -> tuple[int, ...]:
+    values = {**dict(state), pin: level}
+    return tuple(values[name] for name in plan.inputs)
+
+
+def input_edge(sense: str, output_edge: str) -> str:
+    if sense == "positive_unate":
+        return output_edge
+    return FALL if output_edge == RISE else RISE
+
+
+def arc_case(plan: Plan, arc: logic.Arc, state, output_edge: str, transition: float, load: float) -> Case:
+    rising = input_edge(arc.sense, output_edge) == RISE
+    before = state_levels(plan, arc.pin, state, 0 if rising else 1)
+    after = state_levels(plan, arc.pin, state, 1 if rising else 0)
+    return Case(before, after, transition, load)
+
+
+def state_tag(state) -> str:
+    return "".join(f"{name}{value}" for name, value in state) or "alone"
+
+
+def job_name(kind: str, arc: logic.Arc, state, output_edge: str) -> str:
+    return f"{kind}_{arc.pin}_{arc.output}_{state_tag(state)}_{output_edge}"
+
+
+def slowest(delays: list[tuple[tuple, float]]) -> tuple:
+    """The side state of the longest delay; the first listed of equals."""
+    if not delays:
+        raise CharError("no side state to choose from")
+    best = delays[0]
+    for state, value in delays[1:]:
+        if value > best[1]:
+            best = (state, value)
+    return best[0]
+
+
+def sdf_condition(arc: logic.Arc) -> str:
+    terms = [" && ".join(f"{name} == 1'b{value}" for name, value in state) or "1'b1"
+             for state in arc.side_states]
+    return " || ".join(f"({term})" for term in terms)
+
+
+# Decks and runs
+
+def node(port: str) -> str:
+    return re.sub(r"\W", "_", port.lower())
+
+
+def window(case: Case, ramp_share: float) -> tuple[float, float, float]:
+    """(ramp, stop, largest step) in seconds."""
+    ramp = case.transition * 1e-9 / ramp_share
+    stop = LEAD + ramp + SETTLE_TIME + SETTLE_OHMS * case.load * 1e-12
+    return ramp, stop, stop / STEPS
+
+
+def values(numbers) -> str:
+    numbers = list(numbers)
+    # Repeat a lone value, because ngspice will not index a vector of length one.
+    if len(numbers) == 1:
+        numbers *= 2
+    return " ".join(f"{number:.9g}" for number in numbers)
+
+
+def deck_head(plan: Plan, corner: corners.Corner, title: str) -> list[str]:
+    return [
+        title,
+        f".lib $PDK_ROOT/{kit.KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
+        f'.include "{plan.netlist.resolve()}"',
+        f".temp {corner.temp:g}",
+        OPTIONS,
+        f"vsupply_vdd {node('VDD')} 0 {corner.vdd:g}",
+        f"vsupply_vss {node('VSS')} 0 0",
+    ]
+
+
+def transient_deck(plan: Plan, corner: corners.Corner, title: str, cases: tuple[Case, ...]) -> str:
+    low, high = spec.current()["stimulus"]["slew_pct"]
+    share = (high - low) / 100
+    vdd = corner.vdd
+    windows = [window(case, share) for case in cases]
+    probes = [f"v({node(pin)})" for pin in plan.inputs + plan.outputs]
+    probes += [f"i(vin_{node(pin)})" for pin in plan.inputs] + ["i(vsupply_vdd)"]
+    lines = deck_head(plan, corner, title)
+    lines += [f"vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]
+    lines += [f"xdut {' '.join(node(port) for port in plan.ports)} {plan.name}"]
+    lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, pin in enumerate(plan.inputs):
+        lines.append(f"compose from{index} values {values(case.before[index] * vdd for case in cases)}")
+        lines.append(f"compose to{index} values {values(case.after[index] * vdd for case in cases)}")
+    lines += [
+        f"compose ramps values {values(ramp for ramp, _, _ in windows)}",
+        f"compose stops values {values(stop for _, stop, _ in windows)}",
+        f"compose steps values {values(step for _, _, step in windows)}",
+        f"compose loads values {values(case.load * 1e-12 for case in cases)}",
+        "let point = 0",
+        f"while point < {len(cases)}",
+        f"  let begin = {LEAD:g}",
+        "  let finish = begin + ramps[point]",
+        "  let stop = stops[point]",
+        "  let largest = steps[point]",
+        "  let load = loads[point]",
+    ]
+    for index, pin in enumerate(plan.inputs):
+        lines += [f"  let low = from{index}[point]", f"  let high = to{index}[point]",
+                  f"  alter @vin_{node(pin)}[pwl] = [ 0 $&low $&begin $&low $&finish $&high $&stop $&high ]"]
+    lines += [f"  alter cload_{node(pin)} $&load" for pin in plan.outputs]
+    lines += [
+        "  tran $&largest $&stop 0 $&largest",
+        f"  wrdata point$&point {' '.join(probes)}",
+        "  destroy all",
+        "  let point = point + 1",
+        "end",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict) -> Result:
+    stimulus = spec.current()["stimulus"]
+    low, high = stimulus["slew_pct"]
+    vdd = corner.vdd
+    time = columns["time"]
+    before, after = plan.levels(case.before), plan.levels(case.after)
+    moved = [pin for pin in plan.inputs if before[pin] != after[pin]]
+    delays, slews = {}, {}
+    for pin in plan.outputs:
+        volts = columns[f"v({node(pin)})"]
+        if abs(volts[0] - before[pin] * vdd) > SETTLED_SHARE * vdd:
+            raise measure.MeasureError(f"{pin} starts at {volts[0]:.3f} V, not at its level {before[pin]}")
+        if not measure.settled(volts, after[pin] * vdd, SETTLED_SHARE * vdd):
+            raise measure.MeasureError(f"{pin} ends at {volts[-1]:.3f} V, short of its level {after[pin]} "
+                                       f"at {time[-1] * 1e9:.3g} ns")
+        if before[pin] == after[pin] or len(moved) != 1:
+            continue
+        output_edge = RISE if after[pin] else FALL
+        trigger = columns[f"v({node(moved[0])})"]
+        delays[pin] = measure.delay(time, trigger, volts, vdd, RISE if after[moved[0]] else FALL, output_edge,
+                                    stimulus["delay_pct"])
+        slews[pin] = measure.slew(time, volts, vdd, output_edge, low, high)
+    supplied = [-current for current in columns["i(vsupply_vdd)"]]
+    charges = {pin: measure.charge(time, [-current for current in columns[f"i(vin_{node(pin)})"]])
+               for pin in plan.inputs}
+    return Result(delays, slews, vdd * measure.charge(time, supplied), charges)
+
+
+def run_cases(plan: Plan, corner: corners.Corner, name: str, cases: tuple[Case, ...], folder: Path) -> list[Result]:
+    """Every case in one ngspice process, each measured from its own waveform file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("point*"):
+        stale.unlink()
+    deck = folder / f"{plan.name}_{name}.sp"
+    title = f"{plan.name} {name}: {len(cases)} transients at {corner.describe()}"
+    deck.write_text(transient_deck(plan, corner, title, cases))
+    where = f"{plan.name} at {corner.name}, {name}"
+    try:
+        ngspice.run(deck, folder)
+        results = []
+        for index, case in enumerate(cases):
+            columns = ngspice.read_columns(folder / f"point{index}")
+            try:
+                results.append(measure_case(plan, corner, case, columns))
+            except measure.MeasureError as error:
+                raise CharError(f"{where}, point {index}: {error}") from None
+        return results
+    except ngspice.NgspiceError as error:
+        raise CharError(f"{where}: {error}") from None
+
+
+def leakage_deck(plan: Plan, corner: corners.Corner, title: str, states: list[tuple[int, ...]]) -> str:
+    vdd = corner.vdd
+    lines = deck_head(plan, corner, title)
+    lines += [f"vin_{node(pin)} {node(pin)} 0 0" for pin in plan.inputs]
+    lines += [f"xdut {' '.join(node(port) for port in plan.ports)} {plan.name}", ".control"]
+    for index, state in enumerate(states):
+        lines += [f"alter vin_{node(pin)} {level * vdd:g}" for pin, level in zip(plan.inputs, state)]
+        drawn = [f"{vdd:g} * i(vsupply_vdd)"]
+        drawn += [f"{level * vdd:g} * i(vin_{node(pin)})" for pin, level in zip(plan.inputs, state) if level]
+        lines += ["op", f"let drawn = -({' + '.join(drawn)})", f'echo "leakage{index} = $&drawn"', "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_leakage(plan: Plan, corner: corners.Corner, folder: Path) -> dict[tuple[int, ...], float]:
+    """Power from every source at the DC point of each input state, in W."""
+    states = [tuple(vector.values()) for vector in logic.vectors(plan.inputs)]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{plan.name}_leakage.sp"
+    deck.write_text(leakage_deck(plan, corner, f"{plan.name} leakage at {corner.describe()}", states))
+    try:
+        figures = ngspice.run(deck, folder, expected=[f"leakage{index}" for index in range(len(states))])
+    except ngspice.NgspiceError as error:
+        raise CharError(f"{plan.name} at {corner.name}, leakage: {error}") from None
+    return {state: figures[f"leakage{index}"] for index, state in enumerate(states)}
+
+
+# Planning and running
+
+@dataclass(frozen=True)
+class Task:
+    """One ngspice run, in a folder of its own under the work folder."""
+
+    key: tuple
+    plan: Plan
+    corner: corners.Corner
+    name: str
+    cases: tuple[Case, ...] = ()
+
+    def run(self, work: Path):
+        folder = work / self.corner.name / self.plan.name / self.name
+        if self.name == "leakage":
+            return run_leakage(self.plan, self.corner, folder)
+        return run_cases(self.plan, self.corner, self.name, self.cases, folder)
+
+    @property
+    def size(self) -> int:
+        return len(self.cases) or 1
+
+
+def run_all(tasks: list[Task], work: Path, workers: int) -> dict[tuple, object]:
+    """Results by task key. The first failure stops what has not started and is raised."""
+    found = {}
+    if not tasks:
+        return found
+    ordered = sorted(tasks, key=lambda task: -task.size)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(task.run, work): task for task in ordered}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                found[futures[future].key] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return found
+
+
+def capacitance_cases(plan: Plan, grid: Grid) -> tuple[Case, ...]:
+    """Each input rising and falling in every state of the others, at the first grid point."""
+    cases = []
+    for pin in plan.inputs:
+        others = tuple(name for name in plan.inputs if name != pin)
+        for side in logic.vectors(others):
+            state = tuple(side.items())
+            for level in (0, 1):
+                cases.append(Case(state_levels(plan, pin, state, level), state_levels(plan, pin, state, 1 - level),
+                                  grid.transitions[0], grid.loads[0]))
+    return tuple(cases)
+
+
+def probe_tasks(plan: Plan, corner: corners.Corner, grid: Grid) -> list[Task]:
+    tasks = []
+    transition, load = grid.middle
+    for function in plan.functions:
+        for arc in logic.arcs(function):
+            if len(arc.side_states) < 2:
+                continue
+            for state in arc.side_states:
+                for edge in (RISE, FALL):
+                    case = arc_case(plan, arc, state, edge, transition, load)
+                    tasks.append(Task(("probe", plan.name, corner.name, arc, state, edge), plan, corner,
+                                      job_name("probe", arc, state, edge), (case,)))
+    return tasks
+
+
+def chosen_states(plan: Plan, corner: corners.Corner, probes: dict) -> dict:
+    """(arc, output edge) to the slowest side state."""
+    chosen = {}
+    for function in plan.functions:
+        for arc in logic.arcs(function):
+            for edge in (RISE, FALL):
+                if len(arc.side_states) == 1:
+                    chosen[arc, edge] = arc.side_states[0]
+                    continue
+                delays = [(state, probes["probe", plan.name, corner.name, arc, state, edge][0].delays[arc.output])
+                          for state in arc.side_states]
+                chosen[arc, edge] = slowest(delays)
+    return chosen
+
+
+def grid_tasks(plan: Plan, corner: corners.Corner, grid: Grid, chosen: dict) -> list[Task]:
+    tasks = []
+    for (arc, edge), state in chosen.items():
+        cases = tuple(arc_case(plan, arc, state, edge, transition, load) for transition, load in grid.points())
+        tasks.append(Task(("grid", plan.name, corner.name, arc, edge), plan, corner,
+                          job_name("grid", arc, state, edge), cases))
+    tasks.append(Task(("capacitance", plan.name, corner.name), plan, corner, "capacitance",
+                      capacitance_cases(plan, grid)))
+    tasks.append(Task(("leakage", plan.name, corner.name), plan, corner, "leakage"))
+    return tasks
+
+
+# Tables and Liberty
+
+def table(grid: Grid, values: list[float]) -> liberty.Table:
+    width = len(grid.loads)
+    rows = tuple(tuple(values[row * width:(row + 1) * width]) for row in range(len(grid.transitions)))
+    return liberty.Table(grid.transitions, grid.loads, rows)
+
+
+def when_of(state) -> str:
+    return "&".join(name if value else f"!{name}" for name, value in state) or "1"
+
+
+def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict) -> liberty.Cell:
+    key = (plan.name, corner.name)
+    vdd = corner.vdd
+
+    # Input pins
+    charges: dict[tuple[str, int], list[float]] = {}
+    for case, result in zip(capacitance_cases(plan, grid), results[("capacitance", *key)]):
+        pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
+        rising = case.after[plan.inputs.index(pin)]
+        charges.setdefault((pin, rising), []).append(abs(result.charges[pin]) / vdd)
+    pins = []
+    for pin in plan.inputs:
+        rise = max(charges[pin, 1]) * 1e12
+        fall = max(charges[pin, 0]) * 1e12
+        pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
+                                fall_capacitance=fall, max_transition=grid.transitions[-1]))
+
+    # Output pins
+    for function in plan.functions:
+        timings, powers = [], []
+        for arc in logic.arcs(function):
+            runs = {edge: results[("grid", *key, arc, edge)] for edge in (RISE, FALL)}
+            delay = {edge: [result.delays[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
+            slew = {edge: [result.slews[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
+            energy = {edge: [result.energy * 1e12 for result in runs[edge]] for edge in runs}
+            loads = [load for _, load in grid.points()]
+            # The load's own C V^2 is drawn from VDD as the output rises, and is no internal energy.
+            rise_power = [total - load * vdd * vdd for total, load in zip(energy[RISE], loads)]
+            timings.append(liberty.Timing(
+                arc.pin, arc.sense, arc.when(), sdf_condition(arc),
+                table(grid, delay[RISE]), table(grid, slew[RISE]),
+                table(grid, delay[FALL]), table(grid, slew[FALL])))
+            powers.append(liberty.Power(arc.pin, arc.when(), table(grid, rise_power), table(grid, energy[FALL])))
+        pins.append(liberty.Pin(function.output, "output", function=function.text,
+                                max_capacitance=grid.loads[-1], timings=tuple(timings), powers=tuple(powers)))
+
+    leakage = results[("leakage", *key)]
+    states = tuple((when_of(tuple(zip(plan.inputs, state))), watts * 1e12) for state, watts in leakage.items())
+    return liberty.Cell(plan.name, plan.area, states, tuple(pins))
+
+
+def library_model(corner: corners.Corner, grid: Grid, models: list[liberty.Cell]) -> liberty.Library:
+    stimulus = spec.current()["stimulus"]
+    low, high = stimulus["slew_pct"]
+    return liberty.Library(corner.library, corner.vdd, corner.temp, grid.transitions, grid.loads,
+                           stimulus["delay_pct"], (low, high), tuple(models))
+
+
+def write_all(texts: dict[str, str], out: Path) -> list[Path]:
+    """Every file under a temporary name first, so a failure leaves out as it was."""
+    out.mkdir(parents=True, exist_ok=True)
+    staged = []
+    try:
+        for name, text in texts.items():
+            temporary = out / f".{name}.partial"
+            staged.append((temporary, out / name))
+            temporary.write_text(text)
+        for temporary, final in staged:
+            os.replace(temporary, final)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+    return [final for _, final in staged]
+
+
+def characterise(names: list[str], out: Path | None = None, workers: int | None = None,
+                 extracted: Path | None = None, work: Path | None = None) -> tuple[list[Path], int]:
+    """Write one Liberty file a corner; return the files and the number of transients run."""
+    out, extracted, work = out or OUT, extracted or EXTRACTED, work or WORK
+    if workers is not None and workers < 1:
+        raise CharError(f"{workers} workers: give 1 or more")
+    workers = workers or os.cpu_count() or 1
+    corner_list = read_corners()
+    plans = [plan(name, extracted) for name in names]
+    grids = {corner.name: read_grid(corner) for corner in corner_list}
+
+    probes = [task for corner in corner_list for one in plans for task in probe_tasks(one, corner, grids[corner.name])]
+    found = run_all(probes, work, workers)
+    tasks = []
+    for corner in corner_list:
+        for one in plans:
+            chosen = chosen_states(one, corner, found)
+            tasks += grid_tasks(one, corner, grids[corner.name], chosen)
+    found |= run_all(tasks, work, workers)
+    points = sum(len(task.cases) for task in probes + tasks)
+
+    texts = {}
+    for corner in corner_list:
+        models = [cell_model(one, corner, grids[corner.name], found) for one in plans]
+        library = library_model(corner, grids[corner.name], models)
+        texts[f"{library.name}.lib"] = liberty.text(library)
+    return write_all(texts, out), points

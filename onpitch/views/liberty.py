@@ -1,0 +1,221 @@
+"""Liberty text of a characterised library, in the kit's units and thresholds."""
+
+from dataclasses import dataclass, field
+
+HEADER = "/* Written by onpitch char (make views) from the netlists that signoff extract wrote. */"
+
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+POWER_TEMPLATE = "POWER_7x7ds1"
+
+
+@dataclass(frozen=True)
+class Table:
+    """Values by input transition (rows, ns) and load (columns, pF)."""
+
+    transitions: tuple[float, ...]
+    loads: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+
+@dataclass(frozen=True)
+class Timing:
+    related_pin: str
+    sense: str
+    when: str
+    sdf_cond: str
+    cell_rise: Table
+    rise_transition: Table
+    cell_fall: Table
+    fall_transition: Table
+
+
+@dataclass(frozen=True)
+class Power:
+    related_pin: str
+    when: str
+    rise_power: Table
+    fall_power: Table
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    function: str | None = None
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    max_transition: float | None = None
+    max_capacitance: float | None = None
+    timings: tuple[Timing, ...] = ()
+    powers: tuple[Power, ...] = ()
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    area: float
+    leakage: tuple[tuple[str, float], ...]
+    pins: tuple[Pin, ...]
+
+    @property
+    def cell_leakage_power(self) -> float:
+        return sum(value for _, value in self.leakage) / len(self.leakage)
+
+
+@dataclass(frozen=True)
+class Library:
+    name: str
+    voltage: float
+    temperature: float
+    transitions: tuple[float, ...]
+    loads: tuple[float, ...]
+    delay_pct: float
+    slew_pct: tuple[float, float]
+    cells: tuple[Cell, ...] = field(default_factory=tuple)
+
+
+def number(value: float) -> str:
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def index(values) -> str:
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def line(self, text: str) -> None:
+        self.lines.append("  " * self.depth + text)
+
+    def attribute(self, name: str, value) -> None:
+        self.line(f"{name} : {value};")
+
+    def quoted(self, name: str, value: str) -> None:
+        self.attribute(name, f'"{value}"')
+
+    def open(self, kind: str, name: str = "") -> None:
+        self.line(f"{kind} ({name}) {{")
+        self.depth += 1
+
+    def close(self) -> None:
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, kind: str, template: str, table: Table) -> None:
+        self.open(kind, template)
+        self.line(f"index_1 ({index(table.transitions)});")
+        self.line(f"index_2 ({index(table.loads)});")
+        self.line("values ( \\")
+        rows = [f"  {index(row)}" for row in table.values]
+        for row in rows[:-1]:
+            self.line(f"{row}, \\")
+        self.line(f"{rows[-1]} \\")
+        self.line(");")
+        self.close()
+
+
+def header(writer: Writer, library: Library) -> None:
+    low, high = library.slew_pct
+    writer.open("library", library.name)
+    writer.attribute("delay_model", "table_lookup")
+    writer.line("capacitive_load_unit (1,pf);")
+    for name, value in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"),
+                        ("pulling_resistance_unit", "1kohm"), ("time_unit", "1ns"),
+                        ("voltage_unit", "1V")):
+        writer.quoted(name, value)
+    writer.attribute("default_cell_leakage_power", 0)
+    writer.attribute("default_fanout_load", 1)
+    writer.attribute("default_inout_pin_cap", 0)
+    writer.attribute("default_input_pin_cap", 0)
+    writer.attribute("default_output_pin_cap", 0)
+    writer.attribute("default_max_transition", number(library.transitions[-1]))
+    writer.attribute("default_max_capacitance", number(library.loads[-1]))
+    for edge in ("fall", "rise"):
+        writer.attribute(f"input_threshold_pct_{edge}", number(library.delay_pct))
+        writer.attribute(f"output_threshold_pct_{edge}", number(library.delay_pct))
+    writer.attribute("slew_derate_from_library", 1)
+    for edge in ("fall", "rise"):
+        writer.attribute(f"slew_lower_threshold_pct_{edge}", number(low))
+        writer.attribute(f"slew_upper_threshold_pct_{edge}", number(high))
+    writer.attribute("nom_process", 1)
+    writer.attribute("nom_temperature", number(library.temperature))
+    writer.attribute("nom_voltage", number(library.voltage))
+    writer.open("operating_conditions", library.name)
+    writer.attribute("process", 1)
+    writer.attribute("temperature", number(library.temperature))
+    writer.attribute("voltage", number(library.voltage))
+    writer.close()
+    writer.attribute("default_operating_conditions", library.name)
+    writer.open("lu_table_template", DELAY_TEMPLATE)
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line(f"index_1 ({index(library.transitions)});")
+    writer.line(f"index_2 ({index(library.loads)});")
+    writer.close()
+    writer.open("power_lut_template", POWER_TEMPLATE)
+    writer.attribute("variable_1", "input_transition_time")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line(f"index_1 ({index(library.transitions)});")
+    writer.line(f"index_2 ({index(library.loads)});")
+    writer.close()
+
+
+def cell_text(writer: Writer, cell: Cell) -> None:
+    writer.open("cell", cell.name)
+    writer.attribute("area", number(cell.area))
+    writer.attribute("cell_leakage_power", number(cell.cell_leakage_power))
+    for when, value in cell.leakage:
+        writer.open("leakage_power")
+        writer.attribute("value", number(value))
+        writer.quoted("when", when)
+        writer.close()
+    for pin in cell.pins:
+        pin_text(writer, pin)
+    writer.close()
+
+
+def pin_text(writer: Writer, pin: Pin) -> None:
+    writer.open("pin", pin.name)
+    writer.quoted("direction", pin.direction)
+    if pin.function is not None:
+        writer.quoted("function", pin.function)
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_transition", "max_capacitance"):
+        value = getattr(pin, name)
+        if value is not None:
+            writer.attribute(name, number(value))
+    for timing in pin.timings:
+        writer.open("timing")
+        writer.quoted("related_pin", timing.related_pin)
+        writer.quoted("sdf_cond", timing.sdf_cond)
+        writer.attribute("timing_sense", timing.sense)
+        writer.attribute("timing_type", "combinational")
+        writer.quoted("when", timing.when)
+        writer.table("cell_rise", DELAY_TEMPLATE, timing.cell_rise)
+        writer.table("rise_transition", DELAY_TEMPLATE, timing.rise_transition)
+        writer.table("cell_fall", DELAY_TEMPLATE, timing.cell_fall)
+        writer.table("fall_transition", DELAY_TEMPLATE, timing.fall_transition)
+        writer.close()
+    for power in pin.powers:
+        writer.open("internal_power")
+        writer.quoted("related_pin", power.related_pin)
+        writer.quoted("when", power.when)
+        writer.table("rise_power", POWER_TEMPLATE, power.rise_power)
+        writer.table("fall_power", POWER_TEMPLATE, power.fall_power)
+        writer.close()
+    writer.close()
+
+
+def text(library: Library) -> str:
+    writer = Writer()
+    writer.lines.append(HEADER)
+    writer.lines.append("")
+    header(writer, library)
+    for cell in library.cells:
+        cell_text(writer, cell)
+    writer.close()
+    return "\n".join(writer.lines) + "\n"

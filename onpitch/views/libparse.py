@@ -1,0 +1,130 @@
+"""A reader for Liberty files: groups, simple and complex attributes."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list[str]
+    attributes: dict[str, object] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def children(self, kind: str) -> list["Group"]:
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind: str, argument: str | None = None) -> "Group":
+        for group in self.children(kind):
+            if argument is None or (group.arguments and group.arguments[0] == argument):
+                return group
+        raise LibertyError(f"{self.kind} {self.name}: no {kind} {argument or ''}".rstrip())
+
+    @property
+    def name(self) -> str:
+        return self.arguments[0] if self.arguments else ""
+
+    def floats(self, attribute: str) -> list[float]:
+        """A table's values or an index, as one flat list."""
+        value = self.attributes.get(attribute)
+        if value is None:
+            raise LibertyError(f"{self.kind} {self.name}: no {attribute}")
+        text = ",".join(value if isinstance(value, list) else [value])
+        try:
+            return [float(item) for item in text.replace('"', "").split(",") if item.strip()]
+        except ValueError:
+            raise LibertyError(f"{self.kind} {self.name}: {attribute} is not numeric") from None
+
+
+def tokens(text: str) -> list[str]:
+    found = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip():
+                raise LibertyError(f"unreadable text at character {position}")
+            break
+        position = match.end()
+        comment, string, punctuation, _, word = match.groups()
+        if comment is not None or (string is None and punctuation is None and word is None):
+            continue
+        found.append(string if string is not None else punctuation if punctuation is not None else word)
+    return found
+
+
+class Reader:
+    def __init__(self, text: str):
+        self.items = tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else None
+
+    def take(self, expected=None):
+        item = self.peek()
+        if item is None:
+            raise LibertyError(f"file ends where {expected or 'more'} was expected")
+        if expected is not None and item != expected:
+            raise LibertyError(f"{expected!r} expected, {item!r} found (token {self.position})")
+        self.position += 1
+        return item
+
+    def arguments(self) -> list[str]:
+        self.take("(")
+        values = []
+        while self.peek() != ")":
+            item = self.take()
+            if item != ",":
+                values.append(item.strip('"') if item.startswith('"') else item)
+        self.take(")")
+        return values
+
+    def statement(self, parent: Group) -> None:
+        name = self.take()
+        if self.peek() == ":":
+            self.take()
+            value = self.take()
+            parent.attributes[name] = value.strip('"') if value.startswith('"') else value
+            if self.peek() == ";":
+                self.take()
+            return
+        arguments = self.arguments()
+        if self.peek() == "{":
+            self.take()
+            group = Group(name, arguments)
+            while self.peek() != "}":
+                self.statement(group)
+            self.take("}")
+            parent.groups.append(group)
+        else:
+            parent.attributes[name] = arguments
+            if self.peek() == ";":
+                self.take()
+
+
+def parse(text: str) -> Group:
+    reader = Reader(text)
+    top = Group("file", [])
+    while reader.peek() is not None:
+        reader.statement(top)
+    libraries = top.children("library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{len(libraries)} library groups, not one")
+    return libraries[0]
+
+
+def read(path: Path) -> Group:
+    if not path.is_file():
+        raise LibertyError(f"{path} is missing")
+    try:
+        return parse(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path.name}: {error}") from None

@@ -1,0 +1,64 @@
+import itertools
+import shutil
+import subprocess
+
+import pytest
+
+from onpitch.views import libparse, verilog
+
+INDEX = "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"
+
+
+def table(kind, middle):
+    values = [["0.1"] * 7 for _ in range(7)]
+    values[3][3] = f"{middle}"
+    rows = ", ".join(f'"{", ".join(row)}"' for row in values)
+    return f'{kind} (T) {{ index_1 ("{INDEX}"); index_2 ("{INDEX}"); values ({rows}); }}'
+
+
+def timing(pin, when, sense, rise, fall):
+    return (f'timing () {{ related_pin : "{pin}"; when : "{when}"; timing_sense : {sense}; '
+            f'{table("cell_rise", rise)} {table("cell_fall", fall)} }}')
+
+
+def library(skip=None):
+    arcs = [("A", "B", "positive_unate", 0.21, 0.22), ("A", "!B", "negative_unate", 0.23, 0.24),
+            ("B", "A", "positive_unate", 0.25, 0.26), ("B", "!A", "negative_unate", 0.27, 0.28)]
+    groups = " ".join(timing(*arc) for arc in arcs if arc[:2] != skip)
+    return libparse.parse(f'library (test) {{ cell (onp_xnor2_1) {{ pin (Y) {{ direction : output; '
+                          f'function : "!(A^B)"; {groups} }} }} }}')
+
+
+def test_paths_take_the_middle_point_of_their_own_arc():
+    text = verilog.module_text("onp_xnor2_1", library())
+    assert "if (B) (A +=> Y) = (0.2100, 0.2200);" in text
+    assert "if (!B) (A -=> Y) = (0.2300, 0.2400);" in text
+    assert "if (!A) (B -=> Y) = (0.2700, 0.2800);" in text
+    assert "(0.04 ns input transition, 0.04 pF load)" in text
+
+
+def test_a_missing_arc_fails():
+    with pytest.raises(verilog.VerilogError, match="no arc A to Y when !B"):
+        verilog.module_text("onp_xnor2_1", library(skip=("A", "!B")))
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="onp_xnor2_1"):
+        verilog.write_cell_verilog("onp_xnor2_1", tmp_path / "none.lib", tmp_path)
+
+
+def test_the_model_computes_its_function(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    model = tmp_path / "onp_xnor2_1.v"
+    model.write_text(verilog.module_text("onp_xnor2_1", library()))
+    checks = "\n".join(
+        f"    A = {a}; B = {b}; #1 if (Y !== {1 - (a ^ b)}) $display(\"wrong %b%b\", A, B);"
+        for a, b in itertools.product((0, 1), repeat=2))
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"`timescale 1ns/1ps\nmodule bench; reg A, B; wire Y;\n"
+                     f"  onp_xnor2_1 dut (.A(A), .B(B), .Y(Y));\n  initial begin\n{checks}\n"
+                     f"    $display(\"done\"); end\nendmodule\n")
+    binary = tmp_path / "sim"
+    subprocess.run(["iverilog", "-o", str(binary), str(model), str(bench)], check=True)
+    output = subprocess.run(["vvp", str(binary)], check=True, capture_output=True, text=True).stdout
+    assert "done" in output and "wrong" not in output
