@@ -79,7 +79,7 @@ update-views: $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md
 	cp $(VERILOG) verilog/
 	cp build/review/review_cases.md results/review_cases.md
 
-test: venv
+test: venv $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
 clean:
