@@ -16,7 +16,8 @@ MACRO onp_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.1 2.03 1.9 2.19 ;
+        RECT 1.075 2.03 1.285 2.32 ;
+        RECT 1.285 2.03 1.9 2.19 ;
     END
   END A
   PIN B
@@ -25,6 +26,7 @@ MACRO onp_xnor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.12 1.35 1.05 1.51 ;
+        RECT 0.56 1.22 0.77 1.35 ;
     END
   END B
   PIN Y
@@ -32,7 +34,7 @@ MACRO onp_xnor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.47 0.8 3.63 2.19 ;
+        RECT 3.445 0.8 3.655 2.19 ;
     END
   END Y
   PIN VDD
@@ -65,7 +67,7 @@ MACRO onp_xnor2_1
       RECT 1.74 1.35 2.76 1.51 ;
       RECT 2.25 0.22 2.41 1.155 ;
       RECT 2.76 0.555 2.92 1.51 ;
-      RECT 2.76 2.03 3.47 2.19 ;
+      RECT 2.76 2.03 3.445 2.19 ;
       RECT 2.76 2.19 2.92 3 ;
       RECT 3.47 0.555 3.63 0.8 ;
       RECT 3.47 2.4 3.63 3.56 ;

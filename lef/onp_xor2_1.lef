@@ -16,7 +16,8 @@ MACRO onp_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.1 1.35 1.9 1.51 ;
+        RECT 1.075 1.22 1.285 1.51 ;
+        RECT 1.285 1.35 1.9 1.51 ;
     END
   END A
   PIN B
@@ -25,6 +26,7 @@ MACRO onp_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.12 2.03 1.05 2.19 ;
+        RECT 0.56 2.19 0.77 2.32 ;
     END
   END B
   PIN Y
@@ -32,7 +34,7 @@ MACRO onp_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.47 1.35 3.63 2.9 ;
+        RECT 3.445 1.35 3.655 2.4 ;
     END
   END Y
   PIN VDD
@@ -65,10 +67,10 @@ MACRO onp_xor2_1
       RECT 1.74 2.19 1.9 3 ;
       RECT 2.25 2.4 2.41 3.56 ;
       RECT 2.76 0.555 2.92 1.35 ;
-      RECT 2.76 1.35 3.47 1.51 ;
+      RECT 2.76 1.35 3.445 1.51 ;
       RECT 2.76 2.03 2.92 3 ;
       RECT 3.47 0.22 3.63 1.155 ;
-      RECT 3.47 2.9 3.63 3 ;
+      RECT 3.47 2.4 3.63 3 ;
   END
 END onp_xor2_1
 

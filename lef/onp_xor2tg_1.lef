@@ -16,7 +16,7 @@ MACRO onp_xor2tg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.55 1.35 1.355 1.51 ;
+        RECT 0.55 1.35 0.9 1.85 ;
     END
   END A
   PIN B
@@ -24,7 +24,7 @@ MACRO onp_xor2tg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.67 1.625 4.03 1.915 ;
+        RECT 1.515 0.83 1.725 2.95 ;
     END
   END B
   PIN Y
@@ -32,7 +32,7 @@ MACRO onp_xor2tg_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.32 1.01 4.48 2.63 ;
+        RECT 4.295 0.83 4.505 2.95 ;
     END
   END Y
   PIN VDD
@@ -55,32 +55,34 @@ MACRO onp_xor2tg_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.21 0.83 0.37 3 ;
-      RECT 0.37 1.69 1.355 1.85 ;
+      RECT 0.21 0.83 0.37 2.03 ;
+      RECT 0.21 2.03 0.37 3 ;
+      RECT 0.37 2.03 1.145 2.19 ;
       RECT 0.92 0.22 1.08 1.09 ;
       RECT 0.92 2.4 1.08 3.56 ;
-      RECT 1.475 2.155 1.765 2.445 ;
-      RECT 1.54 0.83 1.7 2.155 ;
-      RECT 1.54 2.445 1.7 3 ;
+      RECT 1.145 1.64 1.305 2.19 ;
+      RECT 1.475 2.355 1.515 2.645 ;
+      RECT 1.54 2.95 1.7 3 ;
+      RECT 1.725 2.355 1.765 2.645 ;
       RECT 2.05 0.83 2.21 0.88 ;
       RECT 2.05 0.88 2.79 1.04 ;
       RECT 2.05 1.04 2.21 1.09 ;
       RECT 2.42 1.04 2.58 3 ;
       RECT 2.79 0.83 2.95 1.09 ;
       RECT 3.3 0.83 3.46 3 ;
+      RECT 3.67 1.625 4.03 1.915 ;
       RECT 3.81 0.22 3.97 1.09 ;
       RECT 3.81 2.4 3.97 3.56 ;
-      RECT 4.32 0.83 4.48 1.01 ;
-      RECT 4.32 2.63 4.48 3 ;
+      RECT 4.32 2.95 4.48 3 ;
     LAYER Via1 ;
-      RECT 1.525 2.205 1.715 2.395 ;
+      RECT 1.525 2.405 1.715 2.595 ;
       RECT 3.79 1.675 3.98 1.865 ;
     LAYER Metal2 ;
-      RECT 1.475 2.155 1.765 2.2 ;
-      RECT 1.475 2.2 1.765 2.445 ;
-      RECT 1.765 2.2 3.785 2.4 ;
+      RECT 1.475 2.355 1.765 2.4 ;
+      RECT 1.475 2.4 1.765 2.645 ;
+      RECT 1.765 2.4 3.785 2.6 ;
       RECT 3.74 1.625 4.03 1.915 ;
-      RECT 3.785 1.915 3.985 2.4 ;
+      RECT 3.785 1.915 3.985 2.6 ;
   END
 END onp_xor2tg_1
 

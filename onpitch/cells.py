@@ -49,6 +49,33 @@ def cell_names(config: Path = CONFIG) -> list[str]:
     return names
 
 
+def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[float, float]]:
+    """Each reduced-swing output's highest 0 and lowest 1 in volts, from its [[cell]] levels."""
+    data = tomllib.loads(config.read_text())
+    found = {}
+    for entry in data.get("cell", []):
+        if entry.get("name") != name:
+            continue
+        for pin, pair in entry.get("levels", {}).items():
+            if (not isinstance(pair, list) or len(pair) != 2
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in pair)
+                    or not 0 < pair[0] < pair[1]):
+                raise CellError(f"{config.name}: levels of {name} pin {pin} must be [highest 0, lowest 1] in volts")
+            found[pin] = (float(pair[0]), float(pair[1]))
+    return found
+
+
+def step_ns(name: str, config: Path = CONFIG) -> float | None:
+    """The least time a vector is held, where the cell's [[cell]] entry sets it."""
+    for entry in tomllib.loads(config.read_text()).get("cell", []):
+        if entry.get("name") == name and "step_ns" in entry:
+            value = entry["step_ns"]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise CellError(f"{config.name}: step_ns of {name} is not a positive number")
+            return float(value)
+    return None
+
+
 def schematic_path(name: str) -> Path:
     return CELLS / name / f"{name}.cdl"
 

@@ -112,7 +112,7 @@ def test_slowest_side_state_is_chosen(order):
 def three_input_plan():
     function = logic.parse("Y", "A&(B^C)", ("A", "B", "C"))
     return char.Plan("three", char.EXTRACTED / "three.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
-                     ("A", "B", "C"), ("Y",), (function,), 1.0)
+                     ("A", "B", "C"), ("Y",), (function,), 1.0, {}, None)
 
 
 @pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])

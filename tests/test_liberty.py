@@ -21,7 +21,7 @@ def corner():
 def plan():
     schematic = cells.read_schematic(cells.schematic_path(NAME), NAME)
     return char.Plan(NAME, Path(f"{NAME}.spice"), schematic.ports, tuple(schematic.inputs),
-                     tuple(schematic.outputs), tuple(cells.functions(NAME)), 14.5152)
+                     tuple(schematic.outputs), tuple(cells.functions(NAME)), 14.5152, {}, None)
 
 
 def results(one, where, grid):

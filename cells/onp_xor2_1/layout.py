@@ -16,6 +16,7 @@ B_STRAP = (3430, 3560)
 RAIL_VSS_TOP = 220
 RAIL_VDD_BOTTOM = 3560
 WIRE = 160
+PIN_LANDING = (210, 290)
 
 
 def vertical(paint, x, y1, y2):
@@ -96,9 +97,12 @@ def draw(cell):
     gate_contact(paint, a_x, TRACK_LOW)
 
     # Pins
+    # Each signal pin holds a landing for a Via1 from the router
     paint.pin("Metal1", "A", 1100, TRACK_LOW[0], 1900, TRACK_LOW[1])
+    paint.pin("Metal1", "A", 1075, TRACK_LOW[1] - PIN_LANDING[1], 1075 + PIN_LANDING[0], TRACK_LOW[1], label=False)
     paint.pin("Metal1", "B", 120, TRACK_HIGH[0], 1050, TRACK_HIGH[1])
-    paint.pin("Metal1", "Y", y_pmos - WIRE // 2, TRACK_LOW[0], y_pmos + WIRE // 2, 2900)
+    paint.pin("Metal1", "B", 560, TRACK_HIGH[0], 560 + PIN_LANDING[0], TRACK_HIGH[0] + PIN_LANDING[1], label=False)
+    paint.pin("Metal1", "Y", y_pmos - PIN_LANDING[0] // 2, TRACK_LOW[0], y_pmos + PIN_LANDING[0] // 2, 2400)
     width = round(WIDTH_UM * 1000)
     paint.pin("Metal1", "VDD", 0, RAIL_VDD_BOTTOM, width, 4000)
     paint.pin("Metal1", "VSS", 0, -220, width, RAIL_VSS_TOP)

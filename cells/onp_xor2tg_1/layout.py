@@ -18,6 +18,8 @@ AN_BAR = (1590, 1720)
 RAIL_VSS_TOP = 220
 RAIL_VDD_BOTTOM = 3560
 WIRE = 160
+PIN_LANDING = (210, 290)
+TRACK_HIGH = (2030, 2190)
 ACTIV_LEFT = 140
 
 
@@ -76,7 +78,8 @@ def draw(cell):
     gate_pad(paint, an_pad, (TRACK_MIDDLE[0] + TRACK_MIDDLE[1]) // 2)
     an_x = select_n.diffusion_centre[0]
     vertical(paint, an_x, NMOS_Y + 120, PMOS_Y + 620)
-    paint.box("Metal1", an_x - WIRE // 2, TRACK_MIDDLE[0], an_pad + 130, TRACK_MIDDLE[1])
+    vertical(paint, an_pad, TRACK_MIDDLE[0] - 50, TRACK_HIGH[1])
+    paint.box("Metal1", an_x - WIRE // 2, TRACK_HIGH[0], an_pad + WIRE // 2, TRACK_HIGH[1])
 
     # M: both TG ends joined over the riser of the output gate, which the lower strap feeds
     m_left, m_right = tg2_n.diffusion_centre[1], tail_n.diffusion_centre[0]
@@ -92,7 +95,7 @@ def draw(cell):
     b_x = tg2_n.diffusion_centre[0]
     bn_x = tail_n.diffusion_centre[1]
     y_x = tail_n.diffusion_centre[3]
-    for x in (b_x, bn_x, y_x):
+    for x in (bn_x, y_x):
         vertical(paint, x, NMOS_Y + 120, PMOS_Y + 620)
 
     # Supplies
@@ -105,16 +108,17 @@ def draw(cell):
     middle_y = (TRACK_MIDDLE[0] + TRACK_MIDDLE[1]) // 2
     gate_pad(paint, data_x, middle_y)
     jumper_x = data_x + 135
-    jumper_y = 2300
+    jumper_y = 2500
     paint.via1(jumper_x, middle_y)
     paint.via1(b_x, jumper_y)
     paint.box("Metal2", b_x - 145, jumper_y - 100, jumper_x + 100, jumper_y + 100)
     paint.box("Metal2", jumper_x - 100, middle_y, jumper_x + 100, jumper_y + 100)
 
-    # Pins
-    paint.pin("Metal1", "A", a_x - 195, TRACK_LOW[0], a_x + 610, TRACK_LOW[1])
-    paint.pin("Metal1", "B", data_x - 80, middle_y - 145, jumper_x + 145, middle_y + 145)
-    paint.pin("Metal1", "Y", y_x - WIRE // 2, NMOS_Y + 300, y_x + WIRE // 2, PMOS_Y + 300)
+    # Pins, each with a landing for a Via1 from the router, which reaches B at the TG2 end
+    paint.box("Metal1", data_x - 80, middle_y - 145, jumper_x + 145, middle_y + 145)
+    paint.pin("Metal1", "A", a_x - 195, TRACK_LOW[0], a_x + 155, TRACK_MIDDLE[1])
+    paint.pin("Metal1", "B", b_x - PIN_LANDING[0] // 2, NMOS_Y + 120, b_x + PIN_LANDING[0] // 2, PMOS_Y + 620)
+    paint.pin("Metal1", "Y", y_x - PIN_LANDING[0] // 2, NMOS_Y + 120, y_x + PIN_LANDING[0] // 2, PMOS_Y + 620)
     width = round(WIDTH_UM * 1000)
     paint.pin("Metal1", "VDD", 0, RAIL_VDD_BOTTOM, width, 4000)
     paint.pin("Metal1", "VSS", 0, -220, width, RAIL_VSS_TOP)

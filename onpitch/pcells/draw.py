@@ -57,11 +57,12 @@ class Painter:
         self.check_grid(x, y)
         self.cell.shapes(self.layer_index(name, "text")).insert(db.Text(text, db.Trans(x, y)))
 
-    def pin(self, name: str, text: str, x1: int, y1: int, x2: int, y2: int) -> None:
-        """A pin: the shape on the drawing and pin purposes, and its label on text."""
+    def pin(self, name: str, text: str, x1: int, y1: int, x2: int, y2: int, label: bool = True) -> None:
+        """A pin: the shape on the drawing and pin purposes, and its label on text unless it has one."""
         self.box(name, x1, y1, x2, y2)
         self.box(name, x1, y1, x2, y2, "pin")
-        self.label(name, text, snap_nm((x1 + x2) / 2), snap_nm((y1 + y2) / 2))
+        if label:
+            self.label(name, text, snap_nm((x1 + x2) / 2), snap_nm((y1 + y2) / 2))
 
     def cont(self, x: int, y: int) -> None:
         size = rule_nm("Cnt_a")

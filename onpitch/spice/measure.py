@@ -38,21 +38,29 @@ def last_crossing(time, volts, level, edge, what: str) -> float:
     return found[-1]
 
 
+def level(span: tuple[float, float], percent: float) -> float:
+    bottom, top = span
+    return bottom + (top - bottom) * percent / 100
+
+
 def delay(time, input_volts, output_volts, vdd: float, input_edge: str, output_edge: str,
-          percent: float = 50) -> float:
+          percent: float = 50, output_span: tuple[float, float] | None = None) -> float:
     """From the input's crossing of percent of vdd to the output's, with its sign.
 
-    The last crossing counts on each side, so a glitch ahead of the edge is passed over.
+    The output's threshold is a share of output_span, the output's own low and high level,
+    where that is not the supply. The last crossing counts on each side, so a glitch ahead
+    of the edge is passed over.
     """
-    level = vdd * percent / 100
-    start = last_crossing(time, input_volts, level, input_edge, "the input")
-    return last_crossing(time, output_volts, level, output_edge, "the output") - start
+    start = last_crossing(time, input_volts, level((0.0, vdd), percent), input_edge, "the input")
+    threshold = level(output_span or (0.0, vdd), percent)
+    return last_crossing(time, output_volts, threshold, output_edge, "the output") - start
 
 
-def slew(time, volts, vdd: float, edge: str, low_percent: float = 20, high_percent: float = 80) -> float:
+def slew(time, volts, vdd: float, edge: str, low_percent: float = 20, high_percent: float = 80,
+         span: tuple[float, float] | None = None) -> float:
     """Time between the low and the high threshold, 20% to 80% rising or 80% to 20% falling."""
-    low = last_crossing(time, volts, vdd * low_percent / 100, edge, "the output")
-    high = last_crossing(time, volts, vdd * high_percent / 100, edge, "the output")
+    low = last_crossing(time, volts, level(span or (0.0, vdd), low_percent), edge, "the output")
+    high = last_crossing(time, volts, level(span or (0.0, vdd), high_percent), edge, "the output")
     return high - low if edge == RISE else low - high
 
 
@@ -68,5 +76,6 @@ def charge(time, amperes) -> float:
     return total
 
 
-def settled(volts, target: float, tolerance: float) -> bool:
-    return abs(volts[-1] - target) <= tolerance
+def settled(volts, tolerance: float) -> bool:
+    """The samples given lie within tolerance of each other."""
+    return max(volts) - min(volts) <= tolerance

@@ -27,7 +27,7 @@ SETTLE_TIME = 1e-9
 SETTLE_OHMS = 100e3
 STEPS = 400
 SETTLED_SHARE = 0.02
-OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
+OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 
 
 class CharError(Exception):
@@ -60,6 +60,8 @@ class Plan:
     outputs: tuple[str, ...]
     functions: tuple[logic.Function, ...]
     area: float
+    stated: dict[str, tuple[float, float]]
+    hold: float | None
 
     def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
         values = dict(zip(self.inputs, inputs))
@@ -153,6 +155,8 @@ def plan(name: str, extracted: Path | None = None) -> Plan:
     try:
         schematic = cells.read_schematic(cells.schematic_path(name), name)
         functions = tuple(cells.functions(name))
+        stated = cells.stated_levels(name)
+        hold = cells.step_ns(name)
     except cells.CellError as error:
         raise CharError(f"{name}: {error}") from None
     path = (extracted or EXTRACTED) / f"{name}.spice"
@@ -163,7 +167,13 @@ def plan(name: str, extracted: Path | None = None) -> Plan:
     others = set(ports) - set(schematic.inputs) - set(schematic.outputs) - set(cells.SUPPLIES)
     if others:
         raise CharError(f"{name}: ports {', '.join(sorted(others))} are no input, output or supply")
-    return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name))
+    unknown = set(stated) - set(schematic.outputs)
+    if unknown:
+        raise CharError(f"{name}: levels are stated for {', '.join(sorted(unknown))}, which are not outputs")
+    if stated and hold is None:
+        raise CharError(f"{name}: a cell with stated levels needs step_ns in its [[cell]] entry")
+    return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name),
+                stated, hold and hold * 1e-9)
 
 
 # Arcs and side states
@@ -217,11 +227,15 @@ def node(port: str) -> str:
     return re.sub(r"\W", "_", port.lower())
 
 
-def window(case: Case, ramp_share: float) -> tuple[float, float, float]:
-    """(ramp, stop, largest step) in seconds."""
+def window(case: Case, ramp_share: float, hold: float | None = None) -> tuple[float, float, float]:
+    """(ramp, stop, largest step) in seconds.
+
+    A reduced-swing output creeps towards its level for nanoseconds after the edge, and its
+    end level sets its thresholds, so it is held for the cell's step_ns after the ramp, as long
+    as the sign-off's own runs hold it."""
     ramp = case.transition * 1e-9 / ramp_share
     stop = LEAD + ramp + SETTLE_TIME + SETTLE_OHMS * case.load * 1e-12
-    return ramp, stop, stop / STEPS
+    return ramp, max(stop, LEAD + ramp + (hold or 0)), stop / STEPS
 
 
 def values(numbers) -> str:
@@ -248,7 +262,7 @@ def transient_deck(plan: Plan, corner: corners.Corner, title: str, cases: tuple[
     low, high = spec.current()["stimulus"]["slew_pct"]
     share = (high - low) / 100
     vdd = corner.vdd
-    windows = [window(case, share) for case in cases]
+    windows = [window(case, share, plan.hold) for case in cases]
     probes = [f"v({node(pin)})" for pin in plan.inputs + plan.outputs]
     probes += [f"i(vin_{node(pin)})" for pin in plan.inputs] + ["i(vsupply_vdd)"]
     lines = deck_head(plan, corner, title)
@@ -299,22 +313,40 @@ def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict) 
     delays, slews = {}, {}
     for pin in plan.outputs:
         volts = columns[f"v({node(pin)})"]
-        if abs(volts[0] - before[pin] * vdd) > SETTLED_SHARE * vdd:
-            raise measure.MeasureError(f"{pin} starts at {volts[0]:.3f} V, not at its level {before[pin]}")
-        if not measure.settled(volts, after[pin] * vdd, SETTLED_SHARE * vdd):
-            raise measure.MeasureError(f"{pin} ends at {volts[-1]:.3f} V, short of its level {after[pin]} "
-                                       f"at {time[-1] * 1e9:.3g} ns")
+        reached(pin, volts[0], before[pin], plan.stated.get(pin), vdd, "starts")
+        reached(pin, volts[-1], after[pin], plan.stated.get(pin), vdd, f"ends at {time[-1] * 1e9:.3g} ns")
+        if not measure.settled(volts[-STEPS // 20:], SETTLED_SHARE * vdd):
+            raise measure.MeasureError(f"{pin} still moves at {time[-1] * 1e9:.3g} ns")
         if before[pin] == after[pin] or len(moved) != 1:
             continue
         output_edge = RISE if after[pin] else FALL
         trigger = columns[f"v({node(moved[0])})"]
+        # A reduced-swing output's slew runs between its own start and end levels, which creep, so
+        # its delay takes the supply's threshold wherever the output crosses it
+        span = (min(volts[0], volts[-1]), max(volts[0], volts[-1])) if pin in plan.stated else None
+        threshold = measure.level((0.0, vdd), stimulus["delay_pct"])
+        delay_span = span if span and not span[0] < threshold < span[1] else None
         delays[pin] = measure.delay(time, trigger, volts, vdd, RISE if after[moved[0]] else FALL, output_edge,
-                                    stimulus["delay_pct"])
-        slews[pin] = measure.slew(time, volts, vdd, output_edge, low, high)
+                                    stimulus["delay_pct"], delay_span)
+        slews[pin] = measure.slew(time, volts, vdd, output_edge, low, high, span)
     supplied = [-current for current in columns["i(vsupply_vdd)"]]
     charges = {pin: measure.charge(time, [-current for current in columns[f"i(vin_{node(pin)})"]])
                for pin in plan.inputs}
     return Result(delays, slews, vdd * measure.charge(time, supplied), charges)
+
+
+def reached(pin: str, volts: float, level: int, stated: tuple[float, float] | None, vdd: float,
+            when: str) -> None:
+    """A full-swing output within SETTLED_SHARE of its rail, a reduced-swing one on its side of the middle.
+
+    A reduced-swing level creeps towards its stated value long after the edge, so the stated
+    value itself is held to by the sweep bench, not here."""
+    if stated is None:
+        good = abs(volts - level * vdd) <= SETTLED_SHARE * vdd
+    else:
+        good = volts < vdd / 2 if level == 0 else volts > vdd / 2
+    if not good:
+        raise measure.MeasureError(f"{pin} {when} at {volts:.3f} V, short of its level {level}")
 
 
 def run_cases(plan: Plan, corner: corners.Corner, name: str, cases: tuple[Case, ...], folder: Path) -> list[Result]:
