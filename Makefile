@@ -24,8 +24,9 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 LIBERTY := build/lib/characterised
 VERILOG := $(CELLS:%=build/verilog/%.v)
+BLOCK := build/block
 
-.PHONY: all venv gds extract views lib review signoff pending test update-views clean
+.PHONY: all venv gds extract views lib review xor3t block signoff pending test update-views clean
 
 all: signoff pending
 
@@ -35,6 +36,8 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# Layout and extraction
 
 gds: $(GDS)
 
@@ -46,6 +49,8 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
 
+# Views
+
 views: $(LEF) $(LIBERTY) $(VERILOG)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
@@ -53,19 +58,42 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
 
 lib: $(LIBERTY)
 
-$(LIBERTY): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(SOURCES)
+$(LIBERTY): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(SOURCES) $(CONFIG)
 	$(ONPITCH) char --out build/lib
 	touch $@
 
 build/verilog/%.v: $(LIBERTY) cells/$$*/layout.py cells/$$*/$$*.cdl $(SOURCES)
 	$(ONPITCH) verilog --lib-folder build/lib --out build/verilog $*
 
+# Second review's cases
+
 review: build/review/review_cases.md
 
 build/review/review_cases.md: $(wildcard tests/cases/review/*.sp) $(SOURCES) | venv
 	$(ONPITCH) review --out $@
 
-signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md
+# Threshold drop and fight of the 3T XOR
+
+xor3t: build/xor3t/xor3t.md
+
+build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
+	$(PYTHON) -m onpitch.bench.threshold $@
+
+# Real block, which the flow rebuilds from an empty folder since it does not track our views
+
+block: $(BLOCK)/6_final.odb
+	$(PYTHON_BASE) blocks/dp8/row_cells.py $(CONFIG) $(BLOCK)/6_final.v
+
+$(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) $(CONFIG) $(CELLS:%=lef/%.lef) $(GDS) $(LIBERTY)
+	rm -rf $(BLOCK)
+	$(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dp8/config.mk \
+		WORK_HOME=$(CURDIR)/$(BLOCK) RESULTS_DIR=$(CURDIR)/$(BLOCK) LOG_DIR=$(CURDIR)/$(BLOCK)/logs \
+		OBJECTS_DIR=$(CURDIR)/$(BLOCK)/objects REPORTS_DIR=$(CURDIR)/$(BLOCK)/reports \
+		NUM_CORES=$$(nproc) finish
+
+# Sign-off
+
+signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md build/xor3t/xor3t.md block
 	signoff run $(CONFIG)
 
 pending:
@@ -73,15 +101,15 @@ pending:
 	@grep -v '^#' signoff/pending
 
 # Copy rebuilt views over the committed ones, after a change that moves them
-update-views: $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md
+update-views: $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md build/xor3t/xor3t.md
 	cp $(LEF) lef/
 	cp build/lib/*.lib lib/
 	cp $(VERILOG) verilog/
 	cp build/review/review_cases.md results/review_cases.md
+	cp build/xor3t/xor3t.md results/xor3t.md
 
 test: venv $(EXTRACTED)
 	$(PYTHON) -m pytest -q
 
 clean:
 	rm -rf build
-

@@ -5,11 +5,12 @@ from pathlib import Path
 from onpitch import cells, corners, kit, spec
 from onpitch.pcells.draw import DrawError
 from onpitch.spice.ngspice import NgspiceError
+from onpitch.decks.erc import ErcError
 from onpitch.views.char import CharError
 from onpitch.views.lef import LefError
 from onpitch.views.verilog import VerilogError
 
-FAILURES = (cells.CellError, CharError, corners.CornerError, DrawError, kit.KitError, LefError, NgspiceError,
+FAILURES = (cells.CellError, CharError, corners.CornerError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,
             spec.SpecError, VerilogError, OSError)
 
 
@@ -48,6 +49,26 @@ def command_verilog(arguments) -> int:
     return 0
 
 
+def command_erc(arguments) -> int:
+    from onpitch.decks import erc
+
+    netlist = Path(arguments.netlist) if arguments.netlist else None
+    schematic = Path(arguments.schematic) if arguments.schematic else None
+    report = erc.check_cell(arguments.cell, netlist, schematic)
+    path = erc.write_report(report, Path(arguments.out))
+    for finding in report.to_json()["findings"]:
+        print(f"{finding['rule']} {finding['node']}: {finding['message']} ({' '.join(finding['vectors'])})")
+    print(f"{report.cell}: {len(report.flags)} of {len(report.gate_nodes)} gate-feeding nodes flagged, "
+          f"report {path}")
+    return 1 if report.flags else 0
+
+
+def command_sweep(arguments) -> int:
+    from onpitch.bench import sweep
+
+    return sweep.main(arguments.cell, arguments.corner)
+
+
 def command_review(arguments) -> int:
     from onpitch import review
 
@@ -78,6 +99,19 @@ def main(argv=None) -> int:
     model.add_argument("--lib-folder", default="build/lib", help="folder of the Liberty files (default: build/lib)")
     model.add_argument("--out", default="build/verilog", help="folder for the models (default: build/verilog)")
     model.set_defaults(handler=command_verilog)
+
+    check = commands.add_parser("erc", help="degraded-level ERC of one cell's extracted netlist")
+    check.add_argument("cell")
+    check.add_argument("--netlist", help="netlist to read (default: build/extracted/CELL.spice)")
+    check.add_argument("--schematic", help="schematic with *.PININFO (default: cells/CELL/CELL.cdl)")
+    check.add_argument("--out", default="build/reports/erc", help="folder for the JSON report")
+    check.set_defaults(handler=command_erc)
+
+    bench = commands.add_parser("sweep", help="simulate every input transition of a cell for its levels, energy "
+                                "and delay")
+    bench.add_argument("cell")
+    bench.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
+    bench.set_defaults(handler=command_sweep)
 
     review = commands.add_parser("review", help="simulate the second review's cases into results/")
     review.add_argument("--out", default="results/review_cases.md", help="report to write")

@@ -11,10 +11,10 @@ module onp_xnor2_1 (A, B, Y);
   assign Y = ~(A^B);
 
   specify
-    if (B) (A +=> Y) = (0.4174, 0.4304);
-    if (!B) (A -=> Y) = (0.7189, 0.4278);
-    if (A) (B +=> Y) = (0.4189, 0.4441);
-    if (!A) (B -=> Y) = (0.7276, 0.4241);
+    if (B) (A +=> Y) = (0.4183, 0.4316);
+    if (!B) (A -=> Y) = (0.7190, 0.4278);
+    if (A) (B +=> Y) = (0.4194, 0.4450);
+    if (!A) (B -=> Y) = (0.7279, 0.4241);
   endspecify
 endmodule
 `endcelldefine

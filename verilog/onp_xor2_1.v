@@ -11,10 +11,10 @@ module onp_xor2_1 (A, B, Y);
   assign Y = A^B;
 
   specify
-    if (!B) (A +=> Y) = (0.6944, 0.3545);
-    if (B) (A -=> Y) = (0.7204, 0.4247);
-    if (!A) (B +=> Y) = (0.7046, 0.3448);
-    if (A) (B -=> Y) = (0.7105, 0.4296);
+    if (!B) (A +=> Y) = (0.6953, 0.3557);
+    if (B) (A -=> Y) = (0.7205, 0.4247);
+    if (!A) (B +=> Y) = (0.7052, 0.3454);
+    if (A) (B -=> Y) = (0.7105, 0.4300);
   endspecify
 endmodule
 `endcelldefine

@@ -11,10 +11,10 @@ module onp_xor2tg_1 (A, B, Y);
   assign Y = A^B;
 
   specify
-    if (!B) (A +=> Y) = (0.4039, 0.3946);
-    if (B) (A -=> Y) = (0.4497, 0.3830);
-    if (!A) (B +=> Y) = (0.4537, 0.4183);
-    if (A) (B -=> Y) = (0.4431, 0.4010);
+    if (!B) (A +=> Y) = (0.4042, 0.3948);
+    if (B) (A -=> Y) = (0.4515, 0.3846);
+    if (!A) (B +=> Y) = (0.4540, 0.4186);
+    if (A) (B -=> Y) = (0.4434, 0.4012);
   endspecify
 endmodule
 `endcelldefine

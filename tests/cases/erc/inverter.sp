@@ -1,0 +1,6 @@
+* expect clean
+.SUBCKT inverter A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+.ENDS

@@ -1,0 +1,95 @@
+import json
+import subprocess
+import sys
+
+import pytest
+
+from onpitch import cells, spec
+from onpitch.decks import erc
+
+CASES = sorted((spec.ROOT / "tests" / "cases" / "erc").glob("*.sp"))
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_cases_raise_exactly_their_flags(path):
+    case = erc.read_case(path)
+    assert erc.found_flags(erc.run_case(case)) == case.expected
+
+
+def test_xor3t_is_flagged_at_zero_zero():
+    report = erc.run_case(erc.read_case(spec.ROOT / "tests/cases/erc/xor3t.sp"))
+    assert report.states[(0, 0)]["Y"] == erc.WEAK0
+    assert report.expected("Y", (0, 0)) == 0
+
+
+def test_keeper_needs_the_second_pass():
+    case = erc.read_case(spec.ROOT / "tests/cases/erc/keeper.sp")
+    netlist = erc.read_netlist(case.path.read_text(), case.name)
+    without_keeper = erc.Netlist(netlist.name, netlist.ports,
+                                 [device for device in netlist.devices if device.name != "MKEEP"])
+    fixed = {**erc.SUPPLIES, "A": 1, "S": 1}
+    assert erc.evaluate(without_keeper, fixed)["N"] == erc.WEAK1
+    assert erc.evaluate(netlist, fixed)["N"] == erc.STRONG1
+
+
+def test_our_cells_are_clean():
+    for name in ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1"):
+        path = cells.BUILD / "extracted" / f"{name}.spice"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run `make extract` first")
+        assert erc.check_cell(name).flags == {}, name
+
+
+def netlist_text(device_line):
+    return (".SUBCKT bad A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+            f"{device_line}\nMP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u\n.ENDS\n")
+
+
+@pytest.mark.parametrize("line, words", [
+    ("MN Y A VSS VSS nokit_nmos W=0.5u L=0.13u", "not a kit low-voltage MOS"),
+    ("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.135u", "L = 0.135 um"),
+    ("MN Y A VSS VSS sg13_lv_nmos W=0.5u", "without w or l"),
+    ("D1 Y VSS diodevss", "unreadable line"),
+    ("MN Y A VSS VSS sg13_lv_nmos W=0.5q L=0.13u", "unreadable number"),
+])
+def test_unreadable_netlists_fail_with_the_line(line, words):
+    with pytest.raises(erc.ErcError, match=words):
+        erc.read_netlist(netlist_text(line), "bad")
+
+
+def test_resistors_join_the_pieces_of_a_net():
+    text = (".SUBCKT split A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+            "MN Y__1 A VSS VSS sg13_lv_nmos W=0.5u L=0.13u\nR1 Y__1 Y 12.5\n"
+            "MP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u\nC1 Y VSS 1f\n.ENDS\n")
+    netlist = erc.read_netlist(text, "split")
+    assert {device.drain for device in netlist.devices} == {"Y"}
+
+
+def run_cli(*arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "onpitch.cli", "erc", *arguments], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+def test_command_exit_codes(tmp_path):
+    clean = run_cli("onp_xnor2_1", "--out", str(tmp_path), cwd=spec.ROOT)
+    assert clean.returncode == 0, clean.stderr
+    assert json.loads((tmp_path / "onp_xnor2_1.json").read_text())["findings"] == []
+
+    flagged = run_cli("xor3t", "--netlist", str(spec.ROOT / "tests/cases/erc/xor3t.sp"),
+                      "--schematic", str(spec.ROOT / "tests/cases/erc/xor3t.sp"), "--out", str(tmp_path),
+                      cwd=spec.ROOT)
+    assert flagged.returncode == 1
+    assert "Y" in flagged.stdout and "fight" in flagged.stdout
+
+    missing = run_cli("onp_xnor2_1", "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path),
+                      cwd=spec.ROOT)
+    assert missing.returncode == 2 and "onp_xnor2_1" in missing.stderr
+
+
+def test_garbled_pininfo_fails(tmp_path):
+    path = tmp_path / "garbled.sp"
+    path.write_text(".SUBCKT garbled A Y VDD VSS\n*.PININFO A:I Y:Q VDD:B VSS:B\n"
+                    "MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u\n.ENDS\n")
+    result = run_cli("garbled", "--netlist", str(path), "--schematic", str(path), "--out", str(tmp_path),
+                     cwd=spec.ROOT)
+    assert result.returncode == 2 and "PININFO" in result.stderr

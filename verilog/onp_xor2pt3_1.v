@@ -1,0 +1,20 @@
+// Written by onpitch verilog (make views) from the cell's declared logic and the
+// typical Liberty. Each path delay is the Liberty table's value at its middle point
+// (0.3294 ns input transition, 0.0648 pF load).
+`timescale 1ns/1ps
+`celldefine
+module onp_xor2pt3_1 (A, B, Y);
+  input A;
+  input B;
+  output Y;
+
+  assign Y = A^B;
+
+  specify
+    if (!B) (A +=> Y) = (0.5392, 0.6831);
+    if (B) (A -=> Y) = (0.4239, 0.5255);
+    if (!A) (B +=> Y) = (0.4373, 0.8137);
+    if (A) (B -=> Y) = (0.5368, 0.0875);
+  endspecify
+endmodule
+`endcelldefine
