@@ -26,7 +26,7 @@ LIBERTY := build/lib/characterised
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract views lib review xor3t block signoff pending test update-views clean
+.PHONY: all venv gds extract views lib review xor3t compare block signoff pending test update-views clean
 
 all: signoff pending
 
@@ -79,6 +79,17 @@ xor3t: build/xor3t/xor3t.md
 build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
 	$(PYTHON) -m onpitch.bench.threshold $@
 
+# Our XOR cells against the kit's, characterised the same way
+
+KIT_CELLS := sg13g2_xor2_1 sg13g2_xnor2_1
+
+compare: build/compare/xor_vs_kit.md
+
+build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	$(ONPITCH) char --out build/kitlib $(KIT_CELLS)
+	$(PYTHON) -m onpitch.views.compare --out $@
+
 # Real block, which the flow rebuilds from an empty folder since it does not track our views
 
 block: $(BLOCK)/6_final.odb
@@ -93,7 +104,9 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) $(CONFIG) $(CELLS:%=lef/%.lef) $(
 
 # Sign-off
 
-signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md build/xor3t/xor3t.md block
+STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md
+
+signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)
 
 pending:
@@ -101,12 +114,11 @@ pending:
 	@grep -v '^#' signoff/pending
 
 # Copy rebuilt views over the committed ones, after a change that moves them
-update-views: $(LEF) $(LIBERTY) $(VERILOG) build/review/review_cases.md build/xor3t/xor3t.md
+update-views: $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES)
 	cp $(LEF) lef/
 	cp build/lib/*.lib lib/
 	cp $(VERILOG) verilog/
-	cp build/review/review_cases.md results/review_cases.md
-	cp build/xor3t/xor3t.md results/xor3t.md
+	cp $(STUDIES) results/
 
 test: venv $(EXTRACTED)
 	$(PYTHON) -m pytest -q

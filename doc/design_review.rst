@@ -32,7 +32,8 @@ First review
      - Unit tests just below, at and just above each bound for both expected
        values, and the same levels with the expected value swapped. The
        xor3t_flagged row.
-     - Part 4, with the degraded-level ERC.
+     - Covered by the level-judgement tests of the sweep bench, and by the
+       xor3t_flagged row, which passes at tt and ss.
    * - 2
      - The bench's inverting drivers flipped every vector. A vector written
        at the ramp sources reached the cell inverted, so the 3T XOR's
@@ -42,7 +43,8 @@ First review
        ramp at each driver is their complement.
      - A sweep test that reads back the voltages at the cell's pins and
        compares them with the vector.
-     - Part 4, with the sweep bench.
+     - Covered by the sweep test that reads the cell-pin voltages back at
+       the end of each period.
    * - 3
      - A level fault that the static rule missed never failed a library
        cell. A feedback restorer in onp_faxxm that does not fire at ss leaves
@@ -52,9 +54,9 @@ First review
        which is confirmed plus missed, and allows none.
      - The locked level rows. A case with a keeper too weak to restore its
        node.
-     - The rows are locked now and are judged from part 4, when the sweep
-       bench reports them. The keeper case comes with the ERC cases in
-       part 4.
+     - The level rows of the three full-swing row cells pass at tt and ss.
+       The case with a keeper too weak to restore is not written yet and
+       stays on the pending list with the corpus of cases.
    * - 4
      - A cell moved between a library configuration and a study
        configuration on the ERC's verdict, and the two were judged at
@@ -66,7 +68,8 @@ First review
        the swing column of every table comes from the ERC.
      - A test that the ERC confirms every cell with stated levels and that
        every stated level lies inside the spec's bound.
-     - Part 4, with onp_xor2pt3_1 and onp_mux2pt2_1.
+     - Covered for onp_xor2pt3_1 by the stated-levels tests. onp_mux2pt2_1
+       is not drawn yet.
    * - 5
      - caught_pct counted clean cases as catches. With 20 clean cases, 10
        faulty cases and 8 catches it read 93 %, and a deck that crashed
@@ -113,7 +116,8 @@ First review
        A floating flag counts as flagged and is marked as not simulated.
      - The tgxor_no_restoring fault. A case with the select net left
        floating.
-     - Part 4, with the TG XOR fault.
+     - The tgxor_no_restoring fault passes under the sign-off, and the ERC
+       case with the select net left floating flags it.
    * - 9
      - The first plan's CI steps summed to 77 minutes against the 60
        allowed. Characterisation alone took about twice its share, 36
@@ -151,7 +155,7 @@ First review
      - medium
      - Our copy of the kit's .spiceinit adds ``set num_threads=1``.
      - A test that reads our copy of the .spiceinit.
-     - Part 2, with the characteriser.
+     - Covered by the test of the runner's .spiceinit copy.
    * - 13
      - A Liberty header that named its run by date or commit would differ
        from the rebuilt file on every clone, so the rebuilt check would
@@ -159,8 +163,8 @@ First review
      - medium
      - The header names the generator and the make target only.
      - Signoff's rebuilt check in CI.
-     - Part 2 on, through signoff's rebuilt check. Part 1 already writes LEF
-       with no date or commit.
+     - Covered by the sign-off's rebuilt check of the LEF, Liberty and Verilog
+       views and of the generated reports.
 
 Second review
 -------------

@@ -65,6 +65,20 @@ def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[float, fl
     return found
 
 
+def stated_bound_problems(pin: str, pair: tuple[float, float], vdd: float) -> list[str]:
+    """Where a stated swing leaves the bound in which a kit inverter still reads it."""
+    from onpitch import spec
+
+    levels = spec.current()["levels"]
+    highest_zero, lowest_one = levels["stated_vol_max"] * vdd, levels["stated_voh_min"] * vdd
+    problems = []
+    if pair[0] > highest_zero + 1e-12:
+        problems.append(f"{pin}: highest 0 of {pair[0]:g} V is above {highest_zero:.4g} V at {vdd:g} V")
+    if pair[1] < lowest_one - 1e-12:
+        problems.append(f"{pin}: lowest 1 of {pair[1]:g} V is below {lowest_one:.4g} V at {vdd:g} V")
+    return problems
+
+
 def step_ns(name: str, config: Path = CONFIG) -> float | None:
     """The least time a vector is held, where the cell's [[cell]] entry sets it."""
     for entry in tomllib.loads(config.read_text()).get("cell", []):

@@ -89,8 +89,10 @@ def main(argv=None) -> int:
     lef.set_defaults(handler=command_lef)
 
     char = commands.add_parser("char", help="characterise each cell's extracted netlist into Liberty at every corner")
-    char.add_argument("cells", nargs="*", help="cells (default: all of signoff/slices.toml)")
-    char.add_argument("--out", default="build/lib", help="folder for the Liberty files (default: build/lib)")
+    char.add_argument("cells", nargs="*", help="cells, ours or the kit's sg13g2_ ones (default: all of "
+                      "signoff/slices.toml)")
+    char.add_argument("--out", default="build/lib", help="folder for the Liberty files (default: build/lib; kit "
+                      "cells need another, such as build/kitlib)")
     char.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one a core)")
     char.set_defaults(handler=command_char)
 

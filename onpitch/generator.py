@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from onpitch import spec
 from onpitch.pcells import LIBRARY_NAME, register
 from onpitch.pcells.draw import DrawError, Painter, rule_nm
 from onpitch.pcells.frame import check_row_width
@@ -29,6 +30,25 @@ class CellBuilder:
     def row_frame(self, width_um: float) -> None:
         check_row_width(width_um)
         self.pcell("RowFrame", {"width": width_um})
+        self.width = round(width_um * 1000)
+
+    @property
+    def vss_rail_top(self) -> int:
+        rails = spec.current().template["rails"]
+        return round((rails["vss_y_um"] + rails["width_um"] / 2) * 1000)
+
+    @property
+    def vdd_rail_bottom(self) -> int:
+        rails = spec.current().template["rails"]
+        return round((rails["vdd_y_um"] - rails["width_um"] / 2) * 1000)
+
+    def rail_pins(self) -> None:
+        """VDD and VSS pins over the frame's rails."""
+        rails = spec.current().template["rails"]
+        half = round(rails["width_um"] * 500)
+        for name, key in (("VDD", "vdd_y_um"), ("VSS", "vss_y_um")):
+            y = round(rails[key] * 1000)
+            self.paint.pin(rails["layer"], name, 0, y - half, self.width, y + half)
 
     def stack(self, x: int, y: int, device: str, w_um: float, fingers: int = 1, pattern: str = "cc",
               spans: tuple[int, ...] | None = None, gate_below: int | tuple[int, ...] = 180,

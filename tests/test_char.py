@@ -252,3 +252,4 @@ def test_delay_against_a_separate_run(tmp_path):
     assert abs(rising / falling - 1) > 0.1
     assert characterised(tmp_path, plan, RISE, transition, load).delays["Y"] == pytest.approx(falling, rel=0.02)
     assert characterised(tmp_path, plan, FALL, transition, load).delays["Y"] == pytest.approx(rising, rel=0.02)
+

@@ -1,5 +1,7 @@
 """onp_xnor2_1: static CMOS XNOR2, a NAND2 feeding an OAI21 (Y = !((A + B) & !(A & B)))."""
 
+from onpitch.pcells.draw import rule_nm, via1_landing
+
 FUNCTIONS = {"Y": "!(A^B)"}
 
 WIDTH_UM = 3.84
@@ -13,26 +15,8 @@ TRACK_LOW = (1350, 1510)
 TRACK_MIDDLE = (1690, 1850)
 TRACK_HIGH = (2030, 2190)
 B_STRAP = (3430, 3560)
-RAIL_VSS_TOP = 220
-RAIL_VDD_BOTTOM = 3560
-WIRE = 160
-PIN_LANDING = (210, 290)
-
-
-def vertical(paint, x, y1, y2):
-    paint.box("Metal1", x - WIRE // 2, y1, x + WIRE // 2, y2)
-
-
-def horizontal(paint, track, x1, x2):
-    paint.box("Metal1", x1, track[0], x2, track[1])
-
-
-def gate_contact(paint, x, track):
-    """A Cont on a GatPoly pad centred on the track, landed on Metal1 along the track."""
-    y = (track[0] + track[1]) // 2
-    paint.box("GatPoly", x - 150, y - 150, x + 150, y + 150)
-    paint.cont(x, y)
-    paint.box("Metal1", x - 130, track[0], x + 130, track[1])
+WIRE = rule_nm("M1_a")
+PIN_LANDING = via1_landing()
 
 
 def draw(cell):
@@ -65,38 +49,38 @@ def draw(cell):
     strip_bottom = PMOS_Y + 70
 
     # Supplies
-    vertical(paint, nand.diffusion_centre[0], RAIL_VSS_TOP - 40, NMOS_Y + 200)
-    vertical(paint, oai.diffusion_centre[1], RAIL_VSS_TOP - 40, NMOS_Y + 200)
+    paint.vertical(nand.diffusion_centre[0], cell.vss_rail_top - 40, NMOS_Y + 200)
+    paint.vertical(oai.diffusion_centre[1], cell.vss_rail_top - 40, NMOS_Y + 200)
     for x in (pull_up.diffusion_centre[0], pull_up.diffusion_centre[2], pull_up.diffusion_centre[5]):
-        vertical(paint, x, PMOS_Y + 500, RAIL_VDD_BOTTOM + 40)
+        paint.vertical(x, PMOS_Y + 500, cell.vdd_rail_bottom + 40)
 
     # N1: NAND outputs to the OAI21's N1 gate
     n1_nmos = nand.diffusion_centre[2]
     n1_pmos = pull_up.diffusion_centre[1]
-    vertical(paint, n1_nmos, strip_top - 100, TRACK_MIDDLE[1])
-    vertical(paint, n1_pmos, TRACK_MIDDLE[0], strip_bottom + 100)
+    paint.vertical(n1_nmos, strip_top - 100, TRACK_MIDDLE[1])
+    paint.vertical(n1_pmos, TRACK_MIDDLE[0], strip_bottom + 100)
     n1_x = n1_gate + length // 2
-    horizontal(paint, TRACK_MIDDLE, n1_pmos - WIRE // 2, n1_x + 130)
-    gate_contact(paint, n1_x, TRACK_MIDDLE)
+    paint.track(TRACK_MIDDLE, n1_pmos - WIRE // 2, n1_x + 130)
+    paint.gate_contact(n1_x, TRACK_MIDDLE)
 
     # m: both ends of the parallel pair
     m_left, m_right = oai.diffusion_centre[0], oai.diffusion_centre[2]
-    vertical(paint, m_left, strip_top - 100, TRACK_LOW[1])
-    vertical(paint, m_right, strip_top - 100, TRACK_LOW[1])
-    horizontal(paint, TRACK_LOW, m_left - WIRE // 2, m_right + WIRE // 2)
+    paint.vertical(m_left, strip_top - 100, TRACK_LOW[1])
+    paint.vertical(m_right, strip_top - 100, TRACK_LOW[1])
+    paint.track(TRACK_LOW, m_left - WIRE // 2, m_right + WIRE // 2)
 
     # Y: pull-down end to pull-up node
     y_nmos = oai.diffusion_centre[3]
     y_pmos = pull_up.diffusion_centre[4]
-    vertical(paint, y_nmos, strip_top - 100, TRACK_HIGH[1])
-    vertical(paint, y_pmos, TRACK_HIGH[0], strip_bottom + 100)
-    horizontal(paint, TRACK_HIGH, y_pmos - WIRE // 2, y_nmos + WIRE // 2)
+    paint.vertical(y_nmos, strip_top - 100, TRACK_HIGH[1])
+    paint.vertical(y_pmos, TRACK_HIGH[0], strip_bottom + 100)
+    paint.track(TRACK_HIGH, y_pmos - WIRE // 2, y_nmos + WIRE // 2)
 
     # Inputs
     b_x = b_left + length // 2
-    gate_contact(paint, b_x, TRACK_LOW)
+    paint.gate_contact(b_x, TRACK_LOW)
     a_x = pull_up.diffusion_centre[2]
-    gate_contact(paint, a_x, TRACK_HIGH)
+    paint.gate_contact(a_x, TRACK_HIGH)
 
     # Pins
     # Each signal pin holds a landing for a Via1 from the router
@@ -105,6 +89,4 @@ def draw(cell):
     paint.pin("Metal1", "B", 120, TRACK_LOW[0], 1050, TRACK_LOW[1])
     paint.pin("Metal1", "B", 560, TRACK_LOW[1] - PIN_LANDING[1], 560 + PIN_LANDING[0], TRACK_LOW[1], label=False)
     paint.pin("Metal1", "Y", y_nmos - PIN_LANDING[0] // 2, 800, y_nmos + PIN_LANDING[0] // 2, TRACK_HIGH[1])
-    width = round(WIDTH_UM * 1000)
-    paint.pin("Metal1", "VDD", 0, 3560, width, 4000)
-    paint.pin("Metal1", "VSS", 0, -220, width, 220)
+    cell.rail_pins()

@@ -1,5 +1,7 @@
 """onp_xor2pt3_1: three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A."""
 
+from onpitch.pcells.draw import rule_nm, via1_landing
+
 FUNCTIONS = {"Y": "A^B"}
 
 WIDTH_UM = 2.40
@@ -13,15 +15,10 @@ PMOS_TOP = 3060
 A_TRACK = (1010, 1170)
 B_TRACK = (1400, 1560)
 Y_TRACK = (3180, 3340)
-RAIL_VSS_TOP = 220
-WIRE = 160
-PIN_LANDING = (210, 290)
+WIRE = rule_nm("M1_a")
+PIN_LANDING = via1_landing()
 ACTIV_LEFT = 140
 INVERTER_LEFT = 1460
-
-
-def vertical(paint, x, y1, y2):
-    paint.box("Metal1", x - WIRE // 2, y1, x + WIRE // 2, y2)
 
 
 def draw(cell):
@@ -58,7 +55,7 @@ def draw(cell):
     a_x = 1700
     paint.box("GatPoly", a_x - 150, a_y - 150, a_gate + length, a_y + 150)
     paint.cont(a_x, a_y)
-    vertical(paint, a_x, A_TRACK[0] - 50, A_TRACK[1] + 50)
+    paint.vertical(a_x, A_TRACK[0] - 50, A_TRACK[1] + 50)
     a_source = passing.diffusion_centre[1]
     paint.box("Metal1", a_source - WIRE // 2, A_TRACK[0], a_x + WIRE // 2, A_TRACK[1])
     paint.pin("Metal1", "A", a_source - PIN_LANDING[0] // 2, A_TRACK[0], a_source + PIN_LANDING[0] // 2,
@@ -67,15 +64,13 @@ def draw(cell):
     # Y: both drains and the NMOS, joined over the pull-ups
     y_left = passing.diffusion_centre[0]
     y_right = pull_up.diffusion_centre[1]
-    vertical(paint, y_left, pass_bottom + 300, Y_TRACK[1])
-    vertical(paint, y_right, NMOS_Y + 100, Y_TRACK[1])
+    paint.vertical(y_left, pass_bottom + 300, Y_TRACK[1])
+    paint.vertical(y_right, NMOS_Y + 100, Y_TRACK[1])
     paint.box("Metal1", y_left - WIRE // 2, Y_TRACK[0], y_right + WIRE // 2, Y_TRACK[1])
 
     # VSS
-    vertical(paint, pull_down.diffusion_centre[0], RAIL_VSS_TOP - 40, NMOS_Y + 200)
+    paint.vertical(pull_down.diffusion_centre[0], cell.vss_rail_top - 40, NMOS_Y + 200)
 
     # Pins, each with a landing for a Via1 from the router
     paint.pin("Metal1", "Y", y_right - PIN_LANDING[0] // 2, A_TRACK[0], y_right + PIN_LANDING[0] // 2, 2900)
-    width = round(WIDTH_UM * 1000)
-    paint.pin("Metal1", "VDD", 0, 3560, width, 4000)
-    paint.pin("Metal1", "VSS", 0, -220, width, RAIL_VSS_TOP)
+    cell.rail_pins()

@@ -1,5 +1,7 @@
 """onp_xor2tg_1: transmission-gate XOR2 with select, data and output inverters."""
 
+from onpitch.pcells.draw import rule_nm, via1_landing
+
 FUNCTIONS = {"Y": "A^B"}
 
 WIDTH_UM = 4.80
@@ -15,21 +17,10 @@ LOWER_STRAP = (220, 350)
 UPPER_STRAP = (3430, 3560)
 A_BRIDGE = (1280, 1410)
 AN_BAR = (1590, 1720)
-RAIL_VSS_TOP = 220
-RAIL_VDD_BOTTOM = 3560
-WIRE = 160
-PIN_LANDING = (210, 290)
+WIRE = rule_nm("M1_a")
+PIN_LANDING = via1_landing()
 TRACK_HIGH = (2030, 2190)
 ACTIV_LEFT = 140
-
-
-def vertical(paint, x, y1, y2):
-    paint.box("Metal1", x - WIRE // 2, y1, x + WIRE // 2, y2)
-
-
-def gate_pad(paint, x, y):
-    paint.box("GatPoly", x - 150, y - 150, x + 150, y + 150)
-    paint.cont(x, y)
 
 
 def draw(cell):
@@ -70,15 +61,15 @@ def draw(cell):
     paint.box("GatPoly", select_gate, A_BRIDGE[0], tg2_gate + length, A_BRIDGE[1])
     paint.box("GatPoly", select_gate, UPPER_STRAP[0], tg1_gate + length, UPPER_STRAP[1])
     a_x = select_gate + length // 2
-    gate_pad(paint, a_x, (TRACK_LOW[0] + TRACK_LOW[1]) // 2)
+    paint.gate_pad(a_x, (TRACK_LOW[0] + TRACK_LOW[1]) // 2)
 
     # A_N: TG2 pull-up and TG1 pull-down by one bar, reached from the select output
     an_pad = select_gate + length + 265 + 150
     paint.box("GatPoly", an_pad - 150, AN_BAR[0], tg1_gate + length, AN_BAR[1])
-    gate_pad(paint, an_pad, (TRACK_MIDDLE[0] + TRACK_MIDDLE[1]) // 2)
+    paint.gate_pad(an_pad, (TRACK_MIDDLE[0] + TRACK_MIDDLE[1]) // 2)
     an_x = select_n.diffusion_centre[0]
-    vertical(paint, an_x, NMOS_Y + 120, PMOS_Y + 620)
-    vertical(paint, an_pad, TRACK_MIDDLE[0] - 50, TRACK_HIGH[1])
+    paint.vertical(an_x, NMOS_Y + 120, PMOS_Y + 620)
+    paint.vertical(an_pad, TRACK_MIDDLE[0] - 50, TRACK_HIGH[1])
     paint.box("Metal1", an_x - WIRE // 2, TRACK_HIGH[0], an_pad + WIRE // 2, TRACK_HIGH[1])
 
     # M: both TG ends joined over the riser of the output gate, which the lower strap feeds
@@ -87,26 +78,26 @@ def draw(cell):
     contact_y = NMOS_Y + round(NMOS_W * 1000) // 2
     paint.box("GatPoly", m_x - length // 2, LOWER_STRAP[0], output_gate + length, LOWER_STRAP[1])
     paint.box("GatPoly", m_x - length // 2, LOWER_STRAP[0], m_x + length // 2, contact_y)
-    gate_pad(paint, m_x, contact_y)
+    paint.gate_pad(m_x, contact_y)
     paint.box("Metal1", m_left - WIRE // 2, contact_y - 80, m_right + WIRE // 2, contact_y + 80)
-    vertical(paint, m_x, contact_y - 80, PMOS_Y + 620)
+    paint.vertical(m_x, contact_y - 80, PMOS_Y + 620)
 
     # B_N, B and Y run straight from pull-down to pull-up
     b_x = tg2_n.diffusion_centre[0]
     bn_x = tail_n.diffusion_centre[1]
     y_x = tail_n.diffusion_centre[3]
     for x in (bn_x, y_x):
-        vertical(paint, x, NMOS_Y + 120, PMOS_Y + 620)
+        paint.vertical(x, NMOS_Y + 120, PMOS_Y + 620)
 
     # Supplies
     for x in (select_n.diffusion_centre[1], tail_n.diffusion_centre[2]):
-        vertical(paint, x, RAIL_VSS_TOP - 40, NMOS_Y + 300)
-        vertical(paint, x, PMOS_Y + 300, RAIL_VDD_BOTTOM + 40)
+        paint.vertical(x, cell.vss_rail_top - 40, NMOS_Y + 300)
+        paint.vertical(x, PMOS_Y + 300, cell.vdd_rail_bottom + 40)
 
     # B: data gate, and a Metal2 jumper to the TG2 end over M and B_N
     data_x = data_gate + length // 2 + 115
     middle_y = (TRACK_MIDDLE[0] + TRACK_MIDDLE[1]) // 2
-    gate_pad(paint, data_x, middle_y)
+    paint.gate_pad(data_x, middle_y)
     jumper_x = data_x + 135
     jumper_y = 2500
     paint.via1(jumper_x, middle_y)
@@ -119,6 +110,4 @@ def draw(cell):
     paint.pin("Metal1", "A", a_x - 195, TRACK_LOW[0], a_x + 155, TRACK_MIDDLE[1])
     paint.pin("Metal1", "B", b_x - PIN_LANDING[0] // 2, NMOS_Y + 120, b_x + PIN_LANDING[0] // 2, PMOS_Y + 620)
     paint.pin("Metal1", "Y", y_x - PIN_LANDING[0] // 2, NMOS_Y + 120, y_x + PIN_LANDING[0] // 2, PMOS_Y + 620)
-    width = round(WIDTH_UM * 1000)
-    paint.pin("Metal1", "VDD", 0, RAIL_VDD_BOTTOM, width, 4000)
-    paint.pin("Metal1", "VSS", 0, -220, width, RAIL_VSS_TOP)
+    cell.rail_pins()

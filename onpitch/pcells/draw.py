@@ -19,6 +19,12 @@ def rule_nm(name: str) -> int:
     return nm(kit.rule(name))
 
 
+def via1_landing() -> tuple[int, int]:
+    """The Metal1 that a Via1 from the router needs, narrow side and long side, in nm."""
+    cut = rule_nm("V1_a")
+    return cut + 2 * rule_nm("V1_c"), cut + 2 * rule_nm("V1_c1")
+
+
 def snap_nm(value_nm: float) -> int:
     """Nearest point of the template grid."""
     step = nm(spec.current().grid)
@@ -64,6 +70,27 @@ class Painter:
         if label:
             self.label(name, text, snap_nm((x1 + x2) / 2), snap_nm((y1 + y2) / 2))
 
+    def vertical(self, x: int, y1: int, y2: int, width: int | None = None) -> db.Box:
+        """A Metal1 wire centred on x, of the kit's least width unless given."""
+        width = width or rule_nm("M1_a")
+        return self.box("Metal1", x - width // 2, y1, x + width // 2, y2)
+
+    def track(self, track: tuple[int, int], x1: int, x2: int) -> db.Box:
+        """A Metal1 wire along a horizontal track given as (bottom, top)."""
+        return self.box("Metal1", x1, track[0], x2, track[1])
+
+    def gate_pad(self, x: int, y: int) -> None:
+        """A GatPoly pad with one Cont, landed by the caller."""
+        pad = rule_nm("Cnt_a") + 2 * rule_nm("Cnt_d")
+        self.centred("GatPoly", x, y, pad, pad)
+        self.cont(x, y)
+
+    def gate_contact(self, x: int, track: tuple[int, int]) -> None:
+        """A gate pad centred on a track, landed on Metal1 along the track."""
+        self.gate_pad(x, (track[0] + track[1]) // 2)
+        half = rule_nm("Cnt_a") // 2 + rule_nm("M1_c1")
+        self.track(track, x - half, x + half)
+
     def cont(self, x: int, y: int) -> None:
         size = rule_nm("Cnt_a")
         self.centred("Cont", x, y, size, size)
@@ -76,12 +103,3 @@ class Painter:
         self.centred("Metal1", x, y, pad, pad)
         pad2 = size + 2 * rule_nm("Vn_c1")
         self.centred("Metal2", x, y, pad2, pad2)
-
-    def poly_contact(self, x: int, y: int) -> None:
-        """A GatPoly pad with one Cont and its Metal1 landing."""
-        size = rule_nm("Cnt_a")
-        pad = size + 2 * rule_nm("Cnt_d")
-        self.centred("GatPoly", x, y, pad, pad)
-        self.cont(x, y)
-        landing = size + 2 * rule_nm("M1_c1")
-        self.centred("Metal1", x, y, landing, landing)

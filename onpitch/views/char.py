@@ -15,6 +15,8 @@ EXTRACTED = cells.BUILD / "extracted"
 WORK = cells.BUILD / "char"
 OUT = cells.BUILD / "lib"
 LEF_DIR = spec.ROOT / "lef"
+COMMITTED = spec.ROOT / "lib"
+KIT_PREFIX = "sg13g2_"
 
 KIT_CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 MIDDLE = 3
@@ -151,7 +153,52 @@ def lef_area(name: str, folder: Path = LEF_DIR) -> float:
     return round(float(found.group(1)) * float(found.group(2)), 6)
 
 
+def is_kit_cell(name: str) -> bool:
+    return name.startswith(KIT_PREFIX)
+
+
+def kit_plan(name: str, extracted: Path | None = None) -> Plan:
+    """A kit cell, with its pin directions, logic and area from the kit's typical Liberty."""
+    try:
+        path = kit_liberty(corners.typical())
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
+    try:
+        found = libparse.read(path).child("cell", name)
+        area = float(found.attributes["area"])
+    except libparse.LibertyError as error:
+        raise CharError(f"{name}: {error}") from None
+    except (KeyError, ValueError):
+        raise CharError(f"{name}: {path.name} gives no numeric area") from None
+    directions = {pin.name: pin.attributes.get("direction") for pin in found.children("pin")}
+
+    netlist = (extracted or EXTRACTED) / f"{name}.spice"
+    ports = netlist_ports(name, netlist)
+    signals = [port for port in ports if port not in cells.SUPPLIES]
+    if sorted(signals) != sorted(directions):
+        raise CharError(f"{name}: extracted netlist ports {' '.join(signals)} are not the pins "
+                        f"{' '.join(directions)} of {path.name}")
+    inputs = tuple(port for port in signals if directions[port] == "input")
+    outputs = tuple(port for port in signals if directions[port] == "output")
+    others = set(signals) - set(inputs) - set(outputs)
+    if others:
+        raise CharError(f"{name}: pins {', '.join(sorted(others))} of {path.name} are no input or output")
+
+    functions = []
+    for output in outputs:
+        text = found.child("pin", output).attributes.get("function")
+        if not isinstance(text, str):
+            raise CharError(f"{name}: {path.name} gives pin {output} no function")
+        try:
+            functions.append(logic.parse(output, text, inputs))
+        except logic.LogicError as error:
+            raise CharError(f"{name}: {error}") from None
+    return Plan(name, netlist, ports, inputs, outputs, tuple(functions), area, {}, None)
+
+
 def plan(name: str, extracted: Path | None = None) -> Plan:
+    if is_kit_cell(name):
+        return kit_plan(name, extracted)
     try:
         schematic = cells.read_schematic(cells.schematic_path(name), name)
         functions = tuple(cells.functions(name))
@@ -533,7 +580,8 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict) ->
             slew = {edge: [result.slews[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             energy = {edge: [result.energy * 1e12 for result in runs[edge]] for edge in runs}
             loads = [load for _, load in grid.points()]
-            # The load's own C V^2 is drawn from VDD as the output rises, and is no internal energy.
+            # The load's own C V^2 is no internal energy. A pass cell's inputs charge its load, so
+            # its supplies give less than that and its internal energy comes out negative.
             rise_power = [total - load * vdd * vdd for total, load in zip(energy[RISE], loads)]
             timings.append(liberty.Timing(
                 arc.pin, arc.sense, arc.when(), sdf_condition(arc),
@@ -578,6 +626,10 @@ def characterise(names: list[str], out: Path | None = None, workers: int | None 
     out, extracted, work = out or OUT, extracted or EXTRACTED, work or WORK
     if workers is not None and workers < 1:
         raise CharError(f"{workers} workers: give 1 or more")
+    kit_cells = [name for name in names if is_kit_cell(name)]
+    if kit_cells and out.resolve() in (OUT.resolve(), COMMITTED.resolve()):
+        raise CharError(f"{', '.join(kit_cells)}: kit cells go to a folder of their own, such as build/kitlib, "
+                        f"not {out}")
     workers = workers or os.cpu_count() or 1
     corner_list = read_corners()
     plans = [plan(name, extracted) for name in names]

@@ -6,23 +6,27 @@ We build QA decks for pitch-matched adder slices on IHP SG13G2 and prove them on
 
 | command | what it does |
 |---|---|
-| `make` | installs the package into `.venv`, draws every cell, extracts it, writes its views, runs the second review's simulations and signs off the library, then prints the open items |
+| `make` | installs the package into `.venv`, draws, extracts and characterises every cell, writes its views, routes the real block, runs the studies and signs off the library, then prints the open items |
 | `make test` | runs the tests |
 
 `make update-views` copies freshly built views over the committed ones after a change that moves them. The sign-off compares the two on every run.
 
 ## Tools
 
-The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Python 3.11, GNU Make, ngspice, Magic, Netgen and KLayout, and the machine's sign-off command `signoff`. `signoff` runs the kit's DRC, LVS and extraction and judges the views, the benches and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items in `signoff/pending`, and no release is cut while that list holds a row.
+The project needs the kit ihp-sg13g2 under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3.11, GNU Make, ngspice, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys and Icarus Verilog, and the machine's sign-off command `signoff`. `signoff` runs the kit's DRC, LVS and extraction and judges the views, the benches and the routed block. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items in `signoff/pending`, and no release is cut while that list holds a row.
 
 The extraction that every bench and characterisation simulates is the one `signoff extract` writes with Magic. KLayout-PEX, the extractor named for the project, is served only for Python 3.12, so we do not use it.
 
 ## Cells
 
-| cell | circuit | width (sites) |
-|---|---|---|
-| onp_xnor2_1 | static CMOS XNOR2, a NAND2 driving an OAI21 | 8 |
-| onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 |
+| cell | circuit | width (sites) | swing |
+|---|---|---|---|
+| onp_xnor2_1 | static CMOS XNOR2, a NAND2 driving an OAI21 | 8 | full |
+| onp_xor2_1 | static CMOS XOR2, a NOR2 driving an AOI21 | 8 | full |
+| onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 | full |
+| onp_xor2pt3_1 | three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A | 5 | stated, 0.44 V and 0.77 V |
+
+The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
 
@@ -34,6 +38,7 @@ Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells
 | `cells/NAME/` | each cell's generator `layout.py` and its schematic `NAME.cdl` |
 | `spec/` | the specification and the template |
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
-| `lef/`, `results/` | committed views and reports, each naming the command that writes it |
+| `lef/`, `lib/`, `verilog/`, `results/` | committed views and reports, each naming the command that writes it |
+| `blocks/dp8/` | the real block's flow configuration, constraints and RTL |
 | `doc/` | the design-review table |
 | `tests/` | the tests, `cases/` for inputs we write and `fixtures/` for files from elsewhere |
