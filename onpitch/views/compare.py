@@ -468,7 +468,7 @@ def reduced_swing(name: str, energy: float) -> str:
         "swing rather than of the supply, so they do not compare one to one with the full-swing cells', and "
         "neither do its leakage and internal energy.",
         "Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current "
-        "of any state in which its devices fight, which results/xor3t.md measures.",
+        "of any state in which its devices fight, which the report Threshold drop of onp_xor2pt3_1 measures.",
     ]
     if energy < 0:
         sentences.append("Its internal energy comes out negative, because the characteriser books only the energy "

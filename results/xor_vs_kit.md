@@ -34,7 +34,7 @@ Our cells' figures come from build/lib/onpitch_tt_1p20V_25C.lib, written by `onp
 
 At tt we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.38 times its worst delay, 0.885 times its internal energy and 0.861 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.35 times its worst delay, 0.868 times its internal energy and 0.864 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.848 times its worst delay, 0.938 times its internal energy and 1.07 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1 and 1.52 times its worst delay.
 
-onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight, which results/xor3t.md measures. Its internal energy comes out negative, because the characteriser books only the energy drawn from VDD and takes the load's full C VDD^2 off each rise, while this cell charges its output from its inputs and to less than VDD.
+onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight, which the report Threshold drop of onp_xor2pt3_1 measures. Its internal energy comes out negative, because the characteriser books only the energy drawn from VDD and takes the load's full C VDD^2 off each rise, while this cell charges its output from its inputs and to less than VDD.
 
 ### ss, 1.08 V and 125 C
 
@@ -51,7 +51,7 @@ Our cells' figures come from build/lib/onpitch_ss_1p08V_125C.lib, written by `on
 
 At ss we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.41 times its worst delay, 0.884 times its internal energy and 0.772 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.34 times its worst delay, 0.868 times its internal energy and 0.770 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.846 times its worst delay, 0.913 times its internal energy and 1.24 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1 and 1.89 times its worst delay.
 
-onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight, which results/xor3t.md measures. Its internal energy comes out negative, because the characteriser books only the energy drawn from VDD and takes the load's full C VDD^2 off each rise, while this cell charges its output from its inputs and to less than VDD.
+onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight, which the report Threshold drop of onp_xor2pt3_1 measures. Its internal energy comes out negative, because the characteriser books only the energy drawn from VDD and takes the load's full C VDD^2 off each rise, while this cell charges its output from its inputs and to less than VDD.
 
 ## Our characterisation against the kit's Liberty
 
