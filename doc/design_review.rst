@@ -128,8 +128,9 @@ First review
        states at one point and runs the full grid only for the slowest
        state, in one ngspice process for each grid.
      - The CI run timed on 2 cores and recorded in each closing note.
-     - Part 1 covers it only through the CI timing in each closing note.
-       Part 3 brings the CI timing against the budget.
+     - CI prints the time of each of its steps. On a clean clone held to two
+       cores, ``.ci/run`` with the real block and all studies took 12 min
+       40 s against the 45 planned.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's

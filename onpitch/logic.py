@@ -4,6 +4,8 @@ import itertools
 import re
 from dataclasses import dataclass
 
+from onpitch.tokens import Tokens
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()])|(\S))")
 
 
@@ -20,23 +22,15 @@ def tokens(text: str) -> list[str]:
     return found
 
 
-class Parser:
+class Parser(Tokens):
     """Precedence from low to high: | then ^ then & then !."""
 
     def __init__(self, text: str):
+        super().__init__(tokens(text))
         self.text = text
-        self.items = tokens(text)
-        self.position = 0
 
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self, expected=None):
-        item = self.peek()
-        if item is None or (expected and item != expected):
-            raise LogicError(f"function {self.text!r}: expected {expected or 'more'} at the end")
-        self.position += 1
-        return item
+    def unexpected(self, item, expected) -> Exception:
+        return LogicError(f"function {self.text!r}: expected {expected or 'more'} at the end")
 
     def parse(self):
         tree = self.either()

@@ -4,6 +4,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from onpitch.tokens import Tokens
+
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
 
 
@@ -60,22 +62,14 @@ def tokens(text: str) -> list[str]:
     return found
 
 
-class Reader:
+class Reader(Tokens):
     def __init__(self, text: str):
-        self.items = tokens(text)
-        self.position = 0
+        super().__init__(tokens(text))
 
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def take(self, expected=None):
-        item = self.peek()
+    def unexpected(self, item, expected) -> Exception:
         if item is None:
-            raise LibertyError(f"file ends where {expected or 'more'} was expected")
-        if expected is not None and item != expected:
-            raise LibertyError(f"{expected!r} expected, {item!r} found (token {self.position})")
-        self.position += 1
-        return item
+            return LibertyError(f"file ends where {expected or 'more'} was expected")
+        return LibertyError(f"{expected!r} expected, {item!r} found (token {self.position})")
 
     def arguments(self) -> list[str]:
         self.take("(")
