@@ -129,8 +129,9 @@ First review
        state, in one ngspice process for each grid.
      - The CI run timed on 2 cores and recorded in each closing note.
      - CI prints the time of each of its steps. On a clean clone held to two
-       cores, ``.ci/run`` with the real block and all studies took 12 min
-       40 s against the 45 planned.
+       cores, ``.ci/run`` with the real block and all studies took between
+       11.5 and 13 minutes in the runs that closed parts 1 to 4, against the
+       45 planned.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's
