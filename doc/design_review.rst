@@ -236,5 +236,7 @@ into that part's row of the pending list.
        out_of_band, whatever level it holds, and the sweep still reports its
        levels.
      - Case 4 of ``onpitch review`` at tt and ss. An ERC case with this NAND2
-       must report out_of_band = 1.
-     - Part 4, with the ERC.
+       must flag the node, and the sweep's counting must put it in
+       out_of_band.
+     - Covered by the ERC case of the floating NAND2 output and by the sweep's
+       counting test, which holds a floating node with a good level.
