@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from onpitch import kit
 from onpitch.spec import ROOT
 
 LIMITS = ROOT / "signoff" / "slices.limits.toml"
@@ -34,6 +35,11 @@ class Corner:
     @property
     def library(self) -> str:
         return f"onpitch_{self.name}_{self.conditions}"
+
+    def model_lines(self) -> list[str]:
+        """The kit's low-voltage MOS models at this corner, and its temperature, for a deck."""
+        models = kit.root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+        return [f".lib {models} mos_{self.process}", f".temp {self.temp:g}"]
 
     def describe(self) -> str:
         return f"{self.name} is mos_{self.process} at {self.vdd:g} V and {self.temp:g} C"

@@ -55,6 +55,7 @@ class CellBuilder:
               gate_above: int | tuple[int, ...] = 180) -> Stack:
         """A MOS stack with its Activ's lower left corner at (x, y), all lengths in nm."""
         geometry = stack_geometry(x, y, device, w_um, fingers, pattern, spans)
+        check_row(geometry)
         below = finger_ends(gate_below, fingers)
         above = finger_ends(gate_above, fingers)
         if min(below + above) < rule_nm("Gat_c"):
@@ -92,3 +93,12 @@ def geometry_spans(stack: Stack) -> list[int]:
         edges += [left, left + stack.length]
     edges.append(stack.right)
     return [edges[index + 1] - edges[index] for index in range(0, len(edges), 2)]
+
+
+def check_row(stack: Stack) -> None:
+    """A stack stays inside its device row of the template."""
+    rows = spec.current().template["devices"]
+    kind = "nmos" if stack.device.endswith("nmos") else "pmos"
+    bottom, top = round(rows[f"{kind}_bottom_um"] * 1000), round(rows[f"{kind}_top_um"] * 1000)
+    if stack.y < bottom or stack.top > top:
+        raise DrawError(f"{stack.device} from {stack.y} to {stack.top} nm leaves its row, {bottom} to {top} nm")

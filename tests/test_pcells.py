@@ -37,9 +37,14 @@ def off_grid_points(builder: CellBuilder) -> list:
     return points
 
 
+def row_bottom(device: str) -> int:
+    kind = "nmos" if device.endswith("nmos") else "pmos"
+    return round(spec.current().template["devices"][f"{kind}_bottom_um"] * 1000)
+
+
 def drawn_stack(device: str, fingers: int) -> tuple[CellBuilder, object]:
     builder = CellBuilder(f"stack_{device}_{fingers}")
-    geometry = builder.stack(0, 0, device, 0.74, fingers, "c" * (fingers + 1))
+    geometry = builder.stack(0, row_bottom(device), device, 0.74, fingers, "c" * (fingers + 1))
     return builder, geometry
 
 
@@ -82,7 +87,7 @@ def test_stack_on_grid(device, fingers):
 
 def test_stack_without_contacts():
     builder = CellBuilder("stack")
-    builder.stack(0, 0, "sg13_lv_pmos", 0.2, 1, "oo")
+    builder.stack(0, row_bottom("sg13_lv_pmos"), "sg13_lv_pmos", 0.2, 1, "oo")
     activ = region(builder, "Activ")
     assert activ.count() == 1
     assert region(builder, "GatPoly").count() == 1
@@ -176,3 +181,16 @@ def test_library_registered():
     library = db.Library.library_by_name(LIBRARY_NAME)
     assert library is not None
     assert sorted(library.layout().pcell_names()) == ["MosStack", "Ntap1", "Ptap1", "RowFrame"]
+
+
+@pytest.mark.parametrize("device, y, w_um, fits", [
+    ("sg13_lv_nmos", 500, 0.90, True), ("sg13_lv_nmos", 495, 0.50, False), ("sg13_lv_nmos", 500, 0.905, False),
+    ("sg13_lv_pmos", 2100, 1.15, True), ("sg13_lv_pmos", 2095, 0.50, False), ("sg13_lv_pmos", 2100, 1.155, False),
+])
+def test_stacks_stay_inside_their_template_row(device, y, w_um, fits):
+    builder = CellBuilder("rows")
+    if fits:
+        builder.stack(0, y, device, w_um)
+    else:
+        with pytest.raises(DrawError, match="leaves its row"):
+            builder.stack(0, y, device, w_um)

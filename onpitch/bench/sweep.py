@@ -182,6 +182,16 @@ def brings_inverter(text: str, driver: str) -> bool:
     return bool(re.search(rf"(?im)^\s*\.subckt\s+{re.escape(driver)}\s|sg13g2_stdcell\.spice", text))
 
 
+def kit_cells(text: str) -> Path | None:
+    """The kit's cell netlists, unless the header or netlist already brings the driver."""
+    if brings_inverter(text, spec.current()["stimulus"]["driver"]):
+        return None
+    path = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+    return path
+
+
 def stimulus_points(periods: list[Period], position: int, vdd: float, ramp: float) -> list[tuple[float, float]]:
     """Corners of the ramp that feeds one driver, the complement of the bit at the cell's pin."""
     level = (1 - periods[0].previous[position]) * vdd
@@ -338,11 +348,7 @@ def simulate(name: str, conditions: Conditions) -> Result:
     header_text = conditions.header.read_text(errors="replace") if conditions.header.is_file() else ""
     if not header_text:
         raise SweepError(f"header {conditions.header} is missing or empty")
-    inverter = None
-    if not brings_inverter(header_text + text, stimulus["driver"]):
-        inverter = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
-        if not inverter.is_file():
-            raise SweepError(f"{inverter} is missing")
+    inverter = kit_cells(header_text + text)
     folder = conditions.folder
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
@@ -457,12 +463,9 @@ def write_report(result: Result) -> Path:
 # Conditions inside and outside signoff
 
 def own_header(corner: corners.Corner, folder: Path) -> Path:
-    models = kit.root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-    if not models.is_file():
-        raise SweepError(f"{models} is missing")
     path = folder / "header.spice"
-    path.write_text(f"* {corner.describe()}\n.lib {models} mos_{corner.process}\n"
-                    f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+    lines = [f"* {corner.describe()}", *corner.model_lines(), f".param vdd={corner.vdd:g}"]
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 

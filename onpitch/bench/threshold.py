@@ -2,13 +2,14 @@
 
 import json
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, spec
 from onpitch.bench import sweep
+from onpitch.decks import erc
+from onpitch.report import shown, table
 from onpitch.spice import ngspice
 from onpitch.spice.measure import FALL
 
@@ -125,15 +126,13 @@ def devices(path: Path | None = None) -> dict[str, Device]:
     path = path or cells.schematic_path(CELL)
     if not path.is_file():
         raise ThresholdError(f"schematic {path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("M"):
-            continue
-        sizes = {key.upper(): float(value) for key, value in re.findall(r"(?i)\b([wl])=([\d.]+)u\b", line)}
-        if len(words) < 6 or set(sizes) != {"W", "L"}:
-            raise ThresholdError(f"{path.name}: {words[0]} has no model, W and L in um")
-        found[words[0].upper()] = Device(words[0].upper(), words[5], sizes["W"], sizes["L"])
+    try:
+        netlist = erc.read_netlist(path.read_text(), CELL)
+    except erc.ErcError as error:
+        raise ThresholdError(str(error)) from None
+    found = {device.name.upper(): Device(device.name.upper(), device.model, round(device.width * 1e6, 6),
+                                         round(device.length * 1e6, 6))
+             for device in netlist.devices}
     if PASS_DEVICE not in found:
         raise ThresholdError(f"{path.name} has no {PASS_DEVICE}")
     return found
@@ -337,10 +336,7 @@ def run_corner(corner: corners.Corner, width: float, length: float) -> Outcome:
     netlist = sweep.EXTRACTED / f"{CELL}.spice"
     if not netlist.is_file():
         raise ThresholdError(f"netlist {netlist} is missing (make extract)")
-    inverter = None
-    stimulus = spec.current()["stimulus"]
-    if not sweep.brings_inverter(header.read_text() + netlist.read_text(), stimulus["driver"]):
-        inverter = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    inverter = sweep.kit_cells(header.read_text() + netlist.read_text())
     fight = folder / FIGHT_DECK
     fight.write_text(fight_deck(corner, header, netlist, inverter))
     dc = ngspice.run(fight, folder, expected=["fight_current", "fight_high", "fight_pin"])
@@ -356,18 +352,6 @@ def outward(low: float, high: float, step: float = ROUNDING) -> tuple[float, flo
     up = math.ceil(low / step - 1e-6) * step
     down = math.floor(high / step + 1e-6) * step
     return round(up, 6), round(down, 6)
-
-
-def relative(path: Path) -> str:
-    try:
-        return str(Path(path).resolve().relative_to(spec.ROOT))
-    except ValueError:
-        return Path(path).name
-
-
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
-            *("| " + " | ".join(row) + " |" for row in rows), ""]
 
 
 def pair(vector: str) -> str:
@@ -427,7 +411,7 @@ def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[f
     ]
     rows = []
     for outcome in outcomes:
-        levels, run = outcome.levels, relative(outcome.levels.path)
+        levels, run = outcome.levels, shown(outcome.levels.path)
         rows += [
             [outcome.corner.name, f"Y at (0,0), highest, from {pair(levels.low_from)}", f"{levels.low:.3f}", "V", run],
             [outcome.corner.name, f"Y at (1,0), lowest, from {pair(levels.high_from)}", f"{levels.high:.3f}", "V", run],
@@ -496,12 +480,12 @@ def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[f
     lines += ["## Calculation against measurement", ""]
     rows = []
     for outcome in outcomes:
-        name, deck = outcome.corner.name, relative(outcome.threshold_deck)
+        name, deck = outcome.corner.name, shown(outcome.threshold_deck)
         rows += [
             [name, "Vt0", f"{outcome.fit.vt0:.4f}", "V", deck],
             [name, "gamma", f"{outcome.fit.gamma:.4f}", "V^0.5", deck],
             [name, "low level, hand calculation", f"{outcome.computed:.3f}", "V", f"fit of {deck}"],
-            [name, "low level, measured", f"{outcome.levels.low:.3f}", "V", relative(outcome.levels.path)],
+            [name, "low level, measured", f"{outcome.levels.low:.3f}", "V", shown(outcome.levels.path)],
             [name, f"{PASS_DEVICE} current at the measured low level", f"{outcome.pass_current * 1e9:.1f}", "nA",
              deck],
         ]
@@ -541,7 +525,7 @@ def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[f
     ]
     rows = []
     for outcome in outcomes:
-        name, run = outcome.corner.name, relative(outcome.fight_deck)
+        name, run = outcome.corner.name, shown(outcome.fight_deck)
         rows += [
             [name, "current into A", f"{outcome.fight_current * 1e6:.2f}", "uA", run],
             [name, f"energy per {period_ns:g} ns period", f"{outcome.fight_energy * 1e15:.1f}", "fJ", run],
@@ -585,7 +569,7 @@ def main(path: Path = RESULT) -> int:
             kit.KitError, spec.SpecError, OSError) as error:
         print(f"xor3t: {error}", file=sys.stderr)
         return 2
-    print(f"wrote {relative(path)}")
+    print(f"wrote {shown(path)}")
     return 0
 
 

@@ -32,6 +32,10 @@ class Device:
     width: float
     length: float
 
+    @property
+    def model(self) -> str:
+        return next(model for model, kind in KINDS.items() if kind == self.kind)
+
 
 @dataclass
 class Netlist:

@@ -296,9 +296,8 @@ def values(numbers) -> str:
 def deck_head(plan: Plan, corner: corners.Corner, title: str) -> list[str]:
     return [
         title,
-        f".lib $PDK_ROOT/{kit.KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner.process}",
+        *corner.model_lines(),
         f'.include "{plan.netlist.resolve()}"',
-        f".temp {corner.temp:g}",
         OPTIONS,
         f"vsupply_vdd {node('VDD')} 0 {corner.vdd:g}",
         f"vsupply_vss {node('VSS')} 0 0",

@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import os
 import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
+from onpitch.report import shown, table
 from onpitch.views import char, libparse
 
 OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1")
@@ -108,23 +108,17 @@ class Matching:
 # Reading Liberty
 
 def read_library(path: Path) -> libparse.Group:
-    if not path.is_file():
-        raise CompareError(f"Liberty {path} is missing")
     try:
-        return libparse.parse(path.read_text())
+        return libparse.read(path)
     except libparse.LibertyError as error:
-        raise CompareError(f"{path}: {error}") from None
+        raise CompareError(str(error)) from None
 
 
 def read_table(group: libparse.Group, where: str) -> Table:
     try:
-        transitions, loads = group.floats("index_1"), group.floats("index_2")
-        values = group.floats("values")
+        transitions, loads, values = group.grid()
     except libparse.LibertyError as error:
         raise CompareError(f"{where}: {error}") from None
-    if len(values) != len(transitions) * len(loads):
-        raise CompareError(f"{where}: {group.kind} holds {len(values)} values for "
-                           f"{len(transitions)} by {len(loads)} points")
     return Table(tuple(transitions), tuple(loads), tuple(values))
 
 
@@ -299,23 +293,6 @@ def signed_percent(value: float) -> str:
 def direction(value: float) -> str:
     text = percent(value)
     return "even" if text == "0" else "fast" if value < 0 else "slow"
-
-
-def shown(path: Path) -> str:
-    """A path as a committed file may name it, relative to the project or to $PDK_ROOT."""
-    path = Path(path).resolve()
-    bases = [(spec.ROOT.resolve(), "")]
-    if os.environ.get("PDK_ROOT"):
-        bases.append((Path(os.environ["PDK_ROOT"]).resolve(), "$PDK_ROOT/"))
-    for base, prefix in bases:
-        if path.is_relative_to(base):
-            return prefix + str(path.relative_to(base))
-    return path.name
-
-
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header),
-            *("| " + " | ".join(row) + " |" for row in rows), ""]
 
 
 def conditions(corner: corners.Corner) -> str:

@@ -33,6 +33,14 @@ class Group:
     def name(self) -> str:
         return self.arguments[0] if self.arguments else ""
 
+    def grid(self) -> tuple[list[float], list[float], list[float]]:
+        """A table's index_1, index_2 and values, whose count must fill the grid."""
+        first, second, values = self.floats("index_1"), self.floats("index_2"), self.floats("values")
+        if len(values) != len(first) * len(second):
+            raise LibertyError(f"{self.kind} {self.name}: {len(values)} values for {len(first)} by "
+                               f"{len(second)} points")
+        return first, second, values
+
     def floats(self, attribute: str) -> list[float]:
         """A table's values or an index, as one flat list."""
         value = self.attributes.get(attribute)

@@ -31,11 +31,10 @@ def delays(cell: libparse.Group, output: str) -> dict[tuple[str, str], tuple[flo
             raise VerilogError(f"{cell.name}: a timing group of {output} has no related_pin or when")
         values = []
         for table_kind in ("cell_rise", "cell_fall"):
-            table = timing.child(table_kind)
-            first, second = table.floats("index_1"), table.floats("index_2")
-            grid = table.floats("values")
-            if len(grid) != len(first) * len(second):
-                raise VerilogError(f"{cell.name}: {table_kind} of {related} has {len(grid)} values")
+            try:
+                first, second, grid = timing.child(table_kind).grid()
+            except libparse.LibertyError as error:
+                raise VerilogError(f"{cell.name}: {table_kind} of {related}: {error}") from None
             values.append(grid[MIDDLE * len(second) + MIDDLE])
         found[(related, when)] = (*values, first[MIDDLE], second[MIDDLE])
     return found
