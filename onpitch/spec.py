@@ -31,6 +31,7 @@ SPEC_KEYS = {
         "load_wire_ff": NUMBER, "delay_pct": NUMBER, "slew_pct": list,
     },
     "energy": {"all_pairs_max_inputs": int, "sample_transitions": int, "sample_seed": int},
+    "liberty": {"pass_max_capacitance_ff": NUMBER},
     "array": {"period_ns": NUMBER, "operands": int, "seed": int},
 }
 
