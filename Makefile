@@ -79,21 +79,21 @@ xor3t: build/xor3t/xor3t.md
 build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
 	$(PYTHON) -m onpitch.bench.threshold $@
 
-# Our XOR cells against the kit's, characterised the same way
-
-KIT_CELLS := sg13g2_xor2_1 sg13g2_xnor2_1
+# Our row cells against the kit's, characterised the same way
 
 compare: build/compare/xor_vs_kit.md
 
 build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
-	signoff extract $(CONFIG) $(KIT_CELLS)
-	$(ONPITCH) char --out build/kitlib $(KIT_CELLS)
+	kit_cells="$$($(PYTHON) -m onpitch.views.compare --kit-cells)"; \
+	signoff extract $(CONFIG) $$kit_cells; \
+	$(ONPITCH) char --out build/kitlib $$kit_cells
 	$(PYTHON) -m onpitch.views.compare --out $@
 
 # Real block, which the flow rebuilds from an empty folder since it does not track our views
 
-block: $(BLOCK)/6_final.odb
+block: $(BLOCK)/6_final.odb | venv
 	$(PYTHON_BASE) blocks/dp8/row_cells.py $(CONFIG) $(BLOCK)/6_final.v
+	$(ONPITCH) erc --block $(BLOCK)/6_final.v
 
 $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) $(CONFIG) $(CELLS:%=lef/%.lef) $(GDS) $(LIBERTY)
 	rm -rf $(BLOCK)

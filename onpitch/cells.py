@@ -1,6 +1,7 @@
 """The library's cells: their generators, schematics and built files."""
 
 import importlib.util
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -49,33 +50,78 @@ def cell_names(config: Path = CONFIG) -> list[str]:
     return names
 
 
-def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[float, float]]:
-    """Each reduced-swing output's highest 0 and lowest 1 in volts, from its [[cell]] levels."""
+RELATIVE = re.compile(r"^\s*vdd\s*-\s*(\d+(?:\.\d*)?|\.\d+)\s*$")
+
+
+@dataclass(frozen=True)
+class Level:
+    """A stated level in volts, or below the corner's vdd by that much where it is relative."""
+
+    volts: float
+    relative: bool = False
+
+    def at(self, vdd: float) -> float:
+        return vdd - self.volts if self.relative else self.volts
+
+    def __str__(self) -> str:
+        return f"vdd - {self.volts:g}" if self.relative else f"{self.volts:g}"
+
+    def outward(self, readings: list[tuple[float, float]], zero: bool, step: float = 0.01) -> "Level":
+        """The level of this form that holds every (vdd, volts) reading, rounded outward to step.
+
+        A highest 0 rounds up and a lowest 1 down, so a relative one's drop below vdd rounds the other way."""
+        if not readings:
+            raise CellError("no reading to state a level from")
+        # A guard of a millionth of a step keeps a value already on the grid where it is
+        if self.relative:
+            drops = [vdd - volts for vdd, volts in readings]
+            drop = math.floor(min(drops) / step + 1e-6) if zero else math.ceil(max(drops) / step - 1e-6)
+            return Level(round(drop * step, 6), True)
+        values = [volts for _, volts in readings]
+        level = math.ceil(max(values) / step - 1e-6) if zero else math.floor(min(values) / step + 1e-6)
+        return Level(round(level * step, 6))
+
+
+def read_level(value) -> Level | None:
+    if isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0:
+        return Level(float(value))
+    if isinstance(value, str):
+        match = RELATIVE.match(value)
+        if match:
+            return Level(float(match.group(1)), True)
+    return None
+
+
+def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[Level, Level]]:
+    """Each reduced-swing output's highest 0 and lowest 1, from its [[cell]] levels."""
     data = tomllib.loads(config.read_text())
     found = {}
     for entry in data.get("cell", []):
         if entry.get("name") != name:
             continue
         for pin, pair in entry.get("levels", {}).items():
-            if (not isinstance(pair, list) or len(pair) != 2
-                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in pair)
-                    or not 0 < pair[0] < pair[1]):
-                raise CellError(f"{config.name}: levels of {name} pin {pin} must be [highest 0, lowest 1] in volts")
-            found[pin] = (float(pair[0]), float(pair[1]))
+            levels = [read_level(value) for value in pair] if isinstance(pair, list) and len(pair) == 2 else [None]
+            if None in levels:
+                raise CellError(f"{config.name}: levels of {name} pin {pin} must be [highest 0, lowest 1], "
+                                f"each in volts or as \"vdd - volts\"")
+            found[pin] = tuple(levels)
     return found
 
 
-def stated_bound_problems(pin: str, pair: tuple[float, float], vdd: float) -> list[str]:
+def stated_bound_problems(pin: str, pair: tuple[Level, Level], vdd: float) -> list[str]:
     """Where a stated swing leaves the bound in which a kit inverter still reads it."""
     from onpitch import spec
 
     levels = spec.current()["levels"]
     highest_zero, lowest_one = levels["stated_vol_max"] * vdd, levels["stated_voh_min"] * vdd
+    low, high = (level if isinstance(level, Level) else Level(level) for level in pair)
     problems = []
-    if pair[0] > highest_zero + 1e-12:
-        problems.append(f"{pin}: highest 0 of {pair[0]:g} V is above {highest_zero:.4g} V at {vdd:g} V")
-    if pair[1] < lowest_one - 1e-12:
-        problems.append(f"{pin}: lowest 1 of {pair[1]:g} V is below {lowest_one:.4g} V at {vdd:g} V")
+    if not 0 < low.at(vdd) < high.at(vdd):
+        problems.append(f"{pin}: highest 0 of {low} and lowest 1 of {high} are not in order at {vdd:g} V")
+    if low.at(vdd) > highest_zero + 1e-12:
+        problems.append(f"{pin}: highest 0 of {low} V is above {highest_zero:.4g} V at {vdd:g} V")
+    if high.at(vdd) < lowest_one - 1e-12:
+        problems.append(f"{pin}: lowest 1 of {high} V is below {lowest_one:.4g} V at {vdd:g} V")
     return problems
 
 
@@ -162,6 +208,20 @@ def functions(name: str):
         return [logic.parse(output, declared[output], tuple(schematic.inputs)) for output in schematic.outputs]
     except logic.LogicError as error:
         raise CellError(f"{name}: {error}") from None
+
+
+def full_swing_inputs(name: str) -> tuple[str, ...]:
+    """The inputs a cell's generator declares to need full swing, checked against its schematic."""
+    declared = getattr(load_generator(name), "FULL_SWING_INPUTS", None)
+    if not isinstance(declared, tuple) or not all(isinstance(pin, str) for pin in declared):
+        raise CellError(f"cells/{name}/layout.py declares no FULL_SWING_INPUTS tuple of pin names")
+    inputs = read_schematic(schematic_path(name), name).inputs
+    strangers = [pin for pin in declared if pin not in inputs]
+    if strangers:
+        raise CellError(f"{name}: FULL_SWING_INPUTS names {', '.join(strangers)}, the inputs are {inputs}")
+    if len(set(declared)) != len(declared):
+        raise CellError(f"{name}: FULL_SWING_INPUTS names a pin twice")
+    return declared
 
 
 def build_layout(name: str):

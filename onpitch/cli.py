@@ -52,6 +52,10 @@ def command_verilog(arguments) -> int:
 def command_erc(arguments) -> int:
     from onpitch.decks import erc
 
+    if arguments.block:
+        return command_erc_block(arguments)
+    if not arguments.cell:
+        raise ErcError("give a cell, or a block's netlist with --block")
     netlist = Path(arguments.netlist) if arguments.netlist else None
     schematic = Path(arguments.schematic) if arguments.schematic else None
     report = erc.check_cell(arguments.cell, netlist, schematic)
@@ -61,6 +65,22 @@ def command_erc(arguments) -> int:
     print(f"{report.cell}: {len(report.flags)} of {len(report.gate_nodes)} gate-feeding nodes flagged, "
           f"report {path}")
     return 1 if report.flags else 0
+
+
+def command_erc_block(arguments) -> int:
+    from onpitch.decks import crossing
+
+    if arguments.cell or arguments.netlist or arguments.schematic:
+        raise ErcError("--block reads a block's netlist alone, without a cell, --netlist or --schematic")
+    report = crossing.check_block(Path(arguments.block))
+    path = crossing.write_report(report, Path(arguments.out))
+    for finding in report.findings:
+        print(f"{crossing.RULE} {finding.driver.net}: {finding.message}")
+    joins = len(report.findings)
+    print(f"{report.block.name}: {joins} {'join' if joins == 1 else 'joins'} of a stated-swing output to a full-swing "
+          f"input, over {report.stated_outputs} stated-swing outputs, {report.full_swing_inputs} full-swing inputs and "
+          f"{report.nets} nets, report {path}")
+    return 1 if report.findings else 0
 
 
 def command_sweep(arguments) -> int:
@@ -102,8 +122,11 @@ def main(argv=None) -> int:
     model.add_argument("--out", default="build/verilog", help="folder for the models (default: build/verilog)")
     model.set_defaults(handler=command_verilog)
 
-    check = commands.add_parser("erc", help="degraded-level ERC of one cell's extracted netlist")
-    check.add_argument("cell")
+    check = commands.add_parser("erc", help="degraded-level ERC of one cell's extracted netlist, or across the "
+                                "cells of a block")
+    check.add_argument("cell", nargs="?")
+    check.add_argument("--block", metavar="NETLIST", help="a block's Verilog (.v) or an array's CDL (.cdl, .sp, "
+                       ".spice), whose nets must not join a stated-swing output to a full-swing input")
     check.add_argument("--netlist", help="netlist to read (default: build/extracted/CELL.spice)")
     check.add_argument("--schematic", help="schematic with *.PININFO (default: cells/CELL/CELL.cdl)")
     check.add_argument("--out", default="build/reports/erc", help="folder for the JSON report")

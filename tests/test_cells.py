@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from onpitch import cells, kit, spec
+from onpitch.decks import erc
 
 NAMES = cells.cell_names()
 
@@ -70,16 +71,19 @@ def test_gates_are_kit_length(built):
         assert polygon.bbox().width() == length, f"{name}: gate at {polygon.bbox()} is not {length} nm long"
 
 
-def test_gate_count_and_kinds_match_the_schematic(built):
+def test_gate_widths_and_kinds_match_the_schematic(built):
+    # A wide device is drawn as fingers, so compare the summed gate width of each kind
     name, layout, cell = built
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     pmos = gates & region(layout, cell, "pSD") & region(layout, cell, "NWell")
     nmos = gates - region(layout, cell, "pSD") - region(layout, cell, "NWell")
-    text = cells.schematic_path(name).read_text()
-    devices = re.findall(r"^M\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)
-    assert set(devices) <= set(spec.current()["template"]["devices"])
-    assert pmos.count() == devices.count("sg13_lv_pmos")
-    assert nmos.count() == devices.count("sg13_lv_nmos")
+    netlist = erc.read_netlist(cells.schematic_path(name).read_text(), name)
+    widths = {}
+    for device in netlist.devices:
+        widths[device.model] = widths.get(device.model, 0) + round(device.width * 1e9)
+    assert set(widths) <= set(spec.current()["template"]["devices"])
+    assert sum(gate.bbox().height() for gate in pmos.each()) == widths.get("sg13_lv_pmos", 0)
+    assert sum(gate.bbox().height() for gate in nmos.each()) == widths.get("sg13_lv_nmos", 0)
     assert pmos.count() + nmos.count() == gates.count()
 
 

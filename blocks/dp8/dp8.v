@@ -66,6 +66,12 @@ module dp8 (
     assign difference_carry[8:1] = (a_q & ~b_q) | (same & difference_carry[7:0]);
     assign difference            = same ^ difference_carry[7:0];
 
+    // Carry out of the sum or the difference from our 2T mux
+    // Its inputs come from kit gates and a flip-flop at full swing, and its output feeds kit gates only.
+    wire carry_selected;
+
+    onp_mux2pt2_1 carry_mux (.D0(sum_carry[8]), .D1(difference_carry[8]), .S(op_q[0]), .Y(carry_selected));
+
     // Result
     reg [7:0] result;
     reg       result_carry;
@@ -73,8 +79,8 @@ module dp8 (
     always @* begin
         result_carry = 1'b0;
         case (op_q)
-            ADD:      {result_carry, result} = {sum_carry[8], sum};
-            SUBTRACT: {result_carry, result} = {difference_carry[8], difference};
+            ADD:      {result_carry, result} = {carry_selected, sum};
+            SUBTRACT: {result_carry, result} = {carry_selected, difference};
             XOR:      result = different;
             default:  result = same;
         endcase

@@ -3,6 +3,7 @@
 from onpitch.pcells.draw import rule_nm, via1_landing
 
 FUNCTIONS = {"Y": "A^B"}
+FULL_SWING_INPUTS = ()
 
 WIDTH_UM = 3.84
 NMOS_W = 0.71

@@ -3,6 +3,7 @@
 from onpitch.pcells.draw import rule_nm, via1_landing
 
 FUNCTIONS = {"Y": "A^B"}
+FULL_SWING_INPUTS = ("A", "B")
 
 WIDTH_UM = 4.80
 NMOS_W = 0.50

@@ -91,6 +91,7 @@ class Result:
     delays: list[dict[str, float]]
     counts: Counts
     flags: dict
+    wires_ff: dict[str, float] = field(default_factory=dict)
     report: Path | None = None
     figures: dict[str, float] = field(default_factory=dict)
 
@@ -213,8 +214,16 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
+def wire_ff(pin: str, pass_outputs: tuple[str, ...]) -> float:
+    """An unbuffered pass output carries the largest load that Liberty allows it, any other the wire's."""
+    if pin in pass_outputs:
+        return spec.current()["liberty"]["pass_max_capacitance_ff"]
+    return spec.current()["stimulus"]["load_wire_ff"]
+
+
 def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tuple[str, ...],
-         periods: list[Period], probes: list[str], conditions: Conditions, inverter: Path | None) -> str:
+         periods: list[Period], probes: list[str], conditions: Conditions, inverter: Path | None,
+         pass_outputs: tuple[str, ...] = ()) -> str:
     stimulus = spec.current()["stimulus"]
     low, high = stimulus["slew_pct"]
     ramp = stimulus["edge_ps"] * 1e-12 * 100 / (high - low)
@@ -236,7 +245,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
     lines.append(f"xdut {' '.join(supplies.get(port, node(port)) for port in ports)} {name}")
     for pin in outputs:
         lines.append(f"xload_{node(pin)} load_{node(pin)} {node(pin)} vdd_loads vss {stimulus['load']}")
-        lines.append(f"cwire_{node(pin)} {node(pin)} vss {stimulus['load_wire_ff']:g}f")
+        lines.append(f"cwire_{node(pin)} {node(pin)} vss {wire_ff(pin, pass_outputs):g}f")
     lines += [
         "",
         ".control",
@@ -353,7 +362,8 @@ def simulate(name: str, conditions: Conditions) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
     path = folder / f"{name}_sweep.sp"
-    path.write_text(deck(name, ports, inputs, outputs, periods, probes, conditions, inverter))
+    pass_outputs = netlist.pass_outputs(inputs, outputs)
+    path.write_text(deck(name, ports, inputs, outputs, periods, probes, conditions, inverter, pass_outputs))
     ngspice.run(path, folder)
     columns = ngspice.read_columns(folder / DATA)
     missing = [column for column in ["time", *probes] if column not in columns]
@@ -403,7 +413,7 @@ def simulate(name: str, conditions: Conditions) -> Result:
         "delay_ps": max(every_delay) * 1e12,
     }
     return Result(name, conditions, inputs, periods, pins, readings, energies, delays, counts, report.flags,
-                  figures=figures)
+                  {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures)
 
 
 # Report
@@ -429,6 +439,7 @@ def report_json(result: Result) -> dict:
         "inputs": list(result.inputs),
         "period_ns": stimulus["period_ns"],
         "edge_ps": stimulus["edge_ps"],
+        "wire_ff": result.wires_ff,
         "bounds_v": {"low_max": levels["vol_max"] * vdd, "high_min": levels["voh_min"] * vdd},
         "settling": {"from": describe(result.periods[0].previous), "to": describe(result.periods[0].vector),
                      "pins_v": result.pins[0]},

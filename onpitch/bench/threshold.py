@@ -39,7 +39,6 @@ SLOPE_WINDOW = 100e-12
 TOLERANCE = 1e-4
 ITERATIONS = 20
 AGREEMENT = 0.050
-ROUNDING = 0.010
 
 
 class ThresholdError(Exception):
@@ -93,6 +92,7 @@ class Levels:
     energy_mean: float
     energy_into_high: list[float]
     energy_others: list[float]
+    wire_ff: float
 
 
 @dataclass(frozen=True)
@@ -222,7 +222,7 @@ def threshold_deck(corner: corners.Corner, header: Path, width: float, length: f
     return "\n".join(lines) + "\n"
 
 
-def fight_deck(corner: corners.Corner, header: Path, netlist: Path, inverter: Path | None) -> str:
+def fight_deck(corner: corners.Corner, header: Path, netlist: Path, inverter: Path | None, wire_ff: float) -> str:
     stimulus = spec.current()["stimulus"]
     driver, load = stimulus["driver"], stimulus["load"]
     vdd = corner.vdd
@@ -243,7 +243,7 @@ def fight_deck(corner: corners.Corner, header: Path, netlist: Path, inverter: Pa
         f"xdriver_b b ramp_b vdd_drivers 0 {driver}",
         f"xdut a b y vdd_cell 0 {CELL}",
         f"xload_y load_y y vdd_loads 0 {load}",
-        f"cwire_y y 0 {stimulus['load_wire_ff']:g}f",
+        f"cwire_y y 0 {wire_ff:g}f",
         "",
         ".control",
         "op",
@@ -270,6 +270,7 @@ def read_levels(path: Path) -> Levels:
         high = [reading for reading in readings if reading["vector"] == HIGH_VECTOR]
         totals = [(transition["to"], transition["energy_fj"]["total"]) for transition in report["transitions"]]
         corner, vdd, mean = report["corner"], float(report["vdd"]), float(report["figures"]["energy_fj"])
+        wire = float(report["wire_ff"][OUTPUT])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise ThresholdError(f"sweep report {path} is not readable: {error}") from None
     if report.get("cell") != CELL:
@@ -282,7 +283,7 @@ def read_levels(path: Path) -> Levels:
     return Levels(path, corner, vdd, highest["volts"], highest["from"], lowest["volts"], lowest["from"],
                   weakest["volts"], weakest["from"], mean,
                   [total for to, total in totals if to == HIGH_VECTOR],
-                  [total for to, total in totals if to != HIGH_VECTOR])
+                  [total for to, total in totals if to != HIGH_VECTOR], wire)
 
 
 def creep(result: sweep.Result, previous: str, level: float) -> tuple[float | None, float]:
@@ -338,7 +339,7 @@ def run_corner(corner: corners.Corner, width: float, length: float) -> Outcome:
         raise ThresholdError(f"netlist {netlist} is missing (make extract)")
     inverter = sweep.kit_cells(header.read_text() + netlist.read_text())
     fight = folder / FIGHT_DECK
-    fight.write_text(fight_deck(corner, header, netlist, inverter))
+    fight.write_text(fight_deck(corner, header, netlist, inverter, levels.wire_ff))
     dc = ngspice.run(fight, folder, expected=["fight_current", "fight_high", "fight_pin"])
     return Outcome(corner, levels, found, steps, figures["pass_current"], crossed, slope,
                   dc["fight_current"], dc["fight_high"], dc["fight_pin"], deck, fight)
@@ -346,12 +347,9 @@ def run_corner(corner: corners.Corner, width: float, length: float) -> Outcome:
 
 # Report
 
-def outward(low: float, high: float, step: float = ROUNDING) -> tuple[float, float]:
-    """The highest 0 rounded up and the lowest 1 rounded down to step."""
-    # A guard of a millionth of a step keeps a level already on the grid where it is
-    up = math.ceil(low / step - 1e-6) * step
-    down = math.floor(high / step + 1e-6) * step
-    return round(up, 6), round(down, 6)
+def written(level: cells.Level) -> str:
+    """A level as signoff/slices.toml writes it."""
+    return f'"{level}"' if level.relative else str(level)
 
 
 def pair(vector: str) -> str:
@@ -362,15 +360,19 @@ def millivolts(value: float) -> str:
     return f"{value * 1000:.0f} mV"
 
 
-def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[float, float],
+def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[cells.Level, cells.Level],
           path: Path = RESULT) -> Path:
     stimulus = spec.current()["stimulus"]
     period_ns = stimulus["period_ns"]
     passing = schematic[PASS_DEVICE]
     criterion = CURRENT_PER_SQUARE * passing.width / passing.length
-    low, high = outward(max(outcome.levels.low for outcome in outcomes),
-                        min(outcome.levels.high for outcome in outcomes))
-    agrees = math.isclose(low, stated[0]) and math.isclose(high, stated[1])
+    wires = {outcome.levels.wire_ff for outcome in outcomes}
+    if len(wires) != 1:
+        raise ThresholdError(f"the sweeps load Y with {sorted(wires)} fF at different corners")
+    wire_ff = wires.pop()
+    low = stated[0].outward([(outcome.corner.vdd, outcome.levels.low) for outcome in outcomes], zero=True)
+    high = stated[1].outward([(outcome.corner.vdd, outcome.levels.high) for outcome in outcomes], zero=False)
+    agrees = (low, high) == tuple(stated)
     roles = {
         "MN_INV": "pulls Y to VSS while A is high",
         "MP_INV": "pulls Y to B while A is low",
@@ -404,9 +406,9 @@ def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[f
         "## Measured levels",
         "",
         f"The sweep bench drives A and B through kit {stimulus['driver']} cells, loads Y with a kit "
-        f"{stimulus['load']} and {stimulus['load_wire_ff']:g} fF, and reads Y one {period_ns:g} ns period "
-        "after each vector, coming from every other vector. The low level is the highest reading at (0,0) "
-        "and the high level is the lowest reading at (1,0).",
+        f"{stimulus['load']} and {wire_ff:g} fF, the largest load that our Liberty allows an unbuffered pass "
+        f"output, and reads Y one {period_ns:g} ns period after each vector, coming from every other vector. "
+        "The low level is the highest reading at (0,0) and the high level is the lowest reading at (1,0).",
         "",
     ]
     rows = []
@@ -419,9 +421,9 @@ def write(outcomes: list[Outcome], schematic: dict[str, Device], stated: tuple[f
     lines += table(["corner", "figure", "value", "unit", "run"], rows)
     verdict = "agrees with the measurement" if agrees else "does not agree with the measurement"
     lines += [
-        f"Over both corners the highest 0 rounds up to {low:.2f} V and the lowest 1 rounds down to "
-        f"{high:.2f} V. signoff/slices.toml states levels = {{Y = [{stated[0]:g}, {stated[1]:g}]}} for "
-        f"{CELL}, so the stated swing {verdict}.",
+        f"Over both corners the highest 0 rounds up to {low} V and the lowest 1 rounds down to "
+        f"{high} V. signoff/slices.toml states levels = {{Y = [{written(stated[0])}, {written(stated[1])}]}} "
+        f"for {CELL}, so the stated swing {verdict}.",
         "",
     ]
     coupled = [outcome for outcome in outcomes if outcome.levels.coupled < 0]

@@ -43,6 +43,47 @@ class Netlist:
     ports: tuple[str, ...]
     devices: list[Device]
 
+    def channel_groups(self) -> list[set[str]]:
+        """Nets joined by device channels, with the supplies cut out."""
+        parent: dict[str, str] = {}
+
+        def root(net: str) -> str:
+            while parent.setdefault(net, net) != net:
+                net = parent[net]
+            return net
+
+        for device in self.devices:
+            for net in (device.drain, device.source):
+                root(net)
+            if device.drain not in SUPPLIES and device.source not in SUPPLIES:
+                parent[root(device.drain)] = root(device.source)
+        groups: dict[str, set[str]] = {}
+        for net in parent:
+            if net not in SUPPLIES:
+                groups.setdefault(root(net), set()).add(net)
+        return list(groups.values())
+
+    def pass_groups(self, inputs) -> list[set[str]]:
+        """Channel groups that an input reaches through a channel rather than a gate."""
+        return [group for group in self.channel_groups() if group & set(inputs)]
+
+    def pass_outputs(self, inputs, outputs) -> tuple[str, ...]:
+        """Outputs that an input drives through a channel, with no gate of the cell's own between them."""
+        joined = set().union(*self.pass_groups(inputs))
+        return tuple(output for output in outputs if output in joined)
+
+    def pass_inputs(self, inputs) -> tuple[str, ...]:
+        """Inputs on a device's channel, which drive the cell's load through it."""
+        channels = {net for device in self.devices for net in (device.drain, device.source)}
+        return tuple(pin for pin in inputs if pin in channels)
+
+    def full_swing_inputs(self, inputs) -> tuple[str, ...]:
+        """Inputs on a pass device's gate or channel, where a degraded level passes on or half opens a device."""
+        joined = set().union(*self.pass_groups(inputs))
+        reached = {net for device in self.devices if device.drain in joined or device.source in joined
+                   for net in (device.gate, device.drain, device.source)}
+        return tuple(pin for pin in inputs if pin in reached)
+
 
 @dataclass
 class Flag:

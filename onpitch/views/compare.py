@@ -1,4 +1,4 @@
-"""Our XOR cells beside the kit's, and our characterisation of the kit's cells against the kit's Liberty."""
+"""Our row cells beside the kit's, and our characterisation of the kit's cells against the kit's Liberty."""
 
 import argparse
 import math
@@ -8,11 +8,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
+from onpitch.bench import threshold
 from onpitch.report import shown, table
 from onpitch.views import char, libparse
 
-OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1")
-KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1")
+OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1", "onp_mux2pt2_1")
+KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 CORNERS = ("tt", "ss")
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -195,13 +196,14 @@ def energy_at(arcs: tuple[Arc, ...], point: tuple[float, float], where: str) -> 
 
 
 def truth_table(cell: Cell) -> tuple:
-    """Output values over every input vector, whatever the pins are called."""
+    """Output values over every input vector, with the inputs in name order, whatever they are called."""
     inputs = tuple(sorted(cell.capacitances))
     try:
         functions = [logic.parse(output, text, inputs) for output, text in sorted(cell.functions.items())]
     except logic.LogicError as error:
         raise CompareError(f"{cell.name}: {error}") from None
-    return inputs, tuple(tuple(function.value(vector) for vector in logic.vectors(inputs)) for function in functions)
+    return len(inputs), tuple(tuple(function.value(vector) for vector in logic.vectors(inputs))
+                              for function in functions)
 
 
 # Errors against the kit
@@ -299,6 +301,13 @@ def conditions(corner: corners.Corner) -> str:
     return f"{corner.name}, {corner.vdd:g} V and {corner.temp:g} C"
 
 
+NUMBERS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+
+
+def spelled(number: int) -> str:
+    return NUMBERS[number] if number < len(NUMBERS) else str(number)
+
+
 def count(number: int, noun: str) -> str:
     return f"{number} {noun}" + ("" if number == 1 else "s")
 
@@ -349,22 +358,22 @@ def design_text(data: list[CornerData]) -> list[str]:
     described = listing([f"{one.corner.name} (mos_{one.corner.process} at {one.corner.vdd:g} V and "
                          f"{one.corner.temp:g} C)" for one in data])
     kit_files = listing([one.reference_path.stem.removeprefix("sg13g2_stdcell_") for one in data])
+    every = spelled(len(OURS) + len(KIT_CELLS))
     return [
         "## Design",
         "",
         f"We set our cells {listing(list(OURS))} beside the kit's {listing(list(KIT_CELLS))}, and we check our "
-        "characterisation of the kit's two cells against the kit's own Liberty.",
+        f"characterisation of the kit's {spelled(len(KIT_CELLS))} cells against the kit's own Liberty.",
         "",
-        "All six cells go through the same characterisation. onpitch char simulates with ngspice the netlist that "
-        "`signoff extract` writes with Magic, on the kit's own grid of input transitions and loads at each corner, "
-        f"with the same stimulus, the delay taken at {delay} of the supply and the transition between {slew}. "
-        "For our cells it takes "
-        "the pins and the logic from cells/NAME/ and the area from the LEF. For a kit cell it takes the pin "
+        f"All {every} cells go through the same characterisation. onpitch char simulates with ngspice the "
+        "netlist that `signoff extract` writes with Magic, on the kit's own grid of input transitions and loads at "
+        f"each corner, with the same stimulus, the delay taken at {delay} of the supply and the transition between "
+        f"{slew}. For our cells it takes the pins and the logic from cells/NAME/ and the area from the LEF. For a kit cell it takes the pin "
         "directions, the logic and the area from the kit's typical Liberty, and writes its Liberty to build/kitlib, "
         "apart from our library.",
         "",
         f"We use the corners {described}, the conditions of the kit's Liberty files {kit_files}. In the first "
-        "comparison all six cells come from our own flow, so a difference between two cells is a difference "
+        f"comparison all {every} cells come from our own flow, so a difference between two cells is a difference "
         "between the circuits. The second shows how far our flow lies from the kit's own characterisation of the "
         "same cells.",
         "",
@@ -434,23 +443,21 @@ def middle_corner(data: CornerData) -> list[str]:
     lines += [" ".join(sentences), ""]
     for name in data.ours:
         if cells.stated_levels(name):
-            lines += [reduced_swing(name, figures[name][2]), ""]
+            lines += [reduced_swing(name), ""]
     return lines
 
 
-def reduced_swing(name: str, energy: float) -> str:
+def reduced_swing(name: str) -> str:
     slew = thresholds()[1]
     sentences = [
         f"{name} swings short of the rails. Our characteriser takes its transitions between {slew} of its own "
         "swing rather than of the supply, so they do not compare one to one with the full-swing cells', and "
         "neither do its leakage and internal energy.",
         "Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current "
-        "of any state in which its devices fight, which the report Threshold drop of onp_xor2pt3_1 measures.",
+        "of any state in which its devices fight.",
     ]
-    if energy < 0:
-        sentences.append("Its internal energy comes out negative, because the characteriser books only the energy "
-                         "drawn from VDD and takes the load's full C VDD^2 off each rise, while this cell charges "
-                         "its output from its inputs and to less than VDD.")
+    if name == threshold.CELL:
+        sentences.append("The report Threshold drop of onp_xor2pt3_1 measures that current.")
     return " ".join(sentences)
 
 
@@ -458,12 +465,12 @@ def reference_text(data: list[CornerData]) -> list[str]:
     lines = [
         "## Our characterisation against the kit's Liberty",
         "",
-        "For each of the kit's two cells we pair the timing arcs of our characterisation with the kit's by output, "
-        "related_pin and when, and take the relative error (ours - kit) / kit at every grid point of every pair. "
+        f"For each of the kit's {spelled(len(KIT_CELLS))} cells we pair the timing arcs of our characterisation "
+        "with the kit's by output, related_pin and when, and take the relative error (ours - kit) / kit at every grid point of every pair. "
         "Each row gives the median of its magnitude, the worst point with its sign, and the median of the signed "
         "error. A negative signed median means that our figures run fast, shorter than the kit's, and a positive "
-        "one that they run slow. The kit's file also holds arcs without when, each timing one input over both "
-        "states of the other, which our characteriser does not write. We leave those out.",
+        "one that they run slow. The kit's file also holds arcs without when, each timing one input over every "
+        "state of the others, which our characteriser does not write. We leave those out.",
         "",
     ]
     everything = []
@@ -550,7 +557,7 @@ def report(library: Path | None = None, kit_library: Path | None = None) -> str:
     lines = [
         f"Generated by `{TARGET}` from onpitch/views/compare.py. Do not edit.",
         "",
-        "# Our XOR cells against the kit's",
+        "# Our row cells against the kit's",
         "",
         *design_text(data),
         *middle_text(data),
@@ -561,9 +568,13 @@ def report(library: Path | None = None, kit_library: Path | None = None) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m onpitch.views.compare",
-                                     description="compare our XOR cells with the kit's")
+                                     description="compare our row cells with the kit's")
     parser.add_argument("--out", default=str(RESULT), help="report to write (default: results/xor_vs_kit.md)")
+    parser.add_argument("--kit-cells", action="store_true", help="print the kit cells compared and stop")
     arguments = parser.parse_args(argv)
+    if arguments.kit_cells:
+        print(*KIT_CELLS)
+        return 0
     path = Path(arguments.out)
     try:
         text = report()
