@@ -26,7 +26,7 @@ LIBERTY := build/lib/characterised
 VERILOG := $(CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract views lib review xor3t compare block signoff pending test update-views clean
+.PHONY: all venv gds extract views lib review xor3t compare select block signoff pending test update-views clean
 
 all: signoff pending
 
@@ -89,13 +89,23 @@ build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
 	$(ONPITCH) char --out build/kitlib $$kit_cells
 	$(PYTHON) -m onpitch.views.compare --out $@
 
+# Select delay of the pass cells with real data drivers
+# The weakest kit cell on a data input of a pass cell in the routed dp8, which `make block` checks
+SELECT_DRIVER := sg13g2_nand2_1
+
+select: build/select/select_delay.md
+
+build/select/select_delay.md build/select/derate.tcl &: $(EXTRACTED) $(SOURCES) $(CONFIG) | venv
+	$(PYTHON) -m onpitch.bench.select run --driver $(SELECT_DRIVER) --out build/select/select_delay.md
+
 # Real block, which the flow rebuilds from an empty folder since it does not track our views
 
-block: $(BLOCK)/6_final.odb | venv
+block: $(BLOCK)/6_final.odb build/select/select_delay.md | venv
 	$(PYTHON_BASE) blocks/dp8/row_cells.py $(CONFIG) $(BLOCK)/6_final.v
 	$(ONPITCH) erc --block $(BLOCK)/6_final.v
+	$(PYTHON) -m onpitch.bench.select drivers $(BLOCK)/6_final.v
 
-$(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) $(CONFIG) $(CELLS:%=lef/%.lef) $(GDS) $(LIBERTY)
+$(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) build/select/derate.tcl $(CONFIG) $(CELLS:%=lef/%.lef) $(GDS) $(LIBERTY)
 	rm -rf $(BLOCK)
 	$(MAKE) --no-print-directory -f $$FLOW_HOME/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/dp8/config.mk \
 		WORK_HOME=$(CURDIR)/$(BLOCK) RESULTS_DIR=$(CURDIR)/$(BLOCK) LOG_DIR=$(CURDIR)/$(BLOCK)/logs \
@@ -104,7 +114,7 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) $(CONFIG) $(CELLS:%=lef/%.lef) $(
 
 # Sign-off
 
-STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md
+STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md
 
 signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)

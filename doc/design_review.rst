@@ -68,8 +68,8 @@ First review
        the swing column of every table comes from the ERC.
      - A test that the ERC confirms every cell with stated levels and that
        every stated level lies inside the spec's bound.
-     - Covered for onp_xor2pt3_1 by the stated-levels tests. onp_mux2pt2_1
-       is not drawn yet.
+     - Covered for onp_xor2pt3_1 and onp_mux2pt2_1 by the stated-levels
+       tests.
    * - 5
      - caught_pct counted clean cases as catches. With 20 clean cases, 10
        faulty cases and 8 catches it read 93 %, and a deck that crashed
@@ -173,9 +173,9 @@ Second review
 
 A second reading of the plan found four more cases. Each was simulated at
 schematic level on the kit's models by ``onpitch review``, which writes its
-figures to the report Second-review cases (results folder). All four hold,
-and each fix belongs to a part that is not built yet, so its rule is written
-into that part's row of the pending list.
+figures to the report Second-review cases (results folder). All four hold.
+The fixes of cases 1, 3 and 4 are built. Case 2 belongs to the 8T adders of
+the second release, so its rule stands in their rows of the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,11 @@ into that part's row of the pending list.
        such an input, and reduced-swing row cells are dont_use.
      - Case 1 of ``onpitch review`` at tt and ss. An ERC case joining the two
        cells must fail.
-     - Part 4, with the ERC and both cells.
+     - Covered by the ERC's rule across cells, ``onpitch erc --block``, whose
+       cases in tests/cases/erc/blocks refuse the 3T XOR's Y on the mux's S
+       and pass it through a kit inverter. ``make block`` runs the rule on
+       dp8's routed netlist, and our Liberty marks both reduced-swing cells
+       dont_use.
    * - 2
      - The 8T adders cannot give a valid carry. In onp_fa8 H falls only to
        0.43 V and CO stays at 0.66 V where 0 is expected at tt, 0.61 V with
@@ -225,7 +229,13 @@ into that part's row of the pending list.
        load attached.
      - Case 3 of ``onpitch review`` at tt. A characteriser test of the
        published pass-input capacitance.
-     - Part 2 for the rule, part 4 for the pass cells.
+     - Covered. Both pass outputs carry a max_capacitance of 10 fF, and each
+       pass input publishes its charge with 10 fF on the output, 12.7 fF for
+       the mux's data inputs at tt. A characteriser test compares D1's
+       figure with a hand calculation from the extracted geometry. The
+       sign-off's arcs check takes the same charge with 1 fF on the output,
+       so its items for these pins stand on the pending list as a tool
+       row.
    * - 4
      - A floating gate-feeding node counts as zero. A NAND2 missing one
        pull-up leaves Y floating, and one period later it holds 1.27 V or
@@ -240,3 +250,96 @@ into that part's row of the pending list.
        out_of_band.
      - Covered by the ERC case of the floating NAND2 output and by the sweep's
        counting test, which holds a floating node with a good level.
+
+Review of the changed plan
+--------------------------
+
+A third reading took the plan after it gained the restored 8T adders, the
+ERC's rule across cells, the Liberty of pass cells, the end-cap's bench and
+the order of work from part 5 on. Its cases were worked at schematic level
+with the kit's models, for a 2T mux with 0.5 um devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Number
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 14
+     - The stated swing was measured into one kit inverter and 1 fF, while
+       Liberty lets a pass output carry 10 fF. At ss a 2T mux's high reads
+       0.616 V into 1 fF and 0.576 V into 10 fF, below the bound of
+       0.616 V, so its receiver leaves the full-swing band while every check
+       passes.
+     - high
+     - The sweep loads every unbuffered pass output with the
+       specification's pass_max_capacitance_ff, and the pass cells are sized
+       for it.
+     - The mux's stated levels from that sweep at tt and ss, and the
+       mux2pt2_flagged row.
+     - Covered. The sweep loads onp_mux2pt2_1's Y and onp_xor2pt3_1's Y
+       with 10 fF and a kit inverter. The mux has a 1.5 um NMOS and a 2.0 um
+       PMOS, and reads 0.455 V and 0.755 V at tt and 0.438 V and 0.649 V at
+       ss (``onpitch sweep onp_mux2pt2_1`` in build/sweep), so its stated
+       swing of 0.46 V and vdd - 0.45 V lies inside the bound at both
+       corners. The 3T XOR's low rose from 0.44 V to 0.47 V under the larger
+       load. The mux2pt2_flagged row passes at tt and ss.
+   * - 15
+     - One stated swing serves both corners, rounded outward, against a
+       bound that scales with vdd. The mux's 0.619 V at ss rounds to
+       0.61 V, outside the bound at both corners, and a level of 0.61 V at
+       tt would pass although a kit inverter reads it as 0.53 V.
+     - medium
+     - A stated level may be written relative to vdd. It lies inside the
+       bound at every corner after rounding, and a cell whose rounding
+       crosses the bound is resized.
+     - The stated-levels tests, for levels written both ways.
+     - Covered by the stated-levels tests, which read levels in volts and
+       relative to vdd, round them outward over both corners in both orders,
+       and judge a relative high just inside and just outside the bound at
+       ss. A test runs the sweep at both corners and requires the stated
+       swing to equal the measurement rounded outward.
+   * - 16
+     - The end-cap's leakage row could not fail. With no device its
+       extraction holds only capacitors, the operating point gives exactly
+       0 A, and an end-cap whose ntap1 sits on VSS passed its LVS, the tap
+       deck and the row.
+     - medium
+     - The end-cap holds a decoupling capacitor, and its bench gives its
+       capacitance and its DC current. The tap deck checks that each ntap1
+       is on VDD and each ptap1 on VSS.
+     - The onp_endcap_decap and onp_endcap_leakage rows. A tap-deck case
+       with an ntap1 on VSS.
+     - Part 6 with onp_endcap, part 7 with the tap deck.
+   * - 17
+     - The abutment profiles failed clean cells. The end-cap's closed side
+       left its carry as a stub that slice 0's CI touches, and every bus
+       had to touch both edges while S leaves at the bottom only.
+     - medium
+     - The end-cap carries the carry from its outer to its inner edge as
+       one polygon. Each bus has its own set of edges.
+     - The clean onp_fa28 and onp_rca8 cases of the abutment deck.
+     - Part 7, with the abutment deck.
+   * - 18
+     - A pass cell's select arc is timed with ideal data sources. The
+       output's charge flows through the selected data driver, so with kit
+       sg13g2_inv_1 data drivers the mux's S to Y delay into 10 fF is 38 to
+       45 % longer at tt, and timing analysis of dp8 is optimistic on every
+       path through a select.
+     - medium
+     - A bench measures each pass cell's select delay with the weakest kit
+       data driver of dp8 against ideal sources, and dp8's SDC derates
+       those cells by the worst ratio.
+     - That bench, with a test against a hand calculation of the driver's
+       added RC.
+     - Covered by ``make select`` (report Select delay of the pass cells with
+       real data drivers, results folder) and tests/test_select.py. The
+       worst ratio is 2.21, for the mux's S to Y falling at ss with
+       sg13g2_nand2_1 driving D1, and dp8's SDC sources the derate. After
+       routing, ``make block`` checks that no data input of a pass cell in
+       dp8 has a weaker driver. The hand calculation gives 81 ps of added
+       delay against 56 ps measured.

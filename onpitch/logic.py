@@ -1,4 +1,4 @@
-"""Boolean functions of cells, written as in Liberty: ! & | ^ and parentheses."""
+"""Boolean functions of cells, written as in Liberty: ! & * | + ^ and parentheses."""
 
 import itertools
 import re
@@ -6,7 +6,9 @@ from dataclasses import dataclass
 
 from onpitch.tokens import Tokens
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()])|(\S))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&*|+^()])|(\S))")
+# Liberty writes AND as * and OR as + too, as the kit's files do
+SYNONYMS = {"*": "&", "+": "|"}
 
 
 class LogicError(Exception):
@@ -18,7 +20,7 @@ def tokens(text: str) -> list[str]:
     for name, operator, other in TOKEN.findall(text):
         if other:
             raise LogicError(f"function {text!r}: unexpected {other!r}")
-        found.append(name or operator)
+        found.append(name or SYNONYMS.get(operator, operator))
     return found
 
 

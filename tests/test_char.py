@@ -1,6 +1,7 @@
 import pytest
 
-from onpitch import cli, logic
+from onpitch import cells, cli, logic
+from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE, MeasureError
 from onpitch.views import char
@@ -93,6 +94,47 @@ def test_unknown_edge_fails():
         measure.crossings([0, 1], [0, 1], 0.5, "up")
 
 
+def held(time, levels, pulses):
+    """A standing current that follows (ns, amperes) corners, with (start ns, end ns, amperes) pulses on top."""
+    _, standing = samples(levels)
+    return [current + sum(amperes for start, end, amperes in pulses if start * NS <= now < end * NS)
+            for now, current in zip(time, standing)]
+
+
+# A fight raises a standing 2 uA to 50 uA over the edge from 0.15 to 0.25 ns, and 1 fC rides on it.
+FIGHT_TIME, _ = samples([(0, 0), (1.0, 0)])
+FIGHT = held(FIGHT_TIME, [(0, 2e-6), (0.15, 2e-6), (0.25, 50e-6), (1.0, 50e-6)], [(0.1, 0.3, 5e-6)])
+
+
+def test_held_charge_leaves_out_each_levels_standing_current():
+    edges = [(0.15 * NS, 0.25 * NS)]
+    assert char.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6]) == pytest.approx(1e-15, rel=0.02)
+    # The current it ends with, taken for the whole window, would count the fight before the edge.
+    assert measure.charge(FIGHT_TIME, FIGHT) < -8e-15
+
+
+def test_held_charge_of_a_cycle_starts_at_its_second_edge():
+    edges = [(0.15 * NS, 0.25 * NS), (0.45 * NS, 0.55 * NS), (0.75 * NS, 0.85 * NS)]
+    levels = [(0, 1e-6), (0.15, 1e-6), (0.25, 3e-6), (0.45, 3e-6), (0.55, 1e-6), (0.75, 1e-6), (0.85, 3e-6),
+              (1.0, 3e-6)]
+    # 1 fC on the first edge, which only sets the level the cycle starts from, and 2 fC in the cycle
+    amperes = held(FIGHT_TIME, levels, [(0.15, 0.25, 10e-6), (0.45, 0.55, 10e-6), (0.75, 0.85, 10e-6)])
+    assert char.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.45 * NS) == pytest.approx(
+        2e-15, rel=0.02)
+    with pytest.raises(MeasureError, match="needs an edge after it"):
+        char.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.5 * NS)
+
+
+@pytest.mark.parametrize("time, amperes, standing", [
+    (FIGHT_TIME, FIGHT[:-1], [2e-6, 50e-6]),
+    (FIGHT_TIME, FIGHT, [2e-6]),
+    (FIGHT_TIME[:1], FIGHT[:1], [2e-6, 50e-6]),
+], ids=["lengths differ", "standing current missing", "one sample"])
+def test_held_charge_of_garbled_samples_fails(time, amperes, standing):
+    with pytest.raises(MeasureError):
+        char.held_charge(time, amperes, [(0.15 * NS, 0.25 * NS)], standing)
+
+
 def test_garbled_waveform_file_fails(tmp_path):
     path = tmp_path / "point0"
     path.write_text(" time v(y)\n 0 1.2\n 1e-9 nan\n")
@@ -111,8 +153,9 @@ def test_slowest_side_state_is_chosen(order):
 
 def three_input_plan():
     function = logic.parse("Y", "A&(B^C)", ("A", "B", "C"))
-    return char.Plan("three", char.EXTRACTED / "three.spice", ("A", "B", "C", "Y", "VDD", "VSS"),
-                     ("A", "B", "C"), ("Y",), (function,), 1.0, {}, None)
+    ports = ("A", "B", "C", "Y", "VDD", "VSS")
+    return char.Plan("three", char.EXTRACTED / "three.spice", ports, ("A", "B", "C"), ("Y",), (function,), 1.0,
+                     {}, None, erc.Netlist("three", ports, []))
 
 
 @pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])
@@ -152,6 +195,105 @@ def test_arc_conditions():
                                        "(B == 1'b1 && C == 1'b1)")
 
 
+# Pass cells
+
+MUX = "onp_mux2pt2_1"
+
+
+def schematic_plan(name):
+    """A cell with its schematic's devices, which tell pass pins apart as an extraction's do."""
+    path = cells.schematic_path(name)
+    schematic = cells.read_schematic(path, name)
+    return char.Plan(name, path, schematic.ports, tuple(schematic.inputs), tuple(schematic.outputs),
+                     tuple(cells.functions(name)), 1.0, cells.stated_levels(name), None,
+                     erc.read_netlist(path.read_text(), name))
+
+
+@pytest.mark.parametrize("name, outputs, inputs", [
+    (MUX, ("Y",), ("D0", "D1")),
+    ("onp_xor2pt3_1", ("Y",), ("A", "B")),
+    # B passes through a transmission gate to an inverter, which drives Y
+    ("onp_xor2tg_1", (), ()),
+    ("onp_xnor2_1", (), ()),
+])
+def test_pass_pins(name, outputs, inputs):
+    plan = schematic_plan(name)
+    assert (plan.pass_outputs, plan.pass_inputs) == (outputs, inputs)
+
+
+def test_pass_inputs_carry_the_pass_load_where_the_select_holds_their_channel_on():
+    plan = schematic_plan(MUX)
+    grid = char.read_grid(corner("tt"))
+    loads = {}
+    for case in char.capacitance_cases(plan, grid):
+        pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
+        select = dict(zip(plan.inputs, case.before))["S"]
+        loads.setdefault((pin, select), set()).add(case.load)
+    assert loads == {("D0", 0): {char.pass_load()}, ("D0", 1): {grid.loads[0]},
+                     ("D1", 0): {grid.loads[0]}, ("D1", 1): {char.pass_load()},
+                     ("S", 0): {grid.loads[0]}, ("S", 1): {grid.loads[0]}}
+    assert char.pass_load() == pytest.approx(0.01)
+
+
+def test_pass_input_that_no_state_holds_on_fails():
+    # A's only channel to Y is its own diode-connected device.
+    text = (".subckt odd A Y VDD VSS\nM0 Y A A VSS sg13_lv_nmos W=1u L=0.13u\n"
+            "M1 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends\n")
+    ports = ("A", "Y", "VDD", "VSS")
+    plan = char.Plan("odd", char.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
+                     1.0, {}, None, erc.read_netlist(text, "odd"))
+    assert (plan.pass_outputs, plan.pass_inputs) == (("Y",), ("A",))
+    with pytest.raises(char.CharError, match="no state of the other inputs holds a channel from pass input A"):
+        char.capacitance_cases(plan, char.read_grid(corner("tt")))
+
+
+@pytest.mark.parametrize("name, vector, feeding", [
+    (MUX, (0, 1, 1), ("D1",)),
+    (MUX, (1, 0, 0), ("D0",)),
+    # A reaches Y through the pass device while the inverter on A pulls Y to VSS
+    ("onp_xor2pt3_1", (1, 0), ("A",)),
+    ("onp_xor2pt3_1", (0, 1), ("B",)),
+    ("onp_xnor2_1", (1, 1), ()),
+])
+def test_the_input_at_the_outputs_level_charges_a_pass_output(name, vector, feeding):
+    plan = schematic_plan(name)
+    assert plan.levels(vector)["Y"] == 1
+    assert char.feeding_inputs(plan, "Y", vector) == feeding
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["largest last", "largest first"])
+def test_largest_charge_of_the_states_is_published(order):
+    plan = schematic_plan(MUX)
+    grid = char.read_grid(corner("tt"))
+    cases = char.capacitance_cases(plan, grid)
+    charges = [1e-15 * (2 + index) for index in range(len(cases))][::order]
+    results = [char.Result({}, {}, 0.0, {pin: charge * VDD * (1 if new > old else -1)
+                                         for pin, old, new in zip(plan.inputs, case.before, case.after) if old != new})
+               for case, charge in zip(cases, charges)]
+    found = char.pin_capacitances(plan, grid, VDD, results)
+    for pin in plan.inputs:
+        for rising, published in zip((1, 0), found[pin]):
+            moved = [charge for case, charge in zip(cases, charges)
+                     if case.after[plan.inputs.index(pin)] == rising and case.before != case.after
+                     and case.before[plan.inputs.index(pin)] != rising]
+            assert published == pytest.approx(max(moved) * 1e12)
+    with pytest.raises(char.CharError, match="capacitance results"):
+        char.pin_capacitances(plan, grid, VDD, results[1:])
+
+
+def test_cycle_deck_ramps_three_edges_and_keeps_cases_apart():
+    plan = schematic_plan("onp_xor2pt3_1")
+    where = corner("tt")
+    arc = logic.arcs(plan.functions[0])[0]
+    cycle = char.cycle_case(plan, arc, arc.side_states[0], 0.0186, 0.001)
+    assert cycle.path == ((1, 0), (0, 0), (1, 0), (0, 0))
+    deck = char.transient_deck(plan, where, "cycle", (cycle,))
+    assert "$&finish3 $&level3 $&stop $&level3 ]" in deck and "finish4" not in deck
+    single = char.Case((0, 0), (1, 0), 0.0186, 0.001)
+    with pytest.raises(char.CharError, match="cases of \\[2, 4\\] levels in one deck"):
+        char.transient_deck(plan, where, "mixed", (single, cycle))
+
+
 # Failures
 
 def run_cli(tmp_path, monkeypatch, extracted):
@@ -175,7 +317,8 @@ def test_missing_netlist_fails_with_the_cells_name(tmp_path, monkeypatch, capsys
 @pytest.mark.parametrize("text", [
     "* no subcircuit here\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n",
     ".subckt onp_xnor2_1 A B Y VDD\nX0 Y A VDD VDD sg13_lv_nmos w=1u l=0.13u\n.ends onp_xnor2_1\n",
-], ids=["no subcircuit", "port missing"])
+    ".subckt onp_xnor2_1 A B Y VDD VSS\nX0 Y A VSS VSS nokit_nmos w=1u l=0.13u\n.ends onp_xnor2_1\n",
+], ids=["no subcircuit", "port missing", "foreign device"])
 def test_garbled_netlist_fails_with_the_cells_name(tmp_path, monkeypatch, capsys, text):
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "onp_xnor2_1.spice").write_text(text)
@@ -186,7 +329,8 @@ def test_garbled_netlist_fails_with_the_cells_name(tmp_path, monkeypatch, capsys
 def test_ngspice_error_fails_with_the_cells_name(tmp_path, monkeypatch, capsys):
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "onp_xnor2_1.spice").write_text(
-        ".subckt onp_xnor2_1 A B Y VDD VSS\nX0 Y A VSS VSS nokit_nmos w=1u l=0.13u\n.ends onp_xnor2_1\n")
+        ".subckt onp_xnor2_1 A B Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nC0 Y VSS nokit_cap\n"
+        ".ends onp_xnor2_1\n")
     assert run_cli(tmp_path, monkeypatch, tmp_path / "extracted") == 2
     error = capsys.readouterr().err
     assert "onpitch char: onp_xnor2_1 at" in error and "ngspice" in error
@@ -253,3 +397,112 @@ def test_delay_against_a_separate_run(tmp_path):
     assert characterised(tmp_path, plan, RISE, transition, load).delays["Y"] == pytest.approx(falling, rel=0.02)
     assert characterised(tmp_path, plan, FALL, transition, load).delays["Y"] == pytest.approx(rising, rel=0.02)
 
+
+
+# The 2T mux against a hand calculation: D1 rises while S holds the NMOS on, with the largest
+# pass load on Y, which follows D1 up to the stated lowest 1
+
+EPSILON_OXIDE = 3.9 * 8.854e-12
+
+# The kit's PSP parameters at tt (sg13g2_moslv_parm.lib): overlap oxide thickness, overlap length
+# less its reduction in an extracted layout, and zero-bias junction capacitance of a diffusion's
+# bottom (F/m2), its STI edge and its gate edge (F/m). Zero-bias figures are a little high at
+# the reverse biases that the nodes here see.
+KIT = {
+    "nmos": {"oxide": 2.2404e-9, "overlap": 29.423e-9 - 9e-9, "bottom": 0.97636e-3, "edge": 2.5279e-11,
+             "gate_edge": 3e-11},
+    "pmos": {"oxide": 1.9704e-9, "overlap": 25.254e-9 - 8.85e-9, "bottom": 0.86306e-3, "edge": 3.1915e-11,
+             "gate_edge": 2.7474e-11},
+}
+UNITS = {"p": 1e-12, "u": 1e-6}
+
+
+def mux_netlist():
+    path = char.EXTRACTED / f"{MUX}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make extract` first")
+    return path.read_text()
+
+
+def diffusions(text):
+    """Area and perimeter of each device's drain and source, as the extraction gives them."""
+    found = {}
+    for words in map(str.split, text.splitlines()):
+        if words and words[0][0] in "Xx":
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            found[words[0]] = {key: float(sizes[key][:-1]) * UNITS[sizes[key][-1]] for key in ("ad", "pd", "as", "ps")}
+    return found
+
+
+def wiring(text):
+    return [(words[1], words[2], float(words[3])) for words in map(str.split, text.splitlines())
+            if words and words[0].lower().startswith("cw")]
+
+
+def node_capacitance(netlist, sizes, net):
+    """Junctions and gate overlaps of the diffusions on net; the junctions of PMOS diffusions go to VDD."""
+    total = to_supply = 0.0
+    for device in netlist.devices:
+        kit = KIT[device.kind]
+        for side, area, perimeter in (("drain", "ad", "pd"), ("source", "as", "ps")):
+            if getattr(device, side) != net:
+                continue
+            junction = (kit["bottom"] * sizes[device.name][area] + kit["edge"] * sizes[device.name][perimeter]
+                        + kit["gate_edge"] * device.width)
+            total += junction + EPSILON_OXIDE / kit["oxide"] * kit["overlap"] * device.width
+            to_supply += junction if device.kind == "pmos" else 0.0
+    return total, to_supply
+
+
+def mux_hand_figures(vdd):
+    """(charge from D1, energy from VDD) as D1 rises by vdd and Y by its stated lowest 1."""
+    text = mux_netlist()
+    netlist = erc.read_netlist(text, MUX)
+    sizes, wires = diffusions(text), wiring(text)
+    swing = cells.stated_levels(MUX)["Y"][1].at(vdd)
+    load = char.pass_load() * 1e-12
+
+    # The on NMOS loses its inversion charge as Y reaches vdd less its threshold, the stated level
+    nmos = KIT["nmos"]
+    channel = sum(EPSILON_OXIDE / nmos["oxide"] * device.width * (device.length - 2 * nmos["overlap"])
+                  for device in netlist.devices if device.kind == "nmos" and {device.drain, device.source} == {"D1", "Y"})
+    data, data_supply = node_capacitance(netlist, sizes, "D1")
+    output, output_supply = node_capacitance(netlist, sizes, "Y")
+    data += sum(farads for one, other, farads in wires if "D1" in (one, other) and "Y" not in (one, other))
+    output += sum(farads for one, other, farads in wires if "Y" in (one, other) and "D1" not in (one, other))
+    data_supply += sum(farads for one, other, farads in wires if {one, other} == {"D1", "VDD"})
+    output_supply += sum(farads for one, other, farads in wires if {one, other} == {"Y", "VDD"})
+
+    charge = data * vdd + (output + load + channel) * swing
+    # Y and D1 rise against the n-well and wires at VDD, whose charge flows back into the supply
+    supply = -vdd * (output_supply * swing + data_supply * vdd)
+    return charge, supply
+
+
+@pytest.fixture(scope="module")
+def mux_capacitance(tmp_path_factory):
+    mux_netlist()
+    plan, where = char.plan(MUX), corner("tt")
+    grid = char.read_grid(where)
+    cases = char.capacitance_cases(plan, grid)
+    return plan, grid, cases, char.run_cases(plan, where, "capacitance", cases, tmp_path_factory.mktemp("mux"))
+
+
+def test_pass_input_capacitance_against_a_hand_calculation(mux_capacitance):
+    plan, grid, _, results = mux_capacitance
+    rise, _ = char.pin_capacitances(plan, grid, VDD, results)["D1"]
+    charge, _ = mux_hand_figures(VDD)
+    # About 10 fF, most of it the pass load seen through the channel
+    assert 8e-3 < charge / VDD * 1e12 < 13e-3
+    assert rise == pytest.approx(charge / VDD * 1e12, rel=0.25)
+
+
+def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance):
+    _, _, cases, results = mux_capacitance
+    result, = [result for case, result in zip(cases, results) if (case.before, case.after) == ((0, 0, 1), (0, 1, 1))]
+    charge, supply = mux_hand_figures(VDD)
+    # D1's source gives the C V^2 of D1, Y and the load; the supply only takes back what the
+    # n-well and wires at VDD give up, far short of the load's C V^2
+    assert VDD * result.charges["D1"] == pytest.approx(VDD * charge, rel=0.25)
+    assert supply < 0 and supply * 1.5 < result.energy < supply / 1.5
+    assert abs(result.energy) < 0.05 * char.pass_load() * 1e-12 * VDD ** 2

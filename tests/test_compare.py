@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from onpitch.views import char, compare
+from onpitch.views import char, compare, libparse
 from onpitch.views.compare import Arc, Cell, CompareError, Table
 
 TRANSITIONS = (0.1, 0.2)
@@ -105,3 +107,30 @@ def test_kit_cell_takes_pins_logic_and_area_from_the_kits_liberty(tmp_path):
 def test_kit_cells_stay_out_of_our_library(folder):
     with pytest.raises(char.CharError, match="build/kitlib"):
         char.characterise(["sg13g2_xor2_1"], folder)
+
+
+@pytest.mark.parametrize("text, canonical", [
+    ("(!A0 * A1)", "!A0&A1"), ("!A0&A1", "!A0&A1"), ("A1 & !A0", "!A0&A1"), ("B&A", "A&B"),
+    ("(A&B)|C", "(A&B)|C"), ("(A&B)|(C&D)", "(A&B)|(C&D)"),
+])
+def test_conditions_compare_as_products_of_pins(text, canonical):
+    assert compare.canonical_when(text) == canonical
+
+
+def one_cell_library(limit):
+    table = 'index_1 ("0.1, 0.2"); index_2 ("0.001, 0.01"); values ("1, 2", "3, 4");'
+    tables = "".join(f"{kind} (t) {{ {table} }}" for kind in ("cell_rise", "cell_fall", "rise_transition",
+                                                             "fall_transition"))
+    powers = "".join(f"{kind} (p) {{ {table} }}" for kind in ("rise_power", "fall_power"))
+    return libparse.parse(
+        "library (l) { cell (c) { area : 1; cell_leakage_power : 1;"
+        " pin (A) { direction : input; capacitance : 0.001; }"
+        f" pin (Y) {{ direction : output; function : \"!A\"; max_capacitance : {limit};"
+        f" timing () {{ related_pin : \"A\"; when : \"1\"; {tables} }}"
+        f" internal_power () {{ related_pin : \"A\"; {powers} }} }} }} }}")
+
+
+def test_max_capacitance_is_read_and_a_garbled_one_fails():
+    assert compare.read_cell(one_cell_library("0.01"), "c", Path("l.lib")).max_capacitances == {"Y": 0.01}
+    with pytest.raises(CompareError, match="max_capacitance"):
+        compare.read_cell(one_cell_library("ten"), "c", Path("l.lib"))

@@ -8,6 +8,8 @@ from onpitch import logic
     ("A^B", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
     ("A&B|!A&!B", {(0, 0): 1, (0, 1): 0, (1, 0): 0, (1, 1): 1}),
     ("A|B&!B", {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 1}),
+    ("(!A*B)+(A*!B)", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("A+B*!B", {(0, 0): 0, (0, 1): 0, (1, 0): 1, (1, 1): 1}),
 ])
 def test_functions_evaluate_with_liberty_precedence(text, table):
     function = logic.parse("Y", text, ("A", "B"))
@@ -15,7 +17,7 @@ def test_functions_evaluate_with_liberty_precedence(text, table):
         assert function.value({"A": a, "B": b}) == expected
 
 
-@pytest.mark.parametrize("text", ["A^", "(A&B", "A B", "A+B", "&A", ""])
+@pytest.mark.parametrize("text", ["A^", "(A&B", "A B", "A+*B", "&A", "A-B", ""])
 def test_garbled_functions_fail(text):
     with pytest.raises(logic.LogicError):
         logic.parse("Y", text, ("A", "B"))

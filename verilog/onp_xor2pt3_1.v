@@ -11,10 +11,10 @@ module onp_xor2pt3_1 (A, B, Y);
   assign Y = A^B;
 
   specify
-    if (!B) (A +=> Y) = (0.5392, 0.6831);
-    if (B) (A -=> Y) = (0.4239, 0.5255);
-    if (!A) (B +=> Y) = (0.4373, 0.8137);
-    if (A) (B -=> Y) = (0.5368, 0.0875);
+    if (!B) (A +=> Y) = (0.5393, 0.6830);
+    if (B) (A -=> Y) = (0.4239, 0.5257);
+    if (!A) (B +=> Y) = (0.4373, 0.8134);
+    if (A) (B -=> Y) = (0.5369, 0.0875);
   endspecify
 endmodule
 `endcelldefine

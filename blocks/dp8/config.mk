@@ -6,6 +6,8 @@ ONPITCH_DIR := $(abspath $(BLOCK_DIR)/../..)
 
 export VERILOG_FILES = $(BLOCK_DIR)/dp8.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
+# Late derate of the pass cells, sourced by the SDC, which the flow reads from a copy in its results folder
+export ONPITCH_SELECT_DERATE = $(ONPITCH_DIR)/build/select/derate.tcl
 
 # Our row cells
 export ROW_CELLS := $(shell cd $(ONPITCH_DIR) && python3 $(BLOCK_DIR)/row_cells.py signoff/slices.toml)

@@ -1,5 +1,6 @@
 """Characterisation of the library's cells on the netlists that signoff extracts."""
 
+import bisect
 import concurrent.futures
 import os
 import re
@@ -7,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
+from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.views import libparse, liberty
@@ -21,7 +23,8 @@ KIT_PREFIX = "sg13g2_"
 KIT_CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 MIDDLE = 3
 
-# Each transient holds its inputs for LEAD, ramps one, then waits for the outputs to settle.
+# Each transient holds its inputs for LEAD, then ramps one or more, each followed by a wait for
+# the outputs to settle.
 # SETTLE_OHMS is seven time constants of a 14 kOhm pull, as weak as a _1 output at ss, so the
 # window grows with the load and an output ends well within SETTLED_SHARE of its rail.
 LEAD = 10e-12
@@ -29,7 +32,8 @@ SETTLE_TIME = 1e-9
 SETTLE_OHMS = 100e3
 STEPS = 400
 SETTLED_SHARE = 0.02
-OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+CHARGE_TOLERANCE = 1e-16
+OPTIONS = f".option klu method=gear reltol=1e-4 chgtol={CHARGE_TOLERANCE:g} trtol=0.15"
 
 
 class CharError(Exception):
@@ -62,22 +66,40 @@ class Plan:
     outputs: tuple[str, ...]
     functions: tuple[logic.Function, ...]
     area: float
-    stated: dict[str, tuple[float, float]]
+    stated: dict
     hold: float | None
+    channels: erc.Netlist
 
     def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
         values = dict(zip(self.inputs, inputs))
         return {**values, **{function.output: function.value(values) for function in self.functions}}
 
+    @property
+    def pass_outputs(self) -> tuple[str, ...]:
+        return self.channels.pass_outputs(self.inputs, self.outputs)
+
+    @property
+    def pass_inputs(self) -> tuple[str, ...]:
+        """Inputs that a channel joins to a pass output, so that they drive its load."""
+        outputs = set(self.pass_outputs)
+        joined = set().union(*[group for group in self.channels.pass_groups(self.inputs) if group & outputs])
+        return tuple(pin for pin in self.channels.pass_inputs(self.inputs) if pin in joined)
+
 
 @dataclass(frozen=True)
 class Case:
-    """One transient: every input from one level to another, with one transition (ns) and load (pF)."""
+    """One transient: every input from one level to another and on through any further levels, each
+    held for a segment, with one transition (ns) and load (pF)."""
 
     before: tuple[int, ...]
     after: tuple[int, ...]
     transition: float
     load: float
+    then: tuple[tuple[int, ...], ...] = ()
+
+    @property
+    def path(self) -> tuple[tuple[int, ...], ...]:
+        return (self.before, self.after, *self.then)
 
 
 @dataclass(frozen=True)
@@ -143,6 +165,13 @@ def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
     return tuple(heads[0][2:])
 
 
+def read_channels(name: str, path: Path) -> erc.Netlist:
+    try:
+        return erc.read_netlist(path.read_text(errors="replace"), name)
+    except erc.ErcError as error:
+        raise CharError(f"{name}: extracted netlist {path.name}: {error}") from None
+
+
 def lef_area(name: str, folder: Path = LEF_DIR) -> float:
     path = folder / f"{name}.lef"
     if not path.is_file():
@@ -193,7 +222,7 @@ def kit_plan(name: str, extracted: Path | None = None) -> Plan:
             functions.append(logic.parse(output, text, inputs))
         except logic.LogicError as error:
             raise CharError(f"{name}: {error}") from None
-    return Plan(name, netlist, ports, inputs, outputs, tuple(functions), area, {}, None)
+    return Plan(name, netlist, ports, inputs, outputs, tuple(functions), area, {}, None, read_channels(name, netlist))
 
 
 def plan(name: str, extracted: Path | None = None) -> Plan:
@@ -220,7 +249,7 @@ def plan(name: str, extracted: Path | None = None) -> Plan:
     if stated and hold is None:
         raise CharError(f"{name}: a cell with stated levels needs step_ns in its [[cell]] entry")
     return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name),
-                stated, hold and hold * 1e-9)
+                stated, hold and hold * 1e-9, read_channels(name, path))
 
 
 # Arcs and side states
@@ -268,6 +297,53 @@ def sdf_condition(arc: logic.Arc) -> str:
     return " || ".join(f"({term})" for term in terms)
 
 
+# Channels
+
+def pass_load() -> float:
+    """The largest load of a pass output, in pF."""
+    return spec.current()["liberty"]["pass_max_capacitance_ff"] * 1e-3
+
+
+def conducting(plan: Plan, vector: tuple[int, ...]) -> set[erc.Device]:
+    """Devices whose gates the switch-level rule finds on at one input vector."""
+    try:
+        states = erc.evaluate(plan.channels, {**erc.SUPPLIES, **dict(zip(plan.inputs, vector))})
+    except erc.ErcError as error:
+        raise CharError(str(error)) from None
+    return {device for device in plan.channels.devices if erc.conducts(device, states[device.gate])}
+
+
+def joined(devices, start: str, stops: set[str]) -> set[str]:
+    """Nets that the channels of devices join to start, going on through no net of stops."""
+    found, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        if net in stops and net != start:
+            continue
+        for device in devices:
+            for one, other in ((device.drain, device.source), (device.source, device.drain)):
+                if one == net and other not in found:
+                    found.add(other)
+                    frontier.append(other)
+    return found
+
+
+def held_outputs(plan: Plan, pin: str, state) -> tuple[str, ...]:
+    """Pass outputs that pin reaches through channels that the side state holds on at either level of pin."""
+    held = conducting(plan, state_levels(plan, pin, state, 0)) & conducting(plan, state_levels(plan, pin, state, 1))
+    reached = joined(held, pin, set(erc.SUPPLIES) | set(plan.inputs))
+    return tuple(output for output in plan.pass_outputs if output in reached)
+
+
+def feeding_inputs(plan: Plan, output: str, vector: tuple[int, ...]) -> tuple[str, ...]:
+    """Inputs at the output's level that conducting channels join to it, so that they and not a supply charge it."""
+    if output not in plan.pass_outputs:
+        return ()
+    levels = plan.levels(vector)
+    reached = joined(conducting(plan, vector), output, set(erc.SUPPLIES) | set(plan.inputs))
+    return tuple(pin for pin in plan.inputs if pin in reached and levels[pin] == levels[output])
+
+
 # Decks and runs
 
 def node(port: str) -> str:
@@ -275,14 +351,19 @@ def node(port: str) -> str:
 
 
 def window(case: Case, ramp_share: float, hold: float | None = None) -> tuple[float, float, float]:
-    """(ramp, stop, largest step) in seconds.
+    """(ramp, segment, largest step) in seconds. Each edge of a case ramps and holds for the rest of its segment.
 
     A reduced-swing output creeps towards its level for nanoseconds after the edge, and its
     end level sets its thresholds, so it is held for the cell's step_ns after the ramp, as long
     as the sign-off's own runs hold it."""
     ramp = case.transition * 1e-9 / ramp_share
-    stop = LEAD + ramp + SETTLE_TIME + SETTLE_OHMS * case.load * 1e-12
-    return ramp, max(stop, LEAD + ramp + (hold or 0)), stop / STEPS
+    segment = ramp + max(SETTLE_TIME + SETTLE_OHMS * case.load * 1e-12, hold or 0)
+    return ramp, segment, (LEAD + segment) / STEPS
+
+
+def edge_times(case: Case, ramp: float, segment: float) -> list[tuple[float, float]]:
+    """Start and end of each ramp, in seconds."""
+    return [(LEAD + index * segment, LEAD + index * segment + ramp) for index in range(len(case.path) - 1)]
 
 
 def values(numbers) -> str:
@@ -304,41 +385,65 @@ def deck_head(plan: Plan, corner: corners.Corner, title: str) -> list[str]:
     ]
 
 
+def sources(plan: Plan) -> list[str]:
+    return [f"vin_{node(pin)}" for pin in plan.inputs] + ["vsupply_vdd"]
+
+
 def transient_deck(plan: Plan, corner: corners.Corner, title: str, cases: tuple[Case, ...]) -> str:
     low, high = spec.current()["stimulus"]["slew_pct"]
     share = (high - low) / 100
     vdd = corner.vdd
     windows = [window(case, share, plan.hold) for case in cases]
+    lengths = {len(case.path) for case in cases}
+    if len(lengths) != 1:
+        raise CharError(f"{plan.name}: {title}: cases of {sorted(lengths)} levels in one deck")
+    length = lengths.pop()
     probes = [f"v({node(pin)})" for pin in plan.inputs + plan.outputs]
-    probes += [f"i(vin_{node(pin)})" for pin in plan.inputs] + ["i(vsupply_vdd)"]
+    probes += [f"i({source})" for source in sources(plan)]
     lines = deck_head(plan, corner, title)
     lines += [f"vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]
     lines += [f"xdut {' '.join(node(port) for port in plan.ports)} {plan.name}"]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, pin in enumerate(plan.inputs):
-        lines.append(f"compose from{index} values {values(case.before[index] * vdd for case in cases)}")
-        lines.append(f"compose to{index} values {values(case.after[index] * vdd for case in cases)}")
+        for position in range(length):
+            levels = (case.path[position][index] * vdd for case in cases)
+            lines.append(f"compose level{index}_{position} values {values(levels)}")
     lines += [
         f"compose ramps values {values(ramp for ramp, _, _ in windows)}",
-        f"compose stops values {values(stop for _, stop, _ in windows)}",
+        f"compose segments values {values(segment for _, segment, _ in windows)}",
         f"compose steps values {values(step for _, _, step in windows)}",
         f"compose loads values {values(case.load * 1e-12 for case in cases)}",
         "let point = 0",
         f"while point < {len(cases)}",
-        f"  let begin = {LEAD:g}",
-        "  let finish = begin + ramps[point]",
-        "  let stop = stops[point]",
+    ]
+    for edge in range(1, length):
+        lines += [f"  let begin{edge} = {LEAD:g} + {edge - 1} * segments[point]",
+                  f"  let finish{edge} = begin{edge} + ramps[point]"]
+    lines += [
+        f"  let stop = {LEAD:g} + {length - 1} * segments[point]",
         "  let largest = steps[point]",
         "  let load = loads[point]",
     ]
     for index, pin in enumerate(plan.inputs):
-        lines += [f"  let low = from{index}[point]", f"  let high = to{index}[point]",
-                  f"  alter @vin_{node(pin)}[pwl] = [ 0 $&low $&begin $&low $&finish $&high $&stop $&high ]"]
+        lines += [f"  let level{position} = level{index}_{position}[point]" for position in range(length)]
+        points = " ".join(f"$&begin{edge} $&level{edge - 1} $&finish{edge} $&level{edge}" for edge in range(1, length))
+        lines.append(f"  alter @vin_{node(pin)}[pwl] = [ 0 $&level0 {points} $&stop $&level{length - 1} ]")
     lines += [f"  alter cload_{node(pin)} $&load" for pin in plan.outputs]
     lines += [
         "  tran $&largest $&stop 0 $&largest",
         f"  wrdata point$&point {' '.join(probes)}",
+        "  destroy all",
+    ]
+
+    # Standing currents of the final state, at its DC point
+    for index, pin in enumerate(plan.inputs):
+        lines += [f"  let level = level{index}_{length - 1}[point]",
+                  f"  alter @vin_{node(pin)}[pwl] = [ 0 $&level 1 $&level ]"]
+    lines.append("  op")
+    for source in sources(plan):
+        lines += [f"  let standing = i({source})", f'  echo "{source}_$&point = $&standing"']
+    lines += [
         "  destroy all",
         "  let point = point + 1",
         "end",
@@ -349,21 +454,63 @@ def transient_deck(plan: Plan, corner: corners.Corner, title: str, cases: tuple[
     return "\n".join(lines) + "\n"
 
 
-def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict) -> Result:
+def sample_at(time: list[float], values: list[float], moment: float) -> float:
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
+        return values[0]
+    if index == len(time):
+        return values[-1]
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def held_charge(time: list[float], amperes: list[float], edges: list[tuple[float, float]],
+                standing: list[float], start: float = 0.0) -> float:
+    """What a source delivered from start on, less the standing current of each level that it holds.
+
+    A level holds until the middle of the next edge's ramp. Standing currents are DC figures,
+    because a reduced-swing level still creeps at the end of its hold and the current that
+    moves it is no leakage. A cell whose inputs fight in one state draws a large standing
+    current there, which must not count before the edge."""
+    if len(time) < 2 or len(time) != len(amperes):
+        raise measure.MeasureError("a charge needs two samples or more of time and current")
+    if len(standing) != len(edges) + 1:
+        raise measure.MeasureError(f"{len(standing)} standing currents for {len(edges)} edges")
+    if not edges or not time[0] <= start <= edges[0][0]:
+        raise measure.MeasureError(f"a charge from {start:.4g} s needs an edge after it")
+    total = 0.0
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        left = max(time[index - 1], start)
+        total += (sample_at(time, amperes, left) + amperes[index]) / 2 * (time[index] - left)
+    bounds = [start, *((begin + finish) / 2 for begin, finish in edges), time[-1]]
+    return total - sum(current * (end - begin) for current, begin, end in zip(standing, bounds, bounds[1:]))
+
+
+def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict, final: dict[str, float]) -> Result:
+    """Delays and slews of a single edge; energy and charges of each edge, less standing currents.
+
+    final holds each source's current at the DC point of the last level, by column name. A case
+    of more edges is a cycle whose first edge only sets the level it starts from: its energy and
+    charges are those of the later edges, which leave that level and come back to it."""
     stimulus = spec.current()["stimulus"]
     low, high = stimulus["slew_pct"]
     vdd = corner.vdd
     time = columns["time"]
+    ramp, segment, _ = window(case, (high - low) / 100, plan.hold)
+    edges = edge_times(case, ramp, segment)
+    first, last = plan.levels(case.path[0]), plan.levels(case.path[-1])
     before, after = plan.levels(case.before), plan.levels(case.after)
     moved = [pin for pin in plan.inputs if before[pin] != after[pin]]
     delays, slews = {}, {}
     for pin in plan.outputs:
         volts = columns[f"v({node(pin)})"]
-        reached(pin, volts[0], before[pin], plan.stated.get(pin), vdd, "starts")
-        reached(pin, volts[-1], after[pin], plan.stated.get(pin), vdd, f"ends at {time[-1] * 1e9:.3g} ns")
+        reached(pin, volts[0], first[pin], plan.stated.get(pin), vdd, "starts")
+        reached(pin, volts[-1], last[pin], plan.stated.get(pin), vdd, f"ends at {time[-1] * 1e9:.3g} ns")
         if not measure.settled(volts[-STEPS // 20:], SETTLED_SHARE * vdd):
             raise measure.MeasureError(f"{pin} still moves at {time[-1] * 1e9:.3g} ns")
-        if before[pin] == after[pin] or len(moved) != 1:
+        if before[pin] == after[pin] or len(moved) != 1 or case.then:
             continue
         output_edge = RISE if after[pin] else FALL
         trigger = columns[f"v({node(moved[0])})"]
@@ -375,10 +522,20 @@ def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict) 
         delays[pin] = measure.delay(time, trigger, volts, vdd, RISE if after[moved[0]] else FALL, output_edge,
                                     stimulus["delay_pct"], delay_span)
         slews[pin] = measure.slew(time, volts, vdd, output_edge, low, high, span)
-    supplied = [-current for current in columns["i(vsupply_vdd)"]]
-    charges = {pin: measure.charge(time, [-current for current in columns[f"i(vin_{node(pin)})"]])
-               for pin in plan.inputs}
-    return Result(delays, slews, vdd * measure.charge(time, supplied), charges)
+    skipped = 1 if case.then else 0
+    counted = edges[skipped:]
+    start = counted[0][0] if skipped else 0.0
+    held = case.path[skipped:]
+    if not set(held) <= {case.path[0], case.path[-1]}:
+        raise measure.MeasureError("a cycle holds a level other than its first and last, whose DC point is unknown")
+
+    def delivered(column: str) -> float:
+        amperes = [-current for current in columns[column]]
+        standing = [amperes[0] if levels == case.path[0] else -final[column] for levels in held]
+        return held_charge(time, amperes, counted, standing, start)
+
+    charges = {pin: delivered(f"i(vin_{node(pin)})") for pin in plan.inputs}
+    return Result(delays, slews, vdd * delivered("i(vsupply_vdd)"), charges)
 
 
 def reached(pin: str, volts: float, level: int, stated: tuple[float, float] | None, vdd: float,
@@ -405,12 +562,14 @@ def run_cases(plan: Plan, corner: corners.Corner, name: str, cases: tuple[Case, 
     deck.write_text(transient_deck(plan, corner, title, cases))
     where = f"{plan.name} at {corner.name}, {name}"
     try:
-        ngspice.run(deck, folder)
+        figures = ngspice.run(deck, folder, expected=[f"{source}_{index}" for source in sources(plan)
+                                                      for index in range(len(cases))])
         results = []
         for index, case in enumerate(cases):
             columns = ngspice.read_columns(folder / f"point{index}")
+            final = {f"i({source})": figures[f"{source}_{index}"] for source in sources(plan)}
             try:
-                results.append(measure_case(plan, corner, case, columns))
+                results.append(measure_case(plan, corner, case, columns, final))
             except measure.MeasureError as error:
                 raise CharError(f"{where}, point {index}: {error}") from None
         return results
@@ -487,16 +646,32 @@ def run_all(tasks: list[Task], work: Path, workers: int) -> dict[tuple, object]:
 
 
 def capacitance_cases(plan: Plan, grid: Grid) -> tuple[Case, ...]:
-    """Each input rising and falling in every state of the others, at the first grid point."""
+    """Each input rising and falling in every state of the others, at the first grid point.
+
+    Where the others hold a channel from a pass input to a pass output on, the input charges the
+    output's load, so the outputs carry the largest load that Liberty allows a pass output."""
     cases = []
     for pin in plan.inputs:
         others = tuple(name for name in plan.inputs if name != pin)
+        held = 0
         for side in logic.vectors(others):
             state = tuple(side.items())
+            load = grid.loads[0]
+            if pin in plan.pass_inputs and held_outputs(plan, pin, state):
+                load, held = pass_load(), held + 1
             for level in (0, 1):
                 cases.append(Case(state_levels(plan, pin, state, level), state_levels(plan, pin, state, 1 - level),
-                                  grid.transitions[0], grid.loads[0]))
+                                  grid.transitions[0], load))
+        if pin in plan.pass_inputs and not held:
+            raise CharError(f"{plan.name}: no state of the other inputs holds a channel from pass input {pin} "
+                            f"to a pass output on")
     return tuple(cases)
+
+
+def cycle_case(plan: Plan, arc: logic.Arc, state, transition: float, load: float) -> Case:
+    """From the output's high level down, up and down again, the last two edges being the arc's pair."""
+    rise = arc_case(plan, arc, state, RISE, transition, load)
+    return Case(rise.after, rise.before, transition, load, (rise.after, rise.before))
 
 
 def probe_tasks(plan: Plan, corner: corners.Corner, grid: Grid) -> list[Task]:
@@ -535,6 +710,13 @@ def grid_tasks(plan: Plan, corner: corners.Corner, grid: Grid, chosen: dict) -> 
         cases = tuple(arc_case(plan, arc, state, edge, transition, load) for transition, load in grid.points())
         tasks.append(Task(("grid", plan.name, corner.name, arc, edge), plan, corner,
                           job_name("grid", arc, state, edge), cases))
+    # A reduced-swing level creeps for long after its hold, so a rise from the DC level does not
+    # start where the fall ends. Its pair of edges runs as one cycle that ends where it starts.
+    if plan.stated:
+        for arc, state in sorted({(arc, state) for (arc, _), state in chosen.items()}, key=repr):
+            cases = tuple(cycle_case(plan, arc, state, transition, load) for transition, load in grid.points())
+            tasks.append(Task(("cycle", plan.name, corner.name, arc, state), plan, corner,
+                              f"cycle_{arc.pin}_{arc.output}_{state_tag(state)}", cases))
     tasks.append(Task(("capacitance", plan.name, corner.name), plan, corner, "capacitance",
                       capacitance_cases(plan, grid)))
     tasks.append(Task(("leakage", plan.name, corner.name), plan, corner, "leakage"))
@@ -553,20 +735,49 @@ def when_of(state) -> str:
     return "&".join(name if value else f"!{name}" for name, value in state) or "1"
 
 
-def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict) -> liberty.Cell:
+def pin_capacitances(plan: Plan, grid: Grid, vdd: float, results: list[Result]) -> dict[str, tuple[float, float]]:
+    """Each input's largest charge over swing, rising and falling, in pF."""
+    charges: dict[tuple[str, int], list[float]] = {}
+    cases = capacitance_cases(plan, grid)
+    if len(results) != len(cases):
+        raise CharError(f"{plan.name}: {len(results)} capacitance results for {len(cases)} cases")
+    for case, result in zip(cases, results):
+        pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
+        rising = case.after[plan.inputs.index(pin)]
+        charges.setdefault((pin, rising), []).append(abs(result.charges[pin]) / vdd * 1e12)
+    return {pin: (max(charges[pin, 1]), max(charges[pin, 0])) for pin in plan.inputs}
+
+
+def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, edge: str, chosen: dict,
+                results: dict) -> list[float]:
+    """Internal energy of a rise and a fall of the arc together at each grid point, in pJ.
+
+    The load's C V^2 is no internal energy where the supply charges the load. Where an input
+    charges it through a channel, the supply gives only what the nodes' capacitance to it
+    exchanges, which the rise returns and the fall draws again. A cell with reduced-swing
+    outputs takes the pair from the cycle in the edge's own side state, others from the rise
+    and the fall that the delays come from."""
+    key = (plan.name, corner.name)
+    vdd = corner.vdd
+    state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
+    rise = arc_case(plan, arc, state, RISE, *grid.middle)
+    supplied = not feeding_inputs(plan, arc.output, rise.after)
+    loads = [load * vdd * vdd if supplied else 0.0 for _, load in grid.points()]
+    if plan.stated:
+        totals = [result.energy * 1e12 for result in results[("cycle", *key, arc, state)]]
+    else:
+        totals = [(rising.energy + falling.energy) * 1e12 for rising, falling
+                  in zip(results[("grid", *key, arc, RISE)], results[("grid", *key, arc, FALL)])]
+    return [total - load for total, load in zip(totals, loads)]
+
+
+def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, chosen: dict) -> liberty.Cell:
     key = (plan.name, corner.name)
     vdd = corner.vdd
 
     # Input pins
-    charges: dict[tuple[str, int], list[float]] = {}
-    for case, result in zip(capacitance_cases(plan, grid), results[("capacitance", *key)]):
-        pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
-        rising = case.after[plan.inputs.index(pin)]
-        charges.setdefault((pin, rising), []).append(abs(result.charges[pin]) / vdd)
     pins = []
-    for pin in plan.inputs:
-        rise = max(charges[pin, 1]) * 1e12
-        fall = max(charges[pin, 0]) * 1e12
+    for pin, (rise, fall) in pin_capacitances(plan, grid, vdd, results[("capacitance", *key)]).items():
         pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise,
                                 fall_capacitance=fall, max_transition=grid.transitions[-1]))
 
@@ -577,22 +788,30 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict) ->
             runs = {edge: results[("grid", *key, arc, edge)] for edge in (RISE, FALL)}
             delay = {edge: [result.delays[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             slew = {edge: [result.slews[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
-            energy = {edge: [result.energy * 1e12 for result in runs[edge]] for edge in runs}
-            loads = [load for _, load in grid.points()]
-            # The load's own C V^2 is no internal energy. A pass cell's inputs charge its load, so
-            # its supplies give less than that and its internal energy comes out negative.
-            rise_power = [total - load * vdd * vdd for total, load in zip(energy[RISE], loads)]
             timings.append(liberty.Timing(
                 arc.pin, arc.sense, arc.when(), sdf_condition(arc),
                 table(grid, delay[RISE]), table(grid, slew[RISE]),
                 table(grid, delay[FALL]), table(grid, slew[FALL])))
-            powers.append(liberty.Power(arc.pin, arc.when(), table(grid, rise_power), table(grid, energy[FALL])))
+
+            # Readers add up the energy of an output's edges, which alternate, so each edge carries
+            # half of its pair. A pair that only exchanges charge with the supply comes to zero within
+            # the simulator's charge tolerance, and is zero.
+            energy = {}
+            for edge in (RISE, FALL):
+                pair = pair_energy(plan, corner, grid, arc, edge, chosen, results)
+                if min(pair) < -CHARGE_TOLERANCE * vdd * 1e12:
+                    raise CharError(f"{plan.name} at {corner.name}: the {edge} of {arc.pin} to {arc.output} "
+                                    f"when {arc.when()} and its other edge give back {-min(pair) * 1e3:.3g} fJ "
+                                    f"more than they draw")
+                energy[edge] = [max(value, 0.0) / 2 for value in pair]
+            powers.append(liberty.Power(arc.pin, arc.when(), table(grid, energy[RISE]), table(grid, energy[FALL])))
+        limit = pass_load() if function.output in plan.pass_outputs else grid.loads[-1]
         pins.append(liberty.Pin(function.output, "output", function=function.text,
-                                max_capacitance=grid.loads[-1], timings=tuple(timings), powers=tuple(powers)))
+                                max_capacitance=limit, timings=tuple(timings), powers=tuple(powers)))
 
     leakage = results[("leakage", *key)]
     states = tuple((when_of(tuple(zip(plan.inputs, state))), watts * 1e12) for state, watts in leakage.items())
-    return liberty.Cell(plan.name, plan.area, states, tuple(pins))
+    return liberty.Cell(plan.name, plan.area, states, tuple(pins), dont_use=bool(plan.stated))
 
 
 def library_model(corner: corners.Corner, grid: Grid, models: list[liberty.Cell]) -> liberty.Library:
@@ -629,7 +848,7 @@ def characterise(names: list[str], out: Path | None = None, workers: int | None 
     if kit_cells and out.resolve() in (OUT.resolve(), COMMITTED.resolve()):
         raise CharError(f"{', '.join(kit_cells)}: kit cells go to a folder of their own, such as build/kitlib, "
                         f"not {out}")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     corner_list = read_corners()
     plans = [plan(name, extracted) for name in names]
     grids = {corner.name: read_grid(corner) for corner in corner_list}
@@ -646,7 +865,8 @@ def characterise(names: list[str], out: Path | None = None, workers: int | None 
 
     texts = {}
     for corner in corner_list:
-        models = [cell_model(one, corner, grids[corner.name], found) for one in plans]
+        models = [cell_model(one, corner, grids[corner.name], found, chosen_states(one, corner, found))
+                  for one in plans]
         library = library_model(corner, grids[corner.name], models)
         texts[f"{library.name}.lib"] = liberty.text(library)
     return write_all(texts, out), points

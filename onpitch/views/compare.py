@@ -2,9 +2,10 @@
 
 import argparse
 import math
+import re
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
@@ -82,6 +83,7 @@ class Cell:
     functions: dict[str, str]
     timings: tuple[Arc, ...]
     powers: tuple[Arc, ...]
+    max_capacitances: dict[str, float] = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -123,12 +125,23 @@ def read_table(group: libparse.Group, where: str) -> Table:
     return Table(tuple(transitions), tuple(loads), tuple(values))
 
 
+def canonical_when(text: str) -> str:
+    """A condition that is a product of pins, in pin order with &, so that the kit's (!A0 * A1) is our !A0&A1."""
+    compact = "".join(text.split())
+    while compact.startswith("(") and compact.endswith(")") and "(" not in compact[1:-1]:
+        compact = compact[1:-1]
+    terms = re.split(r"[&*]", compact)
+    if all(re.fullmatch(r"!?\w+", term) for term in terms):
+        return "&".join(sorted(terms, key=lambda term: term.lstrip("!")))
+    return compact
+
+
 def read_arc(output: str, group: libparse.Group, kinds: tuple[str, ...], where: str) -> Arc:
     related = group.attributes.get("related_pin")
     if not isinstance(related, str):
         raise CompareError(f"{where}: a {group.kind} group of pin {output} has no related_pin")
     when = group.attributes.get("when")
-    when = "".join(when.split()) if isinstance(when, str) else None
+    when = canonical_when(when) if isinstance(when, str) else None
     arc = f"{where}, {group.kind} {related} to {output} when {when}"
     tables = {}
     for kind in kinds:
@@ -149,7 +162,7 @@ def read_cell(library: libparse.Group, name: str, path: Path) -> Cell:
         raise CompareError(f"{path} has no cell {name}") from None
     except (KeyError, ValueError):
         raise CompareError(f"{where}: no numeric area or cell_leakage_power") from None
-    capacitances, functions, timings, powers = {}, {}, [], []
+    capacitances, functions, timings, powers, limits = {}, {}, [], [], {}
     for pin in group.children("pin"):
         direction = pin.attributes.get("direction")
         if direction == "input":
@@ -159,11 +172,16 @@ def read_cell(library: libparse.Group, name: str, path: Path) -> Cell:
                 raise CompareError(f"{where}: input {pin.name} has no numeric capacitance") from None
         elif direction == "output":
             functions[pin.name] = pin.attributes.get("function", "")
+            if "max_capacitance" in pin.attributes:
+                try:
+                    limits[pin.name] = float(pin.attributes["max_capacitance"])
+                except ValueError:
+                    raise CompareError(f"{where}: output {pin.name} has no numeric max_capacitance") from None
             timings += [read_arc(pin.name, timing, TIMING_TABLES, where) for timing in pin.children("timing")]
             powers += [read_arc(pin.name, power, POWER_TABLES, where) for power in pin.children("internal_power")]
     if not timings or not powers:
         raise CompareError(f"{where}: no timing or no internal_power group")
-    return Cell(name, area, leakage, capacitances, functions, tuple(timings), tuple(powers))
+    return Cell(name, area, leakage, capacitances, functions, tuple(timings), tuple(powers), limits)
 
 
 def check_shared(ours: libparse.Group, ours_path: Path, theirs: libparse.Group, theirs_path: Path) -> None:
@@ -441,9 +459,14 @@ def middle_corner(data: CornerData) -> list[str]:
             sentences.append(f"{name} takes {ratios[0]} times the area of {partner}, {ratios[1]} times its worst "
                              f"delay, {ratios[2]} times its internal energy and {ratios[3]} times its leakage.")
     lines += [" ".join(sentences), ""]
-    for name in data.ours:
+    for name, cell in data.ours.items():
         if cells.stated_levels(name):
             lines += [reduced_swing(name), ""]
+        beyond = [pin for pin, limit in sorted(cell.max_capacitances.items()) if limit < data.point[1]]
+        if beyond:
+            limits = listing([f"{significant(cell.max_capacitances[pin] * 1e3)} fF on {pin}" for pin in beyond])
+            lines += [f"{name} allows at most {limits}, less than the middle point's load, so its delays and "
+                      "transitions here lie beyond the range in which timing analysis lets it be used.", ""]
     return lines
 
 

@@ -57,6 +57,7 @@ class Cell:
     area: float
     leakage: tuple[tuple[str, float], ...]
     pins: tuple[Pin, ...]
+    dont_use: bool = False
 
     @property
     def cell_leakage_power(self) -> float:
@@ -168,6 +169,8 @@ def header(writer: Writer, library: Library) -> None:
 def cell_text(writer: Writer, cell: Cell) -> None:
     writer.open("cell", cell.name)
     writer.attribute("area", number(cell.area))
+    if cell.dont_use:
+        writer.attribute("dont_use", "true")
     writer.attribute("cell_leakage_power", number(cell.cell_leakage_power))
     for when, value in cell.leakage:
         writer.open("leakage_power")

@@ -9,7 +9,7 @@ We build QA decks for pitch-matched adder slices on IHP SG13G2 and prove them on
 | `make` | installs the package into `.venv`, draws, extracts and characterises every cell, writes its views, routes the real block, runs the studies and signs off the library, then prints the open items |
 | `make test` | runs the tests |
 
-`make update-views` copies freshly built views over the committed ones after a change that moves them. The sign-off compares the two on every run.
+`make update-views` copies freshly built views and reports over the committed ones after a change that moves them. The sign-off compares the two on every run.
 
 ## Tools
 
