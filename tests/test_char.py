@@ -142,6 +142,49 @@ def test_garbled_waveform_file_fails(tmp_path):
         ngspice.read_columns(path)
 
 
+# Kit grid
+
+KIT_LIBERTY = """library (kit) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  lu_table_template (TIMING_DELAY_7x7ds1) { index_1 ("0.1, 0.2, 0.3, 0.4"); index_2 ("0.001, 0.01, 0.02, 0.04"); }
+  power_lut_template (POWER_7x7ds1) { index_1 ("0.1, 0.2, 0.3, 0.4"); index_2 (LOADS); }
+}
+"""
+
+
+def kit_file(tmp_path, monkeypatch, loads='"0.001, 0.01, 0.02, 0.04"', renamed=None):
+    text = KIT_LIBERTY.replace("LOADS", loads)
+    if renamed:
+        text = text.replace(f"({renamed})", "(other)")
+    path = tmp_path / "kit.lib"
+    path.write_text(text)
+    monkeypatch.setattr(char, "kit_liberty", lambda corner: path)
+
+
+def test_kit_grid_comes_from_its_templates(tmp_path, monkeypatch):
+    kit_file(tmp_path, monkeypatch)
+    grid = char.read_grid(corner("tt"))
+    assert (grid.transitions, grid.loads) == ((0.1, 0.2, 0.3, 0.4), (0.001, 0.01, 0.02, 0.04))
+
+
+@pytest.mark.parametrize("loads, message", [
+    ('"0.001, 0.01, 0.02, 0.041"', "other indices"),
+    ('"0.001, 0.01, twenty, 0.04"', "not numeric"),
+], ids=["other loads", "garbled"])
+def test_kit_templates_that_disagree_or_are_garbled_fail(tmp_path, monkeypatch, loads, message):
+    kit_file(tmp_path, monkeypatch, loads)
+    with pytest.raises(char.CharError, match=message):
+        char.read_grid(corner("tt"))
+
+
+@pytest.mark.parametrize("name", ["TIMING_DELAY_7x7ds1", "POWER_7x7ds1"])
+def test_missing_kit_template_fails(tmp_path, monkeypatch, name):
+    kit_file(tmp_path, monkeypatch, renamed=name)
+    with pytest.raises(char.CharError, match=name):
+        char.read_grid(corner("tt"))
+
+
 # Side states
 
 @pytest.mark.parametrize("order", [1, -1], ids=["slower last", "slower first"])
@@ -219,6 +262,55 @@ def schematic_plan(name):
 def test_pass_pins(name, outputs, inputs):
     plan = schematic_plan(name)
     assert (plan.pass_outputs, plan.pass_inputs) == (outputs, inputs)
+
+
+def test_pass_grid_runs_from_the_kits_first_load_to_the_pass_load():
+    kit = char.read_grid(corner("tt"))
+    grid = char.pass_grid(kit)
+    assert grid.transitions == kit.transitions
+    assert grid.loads == (0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01)
+    assert grid.loads[0] == kit.loads[0] and grid.loads[-1] == char.pass_load()
+    assert (grid.delay_template, grid.power_template) == ("pass_TIMING_DELAY_7x7ds1", "pass_POWER_7x7ds1")
+
+
+@pytest.mark.parametrize("share", [1.0, 0.5], ids=["at the first load", "below it"])
+def test_pass_load_not_above_the_kits_first_load_fails(monkeypatch, share):
+    kit = char.read_grid(corner("tt"))
+    monkeypatch.setattr(char, "pass_load", lambda: kit.loads[0] * share)
+    with pytest.raises(char.CharError, match="pass_max_capacitance_ff"):
+        char.pass_grid(kit)
+
+
+@pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xor2tg_1", False),
+                                             ("onp_xnor2_1", False)])
+def test_cells_whose_outputs_all_pass_take_the_pass_grid(name, pass_cell):
+    kit = char.read_grid(corner("tt"))
+    grid = char.cell_grid(schematic_plan(name), kit)
+    assert grid == (char.pass_grid(kit) if pass_cell else kit)
+
+
+def test_cell_with_pass_and_driven_outputs_fails():
+    # B passes to Y while an inverter on A drives Z
+    text = (".subckt mixed A B Y Z VDD VSS\nM0 Y A B VSS sg13_lv_nmos W=1u L=0.13u\n"
+            "M1 Z A VSS VSS sg13_lv_nmos W=1u L=0.13u\nM2 Z A VDD VDD sg13_lv_pmos W=1u L=0.13u\n.ends\n")
+    ports = ("A", "B", "Y", "Z", "VDD", "VSS")
+    functions = (logic.parse("Y", "B", ("A", "B")), logic.parse("Z", "!A", ("A", "B")))
+    plan = char.Plan("mixed", char.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
+                     None, erc.read_netlist(text, "mixed"))
+    assert plan.pass_outputs == ("Y",)
+    with pytest.raises(char.CharError, match="mixed: pass outputs Y and driven outputs Z"):
+        char.cell_grid(plan, char.read_grid(corner("tt")))
+
+
+def test_pass_cell_probes_and_grids_on_its_own_loads():
+    plan, where = schematic_plan(MUX), corner("tt")
+    grid = char.cell_grid(plan, char.read_grid(where))
+    probes = char.probe_tasks(plan, where, grid)
+    assert probes and {case.load for task in probes for case in task.cases} == {grid.loads[3]}
+    chosen = {key: arc.side_states[0] for function in plan.functions for arc in logic.arcs(function)
+              for key in ((arc, RISE), (arc, FALL))}
+    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] in ("grid", "cycle")]
+    assert tasks and all({case.load for case in task.cases} == set(grid.loads) for task in tasks)
 
 
 def test_pass_inputs_carry_the_pass_load_where_the_select_holds_their_channel_on():

@@ -134,3 +134,80 @@ def test_max_capacitance_is_read_and_a_garbled_one_fails():
     assert compare.read_cell(one_cell_library("0.01"), "c", Path("l.lib")).max_capacitances == {"Y": 0.01}
     with pytest.raises(CompareError, match="max_capacitance"):
         compare.read_cell(one_cell_library("ten"), "c", Path("l.lib"))
+
+
+# Reading point of a pass cell
+
+KIT_TRANSITIONS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+KIT_LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+PASS_LOADS = (0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01)
+MIDDLE = (0.3294, 0.0648)
+
+
+def seven(loads):
+    """A 7 by 7 table whose value at row r and column c is 10 r + c."""
+    return Table(KIT_TRANSITIONS, loads, tuple(float(10 * row + column) for row in range(7) for column in range(7)))
+
+
+def made_cell(name, loads, limits, function="(S&D1)|(!S&D0)", pins=("D0", "D1", "S")):
+    timings = (Arc("Y", pins[-1], "1", {kind: seven(loads) for kind in compare.TIMING_TABLES}),)
+    powers = (Arc("Y", pins[-1], "1", {kind: seven(loads) for kind in compare.POWER_TABLES}),)
+    return Cell(name, 7.0, 40.0, {pin: 0.005 for pin in pins}, {"Y": function}, timings, powers, limits)
+
+
+def test_pass_cell_is_read_at_its_max_capacitance():
+    cell = made_cell("onp_mux2pt2_1", PASS_LOADS, {"Y": 0.01})
+    at = compare.reading(cell, MIDDLE)
+    assert (at.transition, at.load, at.limited) == (0.3294, 0.01, True)
+    assert compare.worst_at(cell.timings, "cell_rise", at, "made up") == 36
+    assert compare.energy_at(cell.powers, at, "made up") == 36
+
+
+def test_full_swing_cell_is_read_at_the_kits_middle_point():
+    cell = made_cell("onp_xnor2_1", KIT_LOADS, {"Y": 0.3})
+    at = compare.reading(cell, MIDDLE)
+    assert (at.transition, at.load, at.limited) == (0.3294, 0.0648, False)
+    assert compare.worst_at(cell.timings, "cell_fall", at, "made up") == 33
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least first", "least last"])
+def test_the_least_max_capacitance_sets_the_load(order):
+    limits = dict([("Y", 0.01), ("Z", 0.02)][::order])
+    assert compare.reading(made_cell("c", PASS_LOADS, limits), MIDDLE).load == 0.01
+
+
+@pytest.mark.parametrize("loads", [
+    PASS_LOADS[:-1] + (0.0100001,),
+    PASS_LOADS[:-1] + (0.0099999,),
+    KIT_LOADS,
+], ids=["last load just above", "last load just below", "kit grid"])
+def test_tables_that_do_not_end_at_the_max_capacitance_fail(loads):
+    cell = made_cell("onp_mux2pt2_1", loads, {"Y": 0.01})
+    with pytest.raises(CompareError, match="not at 0.3294 ns and 0.01 pF, the max_capacitance"):
+        compare.worst_at(cell.timings, "cell_rise", compare.reading(cell, MIDDLE), "made up")
+
+
+def test_full_swing_table_off_the_kits_middle_point_fails():
+    cell = made_cell("onp_xnor2_1", KIT_LOADS[:3] + (0.065,) + KIT_LOADS[4:], {"Y": 0.3})
+    with pytest.raises(CompareError, match="the kit's middle point"):
+        compare.worst_at(cell.timings, "cell_rise", compare.reading(cell, MIDDLE), "made up")
+
+
+def test_report_says_where_a_pass_cell_is_read(tmp_path):
+    ours = {"onp_mux2pt2_1": made_cell("onp_mux2pt2_1", PASS_LOADS, {"Y": 0.01})}
+    kit = {"sg13g2_mux2_1": made_cell("sg13g2_mux2_1", KIT_LOADS, {"Y": 0.3}, "(!S*A0)+(S*A1)", ("A0", "A1", "S"))}
+    tt = {corner.name: corner for corner in char.read_corners()}["tt"]
+    data = compare.CornerData(tt, MIDDLE, tmp_path / "ours.lib", tmp_path / "kit.lib", tmp_path / "kit.lib",
+                              ours, kit, {})
+    text = "\n".join(compare.middle_corner(data))
+    rows = {cells[0]: cells for cells in (line.strip("| ").split(" | ") for line in text.splitlines()
+                                          if line.startswith("| "))}
+    load = rows["cell"].index("load (pF)")
+    assert rows["onp_mux2pt2_1"][load] == "0.01"
+    assert rows["sg13g2_mux2_1"][load] == "0.0648"
+    assert ("onp_mux2pt2_1 allows at most 10.0 fF on Y, less than the middle point's load, so its row gives its "
+            "figures at that load, the last of its tables") in text
+    assert ("Its delays are read at 10.0 fF and those of sg13g2_mux2_1 at 64.8 fF, so we give no ratio of "
+            "them.") in text
+    assert "times its worst delay" not in text
+    assert "beyond the range" not in text

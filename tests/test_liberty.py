@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -12,6 +13,7 @@ from onpitch.views import char, liberty
 
 NAME = "onp_xnor2_1"
 PASS_NAME = "onp_xor2pt3_1"
+MUX_NAME = "onp_mux2pt2_1"
 INTERNAL = 5e-15
 CAPACITANCE = 4.8e-15
 
@@ -59,13 +61,18 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
     return found
 
 
-def model(name=NAME, **energies):
+def one_cell(name=NAME, **energies):
     where = corner()
-    grid = char.read_grid(where)
     one = plan(name)
-    chosen = char.chosen_states(one, where, {})
-    cell = char.cell_model(one, where, grid, results(one, where, grid, **energies), chosen)
-    return cell, char.library_model(where, grid, [cell])
+    grid = char.cell_grid(one, char.read_grid(where))
+    chosen = {(arc, edge): arc.side_states[0] for function in one.functions for arc in logic.arcs(function)
+              for edge in (RISE, FALL)}
+    return char.cell_model(one, where, grid, results(one, where, grid, **energies), chosen)
+
+
+def model(name=NAME, **energies):
+    found = one_cell(name, **energies)
+    return found, char.library_model(corner(), char.read_grid(corner()), [found])
 
 
 def powers(cell, output="Y"):
@@ -98,6 +105,123 @@ def test_pass_output_takes_the_pass_load_and_a_stated_swing_cell_is_dont_use():
     text = liberty.text(library)
     assert text.count("dont_use : true;") == 1
     assert "max_capacitance : 0.01;" in text
+
+
+def output_pin(cell):
+    return next(pin for pin in cell.pins if pin.name == "Y")
+
+
+def kit_grid():
+    return char.read_grid(corner())
+
+
+def with_output(cell, **changes):
+    return dataclasses.replace(cell, pins=tuple(dataclasses.replace(pin, **changes) if pin.name == "Y" else pin
+                                                for pin in cell.pins))
+
+
+def cell_block(text, name):
+    """A cell group's text, up to the next cell or the library's end."""
+    start = text.index(f"  cell ({name}) {{")
+    following = text.find("\n  cell (", start)
+    return text[start:following if following > 0 else text.rindex("\n}")]
+
+
+@pytest.mark.parametrize("name", [PASS_NAME, MUX_NAME])
+def test_pass_cell_tables_end_at_its_max_capacitance(name):
+    cell, library = model(name)
+    output = output_pin(cell)
+    kit = kit_grid()
+    tables = liberty.tables(output)
+    assert len(tables) == 6 * len(output.timings)
+    for table in tables:
+        assert table.transitions == kit.transitions
+        assert len(table.loads) == len(kit.loads)
+        assert table.loads[0] == kit.loads[0]
+        assert table.loads[-1] == output.max_capacitance == char.pass_load()
+    assert (library.transitions, library.loads) == (kit.transitions, kit.loads)
+
+
+def test_full_swing_cell_keeps_the_kit_grid():
+    cell, library = model()
+    kit = kit_grid()
+    assert all((table.transitions, table.loads) == (kit.transitions, kit.loads)
+               for pin in cell.pins for table in liberty.tables(pin))
+    assert library.templates == (kit.template,)
+    assert "pass_" not in liberty.text(library)
+
+
+def test_templates_are_written_once_and_referenced():
+    models = [one_cell(name) for name in (NAME, PASS_NAME, MUX_NAME)]
+    text = liberty.text(char.library_model(corner(), kit_grid(), models))
+    for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE),
+                       ("lu_table_template", liberty.PASS_DELAY_TEMPLATE),
+                       ("power_lut_template", liberty.PASS_POWER_TEMPLATE)):
+        assert text.count(f"{kind} ({name}) {{") == 1
+    for model_cell in models:
+        block = cell_block(text, model_cell.name)
+        delay, power = ((liberty.PASS_DELAY_TEMPLATE, liberty.PASS_POWER_TEMPLATE) if model_cell.name != NAME
+                        else (liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE))
+        arcs = len(output_pin(model_cell).timings)
+        assert len(re.findall(rf"\b(cell|rise|fall)_\w+ \({delay}\) {{", block)) == 4 * arcs
+        assert len(re.findall(rf"\b(rise|fall)_power \({power}\) {{", block)) == 2 * arcs
+        others = {liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE, liberty.PASS_DELAY_TEMPLATE,
+                  liberty.PASS_POWER_TEMPLATE} - {delay, power}
+        assert not any(f"({other})" in block for other in others)
+
+
+def test_full_swing_cell_text_is_the_same_beside_pass_cells():
+    full = one_cell()
+    alone = liberty.text(char.library_model(corner(), kit_grid(), [full]))
+    beside = liberty.text(char.library_model(corner(), kit_grid(), [one_cell(PASS_NAME), full, one_cell(MUX_NAME)]))
+    assert cell_block(beside, NAME) == cell_block(alone, NAME)
+
+
+@pytest.mark.parametrize("share", [1.00001, 0.99999], ids=["just above", "just below"])
+def test_max_capacitance_off_the_tables_last_load_fails(share):
+    cell = one_cell(PASS_NAME)
+    moved = with_output(cell, max_capacitance=output_pin(cell).max_capacitance * share)
+    with pytest.raises(liberty.ModelError, match=rf"pin Y: max_capacitance {liberty.number(0.01 * share)} is not "
+                                                 r"the last load 0.01 of its tables"):
+        liberty.text(char.library_model(corner(), kit_grid(), [moved]))
+
+
+def test_max_capacitance_that_differs_beyond_the_written_figures_is_the_last_load():
+    cell = one_cell(PASS_NAME)
+    moved = with_output(cell, max_capacitance=output_pin(cell).max_capacitance * (1 + 1e-9))
+    assert "max_capacitance : 0.01;" in liberty.text(char.library_model(corner(), kit_grid(), [moved]))
+
+
+def test_cell_on_a_template_the_library_lacks_fails():
+    cell, library = model(PASS_NAME)
+    with pytest.raises(liberty.ModelError, match="template pass_TIMING_DELAY_7x7ds1 is not among"):
+        liberty.text(dataclasses.replace(library, templates=library.templates[:1]))
+
+
+def test_garbled_template_fails():
+    cell, library = model(PASS_NAME)
+    template = cell.template
+    loads = template.loads[:2] + template.loads[3:4] + template.loads[2:3] + template.loads[4:]
+    garbled = dataclasses.replace(template, loads=loads)
+    with pytest.raises(liberty.ModelError, match="index_2 .* does not rise"):
+        liberty.text(dataclasses.replace(library, templates=(library.templates[0], garbled),
+                                         cells=(dataclasses.replace(cell, template=garbled),)))
+
+
+def test_two_templates_of_one_name_fail():
+    cell, library = model(PASS_NAME)
+    renamed = dataclasses.replace(cell.template, delay=liberty.DELAY_TEMPLATE)
+    with pytest.raises(liberty.ModelError, match="two templates are named TIMING_DELAY_7x7ds1"):
+        liberty.text(dataclasses.replace(library, templates=(library.templates[0], renamed),
+                                         cells=(dataclasses.replace(cell, template=renamed),)))
+
+
+def test_table_off_its_template_fails():
+    cell, library = model(PASS_NAME)
+    kit = library.templates[0]
+    with pytest.raises(liberty.ModelError, match="pin Y: a table's indices are not those of template "
+                                                 "TIMING_DELAY_7x7ds1"):
+        liberty.text(dataclasses.replace(library, cells=(dataclasses.replace(cell, template=kit),)))
 
 
 def test_full_swing_cell_stays_usable():
@@ -149,20 +273,22 @@ def test_text_is_undated_and_repeatable():
     assert not re.search(r"\bdate\b|revision", text, re.IGNORECASE)
 
 
-@pytest.mark.parametrize("name", [NAME, PASS_NAME])
-def test_opensta_reads_the_library(tmp_path, name):
+@pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (NAME, PASS_NAME, MUX_NAME)],
+                         ids=["full swing", "pass", "both grids"])
+def test_opensta_reads_the_library(tmp_path, names):
     program = shutil.which("sta")
     if program is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
-    library = model(name)[1]
+    library = char.library_model(corner(), kit_grid(), [one_cell(name) for name in names])
     path = tmp_path / f"{library.name}.lib"
     path.write_text(liberty.text(library))
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nreport_lib_cell {library.name}/{name}\n")
+    script.write_text(f"read_liberty {path}\n" + "".join(f"report_lib_cell {library.name}/{name}\n" for name in names))
     result = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
-    assert f"Cell {name}" in output
-    assert output.count("combinational") == 4
+    for name in names:
+        assert f"Cell {name}" in output
+    assert output.count("combinational") == 4 * len(names)

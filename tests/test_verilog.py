@@ -7,18 +7,19 @@ import pytest
 from onpitch.views import libparse, verilog
 
 INDEX = "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"
+PASS_LOADS = "0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01"
 
 
-def table(kind, middle):
+def table(kind, middle, loads=INDEX):
     values = [["0.1"] * 7 for _ in range(7)]
     values[3][3] = f"{middle}"
     rows = ", ".join(f'"{", ".join(row)}"' for row in values)
-    return f'{kind} (T) {{ index_1 ("{INDEX}"); index_2 ("{INDEX}"); values ({rows}); }}'
+    return f'{kind} (T) {{ index_1 ("{INDEX}"); index_2 ("{loads}"); values ({rows}); }}'
 
 
-def timing(pin, when, sense, rise, fall):
+def timing(pin, when, sense, rise, fall, loads=INDEX):
     return (f'timing () {{ related_pin : "{pin}"; when : "{when}"; timing_sense : {sense}; '
-            f'{table("cell_rise", rise)} {table("cell_fall", fall)} }}')
+            f'{table("cell_rise", rise, loads)} {table("cell_fall", fall, loads)} }}')
 
 
 def library(skip=None):
@@ -35,6 +36,27 @@ def test_paths_take_the_middle_point_of_their_own_arc():
     assert "if (!B) (A -=> Y) = (0.2300, 0.2400);" in text
     assert "if (!A) (B -=> Y) = (0.2700, 0.2800);" in text
     assert "(0.04 ns input transition, 0.04 pF load)" in text
+
+
+def pass_library(loads):
+    """onp_xor2pt3_1 with each arc's tables on the loads given in turn."""
+    arcs = [("A", "!B", "positive_unate", 0.31, 0.32), ("A", "B", "negative_unate", 0.33, 0.34),
+            ("B", "!A", "positive_unate", 0.35, 0.36), ("B", "A", "negative_unate", 0.37, 0.38)]
+    groups = " ".join(timing(*arc, loads=one) for arc, one in zip(arcs, loads))
+    return libparse.parse(f'library (test) {{ cell (onp_xor2pt3_1) {{ pin (Y) {{ direction : output; '
+                          f'function : "A^B"; {groups} }} }} }}')
+
+
+def test_pass_cell_paths_take_the_middle_point_of_its_own_loads():
+    text = verilog.module_text("onp_xor2pt3_1", pass_library([PASS_LOADS] * 4))
+    assert "(0.04 ns input transition, 0.00316 pF load)" in text
+    assert "if (!B) (A +=> Y) = (0.3100, 0.3200);" in text
+    assert "if (A) (B -=> Y) = (0.3700, 0.3800);" in text
+
+
+def test_arcs_on_two_load_indices_fail():
+    with pytest.raises(verilog.VerilogError, match="do not share one index grid"):
+        verilog.module_text("onp_xor2pt3_1", pass_library([PASS_LOADS] * 3 + [INDEX]))
 
 
 def test_a_missing_arc_fails():

@@ -1,6 +1,6 @@
 // Written by onpitch verilog (make views) from the cell's declared logic and the
 // typical Liberty. Each path delay is the Liberty table's value at its middle point
-// (0.3294 ns input transition, 0.0648 pF load).
+// (0.3294 ns input transition, 0.00316 pF load).
 `timescale 1ns/1ps
 `celldefine
 module onp_mux2pt2_1 (D0, D1, S, Y);
@@ -12,10 +12,10 @@ module onp_mux2pt2_1 (D0, D1, S, Y);
   assign Y = (S&D1)|(~S&D0);
 
   specify
-    if ((!D1 & !S) | (D1 & !S)) (D0 +=> Y) = (0.2705, 0.5631);
-    if ((!D0 & S) | (D0 & S)) (D1 +=> Y) = (0.4554, 0.2393);
-    if (!D0 & D1) (S +=> Y) = (0.6960, 0.7846);
-    if (D0 & !D1) (S -=> Y) = (0.2502, 0.2196);
+    if ((!D1 & !S) | (D1 & !S)) (D0 +=> Y) = (0.0953, 0.0482);
+    if ((!D0 & S) | (D0 & S)) (D1 +=> Y) = (0.0399, 0.0863);
+    if (!D0 & D1) (S +=> Y) = (0.2573, 0.2612);
+    if (D0 & !D1) (S -=> Y) = (0.0700, 0.0653);
   endspecify
 endmodule
 `endcelldefine

@@ -42,10 +42,12 @@ class CharError(Exception):
 
 @dataclass(frozen=True)
 class Grid:
-    """The kit's input transitions (ns) and loads (pF) at one corner."""
+    """Input transitions (ns) and loads (pF) of a cell's tables at one corner, and the names of their templates."""
 
     transitions: tuple[float, ...]
     loads: tuple[float, ...]
+    delay_template: str = liberty.DELAY_TEMPLATE
+    power_template: str = liberty.POWER_TEMPLATE
 
     @property
     def middle(self) -> tuple[float, float]:
@@ -53,6 +55,10 @@ class Grid:
 
     def points(self) -> list[tuple[float, float]]:
         return [(transition, load) for transition in self.transitions for load in self.loads]
+
+    @property
+    def template(self) -> liberty.Template:
+        return liberty.Template(self.delay_template, self.power_template, self.transitions, self.loads)
 
 
 @dataclass(frozen=True)
@@ -302,6 +308,34 @@ def sdf_condition(arc: logic.Arc) -> str:
 def pass_load() -> float:
     """The largest load of a pass output, in pF."""
     return spec.current()["liberty"]["pass_max_capacitance_ff"] * 1e-3
+
+
+def pass_grid(grid: Grid) -> Grid:
+    """The kit's transitions, and as many loads as the kit's in equal ratios from its first up to pass_load.
+
+    Inner loads take three significant figures, as the kit's own index does."""
+    first, last = grid.loads[0], pass_load()
+    steps = len(grid.loads) - 1
+    inner = [float(f"{first * (last / first) ** (step / steps):.3g}") for step in range(1, steps)]
+    loads = (first, *inner, last)
+    if steps < 1 or any(low >= high for low, high in zip(loads, loads[1:])):
+        raise CharError(f"no rising index of {len(grid.loads)} loads runs from the kit's first load "
+                        f"{first * 1e3:g} fF to pass_max_capacitance_ff {last * 1e3:g} fF")
+    return Grid(grid.transitions, loads, liberty.PASS_DELAY_TEMPLATE, liberty.PASS_POWER_TEMPLATE)
+
+
+def cell_grid(plan: Plan, grid: Grid) -> Grid:
+    """The kit's grid, or the pass grid for a cell whose outputs all pass a channel from an input.
+
+    A cell's tables share one grid, which can't end at both limits of a cell with pass and driven outputs."""
+    passed = set(plan.pass_outputs)
+    if not passed:
+        return grid
+    driven = [output for output in plan.outputs if output not in passed]
+    if driven:
+        raise CharError(f"{plan.name}: pass outputs {' '.join(sorted(passed))} and driven outputs {' '.join(driven)} "
+                        f"need tables on two load indices, and a cell's tables share one")
+    return pass_grid(grid)
 
 
 def conducting(plan: Plan, vector: tuple[int, ...]) -> set[erc.Device]:
@@ -811,13 +845,15 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
 
     leakage = results[("leakage", *key)]
     states = tuple((when_of(tuple(zip(plan.inputs, state))), watts * 1e12) for state, watts in leakage.items())
-    return liberty.Cell(plan.name, plan.area, states, tuple(pins), dont_use=bool(plan.stated))
+    return liberty.Cell(plan.name, plan.area, states, tuple(pins), grid.template, dont_use=bool(plan.stated))
 
 
 def library_model(corner: corners.Corner, grid: Grid, models: list[liberty.Cell]) -> liberty.Library:
+    """The kit's grid gives the library's defaults, and each other grid of a cell adds its templates."""
     stimulus = spec.current()["stimulus"]
     low, high = stimulus["slew_pct"]
-    return liberty.Library(corner.library, corner.vdd, corner.temp, grid.transitions, grid.loads,
+    templates = tuple(dict.fromkeys([grid.template, *(model.template for model in models)]))
+    return liberty.Library(corner.library, corner.vdd, corner.temp, templates,
                            stimulus["delay_pct"], (low, high), tuple(models))
 
 
@@ -852,21 +888,27 @@ def characterise(names: list[str], out: Path | None = None, workers: int | None 
     corner_list = read_corners()
     plans = [plan(name, extracted) for name in names]
     grids = {corner.name: read_grid(corner) for corner in corner_list}
+    cell_grids = {(corner.name, one.name): cell_grid(one, grids[corner.name]) for corner in corner_list
+                  for one in plans}
 
-    probes = [task for corner in corner_list for one in plans for task in probe_tasks(one, corner, grids[corner.name])]
+    probes = [task for corner in corner_list for one in plans
+              for task in probe_tasks(one, corner, cell_grids[corner.name, one.name])]
     found = run_all(probes, work, workers)
     tasks = []
     for corner in corner_list:
         for one in plans:
             chosen = chosen_states(one, corner, found)
-            tasks += grid_tasks(one, corner, grids[corner.name], chosen)
+            tasks += grid_tasks(one, corner, cell_grids[corner.name, one.name], chosen)
     found |= run_all(tasks, work, workers)
     points = sum(len(task.cases) for task in probes + tasks)
 
     texts = {}
     for corner in corner_list:
-        models = [cell_model(one, corner, grids[corner.name], found, chosen_states(one, corner, found))
+        models = [cell_model(one, corner, cell_grids[corner.name, one.name], found, chosen_states(one, corner, found))
                   for one in plans]
         library = library_model(corner, grids[corner.name], models)
-        texts[f"{library.name}.lib"] = liberty.text(library)
+        try:
+            texts[f"{library.name}.lib"] = liberty.text(library)
+        except liberty.ModelError as error:
+            raise CharError(str(error)) from None
     return write_all(texts, out), points

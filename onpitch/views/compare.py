@@ -193,23 +193,54 @@ def check_shared(ours: libparse.Group, ours_path: Path, theirs: libparse.Group, 
 
 # Figures at the middle point
 
-def middle(table: Table, point: tuple[float, float], where: str) -> float:
-    index = char.MIDDLE
-    if len(table.transitions) <= index or len(table.loads) <= index:
-        raise CompareError(f"{where}: the table has no point {index}, {index}")
-    found = (table.transitions[index], table.loads[index])
-    if not all(math.isclose(one, other, rel_tol=1e-6) for one, other in zip(found, point)):
-        raise CompareError(f"{where}: point {index}, {index} is at {found[0]:g} ns and {found[1]:g} pF, "
-                           f"the kit's at {point[0]:g} ns and {point[1]:g} pF")
-    return table.at(index, index)
+LAST = -1
 
 
-def worst_at(arcs: tuple[Arc, ...], kind: str, point: tuple[float, float], where: str) -> float:
-    return max(middle(arc.tables[kind], point, f"{where}, {kind} of {arc.describe()}") for arc in arcs)
+@dataclass(frozen=True)
+class Reading:
+    """Where a cell's tables are read: index_1[MIDDLE] and index_2[column], which lie at transition (ns) and
+    load (pF)."""
+
+    transition: float
+    load: float
+    column: int
+
+    @property
+    def limited(self) -> bool:
+        return self.column == LAST
+
+    def describe(self) -> str:
+        place = "the max_capacitance" if self.limited else "the kit's middle point"
+        return f"{self.transition:g} ns and {self.load:g} pF, {place}"
 
 
-def energy_at(arcs: tuple[Arc, ...], point: tuple[float, float], where: str) -> float:
-    return statistics.fmean(middle(arc.tables[kind], point, f"{where}, {kind} of {arc.describe()}")
+def reading(cell: Cell, point: tuple[float, float]) -> Reading:
+    """The kit's middle point, or for a cell whose outputs allow less than its load, as a pass cell's do, the
+    middle transition and the least max_capacitance, which must be the last load of its tables."""
+    limit = min(cell.max_capacitances.values(), default=point[1])
+    if limit < point[1]:
+        return Reading(point[0], limit, LAST)
+    return Reading(*point, char.MIDDLE)
+
+
+def value_at(table: Table, at: Reading, where: str) -> float:
+    row = char.MIDDLE
+    if len(table.transitions) <= row or len(table.loads) <= row:
+        raise CompareError(f"{where}: the table has no point {row}, {row}")
+    column = at.column % len(table.loads)
+    found = (table.transitions[row], table.loads[column])
+    if not all(math.isclose(one, other, rel_tol=1e-6) for one, other in zip(found, (at.transition, at.load))):
+        raise CompareError(f"{where}: point {row}, {column} is at {found[0]:g} ns and {found[1]:g} pF, not at "
+                           f"{at.describe()}")
+    return table.at(row, column)
+
+
+def worst_at(arcs: tuple[Arc, ...], kind: str, at: Reading, where: str) -> float:
+    return max(value_at(arc.tables[kind], at, f"{where}, {kind} of {arc.describe()}") for arc in arcs)
+
+
+def energy_at(arcs: tuple[Arc, ...], at: Reading, where: str) -> float:
+    return statistics.fmean(value_at(arc.tables[kind], at, f"{where}, {kind} of {arc.describe()}")
                             for arc in arcs for kind in POWER_TABLES)
 
 
@@ -386,9 +417,11 @@ def design_text(data: list[CornerData]) -> list[str]:
         f"All {every} cells go through the same characterisation. onpitch char simulates with ngspice the "
         "netlist that `signoff extract` writes with Magic, on the kit's own grid of input transitions and loads at "
         f"each corner, with the same stimulus, the delay taken at {delay} of the supply and the transition between "
-        f"{slew}. For our cells it takes the pins and the logic from cells/NAME/ and the area from the LEF. For a kit cell it takes the pin "
-        "directions, the logic and the area from the kit's typical Liberty, and writes its Liberty to build/kitlib, "
-        "apart from our library.",
+        f"{slew}. A pass cell, whose outputs an input drives through a channel, keeps the kit's transitions but "
+        "takes loads of its own, from the kit's first up to the cell's max_capacitance. For our cells it takes the "
+        "pins and the logic from cells/NAME/ and the area from the LEF. For a kit cell it takes the pin directions, "
+        "the logic and the area from the kit's typical Liberty, and writes its Liberty to build/kitlib, apart from "
+        "our library.",
         "",
         f"We use the corners {described}, the conditions of the kit's Liberty files {kit_files}. In the first "
         f"comparison all {every} cells come from our own flow, so a difference between two cells is a difference "
@@ -409,6 +442,11 @@ def middle_text(data: list[CornerData]) -> list[str]:
         "input states, and the input capacitance is each input pin's capacitance, the mean of its rising and falling "
         "values.",
         "",
+        "A cell whose outputs allow less than the middle point's load, as our pass cells' do, has tables whose loads "
+        f"end at that max_capacitance. We read it at index_1[{char.MIDDLE}] and at its last load, so that its "
+        "figures lie within the range in which timing analysis lets it be used. The load column gives the load at "
+        "which each cell is read.",
+        "",
         *table(["corner", f"input transition, index_1[{char.MIDDLE}] (ns)", f"load, index_2[{char.MIDDLE}] (pF)"],
                [[one.corner.name, f"{one.point[0]:g}", f"{one.point[1]:g}"] for one in data]),
     ]
@@ -420,18 +458,20 @@ def middle_text(data: list[CornerData]) -> list[str]:
 def middle_corner(data: CornerData) -> list[str]:
     everyone = {**data.ours, **data.kit}
     pins = sorted({pin for cell in everyone.values() for pin in cell.capacitances})
-    header = ["cell", "area (um^2)", *(f"C({pin}) (fF)" for pin in pins),
+    header = ["cell", "area (um^2)", *(f"C({pin}) (fF)" for pin in pins), "load (pF)",
               *(f"{kind} (ps)" for kind in TIMING_TABLES), "leakage (pW)", "internal energy (fJ)", "Liberty"]
     rows, figures = [], {}
+    readings = {name: reading(cell, data.point) for name, cell in everyone.items()}
     for name, cell in everyone.items():
         where = f"{name} at {data.corner.name}"
-        worst = {kind: worst_at(cell.timings, kind, data.point, where) for kind in TIMING_TABLES}
-        energy = energy_at(cell.powers, data.point, where)
+        worst = {kind: worst_at(cell.timings, kind, readings[name], where) for kind in TIMING_TABLES}
+        energy = energy_at(cell.powers, readings[name], where)
         figures[name] = (cell.area, max(worst[kind] for kind in DELAY_TABLES), energy, cell.leakage)
         path = data.ours_path if name in data.ours else data.kit_path
         rows.append([name, significant(cell.area),
                      *(significant(cell.capacitances[pin] * 1e3) if pin in cell.capacitances else "none"
                        for pin in pins),
+                     f"{readings[name].load:g}",
                      *(significant(worst[kind] * 1e3) for kind in TIMING_TABLES),
                      significant(cell.leakage), significant(energy * 1e3), shown(path)])
 
@@ -452,22 +492,31 @@ def middle_corner(data: CornerData) -> list[str]:
             continue
         partner = partners[0]
         ratios = [significant(mine / other) for mine, other in zip(figures[name], figures[partner])]
-        if cells.stated_levels(name):
+        if readings[name].load != readings[partner].load:
+            sentences.append(f"{name} takes {ratios[0]} times the area of {partner}. Its delays are read at "
+                             f"{significant(readings[name].load * 1e3)} fF and those of {partner} at "
+                             f"{significant(readings[partner].load * 1e3)} fF, so we give no ratio of them.")
+        elif cells.stated_levels(name):
             sentences.append(f"{name} takes {ratios[0]} times the area of {partner} and {ratios[1]} times its "
                              "worst delay.")
         else:
             sentences.append(f"{name} takes {ratios[0]} times the area of {partner}, {ratios[1]} times its worst "
-                             f"delay, {ratios[2]} times its internal energy and {ratios[3]} times its leakage.")
+                             f"delay, {ratios[2]} times its internal energy and {ratios[3]} times its "
+                             "leakage.")
     lines += [" ".join(sentences), ""]
     for name, cell in data.ours.items():
         if cells.stated_levels(name):
             lines += [reduced_swing(name), ""]
-        beyond = [pin for pin, limit in sorted(cell.max_capacitances.items()) if limit < data.point[1]]
-        if beyond:
-            limits = listing([f"{significant(cell.max_capacitances[pin] * 1e3)} fF on {pin}" for pin in beyond])
-            lines += [f"{name} allows at most {limits}, less than the middle point's load, so its delays and "
-                      "transitions here lie beyond the range in which timing analysis lets it be used.", ""]
+        if readings[name].limited:
+            lines += [limit_text(name, cell, data.point), ""]
     return lines
+
+
+def limit_text(name: str, cell: Cell, point: tuple[float, float]) -> str:
+    below = [pin for pin, limit in sorted(cell.max_capacitances.items()) if limit < point[1]]
+    limits = listing([f"{significant(cell.max_capacitances[pin] * 1e3)} fF on {pin}" for pin in below])
+    return (f"{name} allows at most {limits}, less than the middle point's load, so its row gives its figures at "
+            "that load, the last of its tables, and at the middle input transition.")
 
 
 def reduced_swing(name: str) -> str:

@@ -6,6 +6,22 @@ HEADER = "/* Written by onpitch char (make views) from the netlists that signoff
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
+PASS_DELAY_TEMPLATE = f"pass_{DELAY_TEMPLATE}"
+PASS_POWER_TEMPLATE = f"pass_{POWER_TEMPLATE}"
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Template:
+    """A delay and a power template on one grid of input transitions (ns) and loads (pF)."""
+
+    delay: str
+    power: str
+    transitions: tuple[float, ...]
+    loads: tuple[float, ...]
 
 
 @dataclass(frozen=True)
@@ -57,6 +73,7 @@ class Cell:
     area: float
     leakage: tuple[tuple[str, float], ...]
     pins: tuple[Pin, ...]
+    template: Template
     dont_use: bool = False
 
     @property
@@ -66,14 +83,23 @@ class Cell:
 
 @dataclass(frozen=True)
 class Library:
+    """The first template gives the library's default limits."""
+
     name: str
     voltage: float
     temperature: float
-    transitions: tuple[float, ...]
-    loads: tuple[float, ...]
+    templates: tuple[Template, ...]
     delay_pct: float
     slew_pct: tuple[float, float]
     cells: tuple[Cell, ...] = field(default_factory=tuple)
+
+    @property
+    def transitions(self) -> tuple[float, ...]:
+        return self.templates[0].transitions
+
+    @property
+    def loads(self) -> tuple[float, ...]:
+        return self.templates[0].loads
 
 
 def number(value: float) -> str:
@@ -152,18 +178,15 @@ def header(writer: Writer, library: Library) -> None:
     writer.attribute("voltage", number(library.voltage))
     writer.close()
     writer.attribute("default_operating_conditions", library.name)
-    writer.open("lu_table_template", DELAY_TEMPLATE)
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({index(library.transitions)});")
-    writer.line(f"index_2 ({index(library.loads)});")
-    writer.close()
-    writer.open("power_lut_template", POWER_TEMPLATE)
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f"index_1 ({index(library.transitions)});")
-    writer.line(f"index_2 ({index(library.loads)});")
-    writer.close()
+    for template in library.templates:
+        for kind, name, transition in (("lu_table_template", template.delay, "input_net_transition"),
+                                       ("power_lut_template", template.power, "input_transition_time")):
+            writer.open(kind, name)
+            writer.attribute("variable_1", transition)
+            writer.attribute("variable_2", "total_output_net_capacitance")
+            writer.line(f"index_1 ({index(template.transitions)});")
+            writer.line(f"index_2 ({index(template.loads)});")
+            writer.close()
 
 
 def cell_text(writer: Writer, cell: Cell) -> None:
@@ -178,11 +201,11 @@ def cell_text(writer: Writer, cell: Cell) -> None:
         writer.quoted("when", when)
         writer.close()
     for pin in cell.pins:
-        pin_text(writer, pin)
+        pin_text(writer, pin, cell.template)
     writer.close()
 
 
-def pin_text(writer: Writer, pin: Pin) -> None:
+def pin_text(writer: Writer, pin: Pin, template: Template) -> None:
     writer.open("pin", pin.name)
     writer.quoted("direction", pin.direction)
     if pin.function is not None:
@@ -198,22 +221,71 @@ def pin_text(writer: Writer, pin: Pin) -> None:
         writer.attribute("timing_sense", timing.sense)
         writer.attribute("timing_type", "combinational")
         writer.quoted("when", timing.when)
-        writer.table("cell_rise", DELAY_TEMPLATE, timing.cell_rise)
-        writer.table("rise_transition", DELAY_TEMPLATE, timing.rise_transition)
-        writer.table("cell_fall", DELAY_TEMPLATE, timing.cell_fall)
-        writer.table("fall_transition", DELAY_TEMPLATE, timing.fall_transition)
+        writer.table("cell_rise", template.delay, timing.cell_rise)
+        writer.table("rise_transition", template.delay, timing.rise_transition)
+        writer.table("cell_fall", template.delay, timing.cell_fall)
+        writer.table("fall_transition", template.delay, timing.fall_transition)
         writer.close()
     for power in pin.powers:
         writer.open("internal_power")
         writer.quoted("related_pin", power.related_pin)
         writer.quoted("when", power.when)
-        writer.table("rise_power", POWER_TEMPLATE, power.rise_power)
-        writer.table("fall_power", POWER_TEMPLATE, power.fall_power)
+        writer.table("rise_power", template.power, power.rise_power)
+        writer.table("fall_power", template.power, power.fall_power)
         writer.close()
     writer.close()
 
 
+def check_template(template: Template) -> None:
+    for name, values in (("index_1", template.transitions), ("index_2", template.loads)):
+        if not values or any(low >= high for low, high in zip(values, values[1:])):
+            raise ModelError(f"template {template.delay}: {name} {index(values)} does not rise point by point")
+
+
+def tables(pin: Pin) -> list[Table]:
+    found = []
+    for timing in pin.timings:
+        found += [timing.cell_rise, timing.rise_transition, timing.cell_fall, timing.fall_transition]
+    for power in pin.powers:
+        found += [power.rise_power, power.fall_power]
+    return found
+
+
+def check_cell(cell: Cell, library: Library) -> None:
+    """Tables on their cell's template, and each output's tables ending at its max_capacitance.
+
+    Indices and limits compare as written, so a difference that the file does not show is none."""
+    template = cell.template
+    if template not in library.templates:
+        raise ModelError(f"cell {cell.name}: template {template.delay} is not among the library's templates")
+    grid = (index(template.transitions), index(template.loads))
+    last = number(template.loads[-1])
+    for pin in cell.pins:
+        found = tables(pin)
+        if any((index(table.transitions), index(table.loads)) != grid for table in found):
+            raise ModelError(f"cell {cell.name}, pin {pin.name}: a table's indices are not those of "
+                             f"template {template.delay}")
+        if found and pin.max_capacitance is not None and number(pin.max_capacitance) != last:
+            raise ModelError(f"cell {cell.name}, pin {pin.name}: max_capacitance {number(pin.max_capacitance)} "
+                             f"is not the last load {last} of its tables")
+
+
+def check(library: Library) -> None:
+    if not library.templates:
+        raise ModelError(f"library {library.name} has no template")
+    for name in ("delay", "power"):
+        names = [getattr(template, name) for template in library.templates]
+        repeated = sorted({one for one in names if names.count(one) > 1})
+        if repeated:
+            raise ModelError(f"library {library.name}: two templates are named {', '.join(repeated)}")
+    for template in library.templates:
+        check_template(template)
+    for cell in library.cells:
+        check_cell(cell, library)
+
+
 def text(library: Library) -> str:
+    check(library)
     writer = Writer()
     writer.lines.append(HEADER)
     writer.lines.append("")
