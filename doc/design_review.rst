@@ -130,8 +130,9 @@ First review
      - The CI run timed on 2 cores and recorded in each closing note.
      - CI prints the time of each of its steps. On a clean clone held to two
        cores, ``.ci/run`` with the real block and all studies took between
-       11.5 and 13 minutes in the runs that closed parts 1 to 4, against the
-       45 planned.
+       11.5 and 13 minutes in the runs that closed parts 1 to 4, and 23.5
+       minutes in the run that closed part 5 with the mux, the pass-cell
+       Liberty and the select bench, against the 45 planned.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's
@@ -229,9 +230,10 @@ the second release, so its rule stands in their rows of the pending list.
        load attached.
      - Case 3 of ``onpitch review`` at tt. A characteriser test of the
        published pass-input capacitance.
-     - Covered. Both pass outputs carry a max_capacitance of 10 fF, and each
-       pass input publishes its charge with 10 fF on the output, 12.7 fF for
-       the mux's data inputs at tt. A characteriser test compares D1's
+     - Covered. Both pass outputs carry a max_capacitance of 10 fF, their
+       tables run on seven loads up to it, and each pass input publishes its
+       charge with 10 fF on the output, 12.7 fF for the mux's data inputs at
+       tt. A characteriser test compares D1's
        figure with a hand calculation from the extracted geometry. The
        sign-off's arcs check takes the same charge with 1 fF on the output,
        so its items for these pins stand on the pending list as a tool

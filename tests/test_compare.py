@@ -207,7 +207,22 @@ def test_report_says_where_a_pass_cell_is_read(tmp_path):
     assert rows["sg13g2_mux2_1"][load] == "0.0648"
     assert ("onp_mux2pt2_1 allows at most 10.0 fF on Y, less than the middle point's load, so its row gives its "
             "figures at that load, the last of its tables") in text
-    assert ("Its delays are read at 10.0 fF and those of sg13g2_mux2_1 at 64.8 fF, so we give no ratio of "
-            "them.") in text
-    assert "times its worst delay" not in text
+    assert "times its worst delay at 10.0 fF, where the kit cell's tables are read between their loads" in text
     assert "beyond the range" not in text
+
+
+def test_kit_table_is_read_between_its_loads():
+    loads = (0.001, 0.01, 0.1)
+    values = tuple(float(value) for value in range(len(KIT_TRANSITIONS) * len(loads)))
+    table = Table(KIT_TRANSITIONS, loads, values)
+    row = MIDDLE[0]
+    base = compare.char.MIDDLE * len(loads)
+    assert compare.interpolated(table, row, 0.001, "t") == values[base]
+    assert compare.interpolated(table, row, 0.0055, "t") == pytest.approx(values[base] + 0.5)
+    assert compare.interpolated(table, row, 0.1, "t") == values[base + 2]
+    with pytest.raises(CompareError, match="outside the loads"):
+        compare.interpolated(table, row, 0.1001, "t")
+    with pytest.raises(CompareError, match="outside the loads"):
+        compare.interpolated(table, row, 0.00099, "t")
+    with pytest.raises(CompareError, match="no row"):
+        compare.interpolated(table, row * 1.01, 0.005, "t")

@@ -1,6 +1,7 @@
 """Our row cells beside the kit's, and our characterisation of the kit's cells against the kit's Liberty."""
 
 import argparse
+import bisect
 import math
 import re
 import statistics
@@ -233,6 +234,26 @@ def value_at(table: Table, at: Reading, where: str) -> float:
         raise CompareError(f"{where}: point {row}, {column} is at {found[0]:g} ns and {found[1]:g} pF, not at "
                            f"{at.describe()}")
     return table.at(row, column)
+
+
+def interpolated(table: Table, transition: float, load: float, where: str) -> float:
+    """The middle transition's row at a load between two of the table's loads, linear as timing analysis reads it."""
+    row = char.MIDDLE
+    if len(table.transitions) <= row or not math.isclose(table.transitions[row], transition, rel_tol=1e-6):
+        raise CompareError(f"{where}: the table has no row {row} at {transition:g} ns")
+    loads = table.loads
+    if not loads[0] <= load <= loads[-1]:
+        raise CompareError(f"{where}: {load:g} pF lies outside the loads {loads[0]:g} to {loads[-1]:g} pF")
+    column = max(1, min(bisect.bisect_left(loads, load), len(loads) - 1))
+    before, after = loads[column - 1], loads[column]
+    share = (load - before) / (after - before)
+    return table.at(row, column - 1) + share * (table.at(row, column) - table.at(row, column - 1))
+
+
+def worst_interpolated(arcs: tuple[Arc, ...], at: Reading, where: str) -> float:
+    """The worst delay over the arcs at a load that need not lie on the tables' grid."""
+    return max(interpolated(arc.tables[kind], at.transition, at.load, f"{where}, {kind} of {arc.describe()}")
+               for arc in arcs for kind in DELAY_TABLES)
 
 
 def worst_at(arcs: tuple[Arc, ...], kind: str, at: Reading, where: str) -> float:
@@ -493,9 +514,11 @@ def middle_corner(data: CornerData) -> list[str]:
         partner = partners[0]
         ratios = [significant(mine / other) for mine, other in zip(figures[name], figures[partner])]
         if readings[name].load != readings[partner].load:
-            sentences.append(f"{name} takes {ratios[0]} times the area of {partner}. Its delays are read at "
-                             f"{significant(readings[name].load * 1e3)} fF and those of {partner} at "
-                             f"{significant(readings[partner].load * 1e3)} fF, so we give no ratio of them.")
+            theirs = worst_interpolated(everyone[partner].timings, readings[name], f"{partner} at {data.corner.name}")
+            sentences.append(f"{name} takes {ratios[0]} times the area of {partner} and "
+                             f"{significant(figures[name][1] / theirs)} times its worst delay at "
+                             f"{significant(readings[name].load * 1e3)} fF, where the kit cell's tables are read "
+                             "between their loads as timing analysis reads them.")
         elif cells.stated_levels(name):
             sentences.append(f"{name} takes {ratios[0]} times the area of {partner} and {ratios[1]} times its "
                              "worst delay.")

@@ -36,7 +36,7 @@ Our cells' figures come from build/lib/onpitch_tt_1p20V_25C.lib, written by `onp
 | sg13g2_xnor2_1 | 14.5 | 5.03 | none | none | 4.93 | none | none | none | 0.0648 | 529 | 427 | 552 | 374 | 178 | 5.74 | build/kitlib/onpitch_tt_1p20V_25C.lib |
 | sg13g2_mux2_1 | 18.1 | none | 3.12 | 4.15 | none | none | none | 5.22 | 0.0648 | 391 | 390 | 272 | 209 | 225 | 11.0 | build/kitlib/onpitch_tt_1p20V_25C.lib |
 
-At tt we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.38 times its worst delay, 0.886 times its internal energy and 0.861 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.35 times its worst delay, 0.869 times its internal energy and 0.864 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.848 times its worst delay, 0.935 times its internal energy and 1.07 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1. Its delays are read at 10.0 fF and those of sg13g2_xor2_1 at 64.8 fF, so we give no ratio of them. onp_mux2pt2_1 takes 0.400 times the area of sg13g2_mux2_1. Its delays are read at 10.0 fF and those of sg13g2_mux2_1 at 64.8 fF, so we give no ratio of them.
+At tt we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.38 times its worst delay, 0.886 times its internal energy and 0.861 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.35 times its worst delay, 0.869 times its internal energy and 0.864 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.848 times its worst delay, 0.935 times its internal energy and 1.07 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1 and 1.20 times its worst delay at 10.0 fF, where the kit cell's tables are read between their loads as timing analysis reads them. onp_mux2pt2_1 takes 0.400 times the area of sg13g2_mux2_1 and 1.22 times its worst delay at 10.0 fF, where the kit cell's tables are read between their loads as timing analysis reads them.
 
 onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight. The report Threshold drop of onp_xor2pt3_1 measures that current.
 
@@ -61,7 +61,7 @@ Our cells' figures come from build/lib/onpitch_ss_1p08V_125C.lib, written by `on
 | sg13g2_xnor2_1 | 14.5 | 4.83 | none | none | 4.77 | none | none | none | 0.0648 | 769 | 661 | 856 | 614 | 847 | 4.56 | build/kitlib/onpitch_ss_1p08V_125C.lib |
 | sg13g2_mux2_1 | 18.1 | none | 3.00 | 4.03 | none | none | none | 5.01 | 0.0648 | 592 | 600 | 420 | 343 | 1040 | 8.68 | build/kitlib/onpitch_ss_1p08V_125C.lib |
 
-At ss we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.41 times its worst delay, 0.887 times its internal energy and 0.772 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.34 times its worst delay, 0.869 times its internal energy and 0.770 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.846 times its worst delay, 0.908 times its internal energy and 1.24 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1. Its delays are read at 10.0 fF and those of sg13g2_xor2_1 at 64.8 fF, so we give no ratio of them. onp_mux2pt2_1 takes 0.400 times the area of sg13g2_mux2_1. Its delays are read at 10.0 fF and those of sg13g2_mux2_1 at 64.8 fF, so we give no ratio of them.
+At ss we set each of our cells against the kit cell of the same logic. onp_xnor2_1 takes 1.00 times the area of sg13g2_xnor2_1, 1.41 times its worst delay, 0.887 times its internal energy and 0.772 times its leakage. onp_xor2_1 takes 1.00 times the area of sg13g2_xor2_1, 1.34 times its worst delay, 0.869 times its internal energy and 0.770 times its leakage. onp_xor2tg_1 takes 1.25 times the area of sg13g2_xor2_1, 0.846 times its worst delay, 0.908 times its internal energy and 1.24 times its leakage. onp_xor2pt3_1 takes 0.625 times the area of sg13g2_xor2_1 and 1.15 times its worst delay at 10.0 fF, where the kit cell's tables are read between their loads as timing analysis reads them. onp_mux2pt2_1 takes 0.400 times the area of sg13g2_mux2_1 and 1.10 times its worst delay at 10.0 fF, where the kit cell's tables are read between their loads as timing analysis reads them.
 
 onp_xor2pt3_1 swings short of the rails. Our characteriser takes its transitions between 20% and 80% of its own swing rather than of the supply, so they do not compare one to one with the full-swing cells', and neither do its leakage and internal energy. Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current of any state in which its devices fight. The report Threshold drop of onp_xor2pt3_1 measures that current.
 
