@@ -6,6 +6,7 @@ import pytest
 
 from onpitch import cells, corners, spec
 from onpitch.bench import select
+from onpitch.decks import crossing
 from onpitch.spice.measure import FALL, RISE
 
 XOR = "onp_xor2pt3_1"
@@ -338,12 +339,9 @@ def bench_report(tmp_path, driver="sg13g2_inv_1"):
     return path
 
 
-def test_block_netlist_reads_escaped_names_and_joins(tmp_path):
-    design = select.read_design(block(tmp_path))
-    names = {instance.name: instance for instance in design.instances}
-    assert names["a_q[0]$_DFF_PN0_"].pins["Q"] == "a_q[0]"
-    assert "Q_N" not in names["a_q[0]$_DFF_PN0_"].pins and names["FILLER_0_0"].pins == {}
-    assert design.inputs == {"a", "b"} and design.joins == (("net2", "other"),)
+def test_block_netlist_gives_its_input_bits(tmp_path):
+    design = crossing.read_verilog(block(tmp_path))
+    assert design.inputs == {"a[1]", "a[0]", "b"}
 
 
 @pytest.mark.parametrize("bench_driver, block_driver, code", [

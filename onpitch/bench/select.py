@@ -13,7 +13,7 @@ from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
 from onpitch.bench import sweep
-from onpitch.decks import erc
+from onpitch.decks import crossing, erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
@@ -826,140 +826,6 @@ def write_outputs(report: dict, json_path: Path = REPORT, markdown_path: Path = 
 # Drivers of the data inputs in the routed block
 
 @dataclass(frozen=True)
-class Instance:
-    cell: str
-    name: str
-    pins: dict[str, str]
-
-
-@dataclass(frozen=True)
-class Design:
-    name: str
-    inputs: frozenset[str]
-    instances: tuple[Instance, ...]
-    joins: tuple[tuple[str, str], ...]
-
-
-DECLARATIONS = {"input", "output", "inout", "wire", "reg", "tri", "supply0", "supply1", "wand", "wor"}
-IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
-NET = re.compile(rf"^\s*({IDENTIFIER})\s*(\[\s*\d+\s*\])?\s*$")
-CONSTANT = re.compile(r"^\s*\d*\s*'\s*[bBhHdDoO]\s*[0-9a-fA-FxXzZ_]+\s*$")
-INSTANCE = re.compile(rf"^\s*({IDENTIFIER})\s+(?:#\s*\(.*?\)\s*)?({IDENTIFIER})\s*(\[[^\]]*\])?\s*\((.*)\)\s*$", re.S)
-CONNECTION = re.compile(rf"\.\s*({IDENTIFIER})\s*\(\s*([^()]*?)\s*\)\s*(,|$)", re.S)
-
-
-def net_name(text: str, where: str) -> str:
-    """A scalar or a bit, with an escaped name's backslash dropped."""
-    if CONSTANT.match(text):
-        return "constant " + "".join(text.split())
-    match = NET.match(text)
-    if not match:
-        raise SelectError(f"{where}: unreadable net {text.strip()!r}")
-    name, bit = match.groups()
-    return name.lstrip("\\") + ("".join(bit.split()) if bit else "")
-
-
-def statements(text: str) -> list[str]:
-    """The statements of the text with comments removed, escaped names kept whole."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
-    parts, current, index = [], [], 0
-    while index < len(text):
-        character = text[index]
-        if character == "\\":
-            end = re.compile(r"\s").search(text, index)
-            end = end.start() if end else len(text)
-            current.append(text[index:end] + " ")
-            index = end
-            continue
-        if character == ";":
-            parts.append("".join(current))
-            current = []
-        else:
-            current.append(character)
-        index += 1
-    parts.append("".join(current))
-    return [part.strip() for part in parts]
-
-
-def read_design(path: Path) -> Design:
-    if not path.is_file():
-        raise SelectError(f"netlist {shown(path)} is missing (make block)")
-    parts = statements(path.read_text(errors="replace"))
-    modules = [index for index, part in enumerate(parts) if re.match(r"module\b", part)]
-    if len(modules) != 1:
-        raise SelectError(f"{shown(path)}: {len(modules)} modules, not one")
-    head = parts[modules[0]]
-    name = re.match(r"module\s+(\S+?)\s*(\(|$)", head)
-    if not name:
-        raise SelectError(f"{shown(path)}: unreadable module header")
-    inputs, instances, joins = set(), [], []
-    ended = False
-    for number, part in enumerate(parts[modules[0] + 1:], 1):
-        where = f"{shown(path)}, statement {number}"
-        if part.startswith("endmodule"):
-            ended = True
-            if part != "endmodule":
-                raise SelectError(f"{where}: text after endmodule")
-            continue
-        if not part:
-            continue
-        if ended:
-            raise SelectError(f"{where}: text after endmodule")
-        keyword = part.split()[0]
-        if keyword in DECLARATIONS:
-            if keyword == "input":
-                declared = re.sub(r"^input\s+(wire\s+)?(\[[^\]]*\]\s*)?", "", part)
-                inputs |= {item.strip().lstrip("\\") for item in declared.split(",")}
-            continue
-        if keyword == "assign":
-            match = re.match(r"assign\s+(.+?)\s*=\s*(.+)$", part, re.S)
-            if not match:
-                raise SelectError(f"{where}: unreadable assign")
-            joins.append((net_name(match.group(1), where), net_name(match.group(2), where)))
-            continue
-        match = INSTANCE.match(part)
-        if not match:
-            raise SelectError(f"{where}: unreadable statement {part[:60]!r}")
-        cell, instance, _, body = match.groups()
-        pins = {}
-        position = 0
-        body = body.strip()
-        while position < len(body):
-            connection = CONNECTION.match(body, position)
-            if not connection:
-                raise SelectError(f"{where}: unreadable connection of {instance} at {body[position:position + 40]!r}")
-            pin, net, _ = connection.groups()
-            if net:
-                pins[pin] = net_name(net, where)
-            position = connection.end()
-            while position < len(body) and body[position].isspace():
-                position += 1
-        instances.append(Instance(cell, instance.lstrip("\\"), pins))
-    if not ended:
-        raise SelectError(f"{shown(path)}: no endmodule")
-    return Design(name.group(1), frozenset(inputs), tuple(instances), tuple(joins))
-
-
-def net_roots(design: Design):
-    parent: dict[str, str] = {}
-
-    def root(net: str) -> str:
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
-    for first, second in design.joins:
-        a, b = root(first), root(second)
-        if a != b:
-            parent[a] = b
-    return root
-
-
-def is_port(net: str, inputs: frozenset[str]) -> bool:
-    return net in inputs or net.split("[")[0] in inputs
-
-
-@dataclass(frozen=True)
 class Finding:
     instance: str
     cell: str
@@ -989,10 +855,14 @@ def library_of(libraries: list[libparse.Group], cell: str) -> libparse.Group:
     raise SelectError(f"no Liberty holds cell {cell}")
 
 
-def check_drivers(design: Design, report: dict, libraries: list[libparse.Group], reference: Drive,
+def check_drivers(design: crossing.Block, report: dict, libraries: list[libparse.Group], reference: Drive,
                   transition: float, library_pass_cells: tuple[str, ...] = ()) -> list[Finding]:
     """Every cell driving a data input of a pass cell, against the bench's driver."""
-    root = net_roots(design)
+    nets = design.nets()
+
+    def root(net: str) -> str:
+        return nets.get(net, net)
+
     pass_data = {name: entry["data_inputs"] for name, entry in report["cells"].items()}
     outputs_on: dict[str, list[tuple[Instance, str]]] = {}
     known: dict[str, dict[str, str] | None] = {}
@@ -1001,7 +871,7 @@ def check_drivers(design: Design, report: dict, libraries: list[libparse.Group],
             known[instance.cell] = directions(libraries, instance.cell)
         pins = known[instance.cell]
         for pin, net in instance.pins.items():
-            if pins is not None and pins.get(pin) == "output":
+            if net is not None and pins is not None and pins.get(pin) == "output":
                 outputs_on.setdefault(root(net), []).append((instance, pin))
     joined_inputs = {root(net) for net in design.inputs}
     findings = []
@@ -1015,12 +885,13 @@ def check_drivers(design: Design, report: dict, libraries: list[libparse.Group],
                                         "is not connected"))
                 continue
             drivers = outputs_on.get(root(net), [])
-            if is_port(net, design.inputs) or root(net) in joined_inputs:
+            if root(net) in joined_inputs:
                 findings.append(Finding(instance.name, instance.cell, pin, net, "", "", None, (),
                                         "is driven from a port of the block, whose drive is unknown"))
             if not drivers:
                 strangers = sorted({other.cell for other in design.instances if known.get(other.cell) is None
-                                    and any(root(value) == root(net) for value in other.pins.values())})
+                                    and any(value is not None and root(value) == root(net)
+                                            for value in other.pins.values())})
                 reason = f"has no driver in any Liberty (cells without Liberty on it: {', '.join(strangers)})" \
                     if strangers else "has no driver"
                 findings.append(Finding(instance.name, instance.cell, pin, net, "", "", None, (), reason))
@@ -1053,14 +924,16 @@ def drivers_main(netlist: Path, report_path: Path, ours: Path | None = None, kit
     try:
         typical = corners.typical()
         report = read_report(report_path)
-        design = read_design(netlist)
+        if not netlist.is_file():
+            raise SelectError(f"netlist {shown(netlist)} is missing (make block)")
+        design = crossing.read_verilog(netlist)
         kit_library = read_liberty(kit_path or kit_liberty(typical))
         libraries = [kit_library, read_liberty(ours or our_liberty(typical))]
         reference_cell = read_driver(report["driver"]["cell"], kit_library)
         transition = middle_transition(kit_library, reference_cell.name)
         reference = drive(kit_library, reference_cell.name, reference_cell.output, transition)
         findings = check_drivers(design, report, libraries, reference, transition, tuple(pass_cells()))
-    except (SelectError, corners.CornerError, kit.KitError, libparse.LibertyError, OSError) as error:
+    except (SelectError, erc.ErcError, corners.CornerError, kit.KitError, libparse.LibertyError, OSError) as error:
         print(f"onpitch select drivers: {error}", file=sys.stderr)
         return 2
     failed = 0

@@ -46,6 +46,7 @@ class Block:
     path: Path
     instances: list[Instance]
     joins: list[tuple[str, str]] = field(default_factory=list)
+    inputs: frozenset[str] = frozenset()
 
     def nets(self) -> dict[str, str]:
         """Each net name to the name of the net it belongs to once every join is made."""
@@ -257,6 +258,7 @@ class VerilogReader:
         self.where = path.name
         self.ranges: dict[str, tuple[int, int]] = {}
         self.scalars: set[str] = set()
+        self.inputs: set[str] = set()
 
     def fail(self, token: Token, message: str):
         raise CrossingError(f"{self.where} line {token.line}: {message}")
@@ -292,7 +294,7 @@ class VerilogReader:
         twice = sorted({name for name in names if names.count(name) > 1})
         if twice:
             raise CrossingError(f"{self.where}: instance {', '.join(twice)} is named twice")
-        return Block(name, self.path, instances, joins)
+        return Block(name, self.path, instances, joins, frozenset(self.inputs))
 
     def statements(self, found: list[Token]) -> list[list[Token]]:
         statements, current = [], []
@@ -374,6 +376,8 @@ class VerilogReader:
                 self.ranges[name] = bounds
             else:
                 self.scalars.add(name)
+            if statement[0].text == "input":
+                self.inputs.update(self.bits(item[:1]))
             if len(item) > 1:
                 if item[1].text != "=":
                     self.fail(item[1], f"garbled declaration of {name}")
