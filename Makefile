@@ -16,17 +16,19 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 ONPITCH := $(PYTHON) -m onpitch.cli
 CONFIG := signoff/slices.toml
-CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; print(*tomllib.load(open("$(CONFIG)", "rb"))["library"]["cells"])')
+# Every cell of the configuration, and those with logic, which a stated bench does not stand in for
+CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; c = tomllib.load(open("$(CONFIG)", "rb")); 	print(*dict.fromkeys(c["library"]["cells"] + [e["name"] for e in c.get("cell", [])]))')
+LOGIC_CELLS := $(shell $(PYTHON_BASE) -c 'import tomllib; c = tomllib.load(open("$(CONFIG)", "rb")); 	b = {e["name"] for e in c.get("cell", []) if "bench" in e}; 	print(*[n for n in dict.fromkeys(c["library"]["cells"] + [e["name"] for e in c.get("cell", [])]) if n not in b])')
 SOURCES := $(shell find onpitch -name '*.py') spec/spec.toml spec/template.toml pyproject.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LEF := $(CELLS:%=build/lef/%.lef)
 LIBERTY := build/lib/characterised
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract views lib review xor3t compare select block signoff pending test update-views clean
+.PHONY: all venv gds extract views lib review xor3t compare select adders block signoff pending test update-views clean
 
 all: signoff pending
 
@@ -54,11 +56,11 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 views: $(LEF) $(LIBERTY) $(VERILOG)
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
-	$(ONPITCH) lef --out build/lef $*
+	$(ONPITCH) lef --config $(CONFIG) --out build/lef $*
 
 lib: $(LIBERTY)
 
-$(LIBERTY): $(EXTRACTED) $(CELLS:%=lef/%.lef) $(SOURCES) $(CONFIG)
+$(LIBERTY): $(LOGIC_CELLS:%=build/extracted/%.spice) $(LOGIC_CELLS:%=lef/%.lef) $(SOURCES) $(CONFIG)
 	$(ONPITCH) char --out build/lib
 	touch $@
 
@@ -89,6 +91,15 @@ build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
 	$(ONPITCH) char --out build/kitlib $$kit_cells
 	$(PYTHON) -m onpitch.views.compare --out $@
 
+# Our full adders beside the kit's composed one, swept by the same bench
+
+adders: build/adders/adders.md
+
+build/adders/adders.md: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard rtl/*) $(SOURCES) $(CONFIG) | venv
+	kit_cells="$$($(PYTHON) -m onpitch.views.adders --kit-cells)"; \
+	signoff extract $(CONFIG) $$kit_cells
+	$(PYTHON) -m onpitch.views.adders --out $@
+
 # Select delay of the pass cells with real data drivers
 # The weakest kit cell on a data input of a pass cell in the routed dp8, which `make block` checks
 SELECT_DRIVER := sg13g2_nand2_1
@@ -114,7 +125,8 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) build/select/derate.tcl $(CONFIG)
 
 # Sign-off
 
-STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md
+STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md \
+	build/adders/adders.md
 
 signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)

@@ -54,7 +54,8 @@ First review
        which is confirmed plus missed, and allows none.
      - The locked level rows. A case with a keeper too weak to restore its
        node.
-     - The level rows of the three full-swing row cells pass at tt and ss.
+     - The level rows of the three full-swing row cells and of onp_fa28
+       pass at tt and ss.
        The case with a keeper too weak to restore is not written yet and
        stays on the pending list with the corpus of cases.
    * - 4
@@ -316,7 +317,10 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        is on VDD and each ptap1 on VSS.
      - The onp_endcap_decap and onp_endcap_leakage rows. A tap-deck case
        with an ntap1 on VSS.
-     - Part 6 with onp_endcap, part 7 with the tap deck.
+     - The end-cap holds a 1.8 um NMOS with its gate on VDD, and both rows
+       pass at tt and ss under the sign-off (3.19 fF and 50.6 pA at tt,
+       3.07 fF and 9.5 pA at ss, bench decap_onp_endcap). The tap-deck case
+       comes with the tap deck in part 7.
    * - 17
      - The abutment profiles failed clean cells. The end-cap's closed side
        left its carry as a stub that slice 0's CI touches, and every bus
@@ -325,7 +329,9 @@ with the kit's models, for a 2T mux with 0.5 um devices.
      - The end-cap carries the carry from its outer to its inner edge as
        one polygon. Each bus has its own set of edges.
      - The clean onp_fa28 and onp_rca8 cases of the abutment deck.
-     - Part 7, with the abutment deck.
+     - The end-cap draws its carry as one Metal3 polygon from edge to edge,
+       which its tests check, and the template gives S its own top. The
+       cases come with the abutment deck in part 7.
    * - 18
      - A pass cell's select arc is timed with ideal data sources. The
        output's charge flows through the selected data driver, so with kit

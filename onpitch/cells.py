@@ -92,6 +92,12 @@ def read_level(value) -> Level | None:
     return None
 
 
+def logic_cell_names(config: Path = CONFIG) -> list[str]:
+    """Cells with logic to characterise, leaving out those whose stated bench stands in for logic and arcs."""
+    benched = {cell["name"] for cell in tomllib.loads(config.read_text()).get("cell", []) if "bench" in cell}
+    return [name for name in cell_names(config) if name not in benched]
+
+
 def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[Level, Level]]:
     """Each reduced-swing output's highest 0 and lowest 1, from its [[cell]] levels."""
     data = tomllib.loads(config.read_text())
@@ -189,8 +195,6 @@ def load_generator(name: str):
     module_spec = importlib.util.spec_from_file_location(f"onpitch_cell_{name}", path)
     module = importlib.util.module_from_spec(module_spec)
     module_spec.loader.exec_module(module)
-    if not hasattr(module, "draw"):
-        raise CellError(f"{path} has no draw()")
     return module
 
 
@@ -228,8 +232,11 @@ def build_layout(name: str):
     """Run a cell's generator and return its flat layout."""
     from onpitch.generator import CellBuilder
 
+    generator = load_generator(name)
+    if not hasattr(generator, "draw"):
+        raise CellError(f"cells/{name}/layout.py has no draw()")
     builder = CellBuilder(name)
-    load_generator(name).draw(builder)
+    generator.draw(builder)
     return builder.finish()
 
 

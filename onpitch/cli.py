@@ -24,8 +24,9 @@ def command_lef(arguments) -> int:
     from onpitch.views import lef
 
     folder = Path(arguments.out)
-    for name in arguments.cells or cells.cell_names():
-        path = lef.write_cell_lef(name, folder / f"{name}.lef")
+    config = Path(arguments.config)
+    for name in arguments.cells or cells.cell_names(config):
+        path = lef.write_cell_lef(name, folder / f"{name}.lef", lef.is_row_cell(name, config))
         print(f"wrote {path}")
     return 0
 
@@ -33,7 +34,8 @@ def command_lef(arguments) -> int:
 def command_char(arguments) -> int:
     from onpitch.views import char
 
-    paths, points = char.characterise(arguments.cells or cells.cell_names(), Path(arguments.out), arguments.jobs)
+    paths, points = char.characterise(arguments.cells or cells.logic_cell_names(), Path(arguments.out),
+                                      arguments.jobs)
     for path in paths:
         print(f"wrote {path}")
     print(f"{points} transients")
@@ -44,7 +46,7 @@ def command_verilog(arguments) -> int:
     from onpitch.views import verilog
 
     liberty = Path(arguments.lib_folder) / f"{corners.typical().library}.lib"
-    for name in arguments.cells or cells.cell_names():
+    for name in arguments.cells or cells.logic_cell_names():
         print(f"wrote {verilog.write_cell_verilog(name, liberty, Path(arguments.out))}")
     return 0
 
@@ -89,6 +91,12 @@ def command_sweep(arguments) -> int:
     return sweep.main(arguments.cell, arguments.corner)
 
 
+def command_decap(arguments) -> int:
+    from onpitch.bench import decap
+
+    return decap.main(arguments.cell, arguments.corner)
+
+
 def command_review(arguments) -> int:
     from onpitch import review
 
@@ -106,6 +114,9 @@ def main(argv=None) -> int:
     lef = commands.add_parser("lef", help="write NAME.lef from each cell's GDS and schematic")
     lef.add_argument("cells", nargs="*", help="cells (default: all of signoff/slices.toml)")
     lef.add_argument("--out", default="build/lef", help="folder for the LEF files (default: build/lef)")
+    lef.add_argument("--config", default=str(cells.CONFIG.relative_to(cells.ROOT)),
+                     help="signoff configuration whose [[cell]] row = false makes a cell a block (default: "
+                     "signoff/slices.toml)")
     lef.set_defaults(handler=command_lef)
 
     char = commands.add_parser("char", help="characterise each cell's extracted netlist into Liberty at every corner")
@@ -137,6 +148,11 @@ def main(argv=None) -> int:
     bench.add_argument("cell")
     bench.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
     bench.set_defaults(handler=command_sweep)
+
+    decoupling = commands.add_parser("decap", help="simulate the capacitance and DC current between a cell's rails")
+    decoupling.add_argument("cell")
+    decoupling.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
+    decoupling.set_defaults(handler=command_decap)
 
     review = commands.add_parser("review", help="simulate the second review's cases into results/")
     review.add_argument("--out", default="results/review_cases.md", help="report to write")

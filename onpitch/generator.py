@@ -7,6 +7,7 @@ from onpitch.pcells import LIBRARY_NAME, register
 from onpitch.pcells.draw import DrawError, Painter, rule_nm
 from onpitch.pcells.frame import check_row_width
 from onpitch.pcells.mos import Stack, finger_ends, stack_geometry
+from onpitch.pcells.slice import OPEN, SliceTracks, slice_tracks
 
 
 class CellBuilder:
@@ -31,6 +32,19 @@ class CellBuilder:
         check_row_width(width_um)
         self.pcell("RowFrame", {"width": width_um})
         self.width = round(width_um * 1000)
+
+    def slice_frame(self, left: str = OPEN, right: str = OPEN, sites: int | None = None, buses: bool = True,
+                    carry_through: bool = False) -> SliceTracks:
+        """A slice one bit pitch wide unless given in sites, with its rail, bus and carry pins.
+
+        The returned tracks place each bus and the carry for the generator's Via1 and Via2."""
+        if sites is None:
+            sites = spec.current().template["slice"]["bit_pitch_sites"]
+        tracks = slice_tracks(sites, left, right, buses, carry_through)
+        self.pcell("SliceFrame", {"sites": sites, "left": left, "right": right, "buses": buses,
+                                  "carry_through": carry_through})
+        self.width = tracks.width
+        return tracks
 
     @property
     def vss_rail_top(self) -> int:

@@ -43,6 +43,7 @@ TEMPLATE_KEYS = {
         "nwell_bottom_um": NUMBER, "nwell_top_um": NUMBER, "nwell_side_overhang_um": NUMBER,
         "psd_bottom_um": NUMBER, "psd_top_um": NUMBER, "psd_tie_bottom_um": NUMBER,
         "psd_tie_top_um": NUMBER, "psd_side_overhang_um": NUMBER,
+        "nwell_closed_inset_um": NUMBER, "psd_closed_inset_um": NUMBER,
     },
     "taps": {
         "activ_height_um": NUMBER, "ntap1_y_um": NUMBER, "ptap1_y_um": NUMBER,
@@ -53,12 +54,19 @@ TEMPLATE_KEYS = {
         "pmos_bottom_um": NUMBER, "pmos_top_um": NUMBER,
     },
     "slice": {"bit_pitch_sites": int, "height_um": NUMBER},
-    "buses": {"layer": str, "width_um": NUMBER, "first_x_um": NUMBER, "pitch_um": NUMBER},
-    "carry": {"layer": str, "width_um": NUMBER, "track_pitch_um": NUMBER, "track": int},
+    "buses": {
+        "layer": str, "width_um": NUMBER, "first_x_um": NUMBER, "pitch_um": NUMBER,
+        "a_track": int, "b_track": int, "s_track": int, "s_top_um": NUMBER,
+    },
+    "carry": {
+        "layer": str, "width_um": NUMBER, "track_pitch_um": NUMBER, "track": int,
+        "pin_length_um": NUMBER, "in_pin": str, "out_pin": str, "through_pin": str,
+    },
     "sides": {"open": dict, "closed": dict},
 }
 
 SIDE_KEYS = ("rails", "carry", "nwell", "psd")
+BUS_TRACKS = ("a_track", "b_track", "s_track")
 
 
 class SpecError(Exception):
@@ -182,6 +190,33 @@ def check_template(data: dict) -> None:
                         f"of the {site} um site width")
     if data["slice"]["bit_pitch_sites"] < 1:
         raise SpecError("template.toml: slice.bit_pitch_sites is not positive")
+    check_slice_tracks(data)
+
+
+def check_slice_tracks(data: dict) -> None:
+    """Bus tracks inside the bit pitch and apart, S below the top edge, carry pins short of each other."""
+    buses = data["buses"]
+    pitch = data["slice"]["bit_pitch_sites"] * data["row"]["site_width_um"]
+    for key in BUS_TRACKS:
+        x = buses["first_x_um"] + buses[key] * buses["pitch_um"]
+        if buses[key] < 0 or x + buses["width_um"] / 2 > pitch + 1e-9:
+            raise SpecError(f"template.toml: buses.{key} = {buses[key]} is not a track inside the "
+                            f"{pitch:g} um bit pitch")
+    if len({buses[key] for key in BUS_TRACKS}) != len(BUS_TRACKS):
+        raise SpecError("template.toml: buses.a_track, b_track and s_track are not three tracks")
+    if not 0 < buses["s_top_um"] < data["slice"]["height_um"]:
+        raise SpecError(f"template.toml: buses.s_top_um = {buses['s_top_um']} is not inside the slice")
+    carry = data["carry"]
+    if not 0 < 2 * carry["pin_length_um"] < pitch:
+        raise SpecError(f"template.toml: carry.pin_length_um = {carry['pin_length_um']} leaves no room "
+                        f"between CI and CO in the {pitch:g} um bit pitch")
+    names = [carry[key] for key in ("in_pin", "out_pin", "through_pin")]
+    if len(set(names)) != len(names) or not all(names):
+        raise SpecError("template.toml: carry.in_pin, out_pin and through_pin are not three names")
+    wells = data["wells"]
+    for key in ("nwell_closed_inset_um", "psd_closed_inset_um"):
+        if wells[key] <= 0:
+            raise SpecError(f"template.toml: wells.{key} = {wells[key]} is not positive")
 
 
 def check_together(spec: dict, template: dict) -> None:

@@ -50,15 +50,20 @@ def test_boundary_is_a_row_of_sites(built):
 def test_every_port_has_a_pin_and_label(built):
     name, layout, cell = built
     schematic = cells.read_schematic(cells.schematic_path(name), name)
-    pins = region(layout, cell, "Metal1", "pin")
-    labels = {}
-    text_index = layout.find_layer(*kit.layer("Metal1", "text"))
-    for shape in cell.shapes(text_index).each():
-        labels[shape.text.string] = shape.text.trans.disp
+    # Row cells have their pins on Metal1, slices their buses on Metal2 and their carry on Metal3
+    found = {}
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        pins = region(layout, cell, metal, "pin")
+        index = layout.find_layer(*kit.layer(metal, "text"))
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            found[shape.text.string] = (metal, shape.text.trans.disp, pins)
     for port in schematic.ports:
-        assert port in labels, f"{name}: no label for {port}"
-        point = db.Box(labels[port], labels[port]).enlarged(1, 1)
-        assert not (pins & db.Region(point)).is_empty(), f"{name}: label {port} is not on a pin shape"
+        assert port in found, f"{name}: no label for {port}"
+        metal, place, pins = found[port]
+        point = db.Box(place, place).enlarged(1, 1)
+        assert not (pins & db.Region(point)).is_empty(), f"{name}: label {port} is not on a {metal} pin shape"
 
 
 def test_gates_are_kit_length(built):

@@ -598,3 +598,17 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     assert VDD * result.charges["D1"] == pytest.approx(VDD * charge, rel=0.25)
     assert supply < 0 and supply * 1.5 < result.energy < supply / 1.5
     assert abs(result.energy) < 0.05 * char.pass_load() * 1e-12 * VDD ** 2
+
+
+@pytest.mark.parametrize("name, before, after, outputs", [
+    ("onp_fa28", (1, 0, 0), (1, 0, 1), 2),
+    ("onp_fa28", (1, 0, 1), (1, 0, 0), 2),
+    ("onp_fa28", (0, 0, 0), (0, 0, 1), 1),
+    ("onp_fa28", (1, 1, 1), (1, 1, 0), 1),
+    ("onp_xnor2_1", (0, 0), (1, 0), 1),
+    ("onp_mux2pt2_1", (0, 0, 1), (0, 1, 1), 0),
+])
+def test_every_output_that_the_supply_charges_is_counted(name, before, after, outputs):
+    plan = char.plan(name)
+    case = char.Case(before, after, 0.1, 0.01)
+    assert char.supplied_outputs(plan, case) == outputs

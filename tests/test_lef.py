@@ -1,7 +1,9 @@
+import re
+
 import klayout.db as db
 import pytest
 
-from onpitch import cells, kit
+from onpitch import cells, cli, kit
 from onpitch.views import lef
 
 NAME = "inv"
@@ -131,3 +133,62 @@ def test_missing_gds_fails(tmp_path, monkeypatch):
     with pytest.raises(lef.LefError, match=f"{NAME}: GDS .* is missing"):
         lef.write_cell_lef(NAME, tmp_path / f"{NAME}.lef")
     assert not (tmp_path / f"{NAME}.lef").exists()
+
+
+# Row cells and blocks from the configuration
+
+def config(tmp_path, text: str):
+    path = tmp_path / "cells.toml"
+    path.write_text('[library]\ncells = ["inv"]\n' + text)
+    return path
+
+
+@pytest.mark.parametrize("text, row", [
+    ("", True),
+    ('[[cell]]\nname = "inv"\nrow = false\n', False),
+    ('[[cell]]\nname = "inv"\nrow = true\n', True),
+    ('[[cell]]\nname = "other"\nrow = false\n', True),
+    ('[[cell]]\nname = "inv"\nstep_ns = 50\n', True),
+])
+def test_row_read_from_the_cell_entry(tmp_path, text, row):
+    assert lef.is_row_cell(NAME, config(tmp_path, text)) is row
+
+
+@pytest.mark.parametrize("text, words", [
+    ('[[cell]]\nname = "inv"\nrow = "no"\n', "row of cell inv is not true or false"),
+    ('[[cell]]\nname = "inv"\nrow = false\n[[cell]]\nname = "inv"\n', "2 [[cell]] entries"),
+    ('[[cell]\nname = "inv"\n', "not readable as TOML"),
+])
+def test_garbled_row_fails(tmp_path, text, words):
+    with pytest.raises(lef.LefError, match=re.escape(words)):
+        lef.is_row_cell(NAME, config(tmp_path, text))
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="missing"):
+        lef.is_row_cell(NAME, tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("row, kind", [(True, "CORE"), (False, "BLOCK")])
+def test_command_writes_the_class_of_the_configuration(tmp_path, monkeypatch, row, kind):
+    layout = draw_inverter()
+    monkeypatch.setattr(cells, "CELLS", tmp_path / "cells")
+    monkeypatch.setattr(cells, "BUILD", tmp_path / "build")
+    (tmp_path / "cells" / NAME).mkdir(parents=True)
+    (tmp_path / "cells" / NAME / f"{NAME}.cdl").write_text(SCHEMATIC)
+    cells.gds_path(NAME).parent.mkdir(parents=True)
+    layout.write(str(cells.gds_path(NAME)))
+    entry = "" if row else '[[cell]]\nname = "inv"\nrow = false\n'
+    code = cli.main(["lef", "--config", str(config(tmp_path, entry)), "--out", str(tmp_path / "lef"), NAME])
+    assert code == 0
+    text = (tmp_path / "lef" / f"{NAME}.lef").read_text()
+    assert f"CLASS {kind} ;" in text
+    assert ("SITE CoreSite ;" in text) is row
+
+
+def test_command_fails_on_a_garbled_row(tmp_path, capsys):
+    code = cli.main(["lef", "--config", str(config(tmp_path, '[[cell]]\nname = "inv"\nrow = 0\n')),
+                     "--out", str(tmp_path / "lef"), NAME])
+    assert code == 2
+    assert "row of cell inv" in capsys.readouterr().err
+    assert not (tmp_path / "lef").exists()

@@ -180,7 +180,7 @@ def test_library_registered():
     register()
     library = db.Library.library_by_name(LIBRARY_NAME)
     assert library is not None
-    assert sorted(library.layout().pcell_names()) == ["MosStack", "Ntap1", "Ptap1", "RowFrame"]
+    assert sorted(library.layout().pcell_names()) == ["MosStack", "Ntap1", "Ptap1", "RowFrame", "SliceFrame"]
 
 
 @pytest.mark.parametrize("device, y, w_um, fits", [

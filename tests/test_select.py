@@ -49,13 +49,6 @@ def test_mux_select_arcs(tmp_path, source):
     assert {arc.data for arc in cell.arcs} == {("D0", "D1")}
 
 
-def test_schematic_devices_become_kit_subcircuit_instances():
-    text = ".SUBCKT c A Y VDD VSS\nMN Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\nR1 A Y 1\nM2 Y A VDD VDD other\n.ENDS\n"
-    lines = select.mos_lines(text).splitlines()
-    assert lines[1].startswith("XMN Y A VSS VSS sg13_lv_nmos")
-    assert lines[2] == "R1 A Y 1" and lines[3].startswith("M2 ")
-
-
 def test_cell_without_a_pass_output_is_refused(tmp_path):
     with pytest.raises(select.SelectError, match="no pass cell"):
         select.read_cell("onp_xor2tg_1", schematic("onp_xor2tg_1", tmp_path))

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, logic, spec
-from onpitch.bench import sweep
+from onpitch.bench import schematic, sweep
 from onpitch.decks import crossing, erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
@@ -89,18 +89,6 @@ class Cell:
     data_inputs: tuple[str, ...]
     pass_outputs: tuple[str, ...]
     arcs: tuple[Arc, ...]
-
-
-def mos_lines(text: str) -> str:
-    """MOS devices as instances of the kit's model subcircuits, which ngspice needs, and everything else as it is."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        positional = [word for word in words[1:] if "=" not in word]
-        if words and words[0][:1] in "mM" and len(positional) == 5 and positional[4] in erc.KINDS:
-            line = "X" + line.lstrip()
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def reached(netlist: erc.Netlist, states: dict[str, str], start: str, stops: set[str]) -> set[str]:
@@ -977,7 +965,10 @@ def prepared(name: str, path: Path, work: Path) -> Path:
         raise SelectError(f"{name}: netlist {shown(path)} is missing")
     copy = work / "netlists" / f"{name}.spice"
     copy.parent.mkdir(parents=True, exist_ok=True)
-    copy.write_text(mos_lines(path.read_text()))
+    try:
+        copy.write_text(schematic.convert(path.read_text(), name))
+    except schematic.SchematicError as error:
+        raise SelectError(str(error)) from None
     return copy
 
 

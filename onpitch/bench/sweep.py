@@ -325,7 +325,9 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
     return delays
 
 
-def simulate(name: str, conditions: Conditions) -> Result:
+def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | None = None,
+             functions: list | None = None) -> Result:
+    """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given."""
     stimulus = spec.current()["stimulus"]
     levels = spec.current()["levels"]
     vdd = conditions.vdd
@@ -335,8 +337,10 @@ def simulate(name: str, conditions: Conditions) -> Result:
         raise SweepError(f"netlist {conditions.netlist} is missing (make extract)")
     text = conditions.netlist.read_text(errors="replace")
     try:
-        schematic = cells.read_schematic(cells.schematic_path(name), name)
-        functions = cells.functions(name)
+        if schematic is None:
+            schematic = cells.read_schematic(cells.schematic_path(name), name)
+        if functions is None:
+            functions = cells.functions(name)
     except cells.CellError as error:
         raise SweepError(str(error)) from None
     netlist = erc.read_netlist(text, name)

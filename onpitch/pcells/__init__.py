@@ -1,4 +1,4 @@
-"""The onpitch KLayout library: MOS stack, row-cell frame, ntap1 and ptap1."""
+"""The onpitch KLayout library: MOS stack, row-cell frame, slice frame, ntap1 and ptap1."""
 
 from onpitch.pcells.library import LIBRARY_NAME, register
 

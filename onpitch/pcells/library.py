@@ -4,6 +4,7 @@ from onpitch import spec
 from onpitch.pcells.draw import Painter, nm
 from onpitch.pcells.frame import draw_ntap1, draw_ptap1, draw_row_frame
 from onpitch.pcells.mos import DEVICES, draw_stack, stack_geometry
+from onpitch.pcells.slice import OPEN, PROFILES, draw_slice_frame
 
 LIBRARY_NAME = "onpitch"
 
@@ -81,11 +82,30 @@ class RowFrame(db.PCellDeclarationHelper):
         draw_row_frame(Painter(self.layout, self.cell), self.width)
 
 
+class SliceFrame(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        profiles = [(name, name) for name in PROFILES]
+        self.param("sites", self.TypeInt, "Width (sites)",
+                   default=spec.current().template["slice"]["bit_pitch_sites"])
+        self.param("left", self.TypeString, "Left side", default=OPEN, choices=profiles)
+        self.param("right", self.TypeString, "Right side", default=OPEN, choices=profiles)
+        self.param("buses", self.TypeBoolean, "Operand buses", default=True)
+        self.param("carry_through", self.TypeBoolean, "Carry as one net from edge to edge", default=False)
+
+    def display_text_impl(self):
+        return f"slice frame {self.sites} sites {self.left}/{self.right}"
+
+    def produce_impl(self):
+        draw_slice_frame(Painter(self.layout, self.cell), self.sites, self.left, self.right, self.buses,
+                         self.carry_through)
+
+
 class OnpitchLibrary(db.Library):
     def __init__(self):
         self.description = "onpitch cells for IHP SG13G2"
         for name, declaration in (("MosStack", MosStack), ("Ntap1", Ntap1), ("Ptap1", Ptap1),
-                                  ("RowFrame", RowFrame)):
+                                  ("RowFrame", RowFrame), ("SliceFrame", SliceFrame)):
             self.layout().register_pcell(name, declaration())
         self.register(LIBRARY_NAME)
 

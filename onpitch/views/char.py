@@ -782,21 +782,35 @@ def pin_capacitances(plan: Plan, grid: Grid, vdd: float, results: list[Result]) 
     return {pin: (max(charges[pin, 1]), max(charges[pin, 0])) for pin in plan.inputs}
 
 
+def supplied_outputs(plan: Plan, case: Case) -> int:
+    """Outputs that a case and its reverse move, whose load the supply and not an input charges."""
+    before, after = plan.levels(case.before), plan.levels(case.after)
+    count = 0
+    for output in plan.outputs:
+        if before[output] == after[output]:
+            continue
+        high = case.after if after[output] else case.before
+        count += not feeding_inputs(plan, output, high)
+    return count
+
+
 def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, edge: str, chosen: dict,
                 results: dict) -> list[float]:
     """Internal energy of a rise and a fall of the arc together at each grid point, in pJ.
 
     The load's C V^2 is no internal energy where the supply charges the load. Where an input
     charges it through a channel, the supply gives only what the nodes' capacitance to it
-    exchanges, which the rise returns and the fall draws again. A cell with reduced-swing
-    outputs takes the pair from the cycle in the edge's own side state, others from the rise
-    and the fall that the delays come from."""
+    exchanges, which the rise returns and the fall draws again. Every output carries the same
+    load, so each output that the arc's edges move takes its own load's C V^2 off, as the sum
+    of a full adder's carry-in arc moves its carry too. A cell with reduced-swing outputs takes
+    the pair from the cycle in the edge's own side state, others from the rise and the fall that
+    the delays come from."""
     key = (plan.name, corner.name)
     vdd = corner.vdd
     state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
     rise = arc_case(plan, arc, state, RISE, *grid.middle)
-    supplied = not feeding_inputs(plan, arc.output, rise.after)
-    loads = [load * vdd * vdd if supplied else 0.0 for _, load in grid.points()]
+    charged = supplied_outputs(plan, rise)
+    loads = [charged * load * vdd * vdd for _, load in grid.points()]
     if plan.stated:
         totals = [result.energy * 1e12 for result in results[("cycle", *key, arc, state)]]
     else:

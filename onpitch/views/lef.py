@@ -1,5 +1,6 @@
 """LEF views of the library's cells, read from their GDS and schematics."""
 
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -243,6 +244,23 @@ def write_lef(layout: db.Layout, schematic: Schematic, path: Path, row: bool = T
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def is_row_cell(name: str, config: Path = cells.CONFIG) -> bool:
+    """False where the cell's [[cell]] entry in the configuration says row = false, so it is a block."""
+    if not config.is_file():
+        raise LefError(f"configuration {shown(config)} is missing")
+    try:
+        data = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{config.name}: not readable as TOML: {error}") from None
+    entries = [entry for entry in data.get("cell", []) if isinstance(entry, dict) and entry.get("name") == name]
+    if len(entries) > 1:
+        raise LefError(f"{config.name}: cell {name} has {len(entries)} [[cell]] entries")
+    row = entries[0].get("row", True) if entries else True
+    if not isinstance(row, bool):
+        raise LefError(f"{config.name}: row of cell {name} is not true or false ({row!r})")
+    return row
 
 
 def write_cell_lef(name: str, path: Path | None = None, row: bool = True) -> Path:

@@ -26,10 +26,12 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 | full |
 | onp_xor2pt3_1 | three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A | 5 | stated, 0.47 V and 0.77 V |
 | onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
+| onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
+| onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
 
 The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
-Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sets our full adders beside the kit's composed one in results/adders.md. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
 
 ## Layout of the repository
 
