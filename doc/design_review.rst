@@ -131,9 +131,12 @@ First review
      - The CI run timed on 2 cores and recorded in each closing note.
      - CI prints the time of each of its steps. On a clean clone held to two
        cores, ``.ci/run`` with the real block and all studies took between
-       11.5 and 13 minutes in the runs that closed parts 1 to 4, and 23.5
-       and 24.5 minutes in the runs that closed part 5 with the mux, the
-       pass-cell Liberty and the select bench, against the 45 planned.
+       11.5 and 13 minutes in the runs that closed parts 1 to 4, 23.5 and
+       24.5 minutes in the runs that closed part 5 with the mux, the
+       pass-cell Liberty and the select bench, and 36 minutes in the run
+       that closed part 6 with onp_fa28 and the end-cap, against the 45
+       planned. In that run characterisation took 18 minutes against the 14
+       planned for it.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's
