@@ -28,7 +28,8 @@ LIBERTY := build/lib/characterised
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract views lib review xor3t compare select adders block signoff pending test update-views clean
+.PHONY: all venv gds extract decks deck-times views lib review xor3t compare select adders block signoff pending test \
+	update-views clean
 
 all: signoff pending
 
@@ -50,6 +51,16 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 	signoff extract $(CONFIG) $*
+
+# Layout decks on every cell, and on the array of each slice with two open sides
+
+decks: $(GDS) | venv
+	$(ONPITCH) abut
+	$(ONPITCH) taps
+
+# Time of both decks on one slice and on arrays of it
+deck-times: build/gds/onp_fa28.gds build/gds/onp_endcap.gds | venv
+	$(PYTHON) -m onpitch.decks.timing onp_fa28
 
 # Views
 
@@ -128,7 +139,7 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) build/select/derate.tcl $(CONFIG)
 STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md \
 	build/adders/adders.md
 
-signoff: $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
+signoff: decks $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)
 
 pending:

@@ -94,8 +94,12 @@ First review
        generator.
      - The slice_off_pitch fault. Cases with a tiler one grid step short and
        with a closed side on the wrong edge.
-     - Part 5, with the abutment deck. The array generator's half of the
-       fault comes with onp_rca8 in the second release.
+     - Covered for slices. The slice_off_pitch fault passes under the
+       sign-off, with ``onpitch abut`` refusing onp_fa28 drawn 5 nm wide.
+       The abutment cases array_slice_left (one slice 5 nm left of its
+       place, abut.origin) and array_endcap_unmirrored (a closed side facing
+       the slices, abut.profile) are caught, and the clean end-cap passes.
+       The array generator's half of the fault comes with onp_rca8.
    * - 7
      - Listing onp_rca8 as a library cell asked for Liberty on about 97
        arcs, some 19,000 points and hours of CI, and for an ERC sweep over
@@ -320,10 +324,11 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        is on VDD and each ptap1 on VSS.
      - The onp_endcap_decap and onp_endcap_leakage rows. A tap-deck case
        with an ntap1 on VSS.
-     - The end-cap holds a 1.8 um NMOS with its gate on VDD, and both rows
-       pass at tt and ss under the sign-off (3.19 fF and 50.6 pA at tt,
-       3.07 fF and 9.5 pA at ss, bench decap_onp_endcap). The tap-deck case
-       comes with the tap deck in part 7.
+     - Covered. The end-cap holds a 1.8 um NMOS with its gate on VDD, and
+       both rows pass at tt and ss under the sign-off (3.19 fF and 50.6 pA at
+       tt, 3.07 fF and 9.5 pA at ss, bench decap_onp_endcap). The tap deck
+       reports the case endcap_supplies_swapped, whose ntap1 lands on the
+       rail labelled VSS, as taps.ntap1_net.
    * - 17
      - The abutment profiles failed clean cells. The end-cap's closed side
        left its carry as a stub that slice 0's CI touches, and every bus
@@ -332,9 +337,12 @@ with the kit's models, for a 2T mux with 0.5 um devices.
      - The end-cap carries the carry from its outer to its inner edge as
        one polygon. Each bus has its own set of edges.
      - The clean onp_fa28 and onp_rca8 cases of the abutment deck.
-     - The end-cap draws its carry as one Metal3 polygon from edge to edge,
-       which its tests check, and the template gives S its own top. The
-       cases come with the abutment deck in part 7.
+     - Covered for onp_fa28. The end-cap draws its carry as one Metal3
+       polygon from edge to edge, and the template gives S its own top.
+       ``make decks`` passes onp_fa28, the end-cap and their eight-slice
+       array, which are also the clean abutment cases clean_fa28,
+       clean_endcap and clean_array. The end-cap with its carry cut in two
+       is caught. The onp_rca8 case comes with onp_rca8.
    * - 18
      - A pass cell's select arc is timed with ideal data sources. The
        output's charge flows through the selected data driver, so with kit

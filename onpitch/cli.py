@@ -6,11 +6,12 @@ from onpitch import cells, corners, kit, spec
 from onpitch.pcells.draw import DrawError
 from onpitch.spice.ngspice import NgspiceError
 from onpitch.decks.erc import ErcError
+from onpitch.decks.layout import DeckError
 from onpitch.views.char import CharError
 from onpitch.views.lef import LefError
 from onpitch.views.verilog import VerilogError
 
-FAILURES = (cells.CellError, CharError, corners.CornerError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,
+FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,
             spec.SpecError, VerilogError, OSError)
 
 
@@ -85,6 +86,20 @@ def command_erc_block(arguments) -> int:
     return 1 if report.findings else 0
 
 
+def command_abut(arguments) -> int:
+    from onpitch.decks import abut
+
+    gds = Path(arguments.gds) if arguments.gds else None
+    return abut.run(arguments.cells, gds, arguments.sides, Path(arguments.out))
+
+
+def command_taps(arguments) -> int:
+    from onpitch.decks import taps
+
+    gds = Path(arguments.gds) if arguments.gds else None
+    return taps.run(arguments.cells, gds, arguments.slice, Path(arguments.out))
+
+
 def command_sweep(arguments) -> int:
     from onpitch.bench import sweep
 
@@ -142,6 +157,25 @@ def main(argv=None) -> int:
     check.add_argument("--schematic", help="schematic with *.PININFO (default: cells/CELL/CELL.cdl)")
     check.add_argument("--out", default="build/reports/erc", help="folder for the JSON report")
     check.set_defaults(handler=command_erc)
+
+    abutment = commands.add_parser("abut", help="hold each slice to the template, and each array of slices to "
+                                   "their pitch and joins")
+    abutment.add_argument("cells", nargs="*", help="slices (default: every cell of signoff/slices.toml with "
+                          "row = false); one with two open sides is also checked in an array")
+    abutment.add_argument("--gds", help="one GDS file to check instead, a slice or an array of slices")
+    abutment.add_argument("--sides", help="side profiles LEFT,RIGHT of a slice read with --gds, each open or "
+                          "closed (default: those its generator declares)")
+    abutment.add_argument("--out", default="build/reports/abut", help="folder for the JSON and .lyrdb reports")
+    abutment.set_defaults(handler=command_abut)
+
+    tap = commands.add_parser("taps", help="check each cell's and each array's ntap1 and ptap1: wells, nets and "
+                              "reach")
+    tap.add_argument("cells", nargs="*", help="cells (default: every cell of signoff/slices.toml); a slice with "
+                     "two open sides is also checked in an array")
+    tap.add_argument("--gds", help="one GDS file to check instead, a cell or an array")
+    tap.add_argument("--slice", action="store_true", help="hold a cell read with --gds to the taps of one slice")
+    tap.add_argument("--out", default="build/reports/taps", help="folder for the JSON and .lyrdb reports")
+    tap.set_defaults(handler=command_taps)
 
     bench = commands.add_parser("sweep", help="simulate every input transition of a cell for its levels, energy "
                                 "and delay")

@@ -53,7 +53,7 @@ TEMPLATE_KEYS = {
         "nmos_bottom_um": NUMBER, "nmos_top_um": NUMBER,
         "pmos_bottom_um": NUMBER, "pmos_top_um": NUMBER,
     },
-    "slice": {"bit_pitch_sites": int, "height_um": NUMBER},
+    "slice": {"bit_pitch_sites": int, "height_um": NUMBER, "endcap": str},
     "buses": {
         "layer": str, "width_um": NUMBER, "first_x_um": NUMBER, "pitch_um": NUMBER,
         "a_track": int, "b_track": int, "s_track": int, "s_top_um": NUMBER,

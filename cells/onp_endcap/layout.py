@@ -10,6 +10,7 @@ from onpitch.pcells.slice import CLOSED, OPEN, half_space, least_sites
 
 FUNCTIONS = {}
 FULL_SWING_INPUTS = ()
+SIDES = (CLOSED, OPEN)
 
 DEVICE = "sg13_lv_nmos"
 
@@ -52,7 +53,7 @@ def sites() -> int:
 def draw(cell):
     paint = cell.paint
     count = sites()
-    cell.slice_frame(CLOSED, OPEN, sites=count, buses=False, carry_through=True)
+    cell.slice_frame(*SIDES, sites=count, buses=False, carry_through=True)
     fingers = fingers_in(cell.width)
     rows = spec.current().template["devices"]
     gate_width = row_width()

@@ -4,9 +4,11 @@ The carry stage gives CO_N = !(A & B | CI & (A | B)) and the sum stage S_N = !(A
 each with a pull-up that mirrors its pull-down, so every node is driven by a full-swing stack."""
 
 from onpitch.pcells.draw import rule_nm, via1_landing
+from onpitch.pcells.slice import OPEN
 
 FUNCTIONS = {"S": "A^B^CI", "CO": "A&B | CI&(A|B)"}
 FULL_SWING_INPUTS = ()
+SIDES = (OPEN, OPEN)
 
 NMOS_W = 0.30
 PMOS_CARRY_W = 0.45
@@ -112,7 +114,7 @@ def draw(cell):
     if PMOS_SUM_AND_W != PMOS_CARRY_W:
         raise ValueError("the carry and the sum AND share one PMOS stack, so their widths must agree")
     paint = cell.paint
-    tracks = cell.slice_frame()
+    tracks = cell.slice_frame(*SIDES)
     rail = tracks.height
     nmos_top = NMOS_Y + round(NMOS_W * 1000)
     endcap = rule_nm("Gat_c")

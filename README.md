@@ -6,8 +6,9 @@ We build QA decks for pitch-matched adder slices on IHP SG13G2 and prove them on
 
 | command | what it does |
 |---|---|
-| `make` | installs the package into `.venv`, draws, extracts and characterises every cell, writes its views, routes the real block, runs the studies and signs off the library, then prints the open items |
+| `make` | installs the package into `.venv`, draws, extracts and characterises every cell, runs the layout decks, writes its views, routes the real block, runs the studies and signs off the library, then prints the open items |
 | `make test` | runs the tests |
+| `make decks` | runs the abutment deck and the tap and well deck on every cell and array |
 
 `make update-views` copies freshly built views and reports over the committed ones after a change that moves them. The sign-off compares the two on every run.
 
@@ -32,6 +33,19 @@ The extraction that every bench and characterisation simulates is the one `signo
 The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sets our full adders beside the kit's composed one in results/adders.md. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+
+## Layout decks
+
+Two decks read the drawn GDS. The abutment deck (`onpitch abut`) holds each slice to the template. It checks the boundary, the rails, each bus and the carry over their whole length, the pins and their labels, and every shape at the side edges, so that nothing but the template's rails, carry, tap strips, NWell and pSD crosses an open side. A closed side ends NWell and pSD inside the slice by the template's inset. The deck then tiles the slice eight times at the bit pitch between two end-caps and checks the array. Each rail must be one polygon from end to end, each CO must touch the next slice's CI and nothing else, and no bus may touch another. An array read from a GDS file is checked from its instance origins too.
+
+The tap and well deck (`onpitch taps`) finds each ntap1 (Activ in NWell outside pSD with a Cont) and each ptap1 (Activ under pSD outside NWell with a Cont). Every NWell region must hold an ntap1, each ntap1 must land on Metal1 labelled VDD and each ptap1 on Metal1 labelled VSS, and every N+ Activ outside NWell must lie within the specification's reach of a ptap1 and every P+ Activ inside NWell within reach of an ntap1 (spec/spec.toml [taps]). Each cell is checked alone, as if its neighbours had no taps, and each array whole.
+
+| command | checks | reports |
+|---|---|---|
+| `onpitch abut [CELLS]` | each slice, and the array of each slice with two open sides | build/reports/abut/NAME.json and NAME.lyrdb |
+| `onpitch taps [CELLS]` | each cell, row cells included, and the same arrays | build/reports/taps/NAME.json and NAME.lyrdb |
+
+Both exit with 0 when clean, 1 with findings and 2 when an input can't be read, such as a missing file, layer, label or key. Each finding names its rule, its cell, its place in um and what is wrong. To step through the findings, open the GDS in KLayout, then the .lyrdb in the marker browser (Tools, Marker Browser, File, Open). `--gds FILE` checks one file alone, and `make decks` runs both decks on the whole library. `make deck-times` times both decks on one slice and on arrays of 8 to 64 slices. The decks' cases are in tests/cases/abut and tests/cases/taps, each a transform of a clean cell or array with the verdict it must get, and tests/cases/misses.toml lists any case a deck does not decide yet.
 
 ## Layout of the repository
 
