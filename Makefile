@@ -47,6 +47,9 @@ gds: $(GDS)
 build/gds/%.gds: cells/%/layout.py $(SOURCES) | venv
 	$(ONPITCH) gds $*
 
+# The array places the built slice and end-cap
+build/gds/onp_rca8.gds: build/gds/onp_fa28.gds build/gds/onp_endcap.gds
+
 extract: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)

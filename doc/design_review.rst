@@ -99,7 +99,9 @@ First review
        The abutment cases array_slice_left (one slice 5 nm left of its
        place, abut.origin) and array_endcap_unmirrored (a closed side facing
        the slices, abut.profile) are caught, and the clean end-cap passes.
-       The array generator's half of the fault comes with onp_rca8.
+       The array_slice_off_pitch fault, in which the array generator
+       places one slice of onp_rca8 5 nm right of its place, passes too
+       (abut.origin), as does the case rca8_slice_right.
    * - 7
      - Listing onp_rca8 as a library cell asked for Liberty on about 97
        arcs, some 19,000 points and hours of CI, and for an ERC sweep over
@@ -109,8 +111,9 @@ First review
        the sweep run on cells only, and the sweep takes every ordered pair
        of vectors up to three inputs and a fixed-seed sample above that.
      - The CI time in each closing note. The rca8 operand row.
-     - The CI time as for number 9. The operand row comes with onp_rca8 in
-       the second release.
+     - Covered. onp_rca8 is a cell of the configuration, with its bench
+       operands_onp_rca8 and a reason in place of logic and arcs, and the ERC
+       and the sweep run on cells only. The CI time as for number 9.
    * - 8
      - The planted TG XOR fault left the select net floating, so the
        confirmation had no opposite level to start from and could not run.
@@ -150,7 +153,12 @@ First review
        carry through all eight slices in both directions run ahead of the
        random operands.
      - The rca8 operand bench with its directed vectors.
-     - Second release, with onp_rca8.
+     - Covered. The bench runs ten directed vectors ahead of 32 operand
+       pairs drawn with seed 1, and four of them ripple a carry from CI to
+       CO through all eight slices, rising and falling. The slowest ripple
+       of the extracted array is 2.09 ns at tt and 3.50 ns at ss, inside
+       the 5 ns period, and no pair differs from the Icarus reference at
+       either corner (``onpitch operands onp_rca8`` in build/operands).
    * - 11
      - Blanket pending rows such as slices:* held every later failure open,
        so a regression of a locked proof row passed CI.
@@ -342,7 +350,8 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        ``make decks`` passes onp_fa28, the end-cap and their eight-slice
        array, which are also the clean abutment cases clean_fa28,
        clean_endcap and clean_array. The end-cap with its carry cut in two
-       is caught. The onp_rca8 case comes with onp_rca8.
+       is caught, and so is clean_rca8, the array as its generator draws
+       it.
    * - 18
      - A pass cell's select arc is timed with ideal data sources. The
        output's charge flows through the selected data driver, so with kit

@@ -245,3 +245,53 @@ def write_gds(name: str, path: Path | None = None) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     build_layout(name).write(str(path))
     return path
+
+
+def flat_schematic(name: str) -> str:
+    """A cell's CDL with each instance of a library cell replaced by that cell's devices.
+
+    An instance's inner nets and devices take its name and a dot before their own."""
+    from onpitch.decks.erc import logical_lines
+
+    def devices(cell: str, nets: dict[str, str], prefix: str, depth: int) -> list[str]:
+        if depth > 8:
+            raise CellError(f"{name}: instances nest deeper than eight levels at {cell}")
+        path = schematic_path(cell)
+        if not path.is_file():
+            raise CellError(f"{name}: schematic of {cell} ({path}) is missing")
+        ports, lines, inside = (), [], False
+        for line in logical_lines(path.read_text()):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                inside = words[1] == cell
+                ports = tuple(words[2:]) if inside else ports
+            elif head == ".ends":
+                inside = False
+            elif inside:
+                lines.append(words)
+        mapped = dict(zip(ports, (nets.get(port, port) for port in ports)))
+
+        def net(word: str) -> str:
+            return mapped.get(word, f"{prefix}{word}")
+
+        found = []
+        for words in lines:
+            positional = [word for word in words[1:] if "=" not in word]
+            parameters = [word for word in words[1:] if "=" in word]
+            if words[0][0] in "Xx" and schematic_path(positional[-1]).is_file():
+                inner = read_schematic(schematic_path(positional[-1]), positional[-1]).ports
+                if len(inner) != len(positional) - 1:
+                    raise CellError(f"{name}: {words[0]} joins {len(positional) - 1} nets to the "
+                                    f"{len(inner)} ports of {positional[-1]}")
+                found += devices(positional[-1], dict(zip(inner, map(net, positional[:-1]))),
+                                 f"{prefix}{words[0]}.", depth + 1)
+            else:
+                found.append(" ".join([prefix + words[0], *map(net, positional[:-1]), positional[-1], *parameters]))
+        return found
+
+    schematic = read_schematic(schematic_path(name), name)
+    body = devices(name, {port: port for port in schematic.ports}, "", 0)
+    return "\n".join([f".SUBCKT {name} {' '.join(schematic.ports)}", *body, ".ENDS"]) + "\n"

@@ -112,6 +112,12 @@ def command_decap(arguments) -> int:
     return decap.main(arguments.cell, arguments.corner)
 
 
+def command_operands(arguments) -> int:
+    from onpitch.bench import operands
+
+    return operands.main(arguments.cell, arguments.corner, arguments.seed)
+
+
 def command_review(arguments) -> int:
     from onpitch import review
 
@@ -187,6 +193,14 @@ def main(argv=None) -> int:
     decoupling.add_argument("cell")
     decoupling.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
     decoupling.set_defaults(handler=command_decap)
+
+    adder = commands.add_parser("operands", help="simulate the ripple-carry array on directed and random operands "
+                                "against Icarus")
+    adder.add_argument("cell")
+    adder.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
+    adder.add_argument("--seed", type=int, help="seed of the random operands (default: the specification's; "
+                       "another seed gives a score, not a gate)")
+    adder.set_defaults(handler=command_operands)
 
     review = commands.add_parser("review", help="simulate the second review's cases into results/")
     review.add_argument("--out", default="results/review_cases.md", help="report to write")

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from onpitch import spec
+from onpitch import cells, kit, spec
 from onpitch.pcells import LIBRARY_NAME, register
 from onpitch.pcells.draw import DrawError, Painter, rule_nm
 from onpitch.pcells.frame import check_row_width
@@ -17,6 +17,7 @@ class CellBuilder:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.paint = Painter(self.layout, self.top)
+        self.kept: set[int] = set()
 
     def pcell(self, pcell_name: str, parameters: dict, x: int = 0, y: int = 0) -> db.Cell:
         variant = self.layout.create_cell(pcell_name, LIBRARY_NAME, parameters)
@@ -45,6 +46,42 @@ class CellBuilder:
                                   "carry_through": carry_through})
         self.width = tracks.width
         return tracks
+
+    def built_cell(self, name: str) -> db.Cell:
+        """A library cell read from its built GDS, kept as a cell of its own in the finished layout."""
+        found = self.layout.cell(name)
+        if found is not None:
+            return found
+        path = cells.gds_path(name)
+        if not path.is_file():
+            raise DrawError(f"{path} is missing: build {name} first")
+        source = db.Layout()
+        source.read(str(path))
+        if source.cell(name) is None:
+            raise DrawError(f"{path} holds no cell {name}")
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        self.kept.add(cell.cell_index())
+        return cell
+
+    def tile(self, piece: str, count: int) -> list[int]:
+        """An array of count slices at the bit pitch, the end-cap on the left and mirrored on the right.
+
+        Returns the x of each slice's origin, in nm."""
+        template = spec.current().template
+        endcap = self.built_cell(template["slice"]["endcap"])
+        slice_cell = self.built_cell(piece)
+        boundary = self.layout.layer(*kit.layer("prBoundary", "boundary"))
+        endcap_width = endcap.bbox_per_layer(boundary).width()
+        pitch = template["slice"]["bit_pitch_sites"] * round(template["row"]["site_width_um"] * 1000)
+        self.top.insert(db.CellInstArray(endcap.cell_index(), db.Trans(0, 0)))
+        origins = [endcap_width + index * pitch for index in range(count)]
+        for x in origins:
+            self.top.insert(db.CellInstArray(slice_cell.cell_index(), db.Trans(x, 0)))
+        self.width = 2 * endcap_width + count * pitch
+        self.top.insert(db.CellInstArray(endcap.cell_index(), db.Trans(db.Trans.M90, self.width, 0)))
+        self.paint.box("prBoundary", 0, 0, self.width, round(template["slice"]["height_um"] * 1000), "boundary")
+        return origins
 
     @property
     def vss_rail_top(self) -> int:
@@ -83,8 +120,10 @@ class CellBuilder:
         return geometry
 
     def finish(self) -> db.Layout:
-        """Flatten the cell and merge each layer, so the GDS holds one cell."""
-        self.top.flatten(-1, True)
+        """Flatten the cell but for the library cells it places, and merge each layer of its own."""
+        for instance in list(self.top.each_inst()):
+            if instance.cell_index not in self.kept:
+                instance.flatten()
         for index in self.layout.layer_indexes():
             shapes = self.top.shapes(index)
             texts = [shape.text for shape in shapes.each() if shape.is_text()]
@@ -95,7 +134,7 @@ class CellBuilder:
             for text in texts:
                 shapes.insert(text)
         for cell in list(self.layout.each_cell()):
-            if cell.cell_index() != self.top.cell_index():
+            if cell.cell_index() != self.top.cell_index() and cell.cell_index() not in self.kept:
                 self.layout.delete_cell(cell.cell_index())
         return self.layout
 

@@ -82,7 +82,7 @@ def test_gate_widths_and_kinds_match_the_schematic(built):
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     pmos = gates & region(layout, cell, "pSD") & region(layout, cell, "NWell")
     nmos = gates - region(layout, cell, "pSD") - region(layout, cell, "NWell")
-    netlist = erc.read_netlist(cells.schematic_path(name).read_text(), name)
+    netlist = erc.read_netlist(cells.flat_schematic(name), name)
     widths = {}
     for device in netlist.devices:
         widths[device.model] = widths.get(device.model, 0) + round(device.width * 1e9)
@@ -113,3 +113,24 @@ def test_every_shape_is_on_the_grid(built):
                 continue
             for point in shape.polygon.each_point_hull():
                 assert point.x % step == 0 and point.y % step == 0, f"{name}: {point} off grid"
+
+
+def test_a_flat_schematic_holds_every_device_of_its_instances():
+    flat = erc.read_netlist(cells.flat_schematic("onp_rca8"), "onp_rca8")
+    one = erc.read_netlist(cells.flat_schematic("onp_fa28"), "onp_fa28")
+    endcap = erc.read_netlist(cells.flat_schematic("onp_endcap"), "onp_endcap")
+    assert len(flat.devices) == 8 * len(one.devices) + 2 * len(endcap.devices)
+    gates = {device.gate for device in flat.devices}
+    assert {"A[0]", "B[7]", "CI", "XBIT3.CO_N"} <= gates
+
+
+def test_a_flat_schematic_refuses_a_wrong_instance(tmp_path, monkeypatch):
+    folder = tmp_path / "broken"
+    folder.mkdir()
+    (folder / "broken.cdl").write_text(".SUBCKT broken A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                                       "X1 A Y onp_endcap\n.ENDS\n")
+    original = cells.schematic_path
+    monkeypatch.setattr(cells, "schematic_path",
+                        lambda name: folder / "broken.cdl" if name == "broken" else original(name))
+    with pytest.raises(cells.CellError, match="X1 joins 2 nets to the 3 ports of onp_endcap"):
+        cells.flat_schematic("broken")

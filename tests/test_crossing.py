@@ -130,7 +130,7 @@ def test_block_and_cell_together_fail(tmp_path, capsys):
 @pytest.mark.parametrize("name", cells.cell_names())
 def test_declaration_matches_the_schematic(name):
     schematic = cells.read_schematic(cells.schematic_path(name), name)
-    netlist = erc.read_netlist(cells.schematic_path(name).read_text(), name)
+    netlist = erc.read_netlist(cells.flat_schematic(name), name)
     assert sorted(cells.full_swing_inputs(name)) == sorted(netlist.full_swing_inputs(schematic.inputs))
 
 

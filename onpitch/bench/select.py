@@ -173,9 +173,11 @@ def pass_cells(config: Path = cells.CONFIG) -> list[str]:
         row = data.get("library", {}).get("row", True)
         rows = {entry.get("name"): entry.get("row", row) for entry in data.get("cell", [])}
         for name in cells.cell_names(config):
+            if not rows.get(name, row):
+                continue
             schematic = cells.read_schematic(cells.schematic_path(name), name)
             netlist = erc.read_netlist(cells.schematic_path(name).read_text(), name)
-            if rows.get(name, row) and netlist.pass_outputs(schematic.inputs, schematic.outputs):
+            if netlist.pass_outputs(schematic.inputs, schematic.outputs):
                 found.append(name)
     except (cells.CellError, erc.ErcError, tomllib.TOMLDecodeError, OSError) as error:
         raise SelectError(str(error)) from None

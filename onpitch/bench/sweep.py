@@ -223,14 +223,14 @@ def wire_ff(pin: str, pass_outputs: tuple[str, ...]) -> float:
 
 def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tuple[str, ...],
          periods: list[Period], probes: list[str], conditions: Conditions, inverter: Path | None,
-         pass_outputs: tuple[str, ...] = ()) -> str:
+         pass_outputs: tuple[str, ...] = (), largest_step: float = LARGEST_STEP, title: str = "sweep") -> str:
     stimulus = spec.current()["stimulus"]
     low, high = stimulus["slew_pct"]
     ramp = stimulus["edge_ps"] * 1e-12 * 100 / (high - low)
     vdd = conditions.vdd
     supplies = {"VDD": "vdd_cell", "VSS": "vss"}
     lines = [
-        f"{name} sweep: {sum(period.counted for period in periods)} transitions at {conditions.corner}, {vdd:g} V",
+        f"{name} {title}: {sum(period.counted for period in periods)} transitions at {conditions.corner}, {vdd:g} V",
         f'.include "{conditions.header}"',
         f'.include "{conditions.netlist}"',
     ]
@@ -251,7 +251,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {LARGEST_STEP:g} {periods[-1].end:.12g} 0 {LARGEST_STEP:g}",
+        f"tran {largest_step:g} {periods[-1].end:.12g} 0 {largest_step:g}",
         f"wrdata {DATA} {' '.join(probes)}",
         "quit",
         ".endc",

@@ -416,7 +416,7 @@ def is_array(source: Source) -> bool:
 
 
 def run(names: list[str], gds: Path | None, sides: str | None, folder: Path) -> int:
-    """Check each slice and the array of each slice with two open sides, or one GDS file."""
+    """Check each slice and array, and the deck's own array of each slice with two open sides, or one GDS file."""
     if gds:
         if names:
             raise DeckError("--gds reads one file alone, without cells")
@@ -433,7 +433,11 @@ def run(names: list[str], gds: Path | None, sides: str | None, folder: Path) -> 
     total = 0
     for name in names or slice_names():
         path = cells.gds_path(name)
-        total += publish(DECK, name, path, check_slice(Source.read(path, name), declared_sides(name)), folder)
+        source = Source.read(path, name)
+        if is_array(source):
+            total += publish(DECK, name, path, check_array(source), folder)
+            continue
+        total += publish(DECK, name, path, check_slice(source, declared_sides(name)), folder)
         if declared_sides(name) == (OPEN, OPEN):
             array = library_array(name)
             total += publish(DECK, array.stem, array, check_array(Source.read(array)), folder)

@@ -149,7 +149,7 @@ def check(source: Source, one_slice: bool = False) -> list[Finding]:
 
 
 def run(names: list[str], gds: Path | None, one_slice: bool, folder: Path) -> int:
-    """Check each cell, and the array of each slice with two open sides, or one GDS file."""
+    """Check each cell and array, and the deck's own array of each slice with two open sides, or one GDS file."""
     if gds:
         if names:
             raise DeckError("--gds reads one file alone, without cells")
@@ -160,8 +160,10 @@ def run(names: list[str], gds: Path | None, one_slice: bool, folder: Path) -> in
     total = 0
     for name in names or cells.cell_names():
         path = cells.gds_path(name)
-        total += publish(DECK, name, path, check(Source.read(path, name), name in slices), folder)
-        if name in slices and declared_sides(name) == (OPEN, OPEN):
+        source = Source.read(path, name)
+        whole = source.cell.child_instances() > 0
+        total += publish(DECK, name, path, check(source, name in slices and not whole), folder)
+        if name in slices and not whole and declared_sides(name) == (OPEN, OPEN):
             array = library_array(name)
             total += publish(DECK, array.stem, array, check(Source.read(array)), folder)
     return 1 if total else 0

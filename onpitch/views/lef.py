@@ -50,18 +50,23 @@ class Reader:
     def error(self, text: str) -> LefError:
         return LefError(f"{self.name}: {text}")
 
-    def iterator(self, name: str, purpose: str) -> db.RecursiveShapeIterator | None:
+    def iterator(self, name: str, purpose: str, own: bool = False) -> db.RecursiveShapeIterator | None:
+        """Shapes of the whole hierarchy, or of the top cell alone where own."""
         index = self.layout.find_layer(*kit.layer(name, purpose))
         if index is None:
             return None
-        return self.top.begin_shapes_rec(index)
+        shapes = self.top.begin_shapes_rec(index)
+        if own:
+            shapes.max_depth = 0
+        return shapes
 
-    def region(self, name: str, purpose: str = "drawing") -> db.Region:
-        shapes = self.iterator(name, purpose)
+    def region(self, name: str, purpose: str = "drawing", own: bool = False) -> db.Region:
+        shapes = self.iterator(name, purpose, own)
         return db.Region(shapes) if shapes is not None else db.Region()
 
     def labels(self, name: str) -> list[db.Text]:
-        shapes = self.iterator(name, "text")
+        """The top cell's labels, which name the macro's pins; a placed cell's name its own."""
+        shapes = self.iterator(name, "text", own=True)
         return list(db.Texts(shapes).each()) if shapes is not None else []
 
     def nm(self, value: int) -> int:
@@ -86,7 +91,7 @@ class Reader:
 
 
 def boundary(reader: Reader) -> tuple[int, int]:
-    polygons = list(reader.region("prBoundary", "boundary").each())
+    polygons = list(reader.region("prBoundary", "boundary", own=True).each())
     if len(polygons) != 1:
         raise reader.error(f"has {len(polygons)} prBoundary shapes, not one box")
     if not polygons[0].is_box():
@@ -101,7 +106,7 @@ def pin_regions(reader: Reader, schematic: Schematic) -> dict[str, dict[str, db.
     """Pin shapes of each port on each metal, checked against their labels."""
     found: dict[str, dict[str, db.Region]] = {}
     for layer in PIN_LAYERS:
-        pins = reader.region(layer, "pin")
+        pins = reader.region(layer, "pin", own=True)
         uncovered = pins - reader.region(layer)
         if not uncovered.is_empty():
             box = uncovered.bbox()
@@ -150,7 +155,7 @@ def read_macro(layout: db.Layout, schematic: Schematic) -> Macro:
     for layer in OBSTRUCTION_LAYERS:
         region = reader.region(layer)
         if layer in PIN_LAYERS:
-            region -= reader.region(layer, "pin")
+            region -= reader.region(layer, "pin", own=True)
         rectangles = reader.rectangles(region, layer)
         if rectangles:
             macro.obstructions[layer] = rectangles

@@ -29,10 +29,17 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
 | onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
 | onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
+| onp_rca8 | 8-bit ripple-carry adder, eight onp_fa28 between two end-caps | 184 | full |
 
 The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sets our full adders beside the kit's composed one in results/adders.md. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+
+## Array
+
+onp_rca8 is the demonstrator. The array generator (`CellBuilder.tile`, used by cells/onp_rca8/layout.py) places the end-cap, eight onp_fa28 at the bit pitch and the end-cap mirrored, with their origins taken from the template, and keeps each slice a cell of its own. The array's pins A[7:0], B[7:0] and S[7:0] lie on the slices' Metal2 buses, CI and CO on the end-caps' Metal3 carry at the outer edges, and the rail pins over the end-caps. Its schematic is eight onp_fa28 instances and the two end-caps. The sign-off judges it as a cell, which is how slices count as abutting, and its LEF macro is a block.
+
+The array has too many inputs to characterise, so its operand bench stands in for logic and arcs. `onpitch operands onp_rca8` simulates the extracted array at the specification's array period. It first applies directed vectors that ripple a carry through all eight slices in both directions, then the specification's random operand pairs with its seed. It reads S and CO at the end of each period and compares them with Icarus Verilog running rtl/rca8_ref.v on the same operands, and it prints the worst carry ripple from CI to CO. The sign-off runs it at both corners. To draw other operands, give another seed, as in `onpitch operands onp_rca8 --corner tt --seed 7`. Such a run is a score and gates nothing. Yosys proves the array's structural Verilog (rtl/onp_rca8.v, made of the slice's model) equal to the reference, in tests/test_rca8_proof.py.
 
 ## Layout decks
 
@@ -57,5 +64,6 @@ Both exit with 0 when clean, 1 with findings and 2 when an input can't be read, 
 | `signoff/` | the sign-off configuration, its locked limits and the open items |
 | `lef/`, `lib/`, `verilog/`, `results/` | committed views and reports, each naming the command that writes it |
 | `blocks/dp8/` | the real block's flow configuration, constraints and RTL |
+| `rtl/` | the adders' Verilog references, the array's structural Verilog, and the Icarus and Yosys scripts that use them |
 | `doc/` | the design-review table |
 | `tests/` | the tests, `cases/` for inputs we write and `fixtures/` for files from elsewhere |
