@@ -250,7 +250,8 @@ def write_gds(name: str, path: Path | None = None) -> Path:
 def flat_schematic(name: str) -> str:
     """A cell's CDL with each instance of a library cell replaced by that cell's devices.
 
-    An instance's inner nets and devices take its name and a dot before their own."""
+    An instance's inner nets take its name and a dot before their own, and so do its devices after
+    their first letter, which gives a SPICE element its kind."""
     from onpitch.decks.erc import logical_lines
 
     def devices(cell: str, nets: dict[str, str], prefix: str, depth: int) -> list[str]:
@@ -289,7 +290,8 @@ def flat_schematic(name: str) -> str:
                 found += devices(positional[-1], dict(zip(inner, map(net, positional[:-1]))),
                                  f"{prefix}{words[0]}.", depth + 1)
             else:
-                found.append(" ".join([prefix + words[0], *map(net, positional[:-1]), positional[-1], *parameters]))
+                element = words[0][0] + prefix + words[0][1:]
+                found.append(" ".join([element, *map(net, positional[:-1]), positional[-1], *parameters]))
         return found
 
     schematic = read_schematic(schematic_path(name), name)

@@ -28,10 +28,11 @@ def devices(text, name):
 @pytest.mark.parametrize("path", SCHEMATICS, ids=[path.stem for path in SCHEMATICS])
 def test_conversion_keeps_every_device_with_its_w_and_l(path):
     name = path.stem
-    converted = schematic.convert(path.read_text(), name)
+    text = cells.flat_schematic(name)
+    converted = schematic.convert(text, name)
     lines = [line for line in converted.splitlines() if line and not line.startswith(("*", "."))]
     assert lines and all(line.startswith("X") for line in lines)
-    assert devices(converted, name) == devices(path.read_text(), name)
+    assert devices(converted, name) == devices(text, name)
 
 
 def test_continued_line_is_one_device():
