@@ -28,7 +28,7 @@ LIBERTY := build/lib/characterised
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract decks deck-times views lib review xor3t compare select adders block signoff pending test \
+.PHONY: all venv gds extract decks cases mutate plots deck-times views lib review xor3t compare select adders block signoff pending test \
 	update-views clean
 
 all: signoff pending
@@ -60,6 +60,19 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl $(CONFIG)
 decks: $(GDS) | venv
 	$(ONPITCH) abut
 	$(ONPITCH) taps
+
+# Every case of tests/cases through its deck, with the share caught; the sign-off runs it too
+cases: $(GDS) $(EXTRACTED) | venv
+	$(ONPITCH) cases
+
+# A random mutation score of the library's cells, for reviews; SEED picks the mutations
+SEED ?= 1
+mutate: $(GDS) $(EXTRACTED) | venv
+	$(ONPITCH) mutate --seed $(SEED)
+
+# Each cell's sweep at every corner drawn into build/plots, which is not committed
+plots: $(EXTRACTED) | venv
+	$(ONPITCH) plots
 
 # Time of both decks on one slice and on arrays of it
 deck-times: build/gds/onp_fa28.gds build/gds/onp_endcap.gds | venv

@@ -54,10 +54,12 @@ First review
        which is confirmed plus missed, and allows none.
      - The locked level rows. A case with a keeper too weak to restore its
        node.
-     - The level rows of the three full-swing row cells and of onp_fa28
-       pass at tt and ss.
-       The case with a keeper too weak to restore is not written yet and
-       stays on the pending list with the corpus of cases.
+     - Covered. The level rows of the three full-swing row cells and of
+       onp_fa28 pass at tt and ss. The ERC cases keeper_too_weak, whose
+       keeper never turns on (0.71 V at tt, 0.60 V at ss), and
+       restorer_tt_only, whose restorer fires at tt but not at ss (1.20 V
+       and 0.60 V), pass the static rule and are caught out of band by the
+       sweep in ``onpitch cases``.
    * - 4
      - A cell moved between a library configuration and a study
        configuration on the ERC's verdict, and the two were judged at
@@ -81,7 +83,10 @@ First review
        figure of their own.
      - Unit tests of the scorer with only clean cases, only faulty cases, a
        crash and a catch by the wrong rule.
-     - Part 4, with the scorer and the ERC cases.
+     - Covered by those tests in tests/test_cases.py. Under the sign-off
+       the bench cases catches all 45 faulty cases with their expected rules
+       and raises no false alarm over the 29 clean ones at tt and ss, so the
+       cases_caught row passes.
    * - 6
      - The abutment deck failed the clean end-cap, whose closed side has no
        carry and no open well edge. It never read a drawn array either, so

@@ -1,20 +1,32 @@
-"""The layout decks' cases in tests/cases: small generators, each a transform of a clean cell or array."""
+"""The decks' cases in tests/cases, and the share of the faulty ones that the decks catch by the expected rule."""
 
+import dataclasses
 import importlib.util
+import json
+import math
+import os
+import sys
 import tomllib
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from onpitch import cells
+from onpitch import cells, corners
+from onpitch.bench import schematic, sweep
+from onpitch.decks import crossing, erc
 from onpitch.decks.layout import DeckError, Finding, Source
 from onpitch.pcells.draw import Painter
+from onpitch.report import shown
 
 CASES = cells.ROOT / "tests" / "cases"
 MISSES = CASES / "misses.toml"
 LAYOUT_DECKS = ("abut", "taps")
 CLEAN = "clean"
+FOLDERS = {"abut": CASES / "abut", "taps": CASES / "taps", "erc": CASES / "erc", "blocks": CASES / "erc" / "blocks"}
+REPORT = "cases.json"
+SWEEP_RULE = "sweep.out_of_band"
 
 
 @dataclass(frozen=True)
@@ -57,30 +69,31 @@ def read_case(path: Path) -> Case:
     return Case(path, deck, base, expect, module)
 
 
-def case_paths(deck: str) -> list[Path]:
-    return sorted(path for path in (CASES / deck).glob("*.py") if not path.name.startswith("_"))
+def case_paths(deck: str, folder: Path | None = None) -> list[Path]:
+    return sorted(path for path in (folder or CASES / deck).glob("*.py") if not path.name.startswith("_"))
 
 
-def misses() -> dict[str, str]:
+def misses(path: Path = MISSES) -> dict[str, str]:
     """Cases listed as missed, with the reason for each."""
-    if not MISSES.is_file():
-        raise DeckError(f"{MISSES} is missing")
+    if not path.is_file():
+        raise DeckError(f"{path} is missing")
     try:
-        listed = tomllib.loads(MISSES.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DeckError(f"{MISSES.name}: not readable as TOML: {error}") from None
+        listed = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DeckError(f"{path.name}: not readable as TOML: {error}") from None
     if not all(isinstance(reason, str) and reason for reason in listed.values()):
-        raise DeckError(f"{MISSES.name}: every miss needs its reason")
+        raise DeckError(f"{path.name}: every miss needs its reason")
     return listed
 
 
-def base_layout(base: str) -> db.Layout:
-    """The clean layout a case starts from: a built library cell, or NAME_xN, the decks' array of a slice."""
+def base_layout(base: str, folder: Path) -> db.Layout:
+    """The clean layout a case starts from: a built library cell, or NAME_xN, the decks' array of a slice,
+    which is written into the folder so that runs in other folders never share it."""
     from onpitch.decks import tiling
 
     name, _, count = base.rpartition("_x")
     if name and count.isdigit():
-        path = tiling.library_array(name, int(count))
+        path = tiling.library_array(name, int(count), folder / "arrays")
     else:
         path = cells.gds_path(base)
     source = Source.read(path, base)
@@ -89,7 +102,7 @@ def base_layout(base: str) -> db.Layout:
 
 def write(case: Case, folder: Path) -> Path:
     """The case's GDS: its base with its transform applied."""
-    layout = base_layout(case.base)
+    layout = base_layout(case.base, folder)
     top = layout.cell(case.base)
     case.module.transform(layout, top)
     folder.mkdir(parents=True, exist_ok=True)
@@ -177,3 +190,330 @@ def move_label(layout: db.Layout, cell: db.Cell, layer: str, text: str, dx: int,
         for shape in shapes_of(layout, cell, layer, purpose).each():
             if shape.is_text() and shape.text.string == text:
                 shape.transform(db.Trans(dx, dy))
+
+
+# Corpus score
+
+class CaseError(Exception):
+    """A case file or the list of misses that can't be read, which ends the score with exit 2."""
+
+
+@dataclass(frozen=True)
+class Decision:
+    """A case as the score counts it: what it expects, what its deck found, and whether that is right."""
+
+    name: str
+    clean: bool
+    expected: tuple[str, ...]
+    found: tuple[str, ...]
+    error: str | None
+    right: bool
+
+    @property
+    def reason(self) -> str:
+        if self.error is not None:
+            return f"the deck could not run: {self.error}"
+        wanted = "clean" if self.clean else "; ".join(self.expected)
+        return f"expected {wanted}, found {'; '.join(self.found) or 'nothing'}"
+
+    def to_json(self) -> dict:
+        return {"case": self.name, "clean": self.clean, "expected": list(self.expected), "found": list(self.found),
+                "error": self.error, "right": self.right}
+
+
+def crash(error: Exception) -> str:
+    """A deck's error as the score reports it, with the kind of error where it is not one the decks raise."""
+    if isinstance(error, (DeckError, erc.ErcError, sweep.SweepError, cells.CellError, corners.CornerError)):
+        return str(error)
+    return f"{type(error).__name__}: {error}"
+
+
+# Layout decks
+
+def decide_layout(case: Case, folder: Path) -> Decision:
+    try:
+        outcome = run(case, folder)
+    except Exception as error:
+        outcome = Outcome(case, (), crash(error))
+    expected = () if case.clean else (case.expect,)
+    return Decision(case.name, case.clean, expected, tuple(sorted(outcome.rules)), outcome.error, outcome.right)
+
+
+# ERC on a cell's netlist
+
+def sweep_case(case: erc.Case, corner: str, work: Path) -> sweep.Result:
+    """The sweep bench on an ERC case at one corner, with its pins from its *.PININFO line and the levels that
+    the static rule expects at every node, outputs included."""
+    folder = work / f"{case.path.stem}_{corner}"
+    conditions = sweep.conditions_for(case.name, corner, environment={}, folder=folder)
+    netlist = folder / f"{case.name}.spice"
+    netlist.write_text(schematic.convert(case.path.read_text(), case.name))
+    result = sweep.simulate(case.name, dataclasses.replace(conditions, netlist=netlist),
+                            cells.read_schematic(case.path, case.name), functions=[], timed=False)
+    sweep.write_report(result)
+    return result
+
+
+def vector_text(vectors) -> str:
+    return " ".join("".join(map(str, vector)) for vector in vectors)
+
+
+def erc_name(case: erc.Case) -> str:
+    return f"erc/{case.path.stem}"
+
+
+def decide_erc(case: erc.Case, work: Path) -> Decision:
+    name = erc_name(case)
+    expected = tuple([f"erc.{kind} {node} {vector_text(vectors)}" for (node, kind), vectors in case.expected.items()]
+                     + [f"{SWEEP_RULE} {node}" for node in case.out_of_band])
+    where = ""
+    try:
+        flags = erc.found_flags(erc.run_case(case))
+        out_of_band = {}
+        if case.simulated:
+            for corner in corners.read():
+                where = f"the sweep at {corner}: "
+                out_of_band[corner] = sweep_case(case, corner, work).counts.out_of_band
+    except Exception as error:
+        return Decision(name, case.clean, expected, (), where + crash(error), False)
+    found = tuple([f"erc.{kind} {node} {vector_text(vectors)}" for (node, kind), vectors in sorted(flags.items())]
+                  + [f"{SWEEP_RULE} {node} at {corner}" for corner, nodes in out_of_band.items() for node in nodes])
+    if case.clean:
+        right = not found
+    else:
+        flagged = all(set(vectors) <= set(flags.get(key, ())) for key, vectors in case.expected.items())
+        simulated = all(any(node in nodes for nodes in out_of_band.values()) for node in case.out_of_band)
+        right = flagged and simulated
+    return Decision(name, case.clean, expected, found, None, right)
+
+
+def decide_extracted(path: Path) -> Decision:
+    """A library cell as the sign-off extracts it, a clean case of the ERC's static rule."""
+    try:
+        text = path.read_text(errors="replace")
+        names = [line.split()[1] for line in erc.logical_lines(text)
+                 if line.lower().startswith(".subckt") and len(line.split()) > 1]
+        if not names:
+            raise erc.ErcError(f"{path} holds no .subckt")
+        name = names[0]
+        report = erc.analyse(erc.read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
+    except Exception as error:
+        return Decision(f"erc/extracted {path.name}", True, (), (), crash(error), False)
+    found = tuple(f"erc.{kind} {node} {vector_text(vectors)}"
+                  for (node, kind), vectors in sorted(erc.found_flags(report).items()))
+    return Decision(f"erc/extracted {name}", True, (), found, None, not found)
+
+
+# ERC across cells
+
+@dataclass(frozen=True)
+class BlockCase:
+    """A netlist of tests/cases/erc/blocks with the crossings it must raise, or the error it must be refused with."""
+
+    path: Path
+    clean: bool
+    crossings: frozenset[tuple[str, str, str]]
+    refusal: str | None
+
+    @property
+    def name(self) -> str:
+        return f"blocks/{self.path.name}"
+
+
+def read_block_case(path: Path) -> BlockCase:
+    clean, crossings, refusal, withdrawn = False, set(), None, False
+    for line in path.read_text().splitlines():
+        if not line.startswith(("//", "*")):
+            continue
+        words = line.removeprefix("//").removeprefix("*").split()
+        if words[:1] == ["expect"]:
+            if words[1:] == ["clean"]:
+                clean = True
+            elif words[1:2] == ["error"] and len(words) > 2:
+                refusal = " ".join(words[2:])
+            elif len(words) == 4:
+                crossings.add(tuple(words[1:]))
+            else:
+                raise CaseError(f"{path.name}: garbled expectation: {line}")
+        elif words[:2] == ["without", "FULL_SWING_INPUTS"]:
+            withdrawn = True
+    if [clean, bool(crossings), refusal is not None].count(True) != 1:
+        raise CaseError(f"{path.name}: states no single verdict")
+    if withdrawn and refusal is None:
+        raise CaseError(f"{path.name}: withdraws a declaration, which only a case the deck must refuse may do")
+    return BlockCase(path, clean, frozenset(crossings), refusal)
+
+
+def crossing_text(items) -> tuple[str, ...]:
+    return tuple(f"{crossing.RULE} {' '.join(item)}" for item in sorted(items))
+
+
+def decide_block(case: BlockCase) -> Decision:
+    try:
+        report = crossing.check_block(case.path)
+    except Exception as error:
+        return Decision(case.name, case.clean, crossing_text(case.crossings), (), crash(error), False)
+    found = {(finding.driver.net, f"{finding.driver.instance}.{finding.driver.pin}",
+              f"{finding.receiver.instance}.{finding.receiver.pin}") for finding in report.findings}
+    right = not found if case.clean else case.crossings <= found
+    return Decision(case.name, case.clean, crossing_text(case.crossings), crossing_text(found), None, right)
+
+
+# Corpus
+
+def corpus_paths(kind: str, folder: Path) -> list[Path]:
+    if not folder.is_dir():
+        raise CaseError(f"case folder {shown(folder)} is missing")
+    if kind in LAYOUT_DECKS:
+        return case_paths(kind, folder)
+    if kind == "erc":
+        return sorted(folder.glob("*.sp"))
+    if kind == "blocks":
+        return sorted(path for path in folder.iterdir()
+                      if path.suffix in crossing.VERILOG_SUFFIXES + crossing.CDL_SUFFIXES)
+    raise ValueError(f"no deck reads cases of kind {kind}")
+
+
+def read_any(kind: str, path: Path) -> Case | erc.Case | BlockCase:
+    """A case of any deck. Every failure is a CaseError that names its file."""
+    try:
+        if kind in LAYOUT_DECKS:
+            return read_case(path)
+        if kind == "erc":
+            return erc.read_case(path)
+        return read_block_case(path)
+    except (DeckError, erc.ErcError, CaseError, OSError, UnicodeDecodeError) as error:
+        message = str(error)
+        raise CaseError(message if path.name in message else f"{shown(path)}: {message}") from None
+
+
+@dataclass
+class Score:
+    decisions: list[Decision]
+    listed: dict[str, str] = field(default_factory=dict)
+    refusals: list[str] = field(default_factory=list)
+
+    @property
+    def faulty(self) -> list[Decision]:
+        return [decision for decision in self.decisions if not decision.clean]
+
+    @property
+    def clean(self) -> list[Decision]:
+        return [decision for decision in self.decisions if decision.clean]
+
+    @property
+    def misses(self) -> list[Decision]:
+        return [decision for decision in self.faulty if not decision.right]
+
+    @property
+    def false_alarms(self) -> list[Decision]:
+        return [decision for decision in self.clean if not decision.right]
+
+    @property
+    def caught_pct(self) -> float:
+        return percent(len(self.faulty) - len(self.misses), len(self.faulty))
+
+    @property
+    def false_alarm_pct(self) -> float:
+        return percent(len(self.false_alarms), len(self.clean))
+
+    @property
+    def figures(self) -> dict[str, float | int]:
+        return {"caught_pct": self.caught_pct, "false_alarm_pct": self.false_alarm_pct,
+                "faulty": len(self.faulty), "clean": len(self.clean)}
+
+    def lines(self) -> list[str]:
+        """Each miss and false alarm with its reason, and each listed case that goes right now."""
+        found = []
+        for kind, decisions in (("miss", self.misses), ("false alarm", self.false_alarms)):
+            for decision in decisions:
+                listed = f" (listed: {self.listed[decision.name]})" if decision.name in self.listed else ""
+                # One line each, whatever a deck's message holds, so that a line opens with its verdict
+                found.append(" ".join(f"{kind} {decision.name}: {decision.reason}{listed}".split()))
+        for decision in self.decisions:
+            if decision.right and decision.name in self.listed:
+                found.append(f"{decision.name} goes right now; take it off {MISSES.name}")
+        if self.refusals:
+            found.append(f"not scored, as each expects its deck to refuse it: {', '.join(self.refusals)}")
+        return found
+
+    def to_json(self) -> dict:
+        figures = {key: None if isinstance(value, float) and math.isnan(value) else value
+                   for key, value in self.figures.items()}
+        return {**figures,
+                "cases": [{**decision.to_json(), "listed": self.listed.get(decision.name)}
+                          for decision in self.decisions],
+                "not_scored": self.refusals}
+
+
+def percent(part: int, whole: int) -> float:
+    """A share in percent, not a number where there is nothing to share."""
+    return 100 * part / whole if whole else math.nan
+
+
+def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extracted: Path | None = None) -> Score:
+    """Read every case of the folders, each keyed by the kind of its deck, then run each through its deck.
+
+    An extracted netlist, which the sign-off gives its benches, is one clean case more."""
+    try:
+        listed = misses(listed_path)
+    except DeckError as error:
+        raise CaseError(str(error)) from None
+    found = [(kind, read_any(kind, path)) for kind, folder in folders.items() for path in corpus_paths(kind, folder)]
+    names = {erc_name(case) if kind == "erc" else case.name for kind, case in found}
+    strangers = sorted(set(listed) - names)
+    if strangers:
+        raise CaseError(f"{listed_path.name} lists {', '.join(strangers)}, which is no case")
+
+    # Simulate the ERC's cases on every core while the other decks run. ngspice runs in each case's own
+    # folder, so the folders are given whole.
+    decisions, refusals = [], []
+    work = out.resolve() / "sweep"
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        pending = [(kind, case, pool.submit(decide_erc, case, work) if kind == "erc" else None)
+                   for kind, case in found]
+        for kind, case, simulated in pending:
+            if simulated is not None:
+                decisions.append(simulated.result())
+            elif kind in LAYOUT_DECKS:
+                decisions.append(decide_layout(case, out))
+            elif case.refusal is None:
+                decisions.append(decide_block(case))
+            else:
+                refusals.append(case.name)
+    if extracted is not None:
+        decisions.append(decide_extracted(extracted))
+    return Score(decisions, listed, refusals)
+
+
+def figure(value: float | int) -> str:
+    return f"{value:.10g}" if isinstance(value, float) else str(value)
+
+
+def write_report(result: Score, out: Path) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / REPORT
+    path.write_text(json.dumps(result.to_json(), indent=1) + "\n")
+    return path
+
+
+def main(out: Path, folders: dict[str, Path] | None = None, listed_path: Path = MISSES,
+         environment=None) -> int:
+    """Print every miss and false alarm and the figures. Exit 0 whatever the score, 2 when a case can't be read."""
+    environment = os.environ if environment is None else environment
+    extracted = Path(environment["SIGNOFF_NETLIST"]) if environment.get("SIGNOFF_NETLIST") else None
+    # The sign-off runs each corner at once in a folder of its own, and the files go there
+    if environment.get("SIGNOFF_DIR"):
+        out = Path(environment["SIGNOFF_DIR"])
+    try:
+        result = score(folders or FOLDERS, out, listed_path, extracted)
+        path = write_report(result, out)
+    except (CaseError, OSError) as error:
+        print(f"onpitch cases: {error}", file=sys.stderr)
+        return 2
+    for line in result.lines():
+        print(line)
+    print(f"report: {shown(path)}")
+    for name, value in result.figures.items():
+        print(f"{name} = {figure(value)}")
+    return 0

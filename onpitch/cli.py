@@ -100,6 +100,24 @@ def command_taps(arguments) -> int:
     return taps.run(arguments.cells, gds, arguments.slice, Path(arguments.out))
 
 
+def command_cases(arguments) -> int:
+    from onpitch import cases
+
+    return cases.main(Path(arguments.out))
+
+
+def command_mutate(arguments) -> int:
+    from onpitch import mutate
+
+    return mutate.main(arguments.seed, arguments.count, Path(arguments.out))
+
+
+def command_plots(arguments) -> int:
+    from onpitch import plots
+
+    return plots.main(arguments.cells, Path(arguments.out))
+
+
 def command_sweep(arguments) -> int:
     from onpitch.bench import sweep
 
@@ -182,6 +200,24 @@ def main(argv=None) -> int:
     tap.add_argument("--slice", action="store_true", help="hold a cell read with --gds to the taps of one slice")
     tap.add_argument("--out", default="build/reports/taps", help="folder for the JSON and .lyrdb reports")
     tap.set_defaults(handler=command_taps)
+
+    corpus = commands.add_parser("cases", help="run every case of tests/cases through its deck, print every miss "
+                                 "and the share caught")
+    corpus.add_argument("--out", default="build/cases", help="folder for the cases' files and the score's report")
+    corpus.set_defaults(handler=command_cases)
+
+    mutation = commands.add_parser("mutate", help="mutate the library's cells at random and count the mutations "
+                                   "that the decks catch; a score, never a gate")
+    mutation.add_argument("--seed", type=int, required=True, help="the same seed gives the same mutations")
+    mutation.add_argument("--count", type=int, default=40, help="mutations to make (default: 40)")
+    mutation.add_argument("--out", default="build/mutate", help="folder for the mutated files and the report")
+    mutation.set_defaults(handler=command_mutate)
+
+    plot = commands.add_parser("plots", help="draw each cell's sweep at every corner: levels against their bands, "
+                               "and energy a transition")
+    plot.add_argument("cells", nargs="*", help="cells (default: every cell with logic of signoff/slices.toml)")
+    plot.add_argument("--out", default="build/plots", help="folder for the plots")
+    plot.set_defaults(handler=command_plots)
 
     bench = commands.add_parser("sweep", help="simulate every input transition of a cell for its levels, energy "
                                 "and delay")

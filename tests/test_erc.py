@@ -93,3 +93,44 @@ def test_garbled_pininfo_fails(tmp_path):
     result = run_cli("garbled", "--netlist", str(path), "--schematic", str(path), "--out", str(tmp_path),
                      cwd=spec.ROOT)
     assert result.returncode == 2 and "PININFO" in result.stderr
+
+
+# Cases that a simulation decides
+
+def case_text(head):
+    return (f"{head}.SUBCKT pass A S Y VDD VSS\n*.PININFO A:I S:I Y:O VDD:B VSS:B\n"
+            "MPASS Y S A VSS sg13_lv_nmos W=0.5u L=0.13u\n.ENDS\n")
+
+
+def test_a_case_reads_its_simulated_expectations(tmp_path):
+    path = tmp_path / "pass.sp"
+    path.write_text(case_text("* expect out_of_band N K\n* expect Y weak 11\n"))
+    case = erc.read_case(path)
+    assert case.out_of_band == ("N", "K") and case.expected == {("Y", "weak"): ((1, 1),)}
+    assert case.simulated and not case.sweep and not case.clean
+
+    path.write_text(case_text("* expect clean\n* sweep\n"))
+    case = erc.read_case(path)
+    assert case.clean and case.sweep and case.simulated and case.out_of_band == ()
+
+
+def test_the_static_cases_are_not_simulated():
+    case = erc.read_case(spec.ROOT / "tests/cases/erc/nmos_pass.sp")
+    assert not case.simulated and case.out_of_band == ()
+
+
+@pytest.mark.parametrize("head, words", [
+    ("* expect out_of_band\n", "garbled expectation"),
+    ("* expect Y weak\n", "garbled expectation"),
+    ("* expect Y strong 11\n", "strong is not a kind of flag"),
+    ("* expect Y weak 1z\n", "not of 0 and 1"),
+    ("* expect Y weak 111\n", "length is not that of the inputs A S"),
+    ("* expect clean\n* expect out_of_band Y\n", "both clean and a finding"),
+    ("* sweep\n", "no verdict"),
+])
+def test_garbled_cases_fail_with_their_name(tmp_path, head, words):
+    path = tmp_path / "pass.sp"
+    path.write_text(case_text(head))
+    with pytest.raises(erc.ErcError, match=words) as raised:
+        erc.read_case(path)
+    assert "pass.sp" in str(raised.value)

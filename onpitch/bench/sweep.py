@@ -326,8 +326,11 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
 
 
 def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | None = None,
-             functions: list | None = None) -> Result:
-    """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given."""
+             functions: list | None = None, timed: bool = True) -> Result:
+    """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.
+
+    Untimed, it measures levels and energy alone, so an output that never moves is read out of band
+    rather than stopping the run for want of a delay."""
     stimulus = spec.current()["stimulus"]
     levels = spec.current()["levels"]
     vdd = conditions.vdd
@@ -399,9 +402,9 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
         energy = {supply: -vdd * integral(time, columns[column], period.start, period.end)
                   for supply, column in supply_probes.items()}
         energies.append({**energy, "total": sum(energy.values())})
-        delays.append(period_delays(period, inputs, outputs, expected, columns, vdd))
+        delays.append(period_delays(period, inputs, outputs, expected, columns, vdd) if timed else {})
     every_delay = [value for found in delays for value in found.values()]
-    if not every_delay:
+    if timed and not every_delay:
         raise SweepError("no output crossed 50% in any transition, so there is no delay")
 
     counts = count(report.flags, readings, vdd, levels)
@@ -414,8 +417,9 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
         "energy_fj": sum(totals) / len(totals) * 1e15,
         "energy_worst_fj": max(totals) * 1e15,
         "energy_cell_fj": sum(energy["cell"] for energy in energies) / len(energies) * 1e15,
-        "delay_ps": max(every_delay) * 1e12,
     }
+    if timed:
+        figures["delay_ps"] = max(every_delay) * 1e12
     return Result(name, conditions, inputs, periods, pins, readings, energies, delays, counts, report.flags,
                   {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures)
 

@@ -326,28 +326,67 @@ def write_report(report: Report, folder: Path) -> Path:
 
 @dataclass(frozen=True)
 class Case:
-    """A netlist of tests/cases/erc with the flags it must raise, none for a clean case."""
+    """A netlist of tests/cases/erc with the flags it must raise, none for a clean case.
+
+    Nodes in out_of_band are the ones that the schematic sweep must read out of band at one sign-off corner at
+    least, where the static rule sees a good level. A case with sweep set, or with such nodes, is also simulated."""
 
     path: Path
     name: str
     expected: dict[tuple[str, str], tuple[tuple[int, ...], ...]]
+    out_of_band: tuple[str, ...] = ()
+    sweep: bool = False
+
+    @property
+    def clean(self) -> bool:
+        return not self.expected and not self.out_of_band
+
+    @property
+    def simulated(self) -> bool:
+        return self.sweep or bool(self.out_of_band)
 
 
 def read_case(path: Path) -> Case:
+    """A case's expectations: `* expect clean`, `* expect NODE KIND VECTORS`, `* expect out_of_band NODES`
+    and `* sweep`, with the vectors in the order of the inputs of its *.PININFO line."""
     expected = {}
+    out_of_band = []
     name = None
+    clean = sweep = False
     for line in path.read_text().splitlines():
         words = line.split()
-        if words[:2] == ["*", "expect"] and words[2:] != ["clean"]:
+        if words[:2] == ["*", "expect"] and words[2:] == ["clean"]:
+            clean = True
+        elif words[:3] == ["*", "expect", "out_of_band"]:
+            if len(words) < 4:
+                raise ErcError(f"{path.name}: garbled expectation: {line}")
+            out_of_band += words[3:]
+        elif words[:2] == ["*", "expect"]:
             if len(words) < 5:
                 raise ErcError(f"{path.name}: garbled expectation: {line}")
             node, kind = words[2], words[3]
+            if kind not in FLAG_OF.values():
+                kinds = ", ".join(sorted(set(FLAG_OF.values())))
+                raise ErcError(f"{path.name}: {kind} is not a kind of flag ({kinds}): {line}")
+            if not all(set(vector) <= {"0", "1"} for vector in words[4:]):
+                raise ErcError(f"{path.name}: a vector that is not of 0 and 1: {line}")
             expected[(node, kind)] = tuple(tuple(int(bit) for bit in vector) for vector in words[4:])
+        elif words == ["*", "sweep"]:
+            sweep = True
         elif words and words[0].upper() == ".SUBCKT" and name is None:
-            name = words[1]
+            name = words[1] if len(words) > 1 else None
     if name is None:
         raise ErcError(f"{path.name}: no .SUBCKT")
-    return Case(path, name, expected)
+    if clean == bool(expected or out_of_band):
+        raise ErcError(f"{path.name}: states {'both clean and a finding' if clean else 'no verdict'}")
+    try:
+        inputs = cells.read_schematic(path, name).inputs
+    except cells.CellError as error:
+        raise ErcError(str(error)) from None
+    lengths = {len(vector) for vectors in expected.values() for vector in vectors}
+    if lengths - {len(inputs)}:
+        raise ErcError(f"{path.name}: a vector whose length is not that of the inputs {' '.join(inputs)}")
+    return Case(path, name, expected, tuple(out_of_band), sweep)
 
 
 def run_case(case: Case) -> Report:

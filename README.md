@@ -54,6 +54,30 @@ The tap and well deck (`onpitch taps`) finds each ntap1 (Activ in NWell outside 
 
 Both exit with 0 when clean, 1 with findings and 2 when an input can't be read, such as a missing file, layer, label or key. Each finding names its rule, its cell, its place in um and what is wrong. To step through the findings, open the GDS in KLayout, then the .lyrdb in the marker browser (Tools, Marker Browser, File, Open). `--gds FILE` checks one file alone, and `make decks` runs both decks on the whole library. `make deck-times` times both decks on one slice and on arrays of 8 to 64 slices. The decks' cases are in tests/cases/abut and tests/cases/taps, each a transform of a clean cell or array with the verdict it must get, and tests/cases/misses.toml lists any case a deck does not decide yet.
 
+## First release
+
+The first release is the three decks, the cells that prove them, and onp_rca8. Each deck prints one line a finding, with its rule, its cell, its place in um where it has one, and what is wrong, and ends with a summary line. It writes the same findings to a JSON report, and a layout deck also to a KLayout marker database.
+
+The ERC (`onpitch erc CELL`) reads the extracted netlist and flags every gate-feeding node that some input vector leaves weak, fighting or floating, with the vectors that do it. For the 3T XOR it prints
+
+    erc.fight Y: Y is fight in 1 of 4 vectors (10)
+    erc.weak Y: Y is weak in 1 of 4 vectors (00)
+    onp_xor2pt3_1: 1 of 1 gate-feeding nodes flagged, report build/reports/erc/onp_xor2pt3_1.json
+
+and its stated swing is what the sign-off then holds it to. The abutment deck, given onp_fa28's eight-slice array with its fifth slice placed 5 nm left of its place (the case array_slice_left), prints
+
+    abut.origin onp_fa28_x8 (44.155, 0; 54.715, 3.78): onp_fa28 #5 starts at (44.155, 0) um, the template's place is (44.16, 0) um
+    abut.array_rail onp_fa28_x8 (54.715, 3.56; 54.72, 4): VDD rail is not one polygon from end to end: (54.715, 3.56; 54.72, 4) um is undrawn
+
+and two lines more for the VSS rail and the carry. Slices are numbered from the left end of the array, the end-cap being #0. The tap and well deck, given the end-cap with its VDD and VSS labels swapped (the case endcap_supplies_swapped), prints
+
+    taps.ntap1_net onp_endcap (0.55, 3.63; 1.92, 3.93): ntap1 (0.55, 3.63; 1.92, 3.93) um is on VSS, not on VDD alone
+    taps.ptap1_net onp_endcap (0.185, -0.15; 1.92, 0.15): ptap1 (0.185, -0.15; 1.92, 0.15) um is on VDD, not on VSS alone
+
+To see a layout deck's findings on the layout, open the GDS file in KLayout and load the deck's .lyrdb from build/reports/abut or build/reports/taps in the marker browser (Tools, Marker Browser, then File, Open). The browser lists the findings by rule and by cell, and a click on one zooms to its place. A finding of an array's slice is listed under the slice's own cell, in that cell's coordinates.
+
+`onpitch cases` runs every case of tests/cases through its deck and prints every miss and every false alarm, then caught_pct and false_alarm_pct. The sign-off runs it as the bench `cases`, whose caught_pct the row cases_caught bounds. `onpitch mutate --seed N` mutates the library's cells at random and prints which mutations the decks catch. It is a score for reviews and gates nothing. `make plots` draws each cell's sweep at tt and ss into build/plots, so that a degraded level can be seen against its band.
+
 ## Layout of the repository
 
 | path | holds |
