@@ -74,9 +74,9 @@ mutate: $(GDS) $(EXTRACTED) | venv
 plots: $(EXTRACTED) | venv
 	$(ONPITCH) plots
 
-# Time of both decks on one slice and on arrays of it
+# Time of both layout decks on one slice and on arrays of it, and of the ERC on four onp_fa28 side by side
 deck-times: build/gds/onp_fa28.gds build/gds/onp_endcap.gds | venv
-	$(PYTHON) -m onpitch.decks.timing onp_fa28
+	$(PYTHON) -m onpitch.decks.timing onp_fa28 --erc onp_fa28
 
 # Views
 

@@ -355,8 +355,8 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        ``make decks`` passes onp_fa28, the end-cap and their eight-slice
        array, which are also the clean abutment cases clean_fa28,
        clean_endcap and clean_array. The end-cap with its carry cut in two
-       is caught, and so is clean_rca8, the array as its generator draws
-       it.
+       is caught, and clean_rca8, the array as its generator draws it,
+       passes.
    * - 18
      - A pass cell's select arc is timed with ideal data sources. The
        output's charge flows through the selected data driver, so with kit
@@ -376,3 +376,45 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        routing, ``make block`` checks that no data input of a pass cell in
        dp8 has a weaker driver. The hand calculation gives 81 ps of added
        delay against 56 ps measured.
+
+Found in use
+------------
+
+A cell tried as a new user would try it found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Number
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 19
+     - The ERC's static rule stopped with an error on ordinary full-swing
+       circuits with cross-coupled feedback, such as a CPL XOR with
+       cross-coupled PMOS restorers or a DCVSL gate. It took every input
+       vector, A = A_N too, where both pull-down trees conduct or neither
+       does, and the pair's states then came round again without end. A
+       cell the ERC cannot judge cannot ship.
+     - high
+     - Where the states come round again, each node that changes within
+       the round is unknown from then on, so the evaluation always ends. An
+       unknown gate-feeding node is flagged unless it settles once the
+       devices that flagged nodes gate are settled either way. A cell may
+       state its legal vectors with the sign-off's legal key, and the ERC
+       and the sweep take only those. A vector that joins VDD to VSS
+       through conducting channels is a finding of its own, erc.short.
+     - ERC cases of a CPL XOR and a DCVSL AND2 with and without their legal
+       vectors, a latch, and a NAND2 with a PMOS on the wrong rail. Unit
+       tests of an enabled ring of three, of a node unknown through a
+       floating gate, and of legal statements that cannot serve.
+     - Covered by tests/cases/erc and tests/test_erc.py. Without legal
+       vectors the CPL XOR and the DCVSL AND2 get a verdict on all 16
+       vectors, and with them both are clean under the rule and in the
+       sweep at tt and ss. The latch's M and Q are unknown with CLK low,
+       and the NAND2 shorts the supplies at A = B = 0. On four onp_fa28 side
+       by side, 12 inputs and 4096 vectors, the rule takes 3.4 s
+       (``make deck-times``).

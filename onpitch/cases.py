@@ -249,7 +249,8 @@ def sweep_case(case: erc.Case, corner: str, work: Path) -> sweep.Result:
     netlist = folder / f"{case.name}.spice"
     netlist.write_text(schematic.convert(case.path.read_text(), case.name))
     result = sweep.simulate(case.name, dataclasses.replace(conditions, netlist=netlist),
-                            cells.read_schematic(case.path, case.name), functions=[], timed=False)
+                            cells.read_schematic(case.path, case.name), functions=[], timed=False,
+                            legal=case.legal)
     sweep.write_report(result)
     return result
 

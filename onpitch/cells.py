@@ -131,6 +131,16 @@ def stated_bound_problems(pin: str, pair: tuple[Level, Level], vdd: float) -> li
     return problems
 
 
+def legal_statement(name: str, config: Path = CONFIG) -> str | None:
+    """The input vectors a cell allows, where its [[cell]] entry states them as an expression of its inputs."""
+    for entry in tomllib.loads(config.read_text()).get("cell", []):
+        if entry.get("name") == name and "legal" in entry:
+            if not isinstance(entry["legal"], str) or not entry["legal"].strip():
+                raise CellError(f"{config.name}: legal of {name} is not an expression")
+            return entry["legal"]
+    return None
+
+
 def step_ns(name: str, config: Path = CONFIG) -> float | None:
     """The least time a vector is held, where the cell's [[cell]] entry sets it."""
     for entry in tomllib.loads(config.read_text()).get("cell", []):

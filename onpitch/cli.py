@@ -67,7 +67,7 @@ def command_erc(arguments) -> int:
         print(f"{finding['rule']} {finding['node']}: {finding['message']} ({' '.join(finding['vectors'])})")
     print(f"{report.cell}: {len(report.flags)} of {len(report.gate_nodes)} gate-feeding nodes flagged, "
           f"report {path}")
-    return 1 if report.flags else 0
+    return 1 if report.findings else 0
 
 
 def command_erc_block(arguments) -> int:

@@ -134,3 +134,99 @@ def test_garbled_cases_fail_with_their_name(tmp_path, head, words):
     with pytest.raises(erc.ErcError, match=words) as raised:
         erc.read_case(path)
     assert "pass.sp" in str(raised.value)
+
+
+# Loops, legal vectors and supply shorts
+
+RING = """.SUBCKT ring EN Y VDD VSS
+*.PININFO EN:I Y:O VDD:B VSS:B
+MN1A N1 EN M VSS sg13_lv_nmos W=0.5u L=0.13u
+MN1B M Y VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP1A N1 EN VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MP1B N1 Y VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MN2 N2 N1 VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP2 N2 N1 VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MN3 Y N2 VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP3 Y N2 VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+.ENDS
+"""
+
+FLOATING_GATE = """.SUBCKT floating_gate A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MPASS G A G2 VSS sg13_lv_nmos W=0.5u L=0.13u
+MN Y G VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP Y G VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+.ENDS
+"""
+
+
+def analysed(text, name, legal=None):
+    schematic = cells.Schematic(name, *ports_and_directions(text))
+    return erc.analyse(erc.read_netlist(text, name), schematic, legal)
+
+
+def ports_and_directions(text):
+    ports = next(line.split()[2:] for line in text.splitlines() if line.startswith(".SUBCKT"))
+    info = next(line.split()[1:] for line in text.splitlines() if line.startswith("*.PININFO"))
+    kinds = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+    return tuple(ports), {item.split(":")[0]: kinds[item.split(":")[1]] for item in info}
+
+
+def test_an_enabled_ring_of_three_ends_with_its_nodes_unknown():
+    report = analysed(RING, "ring")
+    assert [report.states[(0,)][node] for node in ("N1", "N2", "Y")] == [erc.STRONG1, erc.STRONG0, erc.STRONG1]
+    assert {report.states[(1,)][node] for node in ("N1", "N2", "Y")} == {erc.UNKNOWN}
+    assert erc.found_flags(report) == {(node, "unknown"): ((1,),) for node in ("N1", "N2", "Y")}
+
+
+def test_a_node_unknown_only_through_a_floating_gate_is_not_flagged():
+    report = analysed(FLOATING_GATE, "floating_gate")
+    assert report.states[(1,)]["Y"] == erc.UNKNOWN
+    assert ("Y", "unknown") not in erc.found_flags(report)
+    assert ("G", "floating") in erc.found_flags(report)
+
+
+def test_complementary_pins_are_judged_only_where_legal():
+    path = spec.ROOT / "tests/cases/erc/cpl_xor.sp"
+    text = path.read_text()
+    schematic = cells.read_schematic(path, "cpl_xor")
+    netlist = erc.read_netlist(text, "cpl_xor")
+    every = erc.analyse(netlist, schematic)
+    legal = erc.analyse(netlist, schematic, "(A ^ A_N) & (B ^ B_N)")
+    assert len(every.states) == 16 and len(legal.states) == 4
+    assert every.flags and not legal.findings
+    assert legal.to_json()["legal"] == "(A ^ A_N) & (B ^ B_N)"
+
+
+@pytest.mark.parametrize("statement, message", [("A & ", "can't be read"), ("A & C", "can't be read"),
+                                                  ("A & !A", "allows no input vector")])
+def test_a_legal_statement_that_cannot_serve_is_refused_with_its_text(statement, message):
+    with pytest.raises(erc.ErcError, match=message) as refused:
+        erc.legal_vectors(("A", "B"), statement, "cell")
+    assert repr(statement) in str(refused.value)
+
+
+def test_a_case_with_a_garbled_legal_line_is_refused(tmp_path):
+    path = tmp_path / "garbled_legal.sp"
+    path.write_text("* expect clean\n* legal A &\n" + RING.replace("ring", "garbled_legal"))
+    with pytest.raises(erc.ErcError, match="can't be read"):
+        erc.read_case(path)
+
+
+def test_a_supply_short_is_found_in_exactly_its_vectors():
+    report = erc.run_case(erc.read_case(spec.ROOT / "tests/cases/erc/nand2_pmos_on_vss.sp"))
+    assert report.shorts == ((0, 0),)
+    assert any(finding["rule"] == "erc.short" and finding["vectors"] == ["00"]
+               for finding in report.to_json()["findings"])
+    clean = erc.run_case(erc.read_case(spec.ROOT / "tests/cases/erc/nand2.sp"))
+    assert clean.shorts == () and not clean.findings
+
+
+def test_the_library_cells_state_no_legal_vectors_and_a_garbled_statement_is_refused(tmp_path):
+    assert all(cells.legal_statement(name) is None for name in cells.cell_names())
+    config = tmp_path / "slices.toml"
+    config.write_text('[library]\ncells = ["x"]\n[[cell]]\nname = "x"\nlegal = 3\n')
+    with pytest.raises(cells.CellError, match="legal of x"):
+        cells.legal_statement("x", config)
+    config.write_text('[library]\ncells = ["x"]\n[[cell]]\nname = "x"\nlegal = "A ^ A_N"\n')
+    assert cells.legal_statement("x", config) == "A ^ A_N"

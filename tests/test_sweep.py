@@ -221,3 +221,13 @@ def test_failed_simulation_fails_with_the_cells_name(tmp_path, capsys):
 def test_corner_is_needed_outside_signoff(capsys):
     assert sweep.main(CELL, environment={}) != 0
     assert "--corner" in capsys.readouterr().err
+
+
+def test_the_walk_keeps_to_the_legal_vectors_and_takes_every_pair_of_them():
+    allowed = [(0, 1, 0, 1), (0, 1, 1, 0), (1, 0, 0, 1), (1, 0, 1, 0)]
+    walk = sweep.walk_for(4, allowed)
+    pairs = set(zip(walk, walk[1:]))
+    assert set(walk) == set(allowed)
+    assert pairs == {(a, b) for a in allowed for b in allowed if a != b}
+    with pytest.raises(sweep.SweepError, match="fewer than two"):
+        sweep.walk_for(4, [(0, 1, 0, 1)])

@@ -102,9 +102,9 @@ def vectors(count: int) -> list[tuple[int, ...]]:
     return list(itertools.product((0, 1), repeat=count))
 
 
-def eulerian_circuit(count: int) -> list[tuple[int, ...]]:
+def eulerian_circuit(count: int, allowed: list[tuple[int, ...]] | None = None) -> list[tuple[int, ...]]:
     """Vectors in visiting order, first and last alike, so that each ordered pair of distinct vectors follows once."""
-    every = vectors(count)
+    every = allowed or vectors(count)
     unused = {vector: [other for other in every if other != vector] for vector in every}
     stack, circuit = [every[0]], []
     while stack:
@@ -116,9 +116,10 @@ def eulerian_circuit(count: int) -> list[tuple[int, ...]]:
     return circuit[::-1]
 
 
-def sampled_walk(count: int, transitions: int, seed: int) -> list[tuple[int, ...]]:
+def sampled_walk(count: int, transitions: int, seed: int,
+                 allowed: list[tuple[int, ...]] | None = None) -> list[tuple[int, ...]]:
     """A random walk of distinct ordered pairs where it can, and any other vector where it can't."""
-    every = vectors(count)
+    every = allowed or vectors(count)
     draw = random.Random(seed)
     used = set()
     walk = [every[0]]
@@ -131,12 +132,16 @@ def sampled_walk(count: int, transitions: int, seed: int) -> list[tuple[int, ...
     return walk
 
 
-def walk_for(count: int) -> list[tuple[int, ...]]:
+def walk_for(count: int, allowed: list[tuple[int, ...]] | None = None) -> list[tuple[int, ...]]:
+    """Every ordered pair of the vectors, or of the legal ones where allowed lists them, or a fixed-seed sample."""
     energy = spec.current()["energy"]
-    pairs = 2 ** count * (2 ** count - 1)
+    size = len(allowed) if allowed else 2 ** count
+    if size < 2:
+        raise SweepError("fewer than two input vectors to move between")
+    pairs = size * (size - 1)
     if count <= energy["all_pairs_max_inputs"] or pairs <= energy["sample_transitions"]:
-        return eulerian_circuit(count)
-    return sampled_walk(count, energy["sample_transitions"], energy["sample_seed"])
+        return eulerian_circuit(count, allowed)
+    return sampled_walk(count, energy["sample_transitions"], energy["sample_seed"], allowed)
 
 
 def timeline(walk: list[tuple[int, ...]], period: float) -> list[Period]:
@@ -326,11 +331,12 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
 
 
 def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | None = None,
-             functions: list | None = None, timed: bool = True) -> Result:
+             functions: list | None = None, timed: bool = True, legal: str | None = None) -> Result:
     """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.
 
     Untimed, it measures levels and energy alone, so an output that never moves is read out of band
-    rather than stopping the run for want of a delay."""
+    rather than stopping the run for want of a delay. A cell's legal statement, from its [[cell]] entry
+    unless given, keeps the walk to legal vectors."""
     stimulus = spec.current()["stimulus"]
     levels = spec.current()["levels"]
     vdd = conditions.vdd
@@ -344,10 +350,12 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
             schematic = cells.read_schematic(cells.schematic_path(name), name)
         if functions is None:
             functions = cells.functions(name)
+        if legal is None and cells.schematic_path(name).is_file():
+            legal = cells.legal_statement(name)
     except cells.CellError as error:
         raise SweepError(str(error)) from None
     netlist = erc.read_netlist(text, name)
-    report = erc.analyse(netlist, schematic)
+    report = erc.analyse(netlist, schematic, legal)
     inputs, outputs, ports = report.inputs, report.outputs, netlist.ports
     if not inputs:
         raise SweepError("no input to sweep")
@@ -356,7 +364,7 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
         return report.expected(gate_node, vector, functions)
 
     # Deck and run
-    periods = timeline(walk_for(len(inputs)), stimulus["period_ns"] * 1e-9)
+    periods = timeline(walk_for(len(inputs), list(report.states)), stimulus["period_ns"] * 1e-9)
     pin_probes = {pin: f"v({node(pin)})" for pin in inputs + outputs}
     node_probes = {gate_node: probe(gate_node, ports) for gate_node in report.gate_nodes}
     supply_probes = {supply: f"i(vsupply_{supply})" for supply in SUPPLIES}

@@ -1,10 +1,11 @@
-"""Time the layout decks on one slice and on arrays of it, to show how they grow with the array."""
+"""Time the layout decks on one slice and on arrays of it, to show how they grow with the array, and the
+ERC's static rule on the most inputs it covers."""
 
 import argparse
 import time
 
-from onpitch import cells
-from onpitch.decks import abut, taps
+from onpitch import cells, spec
+from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import Source
 from onpitch.decks.tiling import build_array, declared_sides, endcap_name
 
@@ -21,10 +22,44 @@ def best_of(check, source: Source) -> float:
     return min(times)
 
 
+def side_by_side(name: str, inputs: int) -> tuple[erc.Netlist, cells.Schematic]:
+    """Copies of a cell side by side on shared supplies, as one cell of that many inputs."""
+    one = cells.read_schematic(cells.schematic_path(name), name)
+    copies = inputs // len(one.inputs)
+    if copies * len(one.inputs) != inputs:
+        raise SystemExit(f"{name} has {len(one.inputs)} inputs, which do not make {inputs}")
+    devices = erc.read_netlist(cells.flat_schematic(name), name).devices
+    placed = []
+    for copy in range(copies):
+        def net(node: str) -> str:
+            return node if node in erc.SUPPLIES else f"{node}_{copy}"
+        placed += [erc.Device(f"{device.name}_{copy}", device.kind, net(device.drain), net(device.gate),
+                              net(device.source), device.width, device.length) for device in devices]
+    ports = tuple(f"{port}_{copy}" for copy in range(copies) for port in one.ports if port not in erc.SUPPLIES)
+    directions = {f"{port}_{copy}": one.directions[port] for copy in range(copies) for port in one.ports
+                  if port not in erc.SUPPLIES}
+    wide = f"{name}_x{copies}"
+    ports += tuple(erc.SUPPLIES)
+    directions.update({supply: "INOUT" for supply in erc.SUPPLIES})
+    return erc.Netlist(wide, ports, placed), cells.Schematic(wide, ports, directions)
+
+
+def erc_time(name: str) -> None:
+    inputs = spec.current()["erc"]["exhaustive_inputs"]
+    netlist, schematic = side_by_side(name, inputs)
+    start = time.perf_counter()
+    report = erc.analyse(netlist, schematic)
+    elapsed = time.perf_counter() - start
+    print(f"ERC static rule on {netlist.name} ({inputs} inputs, {len(netlist.devices)} devices, "
+          f"{len(report.states)} vectors): {elapsed:.1f} s, {elapsed / len(report.states) * 1e3:.2f} ms a vector")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m onpitch.decks.timing")
     parser.add_argument("cell", nargs="?", default="onp_fa28", help="slice with two open sides")
     parser.add_argument("--counts", default="8,16,32,64", help="array sizes, slices between the end-caps")
+    parser.add_argument("--erc", metavar="CELL", help="also time the ERC on copies of CELL side by side, as many "
+                        "as make the most inputs that the rule covers")
     arguments = parser.parse_args(argv)
 
     piece = Source.read(cells.gds_path(arguments.cell), arguments.cell)
@@ -41,6 +76,8 @@ def main(argv=None) -> int:
     for name, count, abut_time, taps_time in rows:
         print(f"{name:<16}{abut_time:>10.3f}{taps_time:>10.3f}{abut_time / count * 1e3:>18.1f}"
               f"{taps_time / count * 1e3:>18.1f}")
+    if arguments.erc:
+        erc_time(arguments.erc)
     return 0
 
 

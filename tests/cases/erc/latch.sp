@@ -1,0 +1,18 @@
+* expect M unknown 00 10
+* expect Q unknown 00 10
+* A static latch: while CLK is high a transmission gate passes D into M, and while it is low a
+* second one closes the loop of M, Q and the feedback inverter. Judged from no earlier state, the
+* held nodes M and Q are both unknown in the vectors with CLK low.
+.SUBCKT latch D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+MCN CN CLK VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MCP CN CLK VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MT1N M CLK D VSS sg13_lv_nmos W=0.5u L=0.13u
+MT1P M CN D VDD sg13_lv_pmos W=0.74u L=0.13u
+MQN Q M VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MQP Q M VDD VDD sg13_lv_pmos W=0.74u L=0.13u
+MFN F Q VSS VSS sg13_lv_nmos W=0.3u L=0.13u
+MFP F Q VDD VDD sg13_lv_pmos W=0.3u L=0.13u
+MT2N M CN F VSS sg13_lv_nmos W=0.3u L=0.13u
+MT2P M CLK F VDD sg13_lv_pmos W=0.3u L=0.13u
+.ENDS

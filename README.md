@@ -64,7 +64,7 @@ The ERC (`onpitch erc CELL`) reads the extracted netlist and flags every gate-fe
     erc.weak Y: Y is weak in 1 of 4 vectors (00)
     onp_xor2pt3_1: 1 of 1 gate-feeding nodes flagged, report build/reports/erc/onp_xor2pt3_1.json
 
-and its stated swing is what the sign-off then holds it to. The abutment deck, given onp_fa28's eight-slice array with its fifth slice placed 5 nm left of its place (the case array_slice_left), prints
+and its stated swing is what the sign-off then holds it to. A node that a loop leaves undecided, such as a latch's, is reported unknown, and a vector in which conducting channels join VDD to VSS is a finding of its own, erc.short. A cell whose pins are complementary in use, such as a CPL or DCVSL gate with A and A_N, states its legal vectors with the sign-off's `legal` key in its [[cell]] entry, and the ERC and the sweep then take only those. The abutment deck, given onp_fa28's eight-slice array with its fifth slice placed 5 nm left of its place (the case array_slice_left), prints
 
     abut.origin onp_fa28_x8 (44.155, 0; 54.715, 3.78): onp_fa28 #5 starts at (44.155, 0) um, the template's place is (44.16, 0) um
     abut.array_rail onp_fa28_x8 (54.715, 3.56; 54.72, 4): VDD rail is not one polygon from end to end: (54.715, 3.56; 54.72, 4) um is undrawn
