@@ -148,7 +148,10 @@ First review
        pass-cell Liberty and the select bench, and 36 minutes in the run
        that closed part 6 with onp_fa28 and the end-cap, against the 45
        planned. In that run characterisation took 18 minutes against the 14
-       planned for it.
+       planned for it. The run that closed part 7 with the two layout decks
+       took 33 minutes, the one that closed part 8 with onp_rca8 and its
+       operand bench 29 minutes, and the runs with the corpus's score and
+       with the ERC's evaluation of loops 32 minutes each.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's
