@@ -1,11 +1,11 @@
 import klayout.db as db
 import pytest
 
-from onpitch import cells, spec
+from onpitch import cells, kit, spec
 from onpitch.decks import abut
 from onpitch.decks.layout import Source
 
-SITE = 480
+SITE = round(spec.current().site_width * 1000)
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +49,7 @@ def test_the_array_draws_no_rail_between_its_end_caps(array, tmp_path):
     path = tmp_path / "onp_rca8.gds"
     layout.write(str(path))
     source = Source.read(path, "onp_rca8")
-    own = db.Region(top.shapes(layout.find_layer(8, 0)))
+    own = db.Region(top.shapes(layout.find_layer(*kit.layer("Metal1"))))
     inner = db.Box(1920, -220, own.bbox().right - 1920, 220)
     assert (own & db.Region(inner)).is_empty()
     assert abut.check_array(source) == []

@@ -259,3 +259,10 @@ def test_slice_without_gds_exits_2(tmp_path):
     result = run_cli("onp_fa28", "--slice", "--out", str(tmp_path))
     assert result.returncode == 2
     assert "--slice" in result.stderr
+
+
+def test_the_reach_polygon_holds_the_whole_circle_and_little_more():
+    reach = spec.current()["taps"]["ptap1_reach_um"]
+    polygon = taps.circle(int(round(reach * 1000 * taps.FINE)))
+    assert taps.least_edge_distance(polygon) >= reach * 1000 * taps.FINE
+    assert 0 <= taps.reach_tolerance_nm(reach) < 0.5

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from onpitch import cells
 from onpitch.decks.layout import DeckError, Finding, Source, layer_names, publish, um, where
-from onpitch.decks.tiling import (CLOSED, OPEN, bit_pitch, declared_sides, library_array, nm, read_sides,
+from onpitch.decks.tiling import (CLOSED, OPEN, bit_pitch, boundary, declared_sides, library_array, nm, read_sides,
                                   slice_names, template)
 
 DECK = "abut"
@@ -286,7 +286,7 @@ def placed_slices(source: Source) -> tuple[list[Placed], list[Finding]]:
         if child.cell_index() not in children:
             sides = declared_sides(child.name)
             child_source = Source(source.layout, child, source.path)
-            children[child.cell_index()] = sides, expected_width(sides, tiling_box(child_source))
+            children[child.cell_index()] = sides, expected_width(sides, boundary(child_source))
         sides, width = children[child.cell_index()]
         for trans in instance.cell_inst.each_trans():
             if trans.rot not in (db.Trans.R0.rot, db.Trans.M90.rot):
@@ -300,10 +300,6 @@ def placed_slices(source: Source) -> tuple[list[Placed], list[Finding]]:
                                  Frame(width, *sides)))
     placed.sort(key=lambda piece: (piece.box.left, piece.box.bottom))
     return [replace(piece, number=number) for number, piece in enumerate(placed)], findings
-
-
-def tiling_box(source: Source) -> db.Box:
-    return source.region("prBoundary", "boundary").bbox()
 
 
 def order_findings(array: str, placed: list[Placed]) -> list[Finding]:

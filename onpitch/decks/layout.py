@@ -78,10 +78,6 @@ class Source:
         number, datatype = kit.layer(name, purpose)
         return self.layout.find_layer(number, datatype)
 
-    def has(self, name: str, purpose: str = "drawing") -> bool:
-        index = self.index(name, purpose)
-        return index is not None and not db.Region(self.cell.begin_shapes_rec(index)).is_empty()
-
     def region(self, name: str, purpose: str = "drawing", required: bool = True) -> db.Region:
         """The merged shapes of a layer, from every level of the hierarchy."""
         index = self.index(name, purpose)

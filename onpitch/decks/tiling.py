@@ -6,15 +6,12 @@ import klayout.db as db
 
 from onpitch import cells, spec
 from onpitch.decks.layout import DeckError, Source
+from onpitch.pcells.draw import nm
 
 OPEN = "open"
 CLOSED = "closed"
 PROFILES = (OPEN, CLOSED)
 ARRAYS = cells.BUILD / "arrays"
-
-
-def nm(value_um: float) -> int:
-    return int(round(value_um * 1000))
 
 
 def template() -> dict:
