@@ -192,6 +192,33 @@ def move_label(layout: db.Layout, cell: db.Cell, layer: str, text: str, dx: int,
                 shape.transform(db.Trans(dx, dy))
 
 
+def own_labels(layout: db.Layout, cell: db.Cell, layer: str, text: str) -> list[db.Shape]:
+    """The cell's own labels of a name on a layer's text and pin purposes, of which there must be one at least."""
+    found = [shape for purpose in ("text", "pin") for shape in shapes_of(layout, cell, layer, purpose).each()
+             if shape.is_text() and shape.text.string == text]
+    if not found:
+        raise ValueError(f"{cell.name} has no label {text} of its own on {layer}")
+    return found
+
+
+def relabel(layout: db.Layout, cell: db.Cell, layer: str, text: str, to_layer: str, to_purpose: str) -> None:
+    """Put the labels of a name on another layer or purpose, where they stand."""
+    target = shapes_of(layout, cell, to_layer, to_purpose)
+    for shape in own_labels(layout, cell, layer, text):
+        target.insert(shape.text)
+        shape.delete()
+
+
+def remove_label(layout: db.Layout, cell: db.Cell, layer: str, text: str) -> None:
+    for shape in own_labels(layout, cell, layer, text):
+        shape.delete()
+
+
+def add_label(layout: db.Layout, cell: db.Cell, layer: str, text: str, x: int, y: int,
+              purpose: str = "text") -> None:
+    shapes_of(layout, cell, layer, purpose).insert(db.Text(text, db.Trans(x, y)))
+
+
 # Corpus score
 
 class CaseError(Exception):

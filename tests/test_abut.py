@@ -8,9 +8,9 @@ import klayout.rdb as rdb
 import pytest
 
 from onpitch import cells
-from onpitch.cases import cut, move_label, painter, shapes_of
+from onpitch.cases import add_label, cut, move_label, painter, relabel, remove_label, shapes_of
 from onpitch.decks import abut, tiling
-from onpitch.decks.layout import Source
+from onpitch.decks.layout import DeckError, Source
 
 SLICE = "onp_fa28"
 ENDCAP = "onp_endcap"
@@ -175,26 +175,165 @@ def test_cli_findings_exit_1_with_json_and_lyrdb(tmp_path):
     assert database.num_items() == len(findings)
 
 
+def test_cli_label_findings_exit_1_and_the_other_checks_go_on(tmp_path):
+    def edit(layout, cell):
+        relabel(layout, cell, "Metal2", "S", "Metal2", "drawing")
+        remove_label(layout, cell, "Metal1", "VDD")
+        moved("Metal2", A, STEP, 0)(layout, cell)
+
+    gds = write(tmp_path, SLICE, edit)
+    result = run_cli("--gds", gds, "--out", tmp_path / "reports")
+    assert result.returncode == 1, result.stderr
+
+    findings = json.loads((tmp_path / "reports" / f"{SLICE}.json").read_text())["findings"]
+    labels = {tuple(finding["place"]): finding["message"] for finding in findings if finding["rule"] == "abut.label"}
+    assert labels == {
+        (7.92, 0.945, 7.92, 0.945): "label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um, not on "
+                                    "Metal2.text or Metal2.pin at its template place (7.92, 0.945) um",
+        (5.28, 3.78, 5.28, 3.78): "no label VDD on Metal1.text or Metal1.pin at its template place (5.28, 3.78) um",
+    }
+    assert "abut.bus" in {finding["rule"] for finding in findings}
+
+    database = rdb.ReportDatabase()
+    database.load(str(tmp_path / "reports" / f"{SLICE}.lyrdb"))
+    assert database.num_items() == len(findings)
+    rules = [database.category_by_id(item.category_id()).name() for item in database.each_item()]
+    assert rules.count("abut.label") == 2
+
+
 def without_boundary(layout, cell):
     shapes_of(layout, cell, "prBoundary", "boundary").clear()
 
 
-def without_vdd_label(layout, cell):
-    shapes = shapes_of(layout, cell, "Metal1", "text")
-    for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text.string == "VDD"]:
-        shapes.erase(shape)
+def empty_gds(folder):
+    path = folder / "empty.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.write(str(path))
+    return path
 
 
 @pytest.mark.parametrize("edit, arguments, missing", [
     (None, ["--gds", "{tmp}/absent.gds"], "absent.gds is missing"),
+    (None, ["--gds", "{empty}"], "empty.gds holds 0 top cells"),
     (without_boundary, ["--gds", "{gds}"], "layer prBoundary.boundary of onp_fa28 is missing"),
-    (without_vdd_label, ["--gds", "{gds}"], "label VDD on Metal1 of onp_fa28 is missing"),
     (None, ["--gds", cells.gds_path(SLICE), "--sides", "open,ajar"], "sides 'open,ajar' are not LEFT,RIGHT"),
     (None, ["--gds", cells.gds_path(SLICE), "--sides", "open"], "sides 'open' are not LEFT,RIGHT"),
     (None, ["onp_xor2_1"], "cells/onp_xor2_1/layout.py declares no SIDES"),
-], ids=["no file", "no prBoundary", "no VDD label", "garbled sides", "one side", "no SIDES"])
+], ids=["no file", "no top cell", "no prBoundary", "garbled sides", "one side", "no SIDES"])
 def test_cli_unreadable_input_exits_2(tmp_path, edit, arguments, missing):
     gds = write(tmp_path, SLICE, edit) if edit else None
-    result = run_cli(*[str(argument).format(tmp=tmp_path, gds=gds) for argument in arguments], "--out", tmp_path)
+    empty = empty_gds(tmp_path)
+    result = run_cli(*[str(argument).format(tmp=tmp_path, gds=gds, empty=empty) for argument in arguments],
+                     "--out", tmp_path)
     assert result.returncode == 2
     assert missing in result.stderr
+
+
+def test_a_file_without_the_named_cell_is_unreadable(tmp_path):
+    piece = source(SLICE)
+    piece.cell.name = "onp_other"
+    path = tmp_path / f"{SLICE}.gds"
+    piece.layout.write(str(path))
+    with pytest.raises(DeckError, match=f"holds no cell {SLICE}"):
+        Source.read(path, SLICE)
+
+
+# Labels
+
+def slice_findings(name: str, edit) -> list:
+    piece = source(name)
+    edit(piece.layout, piece.cell)
+    return abut.check_slice(piece, abut.declared_sides(name))
+
+
+def second(layer: str, text: str, x: int, y: int):
+    return lambda layout, cell: add_label(layout, cell, layer, text, x, y)
+
+
+# A second label of the pin's name on each edge of its pin and one grid step outside it
+EDGES = [
+    ("VDD top", "Metal1", "VDD", 1000, 4000, 0, STEP),
+    ("VDD bottom", "Metal1", "VDD", 1000, 3560, 0, -STEP),
+    ("VDD right", "Metal1", "VDD", 10560, 3780, STEP, 0),
+    ("VDD left", "Metal1", "VDD", 0, 3780, -STEP, 0),
+    ("A left", "Metal2", "A", 2060, 3400, -STEP, 0),
+    ("A right", "Metal2", "A", 2260, 3400, STEP, 0),
+    ("A top", "Metal2", "A", 2160, 3780, 0, STEP),
+]
+
+
+@pytest.mark.parametrize("layer, text, x, y, dx, dy", [edge[1:] for edge in EDGES], ids=[edge[0] for edge in EDGES])
+@pytest.mark.parametrize("off", [False, True], ids=["on the edge", "one step off"])
+def test_a_second_label_on_its_pins_edge_and_one_step_off(layer, text, x, y, dx, dy, off):
+    point = db.Point(x + dx, y + dy) if off else db.Point(x, y)
+    findings = slice_findings(SLICE, second(layer, text, point.x, point.y))
+    if not off:
+        assert findings == []
+    else:
+        (finding,) = findings
+        assert finding.rule == "abut.label" and finding.box == db.Box(point, point)
+        assert finding.message.startswith(f"a second label {text} is at ") and "away from its pin" in finding.message
+
+
+@pytest.mark.parametrize("first", ["template place", "second"])
+@pytest.mark.parametrize("where_second, clean", [((2160, 3400), True), ((2265, 3400), False)],
+                         ids=["on the pin", "one step off"])
+def test_labels_of_a_pin_in_either_order(first, where_second, clean):
+    def edit(layout, cell):
+        remove_label(layout, cell, "Metal2", "A")
+        places = [(2160, 1890), where_second]
+        for x, y in places if first == "template place" else places[::-1]:
+            add_label(layout, cell, "Metal2", "A", x, y)
+
+    findings = slice_findings(SLICE, edit)
+    if clean:
+        assert findings == []
+    else:
+        assert [(finding.rule, finding.box) for finding in findings] == [
+            ("abut.label", db.Box(db.Point(*where_second), db.Point(*where_second)))]
+
+
+@pytest.mark.parametrize("step", [-STEP, STEP])
+def test_a_lone_label_one_step_along_its_pin_is_off_its_place(step):
+    findings = slice_findings(SLICE, label("A", "Metal2", 0, step))
+    assert [finding.rule for finding in findings] == ["abut.label", "abut.label"]
+    assert findings[0].message == (f"label A is at (2.16, {(1890 + step) / 1000:g}) um, its template place is "
+                                   f"(2.16, 1.89) um")
+    assert findings[1].message == "no label A on Metal2.text or Metal2.pin at its template place (2.16, 1.89) um"
+
+
+@pytest.mark.parametrize("layer, purpose, words", [
+    ("Metal2", "drawing", "label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um"),
+    ("Metal2", "label", "label S is on the wrong purpose, Metal2.label, at (7.92, 0.945) um"),
+    ("Metal1", "text", "label S is on the wrong layer, Metal1.text, at (7.92, 0.945) um"),
+])
+def test_a_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, words):
+    (finding,) = slice_findings(SLICE, lambda layout, cell: relabel(layout, cell, "Metal2", "S", layer, purpose))
+    assert finding.rule == "abut.label" and finding.box == db.Box(7920, 945, 7920, 945)
+    assert finding.message.startswith(words)
+
+
+def test_a_label_on_the_pin_purpose_is_read():
+    assert slice_findings(SLICE, lambda layout, cell: relabel(layout, cell, "Metal1", "VDD", "Metal1", "pin")) == []
+
+
+def test_a_missing_label_is_found_at_its_template_place():
+    (finding,) = slice_findings(ENDCAP, lambda layout, cell: remove_label(layout, cell, "Metal3", "C"))
+    assert finding.rule == "abut.label" and finding.place == [0.96, 2.1, 0.96, 2.1]
+    assert finding.message == "no label C on Metal3.text or Metal3.pin at its template place (0.96, 2.1) um"
+
+
+ON_VDD = "label {text} at (1, 3.78) um names another net on pin VDD (0, 3.56; 10.56, 4) um"
+
+
+@pytest.mark.parametrize("text, y, messages", [
+    ("N1", 3780, [ON_VDD.format(text="N1")]),
+    ("N1", 4005, []),
+    ("VSS", 3780, [ON_VDD.format(text="VSS"),
+                   "a second label VSS is at (1, 3.78) um, away from its pin (0, -0.22; 10.56, 0.22) um"]),
+], ids=["internal net on the pin", "internal net one step off", "other supply on the pin"])
+def test_a_label_of_another_net_on_a_pin(text, y, messages):
+    findings = slice_findings(SLICE, second("Metal1", text, 1000, y))
+    assert all(finding.rule == "abut.label" for finding in findings)
+    assert sorted(finding.message for finding in findings) == sorted(messages)

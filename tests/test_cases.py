@@ -64,11 +64,22 @@ def test_a_garbled_case_is_refused(tmp_path):
 def test_a_case_whose_deck_cannot_run_is_never_right(tmp_path):
     folder = tmp_path / "taps"
     folder.mkdir()
-    path = folder / "labels_gone.py"
+    path = folder / "conts_gone.py"
     path.write_text('from onpitch.cases import shapes_of\nBASE = "onp_fa28"\nEXPECT = "clean"\n'
+                    'def transform(layout, cell):\n    shapes_of(layout, cell, "Cont").clear()\n')
+    outcome = cases.run(cases.read_case(path), tmp_path)
+    assert outcome.error and "layer Cont.drawing of onp_fa28 is missing" in outcome.error and not outcome.right
+
+
+def test_a_case_without_labels_is_decided_by_its_findings(tmp_path):
+    folder = tmp_path / "taps"
+    folder.mkdir()
+    path = folder / "labels_gone.py"
+    path.write_text('from onpitch.cases import shapes_of\nBASE = "onp_fa28"\nEXPECT = "taps.label"\n'
                     'def transform(layout, cell):\n    shapes_of(layout, cell, "Metal1", "text").clear()\n')
     outcome = cases.run(cases.read_case(path), tmp_path)
-    assert outcome.error and "VDD" in outcome.error and not outcome.right
+    assert outcome.error is None and outcome.right
+    assert outcome.rules == {"taps.label", "taps.ntap1_net", "taps.ptap1_net"}
 
 
 # ERC cases that only a simulation decides

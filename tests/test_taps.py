@@ -133,7 +133,7 @@ def test_an_edge_case_names_only_the_far_activ(name, tmp_path):
     (("VDD",), [], None),
     (("VSS",), ["taps.ntap1_net"], "on VSS, not on VDD alone"),
     (("VDD", "VSS"), ["taps.ntap1_net"], "on VDD and VSS, not on VDD alone"),
-    ((), ["taps.ntap1_net"], "on no labelled Metal1"),
+    ((), ["taps.label", "taps.ntap1_net"], "lands on Metal1 with no VDD or VSS label on Metal1.text or Metal1.pin"),
 ])
 def test_ntap1_net(labels, expected, words):
     layout, cell, _ = synthetic(ntap1=labels)
@@ -245,14 +245,73 @@ def test_a_gds_without_activ_exits_2(tmp_path):
     assert "layer Activ.drawing of synthetic is missing" in result.stderr
 
 
-def test_a_cell_without_its_vdd_label_exits_2(tmp_path):
-    layout, cell, draw = synthetic(ntap1=())
-    shapes = cell.shapes(draw.layer_index("Metal1", "text"))
-    for shape in [shape for shape in shapes.each() if shape.text.string == "VDD"]:
-        shapes.erase(shape)
-    result = run_cli("--gds", str(written(tmp_path, layout)), "--out", str(tmp_path))
+def test_a_gds_without_a_top_cell_exits_2(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    result = run_cli("--gds", str(written(tmp_path, layout, "empty")), "--out", str(tmp_path))
     assert result.returncode == 2
-    assert "label VDD on Metal1 of synthetic is missing" in result.stderr
+    assert "empty.gds holds 0 top cells" in result.stderr
+
+
+def test_a_cell_without_its_vdd_label_exits_1_and_the_other_checks_go_on(tmp_path):
+    layout, cell, draw = synthetic(ntap1=())
+    cases.remove_label(layout, cell, "Metal1", "VDD")
+    add_activ(draw, "ptap1", beside(TAPS["ptap1"], DIRECTIONS["+x"], REACH + STEP))
+    result = run_cli("--gds", str(written(tmp_path, layout)), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1, result.stdout + result.stderr
+
+    report = json.loads((tmp_path / "out" / "synthetic.json").read_text())
+    found = {finding["rule"]: finding for finding in report["findings"]}
+    assert set(found) == {"taps.label", "taps.ntap1_net", "taps.ptap1_reach"}
+    assert found["taps.label"]["place"] == [0.0, 39.85, 1.0, 40.15]
+    assert found["taps.label"]["message"] == ("ntap1 (0, 39.85; 1, 40.15) um lands on Metal1 with no VDD or VSS "
+                                              "label on Metal1.text or Metal1.pin")
+
+    database = rdb.ReportDatabase()
+    database.load(str(tmp_path / "out" / "synthetic.lyrdb"))
+    assert database.num_items() == len(report["findings"])
+
+
+# Supply labels on a tap's Metal1, whose pad spans x 0 to 1000 and y 39780 to 40220
+
+PAD_EDGES = [("top", 500, 40220, 0, STEP), ("bottom", 500, 39780, 0, -STEP), ("right", 1000, 40000, STEP, 0),
+             ("left", 0, 40000, -STEP, 0)]
+
+
+@pytest.mark.parametrize("x, y, dx, dy", [edge[1:] for edge in PAD_EDGES], ids=[edge[0] for edge in PAD_EDGES])
+@pytest.mark.parametrize("off", [False, True], ids=["on the edge", "one step off"])
+def test_a_supply_label_on_its_pads_edge_and_one_step_off(x, y, dx, dy, off):
+    layout, cell, draw = synthetic(ntap1=())
+    draw.label("Metal1", "VDD", x + dx * off, y + dy * off)
+    expected = ["taps.label", "taps.ntap1_net"] if off else []
+    assert rules(layout, cell) == expected
+
+
+@pytest.mark.parametrize("order", [("VDD", "VDD"), ("VDD", "VSS"), ("VSS", "VDD")])
+def test_two_labels_on_one_tap_in_either_order(order):
+    layout, cell, _ = synthetic(ntap1=order)
+    expected = [] if set(order) == {"VDD"} else ["taps.ntap1_net"]
+    assert rules(layout, cell) == expected
+
+
+@pytest.mark.parametrize("layer, purpose, words", [
+    ("Metal1", "drawing", "only a VDD label on the wrong purpose, Metal1.drawing, at (0.1, 40) um"),
+    ("Metal1", "label", "only a VDD label on the wrong purpose, Metal1.label, at (0.1, 40) um"),
+    ("Metal2", "text", "only a VDD label on the wrong layer, Metal2.text, at (0.1, 40) um"),
+])
+def test_a_supply_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, words):
+    layout, cell, _ = synthetic(ntap1=())
+    cases.add_label(layout, cell, layer, "VDD", 100, 40000, purpose)
+    findings = check(layout, cell)
+    assert [finding.rule for finding in findings] == ["taps.label", "taps.ntap1_net"]
+    assert findings[0].box == TAPS["ntap1"] and findings[0].message.endswith(words)
+
+
+def test_a_supply_label_on_the_pin_purpose_is_read():
+    layout, cell, _ = synthetic()
+    cases.relabel(layout, cell, "Metal1", "VDD", "Metal1", "pin")
+    cases.relabel(layout, cell, "Metal1", "VSS", "Metal1", "pin")
+    assert rules(layout, cell, one_slice=True) == []
 
 
 def test_slice_without_gds_exits_2(tmp_path):

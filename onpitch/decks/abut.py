@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from onpitch import cells
-from onpitch.decks.layout import DeckError, Finding, Source, layer_names, publish, um, where
+from onpitch.decks.layout import DeckError, Finding, Label, Source, at, layer_names, publish, um, where
 from onpitch.decks.tiling import (CLOSED, OPEN, bit_pitch, boundary, declared_sides, library_array, nm, read_sides,
                                   slice_names, template)
 
@@ -173,18 +173,45 @@ def coverage_findings(source: Source, frame: Frame) -> list[Finding]:
             findings.append(Finding(f"{DECK}.pin", source.name, gap.bbox(),
                                     f"pin {pin.name} on {pin.layer}.pin leaves {where(gap.bbox())} of "
                                     f"{where(pin.box)} uncovered"))
-        labels = [point for text, point in source.texts(pin.layer) if text == pin.name]
-        if not labels:
-            raise DeckError(f"{source.path}: label {pin.name} on {pin.layer} of {source.name} is missing")
-        for point in labels:
-            if point != pin.place:
-                findings.append(Finding(f"{DECK}.label", source.name, db.Box(point, point),
-                                        f"label {pin.name} is at ({um(point.x)}, {um(point.y)}) um, its template "
-                                        f"place is ({um(pin.place.x)}, {um(pin.place.y)}) um"))
-        if pin.place not in labels:
-            findings.append(Finding(f"{DECK}.label", source.name, db.Box(pin.place, pin.place),
-                                    f"no label {pin.name} at its template place ({um(pin.place.x)}, "
-                                    f"{um(pin.place.y)}) um"))
+    labels = source.labels()
+    for pin in frame.pins:
+        findings += label_findings(source.name, pin, labels)
+    return findings
+
+
+def label_findings(cell: str, pin: Pin, labels: list[Label]) -> list[Finding]:
+    """A pin's label at its template place on its layer's text or pin purpose, and no label of another net on it.
+
+    A second label of the pin's name on the pin itself is legal, since LVS reads it as the same net."""
+    read = (f"{pin.layer}.text", f"{pin.layer}.pin")
+    named = [label.point for label in labels if label.layer in read and label.text == pin.name]
+    placed = pin.place in named
+    findings = []
+
+    for point in named:
+        on_pin = pin.box.contains(point)
+        if point == pin.place or (placed and on_pin):
+            continue
+        away = "" if on_pin else f", away from its pin {where(pin.box)}"
+        message = (f"a second label {pin.name} is at {at(point)}" if placed else
+                   f"label {pin.name} is at {at(point)}, its template place is {at(pin.place)}")
+        findings.append(Finding(f"{DECK}.label", cell, db.Box(point, point), message + away))
+
+    if not placed:
+        strays = [label for label in labels
+                  if label.text == pin.name and label.layer not in read and pin.box.contains(label.point)]
+        wrong = [f"on the wrong {'purpose' if stray.layer.partition('.')[0] == pin.layer else 'layer'}, "
+                 f"{stray.layer}, at {at(stray.point)}" for stray in strays]
+        message = (f"label {pin.name} is {' and '.join(wrong)}, not on {' or '.join(read)} at its template place "
+                   f"{at(pin.place)}" if wrong else
+                   f"no label {pin.name} on {' or '.join(read)} at its template place {at(pin.place)}")
+        findings.append(Finding(f"{DECK}.label", cell, db.Box(pin.place, pin.place), message))
+
+    for label in labels:
+        if label.layer in read and label.text != pin.name and pin.box.contains(label.point):
+            findings.append(Finding(f"{DECK}.label", cell, db.Box(label.point, label.point),
+                                    f"label {label.text} at {at(label.point)} names another net on pin {pin.name} "
+                                    f"{where(pin.box)}"))
     return findings
 
 

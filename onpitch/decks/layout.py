@@ -35,12 +35,25 @@ class Finding:
         return f"{self.rule} {self.cell} ({x1:g}, {y1:g}; {x2:g}, {y2:g}): {self.message}"
 
 
+@dataclass(frozen=True)
+class Label:
+    """A text shape of the flattened cell, on a layer named NAME.PURPOSE, or LAYER/DATATYPE off the kit's map."""
+
+    text: str
+    layer: str
+    point: db.Point
+
+
 def um(value: int) -> str:
     return f"{value * DBU_UM:g}"
 
 
 def where(box: db.Box) -> str:
     return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
+
+
+def at(point: db.Point) -> str:
+    return f"({um(point.x)}, {um(point.y)}) um"
 
 
 class Source:
@@ -87,19 +100,20 @@ class Source:
         region.merge()
         return region
 
-    def texts(self, name: str) -> list[tuple[str, db.Point]]:
-        """Labels on a layer's text and pin purposes, from every level of the hierarchy."""
+    def labels(self) -> list[Label]:
+        """Labels on every layer and purpose, from every level of the hierarchy."""
+        names = layer_names()
         found = []
-        for purpose in ("text", "pin"):
-            index = self.index(name, purpose)
-            if index is None:
-                continue
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            layer = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
             shapes = self.cell.begin_shapes_rec(index)
+            shapes.shape_flags = db.Shapes.STexts
             while not shapes.at_end():
                 shape = shapes.shape()
                 if shape.is_text():
                     text = shape.text.transformed(shapes.trans())
-                    found.append((text.string, db.Point(text.x, text.y)))
+                    found.append(Label(text.string, layer, db.Point(text.x, text.y)))
                 shapes.next()
         return found
 

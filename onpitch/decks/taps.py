@@ -6,11 +6,12 @@ from pathlib import Path
 import klayout.db as db
 
 from onpitch import cells, spec
-from onpitch.decks.layout import DeckError, Finding, Source, publish, where
+from onpitch.decks.layout import DeckError, Finding, Label, Source, at, publish, where
 from onpitch.decks.tiling import OPEN, declared_sides, library_array, slice_names
 
 DECK = "taps"
 SUPPLY_OF = {"ntap1": "VDD", "ptap1": "VSS"}
+READ = ("Metal1.text", "Metal1.pin")
 
 # The reach is measured on a grid ten times finer than the database unit, with a polygon of
 # many sides that holds the whole circle of the reach, so a point exactly at the reach is
@@ -36,11 +37,9 @@ class Taps:
         }
         self.n_activ = activ - self.nwell - psd
         self.p_activ = activ & self.nwell & psd
-        labels = [(text, point) for text, point in source.texts("Metal1") if text in SUPPLY_OF.values()]
-        for supply in SUPPLY_OF.values():
-            if supply not in [text for text, _ in labels]:
-                raise DeckError(f"{source.path}: label {supply} on Metal1 of {source.name} is missing")
-        self.labels = labels
+        labels = [label for label in source.labels() if label.text in SUPPLY_OF.values()]
+        self.labels = [label for label in labels if label.layer in READ]
+        self.strays = [label for label in labels if label.layer not in READ]
 
 
 def circle(radius: int) -> db.Polygon:
@@ -99,15 +98,26 @@ def net_findings(cell: str, found: Taps) -> list[Finding]:
     for kind, supply in SUPPLY_OF.items():
         for polygon in found.taps[kind].each():
             contacts = found.cont & db.Region(polygon)
-            landed = found.metal.interacting(contacts)
-            names = set()
-            for metal in landed.each():
-                names |= {text for text, point in found.labels if metal.inside(point)}
+            landed = list(found.metal.interacting(contacts).each())
+            names = {label.text for label in found.labels if any(metal.inside(label.point) for metal in landed)}
+            if not names:
+                findings.append(label_finding(cell, kind, polygon, landed, found.strays))
             if names != {supply}:
                 on = " and ".join(sorted(names)) if names else "no labelled Metal1"
                 findings.append(Finding(f"{DECK}.{kind}_net", cell, polygon.bbox(),
                                         f"{kind} {where(polygon.bbox())} is on {on}, not on {supply} alone"))
     return findings
+
+
+def label_finding(cell: str, kind: str, tap: db.Polygon, landed: list[db.Polygon], strays: list[Label]) -> Finding:
+    """A tap whose Metal1 carries no supply label, with any that lie on it on another layer or purpose."""
+    message = f"{kind} {where(tap.bbox())} lands on Metal1 with no VDD or VSS label on {' or '.join(READ)}"
+    wrong = [f"a {stray.text} label on the wrong {'purpose' if stray.layer.startswith('Metal1.') else 'layer'}, "
+             f"{stray.layer}, at {at(stray.point)}"
+             for stray in strays if any(metal.inside(stray.point) for metal in landed)]
+    if wrong:
+        message += f", only {' and '.join(wrong)}"
+    return Finding(f"{DECK}.label", cell, tap.bbox(), message)
 
 
 def reach_findings(cell: str, found: Taps) -> list[Finding]:
