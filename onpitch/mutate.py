@@ -8,11 +8,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from onpitch import cells, spec
+from onpitch import cells, kit, spec
 from onpitch.cases import shapes_of
 from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import DeckError, Finding, Source, um, where
-from onpitch.decks.tiling import declared_sides, nm, slice_names, template
+from onpitch.decks.tiling import boundary, declared_sides, nm, slice_names, template
 
 SHAPE_MOVED = "shape_moved"
 SLICE_MOVED = "slice_moved"
@@ -27,6 +27,10 @@ DIRECTIONS = {"+x": (1, 0), "-x": (-1, 0), "+y": (0, 1), "-y": (0, -1)}
 SWAPPED = {"sg13_lv_nmos": "sg13_lv_pmos", "sg13_lv_pmos": "sg13_lv_nmos"}
 
 CAUGHT, SURVIVED, DECK_ERROR = "caught", "survived", "deck error"
+EQUIVALENT, LEFT_TO_DRC_LVS = "equivalent", "left to DRC and LVS"
+STATUSES = (CAUGHT, SURVIVED, DECK_ERROR, EQUIVALENT, LEFT_TO_DRC_LVS)
+UNSCORED = (EQUIVALENT, LEFT_TO_DRC_LVS)
+CATEGORY_OF = {DEVICE_DELETED: EQUIVALENT, SHAPE_MOVED: LEFT_TO_DRC_LVS}
 
 
 @dataclass
@@ -53,22 +57,29 @@ class Outcome:
     path: Path
     rules: tuple[str, ...]
     errors: tuple[str, ...]
+    category: str | None = None
+    reason: str | None = None
 
     @property
     def status(self) -> str:
-        """Caught on any new finding; a deck that could not run finds nothing."""
+        """Out of the score by its category, unless a deck could not run on it; else caught on any new finding."""
+        if self.category and not self.errors:
+            return self.category
         if self.rules:
             return CAUGHT
         return DECK_ERROR if self.errors else SURVIVED
 
     def to_json(self) -> dict:
         return {"number": self.number, "kind": self.kind, "cell": self.cell, "change": self.change,
-                "file": str(self.path), "status": self.status, "rules": list(self.rules),
+                "file": str(self.path), "status": self.status, "reason": self.reason, "rules": list(self.rules),
                 "errors": list(self.errors)}
 
     def __str__(self) -> str:
         verdict = {CAUGHT: f"caught by {', '.join(self.rules)}", SURVIVED: "survived",
-                   DECK_ERROR: "deck error, not counted caught"}[self.status]
+                   DECK_ERROR: "deck error, not counted caught", EQUIVALENT: f"equivalent, {self.reason}",
+                   LEFT_TO_DRC_LVS: f"left to DRC and LVS, {self.reason}"}[self.status]
+        if self.status in UNSCORED and self.rules:
+            verdict += f", though {', '.join(self.rules)} found it"
         if self.errors:
             verdict += f" ({'; '.join(self.errors)})"
         return f"{self.number} {self.kind} {self.cell}: {self.change}: {verdict}"
@@ -234,6 +245,84 @@ def draw(rng: random.Random, library: dict[str, Cell], count: int) -> list[tuple
     return drawn
 
 
+# Mutations out of the score
+
+def twins(devices: list[erc.Device], name: str) -> list[str]:
+    """Devices of the named one's model on its gate and its pair of channel nets, either way round."""
+    device = next(device for device in devices if device.name == name)
+    channel = sorted((device.drain, device.source))
+    # Any width: at switch level a twin of another width conducts as the pair did
+    return [other.name for other in devices if other.name != name and other.kind == device.kind
+            and other.gate == device.gate and sorted((other.drain, other.source)) == channel]
+
+
+def template_pins(source: Source, is_slice: bool, array: bool) -> list[abut.Pin]:
+    """The template's places of the pins: each placed slice's in an array, its own in a slice, none in a row cell."""
+    if array:
+        placed, _ = abut.placed_slices(source)
+        return [pin for piece in placed for pin in piece.pins()]
+    if is_slice:
+        sides = declared_sides(source.name)
+        return abut.Frame(abut.expected_width(sides, boundary(source)), *sides).pins
+    return []
+
+
+class DeckPlaces:
+    """A clean cell's side edges, pins and taps, where a moved shape is for the layout decks to find."""
+
+    def __init__(self, source: Source, is_slice: bool, array: bool):
+        box = boundary(source)
+        self.edges = {"left side edge": db.Box(box.left, box.bottom, box.left, box.top),
+                      "right side edge": db.Box(box.right, box.bottom, box.right, box.top)}
+        purposes = kit.layer_map()
+        self.pins = {layer: source.region(layer, "pin", required=False) if (layer, "pin") in purposes
+                     else db.Region() for layer in DRAWN}
+        for pin in template_pins(source, is_slice, array):
+            self.pins[pin.layer].insert(pin.box)
+        self.labels = {layer: [point for _, point in source.texts(layer)]
+                       if (layer, "pin") in purposes and (layer, "text") in purposes else [] for layer in DRAWN}
+        found = taps.Taps(source).taps
+        self.taps = found["ntap1"] + found["ptap1"]
+
+    def reached(self, layer: str, boxes: list[db.Box]) -> str | None:
+        """The first side edge, pin or tap that any of the boxes touches or overlaps."""
+        for box in boxes:
+            for name, edge in self.edges.items():
+                if box.touches(edge):
+                    return f"the {name}"
+            shape = db.Region(box)
+            if not shape.interacting(self.pins[layer]).is_empty() or any(
+                    box.contains(point) for point in self.labels[layer]):
+                return f"a {layer} pin"
+            if not shape.interacting(self.taps).is_empty():
+                return "a tap"
+        return None
+
+
+def clean_devices(cell: Cell) -> list[erc.Device]:
+    try:
+        return erc.read_netlist(cell.netlist, cell.name).devices
+    except erc.ErcError as error:
+        raise DeckError(f"{cell.name}: {error}") from None
+
+
+def category(cell: Cell, source: Source | None, kind: str, choice: tuple) -> tuple[str | None, str | None]:
+    """Whether a mutation is out of the score, and why: an equivalent deletion, or a move for DRC and LVS."""
+    if kind == DEVICE_DELETED:
+        (name,) = choice
+        found = twins(clean_devices(cell), name)
+        if found:
+            return EQUIVALENT, f"its parallel twin{'s' if len(found) > 1 else ''} {' and '.join(found)}"
+    if kind == SHAPE_MOVED:
+        layer, index, direction = choice
+        box = own_polygons(source.layout, source.cell, layer)[index].bbox()
+        dx, dy = DIRECTIONS[direction]
+        moved = box.moved(dx * grid_step(), dy * grid_step())
+        if DeckPlaces(source, cell.is_slice, cell.array).reached(layer, [box, moved]) is None:
+            return LEFT_TO_DRC_LVS, "it reaches no side edge, pin or tap"
+    return None, None
+
+
 # The mutations
 
 def mutate_layout(layout: db.Layout, top: db.Cell, path: Path, kind: str, choice: tuple) -> str:
@@ -284,7 +373,7 @@ def mutate_netlist(cell: Cell, kind: str, choice: tuple) -> tuple[str, str]:
     """The mutated netlist's text, and what changed."""
     lines = cell.netlist.splitlines()
     (name,) = choice
-    device = next(device for device in erc.read_netlist(cell.netlist, cell.name).devices if device.name == name)
+    device = next(device for device in clean_devices(cell) if device.name == name)
     unit = device_lines(lines)[name]
     terminals = f"drain {device.drain}, gate {device.gate}, source {device.source}"
     if kind == DEVICE_DELETED:
@@ -300,6 +389,7 @@ def run_mutation(cell: Cell, number: int, kind: str, choice: tuple, folder: Path
     """Make one mutation in folder, run its decks, and keep the findings that the clean cell does not have."""
     folder.mkdir(parents=True, exist_ok=True)
     if kind in NETLIST_KINDS:
+        unscored, reason = category(cell, None, kind, choice)
         text, change = mutate_netlist(cell, kind, choice)
         path = folder / f"{number:02d}_{cell.name}.spice"
         path.write_text(text)
@@ -310,16 +400,21 @@ def run_mutation(cell: Cell, number: int, kind: str, choice: tuple, folder: Path
             keys, errors = [], [f"erc: {error}"]
     else:
         source = Source.read(cell.gds, cell.name)
+        unscored, reason = category(cell, source, kind, choice)
         path = folder / f"{number:02d}_{cell.name}.gds"
         change = mutate_layout(source.layout, source.cell, path, kind, choice)
         source.layout.write(str(path))
         findings, errors = run_layout_decks(cell, Source.read(path, cell.name))
         keys = [layout_key(finding) for finding in findings]
     rules = tuple(sorted({key[0] for key in keys if key not in cell.baseline}))
-    return Outcome(number, kind, cell.name, change, path, rules, tuple(errors))
+    return Outcome(number, kind, cell.name, change, path, rules, tuple(errors), unscored, reason)
 
 
 # The score
+
+def status_key(status: str) -> str:
+    return status.replace(" ", "_").lower()
+
 
 def tally(outcomes: list[Outcome]) -> dict[str, dict[str, int]]:
     by_kind = {}
@@ -327,9 +422,16 @@ def tally(outcomes: list[Outcome]) -> dict[str, dict[str, int]]:
         made = [outcome for outcome in outcomes if outcome.kind == kind]
         if made:
             by_kind[kind] = {"made": len(made)} | {
-                status.replace(" ", "_"): sum(outcome.status == status for outcome in made)
-                for status in (CAUGHT, SURVIVED, DECK_ERROR)}
+                status_key(status): sum(outcome.status == status for outcome in made) for status in STATUSES}
     return by_kind
+
+
+def summary(outcomes: list[Outcome]) -> dict[str, int | float]:
+    """The counts of every status, and the score over the mutations that are not out of it."""
+    counts = {status_key(status): sum(outcome.status == status for outcome in outcomes) for status in STATUSES}
+    scored = len(outcomes) - sum(counts[status_key(status)] for status in UNSCORED)
+    return counts | {"mutations": len(outcomes), "scored": scored,
+                     "score_pct": score(counts["caught"], scored) if scored else None}
 
 
 def score(caught: int, made: int) -> float:
@@ -359,26 +461,37 @@ def main(seed: int, count: int, out: Path) -> int:
 
     by_kind = tally(outcomes)
     for kind, counts in by_kind.items():
-        print(f"{kind}: {counts['made']} made, {counts['caught']} caught, {counts['survived']} survived, "
-              f"{counts['deck_error']} deck errors")
-    caught = sum(outcome.status == CAUGHT for outcome in outcomes)
-    errors = sum(outcome.status == DECK_ERROR for outcome in outcomes)
+        line = (f"{kind}: {counts['made']} made, {counts['caught']} caught, {counts['survived']} survived, "
+                f"{counts['deck_error']} deck errors")
+        if kind in CATEGORY_OF:
+            line += f", {counts[status_key(CATEGORY_OF[kind])]} {CATEGORY_OF[kind]}"
+        print(line)
+    totals = summary(outcomes)
     report = {
         "seed": seed,
         "count": count,
         "skipped": {name: cell.skipped for name, cell in library.items() if cell.skipped},
         "mutations": [outcome.to_json() for outcome in outcomes],
         "by_kind": by_kind,
-        "caught": caught,
-        "deck_errors": errors,
-        "score_pct": score(caught, len(outcomes)),
+        "caught": totals["caught"],
+        "deck_errors": totals["deck_error"],
+        "equivalent": totals["equivalent"],
+        "left_to_drc_and_lvs": totals["left_to_drc_and_lvs"],
+        "scored": totals["scored"],
+        "score_pct": totals["score_pct"],
     }
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"mutate_seed{seed}.json"
     path.write_text(json.dumps(report, indent=1) + "\n")
-    print(f"deck_errors = {errors} (not counted caught)")
+    print(f"deck_errors = {totals['deck_error']} (not counted caught)")
+    print(f"equivalent = {totals['equivalent']} (out of the score)")
+    print(f"left_to_drc_and_lvs = {totals['left_to_drc_and_lvs']} (out of the score)")
     print(f"report {path}")
-    print(f"mutations = {len(outcomes)}")
-    print(f"caught = {caught}")
-    print(f"score_pct = {score(caught, len(outcomes))}")
+    print(f"mutations = {totals['mutations']}")
+    print(f"scored = {totals['scored']}")
+    print(f"caught = {totals['caught']}")
+    if totals["score_pct"] is None:
+        print("score_pct = none, no mutation is scored")
+    else:
+        print(f"score_pct = {totals['score_pct']}")
     return 0

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import random
 import shutil
@@ -36,8 +37,9 @@ def test_the_same_seed_gives_the_same_mutations_and_report(capsys, tmp_path):
     assert first == second
     report = json.loads(first[1])
     assert len(report["mutations"]) == 6
-    assert first[0].splitlines()[-3:] == ["mutations = 6", f"caught = {report['caught']}",
-                                          f"score_pct = {report['score_pct']}"]
+    assert report["scored"] == 6 - report["equivalent"] - report["left_to_drc_and_lvs"]
+    assert first[0].splitlines()[-4:] == ["mutations = 6", f"scored = {report['scored']}",
+                                          f"caught = {report['caught']}", f"score_pct = {report['score_pct']}"]
 
 
 def test_another_seed_gives_other_mutations(capsys, tmp_path):
@@ -103,9 +105,10 @@ def test_a_rail_moved_one_step_is_caught_and_moves_by_one_step(library, tmp_path
     assert (after ^ (others + rail.moved(0, 5))).is_empty()
 
 
-def test_a_contact_moved_inside_a_row_cell_survives(library, tmp_path):
+def test_a_contact_moved_inside_a_row_cell_is_left_to_drc_and_lvs(library, tmp_path):
     outcome = mutate.run_mutation(library["onp_xnor2_1"], 1, mutate.SHAPE_MOVED, ("Cont", 20, "-x"), tmp_path)
-    assert outcome.status == mutate.SURVIVED and "survived" in str(outcome)
+    assert outcome.status == mutate.LEFT_TO_DRC_LVS and not outcome.rules
+    assert str(outcome).endswith("left to DRC and LVS, it reaches no side edge, pin or tap")
 
 
 def test_a_slice_moved_one_step_is_caught_off_its_place(library, tmp_path):
@@ -143,7 +146,7 @@ def test_a_polarity_swap_changes_exactly_one_device(library, tmp_path):
 def test_a_finding_the_clean_cell_has_already_does_not_count(library, tmp_path):
     # Two parallel halves of one pass device: either alone still passes, with the clean cell's weak level
     outcome = mutate.run_mutation(library["onp_mux2pt2_1"], 1, mutate.DEVICE_DELETED, ("X3",), tmp_path)
-    assert library["onp_mux2pt2_1"].baseline and outcome.status == mutate.SURVIVED
+    assert library["onp_mux2pt2_1"].baseline and not outcome.rules
 
 
 def test_a_deck_that_cannot_run_is_no_catch():
@@ -152,6 +155,78 @@ def test_a_deck_that_cannot_run_is_no_catch():
     assert "deck error, not counted caught" in str(outcome)
     assert mutate.Outcome(1, mutate.TAP_REMOVED, "onp_fa28", "", None, ("taps.nwell",),
                           ("abut: label missing",)).status == mutate.CAUGHT
+
+
+# Mutations out of the score
+
+def device(name, kind="pmos", drain="Y", gate="S", source="D0", width=1e-6):
+    return erc.Device(name, kind, drain, gate, source, width, 0.13e-6)
+
+
+def test_a_deletion_with_a_twin_on_swapped_drain_and_source_is_equivalent(library, tmp_path):
+    assert mutate.twins([device("X2"), device("X3", drain="D0", source="Y", width=0.5e-6)], "X2") == ["X3"]
+    outcome = mutate.run_mutation(library["onp_mux2pt2_1"], 1, mutate.DEVICE_DELETED, ("X3",), tmp_path)
+    assert outcome.status == mutate.EQUIVALENT
+    assert str(outcome).endswith("deleted: equivalent, its parallel twin X2")
+    assert outcome.to_json()["reason"] == "its parallel twin X2"
+
+
+@pytest.mark.parametrize("other", [device("X3", kind="nmos"), device("X3", gate="A"), device("X3", drain="D1")])
+def test_a_device_of_the_other_kind_or_on_another_gate_or_drain_is_no_twin(other):
+    assert mutate.twins([device("X2"), other], "X2") == []
+
+
+def test_the_pass_device_of_the_3t_xor_has_no_twin(library, tmp_path):
+    # X0 joins the same nets as X2, with A on its gate where X2 has B
+    outcome = mutate.run_mutation(library["onp_xor2pt3_1"], 1, mutate.DEVICE_DELETED, ("X2",), tmp_path)
+    assert outcome.category is None and outcome.status != mutate.EQUIVALENT
+
+
+@pytest.fixture(scope="module")
+def xor_places():
+    source = Source.read(cells.gds_path("onp_xor2_1"), "onp_xor2_1")
+    return mutate.DeckPlaces(source, False, False)
+
+
+@pytest.mark.parametrize("steps, reached", [(2, None), (1, "the right side edge")])
+def test_a_shape_moved_to_a_side_edge_is_scored(steps, reached, xor_places):
+    step = mutate.grid_step()
+    right = 3840 - steps * step
+    box = db.Box(right - 200, 1600, right, 1800)
+    assert xor_places.reached("Metal2", [box, box.moved(step, 0)]) == reached
+
+
+def test_a_shape_moved_onto_a_pin_is_scored_on_its_layer(xor_places):
+    # The A pin's Metal1 starts at x = 1.075 um
+    box = db.Box(900, 1300, 1075 - mutate.grid_step(), 1400)
+    moved = box.moved(mutate.grid_step(), 0)
+    assert xor_places.reached("Metal1", [box]) is None
+    assert xor_places.reached("Metal1", [box, moved]) == "a Metal1 pin"
+    assert xor_places.reached("Metal2", [box, moved]) is None
+
+
+def test_the_score_leaves_out_equivalent_mutations_and_those_for_drc_and_lvs():
+    def outcome(kind, rules=(), errors=(), category=None):
+        return mutate.Outcome(1, kind, "onp_small", "", None, rules, errors, category, category and "why")
+
+    outcomes = ([outcome(mutate.TAP_REMOVED, ("taps.nwell",))] * 3 + [outcome(mutate.SHAPE_MOVED)] * 2
+                + [outcome(mutate.TAP_REMOVED, errors=("taps: label missing",))]
+                + [outcome(mutate.DEVICE_DELETED, category=mutate.EQUIVALENT)] * 4
+                + [outcome(mutate.SHAPE_MOVED, category=mutate.LEFT_TO_DRC_LVS)] * 5
+                + [outcome(mutate.SHAPE_MOVED, errors=("abut: label missing",), category=mutate.LEFT_TO_DRC_LVS)])
+    totals = mutate.summary(outcomes)
+    assert (totals["mutations"], totals["equivalent"], totals["left_to_drc_and_lvs"]) == (16, 4, 5)
+    assert (totals["scored"], totals["caught"], totals["deck_error"], totals["score_pct"]) == (7, 3, 2, 42.9)
+    assert mutate.tally(outcomes)[mutate.SHAPE_MOVED] == {
+        "made": 8, "caught": 0, "survived": 2, "deck_error": 1, "equivalent": 0, "left_to_drc_and_lvs": 5}
+
+
+def test_a_garbled_netlist_is_refused_before_a_deletion(library, tmp_path):
+    cell = library["onp_mux2pt2_1"]
+    garbled = dataclasses.replace(cell, netlist=cell.netlist.replace("w=1u", "w=wide", 1))
+    with pytest.raises(DeckError, match="onp_mux2pt2_1: unreadable number 'wide'"):
+        mutate.run_mutation(garbled, 1, mutate.DEVICE_DELETED, ("X2",), tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 # Garbled inputs

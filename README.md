@@ -76,7 +76,7 @@ and two lines more for the VSS rail and the carry. Slices are numbered from the 
 
 To see a layout deck's findings on the layout, open the GDS file in KLayout and load the deck's .lyrdb from build/reports/abut or build/reports/taps in the marker browser (Tools, Marker Browser, then File, Open). The browser lists the findings by rule and by cell, and a click on one zooms to its place. A finding of an array's slice is listed under the slice's own cell, in that cell's coordinates.
 
-`onpitch cases` runs every case of tests/cases through its deck and prints every miss and every false alarm, then caught_pct and false_alarm_pct. The sign-off runs it as the bench `cases`, whose caught_pct the row cases_caught bounds. `onpitch mutate --seed N` mutates the library's cells at random and prints which mutations the decks catch. It is a score for reviews and gates nothing. `make plots` draws each cell's sweep at tt and ss into build/plots, so that a degraded level can be seen against its band.
+`onpitch cases` runs every case of tests/cases through its deck and prints every miss and every false alarm, then caught_pct and false_alarm_pct. The sign-off runs it as the bench `cases`, whose caught_pct the row cases_caught bounds. `onpitch mutate --seed N` mutates the library's cells at random and prints which mutations the decks catch. A deleted device that leaves a twin of its model in parallel, on the same gate and the same two channel nets, is an equivalent mutation, and a shape moved without reaching a side edge, a pin or a tap is left to DRC and LVS. Each mutation of these two kinds is printed with its reason and counted on a line of its own, and the score leaves them out. It is a score for reviews and gates nothing. `make plots` draws each cell's sweep at tt and ss into build/plots, so that a degraded level can be seen against its band.
 
 ## Layout of the repository
 
