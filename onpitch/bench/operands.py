@@ -13,6 +13,7 @@ from pathlib import Path
 from onpitch import cells, kit, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
+from onpitch.progress import simulated
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 
@@ -255,7 +256,8 @@ def slowest(found: list[Ripple]) -> Ripple:
     return max(found, key=lambda ripple: ripple.delay)
 
 
-def simulate(name: str, conditions: sweep.Conditions, operands: list[Operand], seed: int) -> Result:
+def simulate(name: str, conditions: sweep.Conditions, operands: list[Operand], seed: int,
+             shown: bool = False) -> Result:
     vdd = conditions.vdd
     levels = spec.current()["levels"]
     if not conditions.netlist.is_file():
@@ -281,7 +283,8 @@ def simulate(name: str, conditions: sweep.Conditions, operands: list[Operand], s
                                tuple(bench_pin(pin) for pin in INPUTS), tuple(bench_pin(pin) for pin in OUTPUTS),
                                periods, list(probes.values()), bench, sweep.kit_cells(header_text + text),
                                largest_step=LARGEST_STEP, title="operands"))
-    ngspice.run(deck, folder)
+    with simulated(f"operands {name} at {conditions.corner}", periods[-1].end, shown) as progress:
+        ngspice.run(deck, folder, progress=progress)
     columns = ngspice.read_columns(folder / sweep.DATA)
     missing = [column for column in ["time", *probes.values()] if column not in columns]
     if missing:
@@ -347,7 +350,7 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
         own = f"{name}_{corner}" if chosen == spec.current()["array"]["seed"] else f"{name}_{corner}_seed{chosen}"
         conditions = sweep.conditions_for(name, corner, environment, folder or WORK / own)
         where = f"{name} at {conditions.corner}"
-        result = simulate(name, conditions, operands_for(chosen, count), chosen)
+        result = simulate(name, conditions, operands_for(chosen, count), chosen, shown=True)
         result.report = conditions.folder / REPORT
         result.report.write_text(json.dumps(report_json(result), indent=1) + "\n")
         return result

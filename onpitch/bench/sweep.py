@@ -12,6 +12,7 @@ from pathlib import Path
 
 from onpitch import cells, corners, kit, spec
 from onpitch.decks import erc
+from onpitch.progress import simulated
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 
@@ -331,7 +332,8 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
 
 
 def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | None = None,
-             functions: list | None = None, timed: bool = True, legal: str | None = None) -> Result:
+             functions: list | None = None, timed: bool = True, legal: str | None = None,
+             shown: bool = False) -> Result:
     """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.
 
     Untimed, it measures levels and energy alone, so an output that never moves is read out of band
@@ -379,7 +381,8 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
     path = folder / f"{name}_sweep.sp"
     pass_outputs = netlist.pass_outputs(inputs, outputs)
     path.write_text(deck(name, ports, inputs, outputs, periods, probes, conditions, inverter, pass_outputs))
-    ngspice.run(path, folder)
+    with simulated(f"sweep {name} at {conditions.corner}", periods[-1].end, shown) as progress:
+        ngspice.run(path, folder, progress=progress)
     columns = ngspice.read_columns(folder / DATA)
     missing = [column for column in ["time", *probes] if column not in columns]
     if missing:
@@ -532,7 +535,7 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
     try:
         conditions = conditions_for(name, corner, environment, folder)
         where = f"{name} at {conditions.corner}"
-        result = simulate(name, conditions)
+        result = simulate(name, conditions, shown=True)
         write_report(result)
         return result
     except (SweepError, erc.ErcError, ngspice.NgspiceError, measure.MeasureError, kit.KitError, spec.SpecError,

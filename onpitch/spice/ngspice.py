@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from onpitch import kit
@@ -14,6 +15,8 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ERROR = re.compile(r"^\s*error\b|\berror:", re.IGNORECASE)
 FAILED = re.compile(r"\bfailed\b", re.IGNORECASE)
 PLACEHOLDER = re.compile(r"\$[A-Z][A-Z_]*\b")
+# ngspice rewrites this line in place, ended by a carriage return, about four times a second of its own time
+REFERENCE = re.compile(rb"Reference value\s*:\s*(\S+)\r")
 
 
 class NgspiceError(Exception):
@@ -87,11 +90,45 @@ def read_columns(path: Path) -> dict[str, list[float]]:
     return columns
 
 
-def run(deck: Path, folder: Path, values: dict | None = None, expected=()) -> dict[str, float]:
+def references(buffer: bytes) -> tuple[list[float], bytes]:
+    """The reference values (simulated times) of whole progress lines, and the tail that may end one."""
+    found = []
+    for match in REFERENCE.finditer(buffer):
+        try:
+            found.append(float(match.group(1)))
+        except ValueError:
+            continue
+    return found, buffer[-64:]
+
+
+def text_of(data: bytes) -> str:
+    """Output decoded as subprocess's text mode does, every carriage return a line end."""
+    return data.decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
+
+
+def simulate(command: list[str], folder: Path, environment: dict, progress=None) -> tuple[int, str, str]:
+    """Exit code, standard output and standard error of ngspice, with each reference value passed to `progress`."""
+    process = subprocess.Popen(command, cwd=folder, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    errors = []
+    reader = threading.Thread(target=lambda: errors.append(process.stderr.read()))
+    reader.start()
+    chunks, tail = [], b""
+    while chunk := process.stdout.read1(1 << 16):
+        chunks.append(chunk)
+        if progress is not None:
+            found, tail = references(tail + chunk)
+            if found:
+                progress(found[-1])
+    process.wait()
+    reader.join()
+    return process.returncode, text_of(b"".join(chunks)), text_of(errors[0] if errors else b"")
+
+
+def run(deck: Path, folder: Path, values: dict | None = None, expected=(), progress=None) -> dict[str, float]:
     """Run one deck in folder and return its figures.
 
     `values` fills the deck's $NAME placeholders besides $PDK_ROOT, and every name in
-    `expected` must be among the figures.
+    `expected` must be among the figures. `progress` takes each simulated time that ngspice reports.
     """
     deck = Path(deck)
     name = deck.name
@@ -109,17 +146,16 @@ def run(deck: Path, folder: Path, values: dict | None = None, expected=()) -> di
 
     # The kit's .spiceinit finds its OSDI models through $PDK_ROOT/$PDK.
     environment = dict(os.environ, PDK=kit.KIT)
-    result = subprocess.run(
-        [program, "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / f"{deck.stem}.out").write_text(result.stdout + result.stderr)
+    returncode, stdout, stderr = simulate([program, "-b", name], folder, environment, progress)
+    (folder / f"{deck.stem}.out").write_text(stdout + stderr)
 
-    if result.returncode != 0:
-        tail = " | ".join(line.strip() for line in result.stderr.splitlines() if line.strip())[-400:]
-        raise NgspiceError(f"{name}: ngspice exit {result.returncode}: {tail}")
-    for line in (result.stdout + "\n" + result.stderr).splitlines():
+    if returncode != 0:
+        tail = " | ".join(line.strip() for line in stderr.splitlines() if line.strip())[-400:]
+        raise NgspiceError(f"{name}: ngspice exit {returncode}: {tail}")
+    for line in (stdout + "\n" + stderr).splitlines():
         if ERROR.search(line):
             raise NgspiceError(f"{name}: {line.strip()}")
-    figures = parse_figures(name, result.stdout)
+    figures = parse_figures(name, stdout)
     missing = [figure for figure in expected if figure not in figures]
     if missing:
         raise NgspiceError(f"{name}: figure {', '.join(missing)} is missing")
