@@ -279,8 +279,9 @@ class DeckPlaces:
                      else db.Region() for layer in DRAWN}
         for pin in template_pins(source, is_slice, array):
             self.pins[pin.layer].insert(pin.box)
-        self.labels = {layer: [point for _, point in source.texts(layer)]
-                       if (layer, "pin") in purposes and (layer, "text") in purposes else [] for layer in DRAWN}
+        labels = source.labels()
+        self.labels = {layer: [label.point for label in labels if label.layer in (f"{layer}.text", f"{layer}.pin")]
+                       for layer in DRAWN}
         found = taps.Taps(source).taps
         self.taps = found["ntap1"] + found["ptap1"]
 
