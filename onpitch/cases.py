@@ -19,6 +19,7 @@ from onpitch.decks import crossing, erc
 from onpitch.decks.layout import DeckError, Finding, Source
 from onpitch.pcells.draw import Painter
 from onpitch.report import shown
+from onpitch.spice.netlist import NetlistError, logical_lines, read_netlist
 
 CASES = cells.ROOT / "tests" / "cases"
 MISSES = CASES / "misses.toml"
@@ -223,7 +224,8 @@ class Decision:
 
 def crash(error: Exception) -> str:
     """A deck's error as the score reports it, with the kind of error where it is not one the decks raise."""
-    if isinstance(error, (DeckError, erc.ErcError, sweep.SweepError, cells.CellError, corners.CornerError)):
+    if isinstance(error, (DeckError, erc.ErcError, NetlistError, sweep.SweepError, cells.CellError,
+                          corners.CornerError)):
         return str(error)
     return f"{type(error).__name__}: {error}"
 
@@ -292,12 +294,12 @@ def decide_extracted(path: Path) -> Decision:
     """A library cell as the sign-off extracts it, a clean case of the ERC's static rule."""
     try:
         text = path.read_text(errors="replace")
-        names = [line.split()[1] for line in erc.logical_lines(text)
+        names = [line.split()[1] for line in logical_lines(text)
                  if line.lower().startswith(".subckt") and len(line.split()) > 1]
         if not names:
             raise erc.ErcError(f"{path} holds no .subckt")
         name = names[0]
-        report = erc.analyse(erc.read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
+        report = erc.analyse(read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
     except Exception as error:
         return Decision(f"erc/extracted {path.name}", True, (), (), crash(error), False)
     found = tuple(f"erc.{kind} {node} {vector_text(vectors)}"

@@ -7,33 +7,18 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from onpitch import logic, spec
 from onpitch.spec import ROOT
+from onpitch.spice import netlist
+from onpitch.spice.netlist import Schematic
 
 CONFIG = ROOT / "signoff" / "slices.toml"
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build"
 
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
-SUPPLIES = ("VDD", "VSS")
-
 
 class CellError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Schematic:
-    name: str
-    ports: tuple[str, ...]
-    directions: dict[str, str]
-
-    @property
-    def inputs(self) -> list[str]:
-        return [port for port in self.ports if self.directions[port] == "INPUT"]
-
-    @property
-    def outputs(self) -> list[str]:
-        return [port for port in self.ports if self.directions[port] == "OUTPUT"]
 
 
 def cell_names(config: Path = CONFIG) -> list[str]:
@@ -116,8 +101,6 @@ def stated_levels(name: str, config: Path = CONFIG) -> dict[str, tuple[Level, Le
 
 def stated_bound_problems(pin: str, pair: tuple[Level, Level], vdd: float) -> list[str]:
     """Where a stated swing leaves the bound in which a kit inverter still reads it."""
-    from onpitch import spec
-
     levels = spec.current()["levels"]
     highest_zero, lowest_one = levels["stated_vol_max"] * vdd, levels["stated_voh_min"] * vdd
     low, high = (level if isinstance(level, Level) else Level(level) for level in pair)
@@ -164,38 +147,10 @@ def read_schematic(path: Path, name: str | None = None) -> Schematic:
     """Ports of a CDL subcircuit and their directions from its *.PININFO line."""
     if not path.is_file():
         raise CellError(f"schematic {path} is missing")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    subckt = None
-    directions: dict[str, str] = {}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].upper() == ".SUBCKT" and subckt is None:
-            if len(words) < 2 or (name and words[1] != name):
-                raise CellError(f"{path.name}: first .SUBCKT is not {name}")
-            subckt = (words[1], tuple(words[2:]))
-        elif words[0].upper() == "*.PININFO" and subckt is not None:
-            for item in words[1:]:
-                match = re.fullmatch(r"([^:\s]+):([IOB])", item)
-                if not match:
-                    raise CellError(f"{path.name}: garbled PININFO entry {item!r}")
-                directions[match.group(1)] = DIRECTIONS[match.group(2)]
-    if subckt is None:
-        raise CellError(f"{path.name}: no .SUBCKT line")
-    ports = subckt[1]
-    missing = [port for port in ports if port not in directions]
-    if missing:
-        raise CellError(f"{path.name}: PININFO gives no direction for {', '.join(missing)}")
-    extra = [port for port in directions if port not in ports]
-    if extra:
-        raise CellError(f"{path.name}: PININFO names {', '.join(extra)}, which are not ports")
-    return Schematic(subckt[0], ports, directions)
+    try:
+        return netlist.read_schematic(path.read_text(), name, path.name)
+    except netlist.NetlistError as error:
+        raise CellError(str(error)) from None
 
 
 def load_generator(name: str):
@@ -210,8 +165,6 @@ def load_generator(name: str):
 
 def functions(name: str):
     """The logic a cell's generator declares for each output, checked against its schematic."""
-    from onpitch import logic
-
     schematic = read_schematic(schematic_path(name), name)
     declared = getattr(load_generator(name), "FUNCTIONS", None)
     if not isinstance(declared, dict):
@@ -238,32 +191,11 @@ def full_swing_inputs(name: str) -> tuple[str, ...]:
     return declared
 
 
-def build_layout(name: str):
-    """Run a cell's generator and return its flat layout."""
-    from onpitch.generator import CellBuilder
-
-    generator = load_generator(name)
-    if not hasattr(generator, "draw"):
-        raise CellError(f"cells/{name}/layout.py has no draw()")
-    builder = CellBuilder(name)
-    generator.draw(builder)
-    return builder.finish()
-
-
-def write_gds(name: str, path: Path | None = None) -> Path:
-    path = path or gds_path(name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    build_layout(name).write(str(path))
-    return path
-
-
 def flat_schematic(name: str) -> str:
     """A cell's CDL with each instance of a library cell replaced by that cell's devices.
 
     An instance's inner nets take its name and a dot before their own, and so do its devices after
     their first letter, which gives a SPICE element its kind."""
-    from onpitch.decks.erc import logical_lines
-
     def devices(cell: str, nets: dict[str, str], prefix: str, depth: int) -> list[str]:
         if depth > 8:
             raise CellError(f"{name}: instances nest deeper than eight levels at {cell}")
@@ -271,7 +203,7 @@ def flat_schematic(name: str) -> str:
         if not path.is_file():
             raise CellError(f"{name}: schematic of {cell} ({path}) is missing")
         ports, lines, inside = (), [], False
-        for line in logical_lines(path.read_text()):
+        for line in netlist.logical_lines(path.read_text()):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

@@ -16,8 +16,10 @@ FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawErro
 
 
 def command_gds(arguments) -> int:
+    from onpitch import generator
+
     for name in arguments.cells or cells.cell_names():
-        print(f"wrote {cells.write_gds(name).relative_to(cells.ROOT)}")
+        print(f"wrote {generator.write_gds(name).relative_to(cells.ROOT)}")
     return 0
 
 

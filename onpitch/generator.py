@@ -1,10 +1,12 @@
-"""What a cell generator (cells/NAME/layout.py) draws with: our PCells and a painter."""
+"""What a cell generator (cells/NAME/layout.py) draws with, our PCells and a painter, and its run."""
+
+from pathlib import Path
 
 import klayout.db as db
 
 from onpitch import cells, kit, spec
 from onpitch.pcells import LIBRARY_NAME, register
-from onpitch.pcells.draw import DrawError, Painter, rule_nm
+from onpitch.pcells.draw import DBU_UM, DrawError, Painter, rule_nm
 from onpitch.pcells.frame import check_row_width
 from onpitch.pcells.mos import Stack, finger_ends, stack_geometry
 from onpitch.pcells.slice import OPEN, SliceTracks, slice_tracks
@@ -14,7 +16,7 @@ class CellBuilder:
     def __init__(self, name: str):
         register()
         self.layout = db.Layout()
-        self.layout.dbu = 0.001
+        self.layout.dbu = DBU_UM
         self.top = self.layout.create_cell(name)
         self.paint = Painter(self.layout, self.top)
         self.kept: set[int] = set()
@@ -155,3 +157,20 @@ def check_row(stack: Stack) -> None:
     bottom, top = round(rows[f"{kind}_bottom_um"] * 1000), round(rows[f"{kind}_top_um"] * 1000)
     if stack.y < bottom or stack.top > top:
         raise DrawError(f"{stack.device} from {stack.y} to {stack.top} nm leaves its row, {bottom} to {top} nm")
+
+
+def build_layout(name: str) -> db.Layout:
+    """Run a cell's generator and return its flat layout."""
+    generator = cells.load_generator(name)
+    if not hasattr(generator, "draw"):
+        raise cells.CellError(f"cells/{name}/layout.py has no draw()")
+    builder = CellBuilder(name)
+    generator.draw(builder)
+    return builder.finish()
+
+
+def write_gds(name: str, path: Path | None = None) -> Path:
+    path = path or cells.gds_path(name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    build_layout(name).write(str(path))
+    return path

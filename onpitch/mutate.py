@@ -13,6 +13,7 @@ from onpitch.cases import shapes_of
 from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import DeckError, Finding, Source, um, where
 from onpitch.decks.tiling import declared_sides, nm, slice_names, template
+from onpitch.spice.netlist import Device, Netlist, NetlistError, read_netlist
 
 SHAPE_MOVED = "shape_moved"
 SLICE_MOVED = "slice_moved"
@@ -133,7 +134,7 @@ def own_taps(source: Source) -> list[tuple[str, int]]:
             if tap_strips(source.layout, source.cell, polygon)]
 
 
-def pass_devices(netlist: erc.Netlist, inputs) -> list[erc.Device]:
+def pass_devices(netlist: Netlist, inputs) -> list[Device]:
     """Devices whose channel lies between nets that an input reaches through channels."""
     joined = set().union(*netlist.pass_groups(inputs))
     return [device for device in netlist.devices if device.drain in joined and device.source in joined]
@@ -167,9 +168,9 @@ def add_netlist(cell: Cell) -> None:
         raise DeckError(f"{cell.name}: netlist {path} is missing")
     cell.netlist = path.read_text(errors="replace")
     try:
-        netlist = erc.read_netlist(cell.netlist, cell.name)
+        netlist = read_netlist(cell.netlist, cell.name)
         report = erc.analyse(netlist, cell.schematic)
-    except erc.ErcError as error:
+    except (erc.ErcError, NetlistError) as error:
         raise DeckError(f"{cell.name}: {path}: {error}") from None
     cell.baseline |= set(erc_keys(report))
     cell.choices[DEVICE_DELETED] = [(device.name,) for device in netlist.devices]
@@ -284,7 +285,7 @@ def mutate_netlist(cell: Cell, kind: str, choice: tuple) -> tuple[str, str]:
     """The mutated netlist's text, and what changed."""
     lines = cell.netlist.splitlines()
     (name,) = choice
-    device = next(device for device in erc.read_netlist(cell.netlist, cell.name).devices if device.name == name)
+    device = next(device for device in read_netlist(cell.netlist, cell.name).devices if device.name == name)
     unit = device_lines(lines)[name]
     terminals = f"drain {device.drain}, gate {device.gate}, source {device.source}"
     if kind == DEVICE_DELETED:
@@ -304,9 +305,9 @@ def run_mutation(cell: Cell, number: int, kind: str, choice: tuple, folder: Path
         path = folder / f"{number:02d}_{cell.name}.spice"
         path.write_text(text)
         try:
-            keys = erc_keys(erc.analyse(erc.read_netlist(text, cell.name), cell.schematic))
+            keys = erc_keys(erc.analyse(read_netlist(text, cell.name), cell.schematic))
             errors = []
-        except erc.ErcError as error:
+        except (erc.ErcError, NetlistError) as error:
             keys, errors = [], [f"erc: {error}"]
     else:
         source = Source.read(cell.gds, cell.name)

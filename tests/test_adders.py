@@ -6,6 +6,7 @@ import pytest
 from onpitch import cells, corners, kit, logic
 from onpitch.bench import sweep
 from onpitch.decks import erc
+from onpitch.spice.netlist import read_netlist
 from onpitch.views import adders
 
 
@@ -27,7 +28,7 @@ def flat_from_kit(structure):
 # Mapping
 
 def test_mapping_is_a_full_adder_at_switch_level(mapped):
-    netlist = erc.read_netlist(flat_from_kit(mapped), adders.KIT_ADDER)
+    netlist = read_netlist(flat_from_kit(mapped), adders.KIT_ADDER)
     schematic = cells.Schematic(adders.KIT_ADDER, adders.PORTS, adders.DIRECTIONS)
     report = erc.analyse(netlist, schematic)
     assert report.inputs == ("A", "B", "CI")
@@ -46,7 +47,7 @@ def test_mapping_uses_only_kit_cells_with_supplies(mapped):
 
 def test_flat_adder_has_the_ports_and_every_device(mapped):
     text = flat_from_kit(mapped)
-    netlist = erc.read_netlist(text, adders.KIT_ADDER)
+    netlist = read_netlist(text, adders.KIT_ADDER)
     assert netlist.ports == adders.PORTS
     expected = sum(len([line for line in adders.read_subcircuit(kit_netlists(), instance.cell).lines
                         if line[0].lower() in "xm"]) for instance in mapped.instances)
@@ -166,7 +167,7 @@ def test_flattening_keeps_each_instances_nets_apart(tmp_path):
     netlist.write_text(EXTRACTED)
     text = adders.flatten(adders.read_structure(path), {"sg13g2_xor2_1": adders.read_subcircuit(netlist,
                                                                                                  "sg13g2_xor2_1")})
-    flat = erc.read_netlist(text, adders.KIT_ADDER)
+    flat = read_netlist(text, adders.KIT_ADDER)
     assert len(flat.devices) == 12
     gates = {device.gate for device in flat.devices}
     assert {"u1_net1", "u2_net1", "u3_net1", "A", "B", "CI", "w1"} <= gates

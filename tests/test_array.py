@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from onpitch import cells, kit, spec
+from onpitch import cells, generator, kit, spec
 from onpitch.decks import abut
 from onpitch.decks.layout import Source
 
@@ -13,7 +13,7 @@ def array():
     for name in ("onp_fa28", "onp_endcap"):
         if not cells.gds_path(name).is_file():
             pytest.fail(f"{cells.gds_path(name)} is missing: run `make gds` first")
-    layout = cells.build_layout("onp_rca8")
+    layout = generator.build_layout("onp_rca8")
     return layout, layout.cell("onp_rca8")
 
 

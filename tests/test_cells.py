@@ -3,8 +3,8 @@ import re
 import klayout.db as db
 import pytest
 
-from onpitch import cells, kit, spec
-from onpitch.decks import erc
+from onpitch import cells, generator, kit, spec
+from onpitch.spice.netlist import read_netlist
 
 NAMES = cells.cell_names()
 
@@ -12,7 +12,7 @@ NAMES = cells.cell_names()
 @pytest.fixture(scope="module", params=NAMES)
 def built(request):
     name = request.param
-    layout = cells.build_layout(name)
+    layout = generator.build_layout(name)
     return name, layout, layout.cell(name)
 
 
@@ -82,7 +82,7 @@ def test_gate_widths_and_kinds_match_the_schematic(built):
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     pmos = gates & region(layout, cell, "pSD") & region(layout, cell, "NWell")
     nmos = gates - region(layout, cell, "pSD") - region(layout, cell, "NWell")
-    netlist = erc.read_netlist(cells.flat_schematic(name), name)
+    netlist = read_netlist(cells.flat_schematic(name), name)
     widths = {}
     for device in netlist.devices:
         widths[device.model] = widths.get(device.model, 0) + round(device.width * 1e9)
@@ -116,9 +116,9 @@ def test_every_shape_is_on_the_grid(built):
 
 
 def test_a_flat_schematic_holds_every_device_of_its_instances():
-    flat = erc.read_netlist(cells.flat_schematic("onp_rca8"), "onp_rca8")
-    one = erc.read_netlist(cells.flat_schematic("onp_fa28"), "onp_fa28")
-    endcap = erc.read_netlist(cells.flat_schematic("onp_endcap"), "onp_endcap")
+    flat = read_netlist(cells.flat_schematic("onp_rca8"), "onp_rca8")
+    one = read_netlist(cells.flat_schematic("onp_fa28"), "onp_fa28")
+    endcap = read_netlist(cells.flat_schematic("onp_endcap"), "onp_endcap")
     assert len(flat.devices) == 8 * len(one.devices) + 2 * len(endcap.devices)
     gates = {device.gate for device in flat.devices}
     assert {"A[0]", "B[7]", "CI", "XBIT3.CO_N"} <= gates

@@ -1,9 +1,9 @@
 import pytest
 
 from onpitch import cells, cli, logic
-from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE, MeasureError
+from onpitch.spice.netlist import Netlist, read_netlist
 from onpitch.views import char
 
 VDD = 1.2
@@ -198,7 +198,7 @@ def three_input_plan():
     function = logic.parse("Y", "A&(B^C)", ("A", "B", "C"))
     ports = ("A", "B", "C", "Y", "VDD", "VSS")
     return char.Plan("three", char.EXTRACTED / "three.spice", ports, ("A", "B", "C"), ("Y",), (function,), 1.0,
-                     {}, None, erc.Netlist("three", ports, []))
+                     {}, None, Netlist("three", ports, []))
 
 
 @pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])
@@ -249,7 +249,7 @@ def schematic_plan(name):
     schematic = cells.read_schematic(path, name)
     return char.Plan(name, path, schematic.ports, tuple(schematic.inputs), tuple(schematic.outputs),
                      tuple(cells.functions(name)), 1.0, cells.stated_levels(name), None,
-                     erc.read_netlist(path.read_text(), name))
+                     read_netlist(path.read_text(), name))
 
 
 @pytest.mark.parametrize("name, outputs, inputs", [
@@ -296,7 +296,7 @@ def test_cell_with_pass_and_driven_outputs_fails():
     ports = ("A", "B", "Y", "Z", "VDD", "VSS")
     functions = (logic.parse("Y", "B", ("A", "B")), logic.parse("Z", "!A", ("A", "B")))
     plan = char.Plan("mixed", char.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
-                     None, erc.read_netlist(text, "mixed"))
+                     None, read_netlist(text, "mixed"))
     assert plan.pass_outputs == ("Y",)
     with pytest.raises(char.CharError, match="mixed: pass outputs Y and driven outputs Z"):
         char.cell_grid(plan, char.read_grid(corner("tt")))
@@ -333,7 +333,7 @@ def test_pass_input_that_no_state_holds_on_fails():
             "M1 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends\n")
     ports = ("A", "Y", "VDD", "VSS")
     plan = char.Plan("odd", char.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
-                     1.0, {}, None, erc.read_netlist(text, "odd"))
+                     1.0, {}, None, read_netlist(text, "odd"))
     assert (plan.pass_outputs, plan.pass_inputs) == (("Y",), ("A",))
     with pytest.raises(char.CharError, match="no state of the other inputs holds a channel from pass input A"):
         char.capacitance_cases(plan, char.read_grid(corner("tt")))
@@ -549,7 +549,7 @@ def node_capacitance(netlist, sizes, net):
 def mux_hand_figures(vdd):
     """(charge from D1, energy from VDD) as D1 rises by vdd and Y by its stated lowest 1."""
     text = mux_netlist()
-    netlist = erc.read_netlist(text, MUX)
+    netlist = read_netlist(text, MUX)
     sizes, wires = diffusions(text), wiring(text)
     swing = cells.stated_levels(MUX)["Y"][1].at(vdd)
     load = char.pass_load() * 1e-12

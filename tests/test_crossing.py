@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from onpitch import cells, cli, spec
-from onpitch.decks import crossing, erc
+from onpitch.decks import crossing
+from onpitch.spice.netlist import read_netlist
 
 CASE_FOLDER = spec.ROOT / "tests" / "cases" / "erc" / "blocks"
 CASES = sorted(path for path in CASE_FOLDER.iterdir()
@@ -130,7 +131,7 @@ def test_block_and_cell_together_fail(tmp_path, capsys):
 @pytest.mark.parametrize("name", cells.cell_names())
 def test_declaration_matches_the_schematic(name):
     schematic = cells.read_schematic(cells.schematic_path(name), name)
-    netlist = erc.read_netlist(cells.flat_schematic(name), name)
+    netlist = read_netlist(cells.flat_schematic(name), name)
     assert sorted(cells.full_swing_inputs(name)) == sorted(netlist.full_swing_inputs(schematic.inputs))
 
 
@@ -140,7 +141,7 @@ def test_declaration_matches_the_extracted_netlist(name):
     if not path.is_file():
         pytest.fail(f"{path} is missing: run `make extract` first")
     schematic = cells.read_schematic(cells.schematic_path(name), name)
-    netlist = erc.read_netlist(path.read_text(), name)
+    netlist = read_netlist(path.read_text(), name)
     assert sorted(cells.full_swing_inputs(name)) == sorted(netlist.full_swing_inputs(schematic.inputs))
 
 

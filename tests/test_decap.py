@@ -4,7 +4,7 @@ import pytest
 
 from onpitch import cells, corners, kit
 from onpitch.bench import decap
-from onpitch.decks import erc
+from onpitch.spice.netlist import read_netlist
 
 CELL = "onp_endcap"
 EPSILON_0 = 8.8541878128e-12
@@ -48,7 +48,7 @@ def test_schematic_capacitance_against_the_gate_area(tmp_path, capsys):
     text = re.sub(r"^M", "X", cells.schematic_path(CELL).read_text(), flags=re.M)
     schematic = tmp_path / f"{CELL}.spice"
     schematic.write_text(text)
-    devices = erc.read_netlist(text, CELL).devices
+    devices = read_netlist(text, CELL).devices
     parameters = nmos_parameters()
     oxide = parameters["epsroxo"] * EPSILON_0 / parameters["toxo"]
     hand_ff = sum(oxide * device.width * (device.length + 2 * parameters["lov"]) for device in devices) * 1e15
@@ -79,7 +79,7 @@ def test_capacitance_grows_with_the_gate_area(tmp_path):
 ])
 def test_either_device_the_right_way_round_is_a_decap(device):
     text = f".subckt {CELL} C VDD VSS\n{device}\n.ends\n"
-    assert len(decap.rail_devices(erc.read_netlist(text, CELL))) == 1
+    assert len(decap.rail_devices(read_netlist(text, CELL))) == 1
 
 
 # Failures
@@ -134,6 +134,6 @@ def test_corner_is_needed_outside_signoff(capsys):
 def test_deck_holds_other_ports_at_vss(tmp_path):
     path = netlist(tmp_path, "X0 VSS VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u", ports="VSS C VDD")
     conditions = decap.sweep.conditions_for(CELL, None, environment(tmp_path, path))
-    text = decap.deck_text(erc.read_netlist(path.read_text(), CELL), conditions)
+    text = decap.deck_text(read_netlist(path.read_text(), CELL), conditions)
     assert f"xdut 0 0 vdd {CELL}" in text
     assert "vsupply vdd 0 dc 1.2 ac 1" in text

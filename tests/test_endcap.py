@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from onpitch import cells, kit, spec
-from onpitch.decks import erc
+from onpitch import cells, generator, kit, spec
 from onpitch.pcells.draw import DrawError, nm
 from onpitch.pcells.slice import CLOSED, OPEN, least_sites, slice_tracks
+from onpitch.spice.netlist import read_netlist
 
 CELL = "onp_endcap"
 SPEC = spec.current()
@@ -15,7 +15,7 @@ HEIGHT = nm(TEMPLATE["slice"]["height_um"])
 
 @pytest.fixture(scope="module")
 def layout():
-    return cells.build_layout(CELL)
+    return generator.build_layout(CELL)
 
 
 def region(layout, name, purpose="drawing"):
@@ -77,7 +77,7 @@ def test_decap_gate_area_is_the_schematic_one(layout):
     gates = region(layout, "GatPoly") & region(layout, "Activ")
     length = nm(SPEC["template"]["l_um"])
     assert all(gate.bbox().width() == length for gate in gates.each())
-    devices = erc.read_netlist(cells.schematic_path(CELL).read_text(), CELL).devices
+    devices = read_netlist(cells.schematic_path(CELL).read_text(), CELL).devices
     assert sum(gate.bbox().height() for gate in gates.each()) == round(sum(d.width for d in devices) * 1e9)
     assert (gates & region(layout, "NWell")).is_empty() and (gates & region(layout, "pSD")).is_empty()
 

@@ -6,6 +6,7 @@ import pytest
 
 from onpitch import cells, spec
 from onpitch.decks import erc
+from onpitch.spice.netlist import Netlist, NetlistError, read_netlist
 
 CASES = sorted((spec.ROOT / "tests" / "cases" / "erc").glob("*.sp"))
 
@@ -24,10 +25,10 @@ def test_xor3t_is_flagged_at_zero_zero():
 
 def test_keeper_needs_the_second_pass():
     case = erc.read_case(spec.ROOT / "tests/cases/erc/keeper.sp")
-    netlist = erc.read_netlist(case.path.read_text(), case.name)
-    without_keeper = erc.Netlist(netlist.name, netlist.ports,
-                                 [device for device in netlist.devices if device.name != "MKEEP"])
-    fixed = {**erc.SUPPLIES, "A": 1, "S": 1}
+    netlist = read_netlist(case.path.read_text(), case.name)
+    without_keeper = Netlist(netlist.name, netlist.ports,
+                             [device for device in netlist.devices if device.name != "MKEEP"])
+    fixed = {**erc.SUPPLY_LEVELS, "A": 1, "S": 1}
     assert erc.evaluate(without_keeper, fixed)["N"] == erc.WEAK1
     assert erc.evaluate(netlist, fixed)["N"] == erc.STRONG1
 
@@ -53,15 +54,15 @@ def netlist_text(device_line):
     ("MN Y A VSS VSS sg13_lv_nmos W=0.5q L=0.13u", "unreadable number"),
 ])
 def test_unreadable_netlists_fail_with_the_line(line, words):
-    with pytest.raises(erc.ErcError, match=words):
-        erc.read_netlist(netlist_text(line), "bad")
+    with pytest.raises(NetlistError, match=words):
+        read_netlist(netlist_text(line), "bad")
 
 
 def test_resistors_join_the_pieces_of_a_net():
     text = (".SUBCKT split A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
             "MN Y__1 A VSS VSS sg13_lv_nmos W=0.5u L=0.13u\nR1 Y__1 Y 12.5\n"
             "MP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u\nC1 Y VSS 1f\n.ENDS\n")
-    netlist = erc.read_netlist(text, "split")
+    netlist = read_netlist(text, "split")
     assert {device.drain for device in netlist.devices} == {"Y"}
 
 
@@ -162,7 +163,7 @@ MP Y G VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 
 def analysed(text, name, legal=None):
     schematic = cells.Schematic(name, *ports_and_directions(text))
-    return erc.analyse(erc.read_netlist(text, name), schematic, legal)
+    return erc.analyse(read_netlist(text, name), schematic, legal)
 
 
 def ports_and_directions(text):
@@ -190,7 +191,7 @@ def test_complementary_pins_are_judged_only_where_legal():
     path = spec.ROOT / "tests/cases/erc/cpl_xor.sp"
     text = path.read_text()
     schematic = cells.read_schematic(path, "cpl_xor")
-    netlist = erc.read_netlist(text, "cpl_xor")
+    netlist = read_netlist(text, "cpl_xor")
     every = erc.analyse(netlist, schematic)
     legal = erc.analyse(netlist, schematic, "(A ^ A_N) & (B ^ B_N)")
     assert len(every.states) == 16 and len(legal.states) == 4

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from onpitch import cells, logic
-from onpitch.decks import erc
 from onpitch.spice.measure import FALL, RISE
+from onpitch.spice.netlist import read_netlist
 from onpitch.views import char, liberty
 
 NAME = "onp_xnor2_1"
@@ -30,7 +30,7 @@ def plan(name=NAME):
     hold = cells.step_ns(name)
     return char.Plan(name, Path(f"{name}.spice"), schematic.ports, tuple(schematic.inputs),
                      tuple(schematic.outputs), tuple(cells.functions(name)), 14.5152, stated, hold and hold * 1e-9,
-                     erc.read_netlist(path.read_text(), name))
+                     read_netlist(path.read_text(), name))
 
 
 def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):

@@ -6,9 +6,9 @@ import klayout.db as db
 import pytest
 
 from onpitch import cells, mutate
-from onpitch.decks import erc
 from onpitch.decks.layout import DeckError, Source
 from onpitch.decks.tiling import slice_names
+from onpitch.spice.netlist import read_netlist
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +25,7 @@ def run(capsys, seed, count, out):
 
 
 def devices(path, name):
-    return {device.name: device for device in erc.read_netlist(path.read_text(), name).devices}
+    return {device.name: device for device in read_netlist(path.read_text(), name).devices}
 
 
 # The draw

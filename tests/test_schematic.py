@@ -6,6 +6,7 @@ import pytest
 from onpitch import cells
 from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
+from onpitch.spice.netlist import read_netlist
 
 SCHEMATICS = sorted(cells.CELLS.glob("*/*.cdl"))
 INVERTER = """* inverter
@@ -20,7 +21,7 @@ MP Y A VDD VDD sg13_lv_pmos W=0.74u
 
 def devices(text, name):
     return sorted((device.name[1:].upper(), device.kind, device.drain, device.gate, device.source, device.width,
-                   device.length) for device in erc.read_netlist(text, name).devices)
+                   device.length) for device in read_netlist(text, name).devices)
 
 
 # Conversion
@@ -43,7 +44,7 @@ def test_continued_line_is_one_device():
 
 def test_full_adder_has_28_devices_and_no_pass_device():
     path = cells.schematic_path("onp_fa28")
-    netlist = erc.read_netlist(path.read_text(), "onp_fa28")
+    netlist = read_netlist(path.read_text(), "onp_fa28")
     inputs = cells.read_schematic(path, "onp_fa28").inputs
     assert len(netlist.devices) == 28
     assert netlist.full_swing_inputs(inputs) == ()

@@ -7,6 +7,7 @@ import pytest
 from onpitch import corners, kit, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
+from onpitch.spice.netlist import KINDS, value
 from onpitch.views import char, libparse
 
 VDD = 1.2
@@ -120,9 +121,9 @@ def devices(text, name):
     found = []
     for line in body.splitlines():
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[5] in erc.KINDS:
-            sizes = {key: erc.value(number, line) for key, number in (word.lower().split("=") for word in words[6:])}
-            found.append((*[word.lower() for word in words[1:5]], erc.KINDS[words[5]], sizes))
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5] in KINDS:
+            sizes = {key: value(number, line) for key, number in (word.lower().split("=") for word in words[6:])}
+            found.append((*[word.lower() for word in words[1:5]], KINDS[words[5]], sizes))
     return found
 
 
@@ -160,7 +161,7 @@ def test_one_transition_costs_the_c_v2_of_its_rising_nodes(xnor):
     gate_per_metre = input_farads / sum(sizes["w"] for *_, sizes in inverter)
     bulk = {"nmos": "vss", "pmos": "vdd"}
 
-    capacitors = [(words[1].lower(), words[2].lower(), erc.value(words[3], line))
+    capacitors = [(words[1].lower(), words[2].lower(), value(words[3], line))
                   for line in text.splitlines() if (words := line.split()) and words[0].startswith("Cw")]
     for drain, gate, source, _, kind, sizes in devices(text, CELL):
         capacitors += [(gate, "vss", gate_per_metre * sizes["w"]),

@@ -6,13 +6,12 @@ from pathlib import Path
 
 from onpitch import cells, kit, spec
 from onpitch.bench import sweep
-from onpitch.decks import erc
 from onpitch.spice import ngspice
+from onpitch.spice.netlist import VDD, VSS, Device, Netlist, NetlistError, read_netlist
 
 WORK = cells.BUILD / "decap"
 DECK = "decap.sp"
 FIGURES = ("cap_ff", "leakage_pa")
-VDD, VSS = cells.SUPPLIES
 
 # Far below the corner of the gate's resistance and capacitance, so the imaginary part of
 # the supply current is the capacitance alone
@@ -23,7 +22,7 @@ class DecapError(Exception):
     pass
 
 
-def rail_devices(netlist: erc.Netlist) -> list[erc.Device]:
+def rail_devices(netlist: Netlist) -> list[Device]:
     """MOS devices with the gate on one rail and source and drain on the other."""
     found = []
     for device in netlist.devices:
@@ -33,10 +32,10 @@ def rail_devices(netlist: erc.Netlist) -> list[erc.Device]:
     return found
 
 
-def read_decap(name: str, path: Path) -> erc.Netlist:
+def read_decap(name: str, path: Path) -> Netlist:
     if not path.is_file():
         raise DecapError(f"netlist {path} is missing")
-    netlist = erc.read_netlist(path.read_text(), name)
+    netlist = read_netlist(path.read_text(), name)
     missing = [rail for rail in (VDD, VSS) if rail not in netlist.ports]
     if missing:
         raise DecapError(f"port {', '.join(missing)} is missing")
@@ -45,7 +44,7 @@ def read_decap(name: str, path: Path) -> erc.Netlist:
     return netlist
 
 
-def deck_text(netlist: erc.Netlist, conditions: sweep.Conditions) -> str:
+def deck_text(netlist: Netlist, conditions: sweep.Conditions) -> str:
     # Other ports than the rails, such as a carry fed through, are held at VSS
     nodes = ["vdd" if port == VDD else "0" for port in netlist.ports]
     return "\n".join([
@@ -87,7 +86,7 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
         conditions = sweep.conditions_for(name, corner, environment, folder or WORK / f"{name}_{corner}")
         where = f"{name} at {conditions.corner}"
         return simulate(name, conditions)
-    except (DecapError, sweep.SweepError, erc.ErcError, ngspice.NgspiceError, kit.KitError, spec.SpecError,
+    except (DecapError, sweep.SweepError, NetlistError, ngspice.NgspiceError, kit.KitError, spec.SpecError,
             OSError) as error:
         message = str(error)
         if message.startswith(f"{name}: "):

@@ -12,9 +12,9 @@ from pathlib import Path
 
 from onpitch import cells, kit, spec
 from onpitch.bench import sweep
-from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
+from onpitch.spice.netlist import SUPPLIES, logical_lines
 
 WORK = cells.BUILD / "operands"
 RTL = spec.ROOT / "rtl"
@@ -33,7 +33,6 @@ WIDTH = 8
 MASK = (1 << WIDTH) - 1
 INPUTS = (*(f"A[{bit}]" for bit in range(WIDTH)), *(f"B[{bit}]" for bit in range(WIDTH)), "CI")
 OUTPUTS = (*(f"S[{bit}]" for bit in range(WIDTH)), "CO")
-SUPPLIES = ("VDD", "VSS")
 
 
 class OperandsError(Exception):
@@ -217,7 +216,7 @@ def bench_pin(port: str) -> str:
 
 
 def netlist_ports(text: str, name: str) -> tuple[str, ...]:
-    for line in erc.logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             ports = tuple(words[2:])

@@ -8,6 +8,7 @@ from onpitch import cells, corners, kit, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
+from onpitch.spice.netlist import KINDS, NetlistError, logical_lines, read_netlist, value
 
 WORK = cells.BUILD / "schematic"
 COMMAND = "python -m onpitch.bench.schematic"
@@ -45,7 +46,7 @@ def convert(text: str, name: str) -> str:
     devices = []
     names = set()
     inside = closed = False
-    for line in erc.logical_lines(text):
+    for line in logical_lines(text):
         if not line or line.startswith("*"):
             continue
         words = line.split()
@@ -67,7 +68,7 @@ def convert(text: str, name: str) -> str:
             raise SchematicError(f"{name}: a line that is not a MOS device: {line}")
         positional = [word for word in words[1:] if "=" not in word]
         parameters = [word.split("=", 1) for word in words[1:] if "=" in word]
-        if len(positional) != 5 or positional[4] not in erc.KINDS:
+        if len(positional) != 5 or positional[4] not in KINDS:
             raise SchematicError(f"{name}: a device that is not a kit low-voltage MOS: {line}")
         keys = [key.lower() for key, _ in parameters]
         if "w" not in keys or "l" not in keys:
@@ -75,8 +76,8 @@ def convert(text: str, name: str) -> str:
         for key, text_value in parameters:
             if key.lower() in ("w", "l"):
                 try:
-                    erc.value(text_value, line)
-                except erc.ErcError as error:
+                    value(text_value, line)
+                except NetlistError as error:
                     raise SchematicError(f"{name}: {error}") from None
         instance = "x" + head[1:]
         if instance in names:
@@ -100,7 +101,7 @@ def convert(text: str, name: str) -> str:
 def static_flags(name: str, path: Path) -> dict:
     """The ERC's static rule on the schematic itself."""
     schematic = cells.read_schematic(path, name)
-    return erc.analyse(erc.read_netlist(path.read_text(), name), schematic).flags
+    return erc.analyse(read_netlist(path.read_text(), name), schematic).flags
 
 
 def sweep_corner(name: str, path: Path, corner: str, work: Path) -> sweep.Result:
@@ -119,7 +120,7 @@ def prove(name: str, path: Path | None = None, work: Path = WORK) -> Proof:
     try:
         flags = static_flags(name, path)
         results = [sweep_corner(name, path, corner, work) for corner in corners.read()]
-    except (cells.CellError, corners.CornerError, sweep.SweepError, erc.ErcError, ngspice.NgspiceError,
+    except (cells.CellError, corners.CornerError, sweep.SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError,
             measure.MeasureError, kit.KitError, spec.SpecError, OSError) as error:
         message = str(error)
         raise SchematicError(message if message.startswith(name) else f"{name}: {message}") from None

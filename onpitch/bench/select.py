@@ -17,6 +17,7 @@ from onpitch.decks import crossing, erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
+from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
 from onpitch.views import libparse
 
 WORK = cells.BUILD / "select"
@@ -91,7 +92,7 @@ class Cell:
     arcs: tuple[Arc, ...]
 
 
-def reached(netlist: erc.Netlist, states: dict[str, str], start: str, stops: set[str]) -> set[str]:
+def reached(netlist: Netlist, states: dict[str, str], start: str, stops: set[str]) -> set[str]:
     """Nets joined to start through conducting channels, not crossing a supply or an input."""
     edges: dict[str, list[str]] = {}
     for device in netlist.devices:
@@ -110,12 +111,12 @@ def reached(netlist: erc.Netlist, states: dict[str, str], start: str, stops: set
     return found
 
 
-def find_arcs(netlist: erc.Netlist, report: erc.Report, functions) -> tuple[Arc, ...]:
+def find_arcs(netlist: Netlist, report: erc.Report, functions) -> tuple[Arc, ...]:
     """Every arc whose moving input reaches no pass output through a channel, before or after its edge,
     and whose output charge flows through a data input at the output's new level."""
     inputs = report.inputs
     data = netlist.pass_inputs(inputs)
-    stops = set(erc.SUPPLIES) | set(inputs)
+    stops = set(SUPPLIES) | set(inputs)
     found = []
     for output in netlist.pass_outputs(inputs, report.outputs):
         for moving in inputs:
@@ -152,9 +153,9 @@ def read_cell(name: str, netlist_path: Path | None = None) -> Cell:
     try:
         schematic = cells.read_schematic(cells.schematic_path(name), name)
         functions = cells.functions(name)
-        netlist = erc.read_netlist(path.read_text(errors="replace"), name)
+        netlist = read_netlist(path.read_text(errors="replace"), name)
         report = erc.analyse(netlist, schematic)
-    except (cells.CellError, erc.ErcError) as error:
+    except (cells.CellError, erc.ErcError, NetlistError) as error:
         raise SelectError(f"{name}: {error}") from None
     pass_outputs = netlist.pass_outputs(report.inputs, report.outputs)
     if not pass_outputs:
@@ -176,10 +177,10 @@ def pass_cells(config: Path = cells.CONFIG) -> list[str]:
             if not rows.get(name, row):
                 continue
             schematic = cells.read_schematic(cells.schematic_path(name), name)
-            netlist = erc.read_netlist(cells.schematic_path(name).read_text(), name)
+            netlist = read_netlist(cells.schematic_path(name).read_text(), name)
             if netlist.pass_outputs(schematic.inputs, schematic.outputs):
                 found.append(name)
-    except (cells.CellError, erc.ErcError, tomllib.TOMLDecodeError, OSError) as error:
+    except (cells.CellError, NetlistError, tomllib.TOMLDecodeError, OSError) as error:
         raise SelectError(str(error)) from None
     if not found:
         raise SelectError(f"{shown(config)} lists no pass cell")

@@ -14,6 +14,7 @@ from onpitch import cells, corners, kit, spec
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
+from onpitch.spice.netlist import NetlistError, read_netlist
 
 WORK = cells.BUILD / "sweep"
 EXTRACTED = cells.BUILD / "extracted"
@@ -354,7 +355,7 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
             legal = cells.legal_statement(name)
     except cells.CellError as error:
         raise SweepError(str(error)) from None
-    netlist = erc.read_netlist(text, name)
+    netlist = read_netlist(text, name)
     report = erc.analyse(netlist, schematic, legal)
     inputs, outputs, ports = report.inputs, report.outputs, netlist.ports
     if not inputs:
@@ -535,8 +536,8 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
         result = simulate(name, conditions)
         write_report(result)
         return result
-    except (SweepError, erc.ErcError, ngspice.NgspiceError, measure.MeasureError, kit.KitError, spec.SpecError,
-            OSError) as error:
+    except (SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
+            spec.SpecError, OSError) as error:
         message = str(error)
         if message.startswith(f"{name}: "):
             message = message[len(name) + 2:]

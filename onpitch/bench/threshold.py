@@ -8,10 +8,10 @@ from pathlib import Path
 
 from onpitch import cells, corners, kit, spec
 from onpitch.bench import sweep
-from onpitch.decks import erc
 from onpitch.report import shown, table
 from onpitch.spice import ngspice
 from onpitch.spice.measure import FALL
+from onpitch.spice.netlist import NetlistError, read_netlist
 
 CELL = "onp_xor2pt3_1"
 OUTPUT = "Y"
@@ -127,8 +127,8 @@ def devices(path: Path | None = None) -> dict[str, Device]:
     if not path.is_file():
         raise ThresholdError(f"schematic {path} is missing")
     try:
-        netlist = erc.read_netlist(path.read_text(), CELL)
-    except erc.ErcError as error:
+        netlist = read_netlist(path.read_text(), CELL)
+    except NetlistError as error:
         raise ThresholdError(str(error)) from None
     found = {device.name.upper(): Device(device.name.upper(), device.model, round(device.width * 1e6, 6),
                                          round(device.length * 1e6, 6))

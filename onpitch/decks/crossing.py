@@ -6,8 +6,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onpitch import cells, kit
-from onpitch.decks.erc import ErcError, logical_lines
+from onpitch.decks.erc import ErcError
 from onpitch.report import shown
+from onpitch.spice import netlist
 
 RULE = "erc.full_swing_input"
 KIT_PREFIX = "sg13g2_"
@@ -126,21 +127,14 @@ def read_kit_cells(path: Path) -> dict[str, CellPins]:
     """Every subcircuit of the kit's CDL with the directions of its *.PININFO line."""
     if not path.is_file():
         raise CrossingError(f"kit netlist {shown(path)} is missing")
-    found = {}
-    name, ports = None, ()
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if words and words[0].upper() == ".SUBCKT" and len(words) > 1:
-            name, ports = words[1], tuple(words[2:])
-        elif words and words[0].upper() == "*.PININFO" and name:
-            directions = dict(item.rsplit(":", 1) for item in words[1:] if ":" in item)
-            found[name] = CellPins(name, ports,
-                                   tuple(port for port in ports if directions.get(port) == "I"),
-                                   tuple(port for port in ports if directions.get(port) == "O"))
-            name = None
+    try:
+        found = netlist.read_pininfo(path.read_text(errors="replace"), shown(path))
+    except netlist.NetlistError as error:
+        raise CrossingError(str(error)) from None
     if not found:
         raise CrossingError(f"kit netlist {shown(path)} holds no subcircuit with a *.PININFO line")
-    return found
+    return {name: CellPins(name, pins.ports, tuple(pins.inputs), tuple(pins.outputs))
+            for name, pins in found.items()}
 
 
 class Library:
@@ -478,37 +472,12 @@ def read_verilog(path: Path) -> Block:
 def read_cdl(path: Path, library: Library) -> Block:
     """The one subcircuit that no other instantiates, whose X instances connect by position."""
     where = path.name
-    definitions: dict[str, tuple[str, ...]] = {}
-    bodies: dict[str, list[list[str]]] = {}
-    current = None
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if not words or words[0].startswith(("*", "$")):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise CrossingError(f"{where}: .SUBCKT {current} has no .ENDS")
-            if len(words) < 2:
-                raise CrossingError(f"{where}: .SUBCKT without a name")
-            current = words[1]
-            if current in definitions:
-                raise CrossingError(f"{where}: .SUBCKT {current} is defined twice")
-            definitions[current] = tuple(word for word in words[2:] if "=" not in word
-                                         and word.lower() not in ("params:", "/"))
-            bodies[current] = []
-        elif head == ".ends":
-            if current is None:
-                raise CrossingError(f"{where}: .ENDS without .SUBCKT")
-            current = None
-        elif head in (".global", ".end"):
-            continue
-        elif current is None:
-            raise CrossingError(f"{where}: line outside any subcircuit: {line}")
-        else:
-            bodies[current].append(words)
-    if current is not None:
-        raise CrossingError(f"{where}: .SUBCKT {current} has no .ENDS")
+    try:
+        subcircuits = netlist.read_subcircuits(path.read_text(errors="replace"), where)
+    except netlist.NetlistError as error:
+        raise CrossingError(str(error)) from None
+    definitions = {name: subcircuit.ports for name, subcircuit in subcircuits.items()}
+    bodies = {name: subcircuit.lines for name, subcircuit in subcircuits.items()}
 
     def instances_of(name: str) -> list[tuple[str, str, list[str]]]:
         found = []

@@ -2,16 +2,13 @@
 
 import itertools
 import json
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from onpitch import cells, spec
+from onpitch import cells, logic, spec
+from onpitch.spice.netlist import SUPPLIES, VDD, VSS, Device, Netlist, NetlistError, Schematic, read_netlist
 
-SUPPLIES = {"VDD": 1, "VSS": 0}
-KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$")
+SUPPLY_LEVELS = {VDD: 1, VSS: 0}
 
 STRONG0, STRONG1, WEAK0, WEAK1, FIGHT, FLOATING, UNKNOWN = "0", "1", "W0", "W1", "F", "Z", "X"
 LOGIC = {STRONG0: 0, WEAK0: 0, STRONG1: 1, WEAK1: 1}
@@ -22,69 +19,6 @@ KINDS_OF_FINDING = (*dict.fromkeys(FLAG_OF.values()), SHORT)
 
 class ErcError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    width: float
-    length: float
-
-    @property
-    def model(self) -> str:
-        return next(model for model, kind in KINDS.items() if kind == self.kind)
-
-
-@dataclass
-class Netlist:
-    name: str
-    ports: tuple[str, ...]
-    devices: list[Device]
-
-    def channel_groups(self) -> list[set[str]]:
-        """Nets joined by device channels, with the supplies cut out."""
-        parent: dict[str, str] = {}
-
-        def root(net: str) -> str:
-            while parent.setdefault(net, net) != net:
-                net = parent[net]
-            return net
-
-        for device in self.devices:
-            for net in (device.drain, device.source):
-                root(net)
-            if device.drain not in SUPPLIES and device.source not in SUPPLIES:
-                parent[root(device.drain)] = root(device.source)
-        groups: dict[str, set[str]] = {}
-        for net in parent:
-            if net not in SUPPLIES:
-                groups.setdefault(root(net), set()).add(net)
-        return list(groups.values())
-
-    def pass_groups(self, inputs) -> list[set[str]]:
-        """Channel groups that an input reaches through a channel rather than a gate."""
-        return [group for group in self.channel_groups() if group & set(inputs)]
-
-    def pass_outputs(self, inputs, outputs) -> tuple[str, ...]:
-        """Outputs that an input drives through a channel, with no gate of the cell's own between them."""
-        joined = set().union(*self.pass_groups(inputs))
-        return tuple(output for output in outputs if output in joined)
-
-    def pass_inputs(self, inputs) -> tuple[str, ...]:
-        """Inputs on a device's channel, which drive the cell's load through it."""
-        channels = {net for device in self.devices for net in (device.drain, device.source)}
-        return tuple(pin for pin in inputs if pin in channels)
-
-    def full_swing_inputs(self, inputs) -> tuple[str, ...]:
-        """Inputs on a pass device's gate or channel, where a degraded level passes on or half opens a device."""
-        joined = set().union(*self.pass_groups(inputs))
-        reached = {net for device in self.devices if device.drain in joined or device.source in joined
-                   for net in (device.gate, device.drain, device.source)}
-        return tuple(pin for pin in inputs if pin in reached)
 
 
 @dataclass
@@ -136,87 +70,6 @@ class Report:
                                         f"{len(self.states)} vectors"})
         return {"cell": self.cell, "inputs": list(self.inputs), "legal": self.legal, "vectors": len(self.states),
                 "gate_nodes": list(self.gate_nodes), "findings": findings}
-
-
-def value(text: str, line: str) -> float:
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise ErcError(f"unreadable number {text!r} in: {line}")
-    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
-
-
-def logical_lines(text: str) -> list[str]:
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def read_netlist(text: str, name: str) -> Netlist:
-    """The subcircuit `name`: its MOS devices, with parasitic resistors joining the pieces of a net."""
-    length = spec.current()["template"]["l_um"] * 1e-6
-    ports = None
-    devices = []
-    joins = []
-    inside = False
-    for line in logical_lines(text):
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) > 1 and words[1] == name:
-                ports, inside = tuple(words[2:]), True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if head.startswith("c"):
-            continue
-        if head.startswith("r") and len(words) >= 4:
-            joins.append((words[1], words[2]))
-            continue
-        if head[0] in "xm":
-            positional = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(positional) != 5 or positional[4] not in KINDS:
-                raise ErcError(f"{name}: a device that is not a kit low-voltage MOS: {line}")
-            if "w" not in parameters or "l" not in parameters:
-                raise ErcError(f"{name}: a device without w or l: {line}")
-            width, channel = value(parameters["w"], line), value(parameters["l"], line)
-            if abs(channel - length) > 1e-12:
-                raise ErcError(f"{name}: L = {channel * 1e6:g} um, not {length * 1e6:g} um: {line}")
-            drain, gate, source, _, model = positional
-            devices.append(Device(words[0], KINDS[model], drain, gate, source, width, channel))
-            continue
-        raise ErcError(f"{name}: unreadable line: {line}")
-    if ports is None:
-        raise ErcError(f"{name}: no .subckt {name} in the netlist")
-    if not devices:
-        raise ErcError(f"{name}: the netlist holds no device")
-
-    # Join the pieces of each net that parasitic resistors split
-    parent: dict[str, str] = {}
-
-    def root(net: str) -> str:
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
-    for first, second in joins:
-        a, b = root(first), root(second)
-        if a != b:
-            keep, drop = (a, b) if a in ports or b not in ports else (b, a)
-            parent[drop] = keep
-    devices = [Device(device.name, device.kind, root(device.drain), root(device.gate), root(device.source),
-                      device.width, device.length) for device in devices]
-    return Netlist(name, ports, devices)
 
 
 def conducts(device: Device, gate: str) -> bool | None:
@@ -351,8 +204,6 @@ def excused(netlist: Netlist, fixed: dict[str, int], states: dict[str, str], nod
 
 def legal_vectors(inputs: tuple[str, ...], legal: str | None, name: str) -> list[tuple[int, ...]]:
     """Every input vector, or those that a legal statement allows, which is an expression over the inputs."""
-    from onpitch import logic
-
     every = list(itertools.product((0, 1), repeat=len(inputs)))
     if legal is None:
         return every
@@ -366,7 +217,7 @@ def legal_vectors(inputs: tuple[str, ...], legal: str | None, name: str) -> list
     return kept
 
 
-def analyse(netlist: Netlist, schematic: cells.Schematic, legal: str | None = None) -> Report:
+def analyse(netlist: Netlist, schematic: Schematic, legal: str | None = None) -> Report:
     if tuple(netlist.ports) != tuple(schematic.ports):
         raise ErcError(f"{netlist.name}: netlist ports {' '.join(netlist.ports)} differ from the "
                        f"schematic's {' '.join(schematic.ports)}")
@@ -384,7 +235,7 @@ def analyse(netlist: Netlist, schematic: cells.Schematic, legal: str | None = No
     flags: dict[str, Flag] = {}
     shorts = []
     for vector in legal_vectors(inputs, legal, netlist.name):
-        fixed = {**SUPPLIES, **dict(zip(inputs, vector))}
+        fixed = {**SUPPLY_LEVELS, **dict(zip(inputs, vector))}
         states[vector] = evaluate(netlist, fixed)
         for node in gate_nodes:
             kind = FLAG_OF.get(states[vector][node])
@@ -397,6 +248,13 @@ def analyse(netlist: Netlist, schematic: cells.Schematic, legal: str | None = No
     return Report(netlist.name, inputs, tuple(schematic.outputs), gate_nodes, states, flags, tuple(shorts), legal)
 
 
+def read_erc_netlist(text: str, name: str) -> Netlist:
+    try:
+        return read_netlist(text, name)
+    except NetlistError as error:
+        raise ErcError(str(error)) from None
+
+
 def check_cell(name: str, netlist_path: Path | None = None, schematic_path: Path | None = None) -> Report:
     path = netlist_path or cells.BUILD / "extracted" / f"{name}.spice"
     if not path.is_file():
@@ -406,7 +264,7 @@ def check_cell(name: str, netlist_path: Path | None = None, schematic_path: Path
         legal = cells.legal_statement(name)
     except cells.CellError as error:
         raise ErcError(f"{name}: {error}") from None
-    return analyse(read_netlist(path.read_text(errors="replace"), name), schematic, legal)
+    return analyse(read_erc_netlist(path.read_text(errors="replace"), name), schematic, legal)
 
 
 def write_report(report: Report, folder: Path) -> Path:
@@ -491,7 +349,7 @@ def read_case(path: Path) -> Case:
 
 def run_case(case: Case) -> Report:
     schematic = cells.read_schematic(case.path, case.name)
-    return analyse(read_netlist(case.path.read_text(), case.name), schematic, case.legal)
+    return analyse(read_erc_netlist(case.path.read_text(), case.name), schematic, case.legal)
 
 
 def found_flags(report: Report) -> dict[tuple[str, str], tuple[tuple[int, ...], ...]]:

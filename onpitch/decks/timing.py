@@ -8,6 +8,7 @@ from onpitch import cells, spec
 from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import Source
 from onpitch.decks.tiling import build_array, declared_sides, endcap_name
+from onpitch.spice.netlist import SUPPLIES, Device, Netlist, Schematic, read_netlist
 
 REPEATS = 5
 
@@ -22,26 +23,26 @@ def best_of(check, source: Source) -> float:
     return min(times)
 
 
-def side_by_side(name: str, inputs: int) -> tuple[erc.Netlist, cells.Schematic]:
+def side_by_side(name: str, inputs: int) -> tuple[Netlist, Schematic]:
     """Copies of a cell side by side on shared supplies, as one cell of that many inputs."""
     one = cells.read_schematic(cells.schematic_path(name), name)
     copies = inputs // len(one.inputs)
     if copies * len(one.inputs) != inputs:
         raise SystemExit(f"{name} has {len(one.inputs)} inputs, which do not make {inputs}")
-    devices = erc.read_netlist(cells.flat_schematic(name), name).devices
+    devices = read_netlist(cells.flat_schematic(name), name).devices
     placed = []
     for copy in range(copies):
         def net(node: str) -> str:
-            return node if node in erc.SUPPLIES else f"{node}_{copy}"
-        placed += [erc.Device(f"{device.name}_{copy}", device.kind, net(device.drain), net(device.gate),
+            return node if node in SUPPLIES else f"{node}_{copy}"
+        placed += [Device(f"{device.name}_{copy}", device.kind, net(device.drain), net(device.gate),
                               net(device.source), device.width, device.length) for device in devices]
-    ports = tuple(f"{port}_{copy}" for copy in range(copies) for port in one.ports if port not in erc.SUPPLIES)
+    ports = tuple(f"{port}_{copy}" for copy in range(copies) for port in one.ports if port not in SUPPLIES)
     directions = {f"{port}_{copy}": one.directions[port] for copy in range(copies) for port in one.ports
-                  if port not in erc.SUPPLIES}
+                  if port not in SUPPLIES}
     wide = f"{name}_x{copies}"
-    ports += tuple(erc.SUPPLIES)
-    directions.update({supply: "INOUT" for supply in erc.SUPPLIES})
-    return erc.Netlist(wide, ports, placed), cells.Schematic(wide, ports, directions)
+    ports += SUPPLIES
+    directions.update({supply: "INOUT" for supply in SUPPLIES})
+    return Netlist(wide, ports, placed), Schematic(wide, ports, directions)
 
 
 def erc_time(name: str) -> None:

@@ -11,6 +11,7 @@ from onpitch import cells, corners, kit, logic, spec
 from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
+from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
 from onpitch.report import shown, table
 from onpitch.views import libparse
 from onpitch.views.compare import count, listing, significant, spelled
@@ -38,7 +39,6 @@ KIT_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 IDENTIFIER = r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
 CONNECTION = re.compile(rf"\.({IDENTIFIER})\s*\(\s*({IDENTIFIER})?\s*\)")
-SUPPLIES = ("VDD", "VSS")
 
 
 class AddersError(Exception):
@@ -188,7 +188,7 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
     if not path.is_file():
         raise AddersError(f"extracted netlist {shown(path)} is missing (signoff extract signoff/slices.toml {name})")
     ports, lines, inside, closed = None, [], False, False
-    for line in erc.logical_lines(path.read_text(errors="replace")):
+    for line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -361,7 +361,7 @@ def kit_adder(folder: Path) -> tuple[Adder, Structure]:
 # Sweep
 
 def transistors(path: Path, name: str) -> int:
-    return len(erc.read_netlist(path.read_text(errors="replace"), name).devices)
+    return len(read_netlist(path.read_text(errors="replace"), name).devices)
 
 
 def row(adder: Adder, result: sweep.Result) -> Row:
@@ -394,7 +394,7 @@ def sweep_adder(adder: Adder, corner: corners.Corner, folder: Path) -> Row:
     try:
         result = sweep.simulate(adder.name, conditions, adder.schematic, list(adder.functions))
         sweep.write_report(result)
-    except (sweep.SweepError, erc.ErcError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
+    except (sweep.SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
             spec.SpecError) as error:
         raise AddersError(f"{adder.name} at {corner.name}: {error}") from None
     return row(adder, result)

@@ -10,6 +10,7 @@ from pathlib import Path
 from onpitch import cells, corners, kit, logic, spec
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
+from onpitch.spice.netlist import SUPPLIES, Device, Netlist, NetlistError, read_netlist
 from onpitch.spice.measure import FALL, RISE
 from onpitch.views import libparse, liberty
 
@@ -74,7 +75,7 @@ class Plan:
     area: float
     stated: dict
     hold: float | None
-    channels: erc.Netlist
+    channels: Netlist
 
     def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
         values = dict(zip(self.inputs, inputs))
@@ -171,10 +172,10 @@ def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
     return tuple(heads[0][2:])
 
 
-def read_channels(name: str, path: Path) -> erc.Netlist:
+def read_channels(name: str, path: Path) -> Netlist:
     try:
-        return erc.read_netlist(path.read_text(errors="replace"), name)
-    except erc.ErcError as error:
+        return read_netlist(path.read_text(errors="replace"), name)
+    except NetlistError as error:
         raise CharError(f"{name}: extracted netlist {path.name}: {error}") from None
 
 
@@ -209,7 +210,7 @@ def kit_plan(name: str, extracted: Path | None = None) -> Plan:
 
     netlist = (extracted or EXTRACTED) / f"{name}.spice"
     ports = netlist_ports(name, netlist)
-    signals = [port for port in ports if port not in cells.SUPPLIES]
+    signals = [port for port in ports if port not in SUPPLIES]
     if sorted(signals) != sorted(directions):
         raise CharError(f"{name}: extracted netlist ports {' '.join(signals)} are not the pins "
                         f"{' '.join(directions)} of {path.name}")
@@ -246,7 +247,7 @@ def plan(name: str, extracted: Path | None = None) -> Plan:
     if sorted(ports) != sorted(schematic.ports):
         raise CharError(f"{name}: extracted netlist ports {' '.join(ports)} are not the schematic's "
                         f"{' '.join(schematic.ports)}")
-    others = set(ports) - set(schematic.inputs) - set(schematic.outputs) - set(cells.SUPPLIES)
+    others = set(ports) - set(schematic.inputs) - set(schematic.outputs) - set(SUPPLIES)
     if others:
         raise CharError(f"{name}: ports {', '.join(sorted(others))} are no input, output or supply")
     unknown = set(stated) - set(schematic.outputs)
@@ -338,10 +339,10 @@ def cell_grid(plan: Plan, grid: Grid) -> Grid:
     return pass_grid(grid)
 
 
-def conducting(plan: Plan, vector: tuple[int, ...]) -> set[erc.Device]:
+def conducting(plan: Plan, vector: tuple[int, ...]) -> set[Device]:
     """Devices whose gates the switch-level rule finds on at one input vector."""
     try:
-        states = erc.evaluate(plan.channels, {**erc.SUPPLIES, **dict(zip(plan.inputs, vector))})
+        states = erc.evaluate(plan.channels, {**erc.SUPPLY_LEVELS, **dict(zip(plan.inputs, vector))})
     except erc.ErcError as error:
         raise CharError(str(error)) from None
     return {device for device in plan.channels.devices if erc.conducts(device, states[device.gate])}
@@ -365,7 +366,7 @@ def joined(devices, start: str, stops: set[str]) -> set[str]:
 def held_outputs(plan: Plan, pin: str, state) -> tuple[str, ...]:
     """Pass outputs that pin reaches through channels that the side state holds on at either level of pin."""
     held = conducting(plan, state_levels(plan, pin, state, 0)) & conducting(plan, state_levels(plan, pin, state, 1))
-    reached = joined(held, pin, set(erc.SUPPLIES) | set(plan.inputs))
+    reached = joined(held, pin, set(SUPPLIES) | set(plan.inputs))
     return tuple(output for output in plan.pass_outputs if output in reached)
 
 
@@ -374,7 +375,7 @@ def feeding_inputs(plan: Plan, output: str, vector: tuple[int, ...]) -> tuple[st
     if output not in plan.pass_outputs:
         return ()
     levels = plan.levels(vector)
-    reached = joined(conducting(plan, vector), output, set(erc.SUPPLIES) | set(plan.inputs))
+    reached = joined(conducting(plan, vector), output, set(SUPPLIES) | set(plan.inputs))
     return tuple(pin for pin in plan.inputs if pin in reached and levels[pin] == levels[output])
 
 
