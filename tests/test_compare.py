@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from onpitch.views import char, compare, libparse
+from onpitch import libparse
+from onpitch.views import char, compare
 from onpitch.views.compare import Arc, Cell, CompareError, Table
 
 TRANSITIONS = (0.1, 0.2)

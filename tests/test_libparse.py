@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from onpitch import corners, spec
-from onpitch.views import char, libparse
+from onpitch import corners, libparse, spec
+from onpitch.views import char
 
 TEXT = """/* a comment */
 library (test) {

@@ -4,11 +4,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from onpitch import corners, kit, spec
+from onpitch import corners, kit, libparse, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
 from onpitch.spice.netlist import KINDS, value
-from onpitch.views import char, libparse
+from onpitch.views import char
 
 VDD = 1.2
 CELL = "onp_xnor2_1"

@@ -4,7 +4,8 @@ import subprocess
 
 import pytest
 
-from onpitch.views import libparse, verilog
+from onpitch import libparse
+from onpitch.views import verilog
 
 INDEX = "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"
 PASS_LOADS = "0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01"

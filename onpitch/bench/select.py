@@ -11,14 +11,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, kit, logic, spec
+from onpitch import cells, corners, kit, libparse, logic, spec
 from onpitch.bench import schematic, sweep
 from onpitch.decks import crossing, erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
-from onpitch.views import libparse
 
 WORK = cells.BUILD / "select"
 EXTRACTED = cells.BUILD / "extracted"

@@ -7,13 +7,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, kit, logic, spec
+from onpitch import cells, corners, kit, libparse, logic, spec
 from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
+from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
-from onpitch.report import shown, table
-from onpitch.views import libparse
 from onpitch.views.compare import count, listing, significant, spelled
 
 OURS = ("onp_fa28",)

@@ -7,12 +7,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, kit, logic, spec
+from onpitch import cells, corners, kit, libparse, logic, spec
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
-from onpitch.spice.netlist import SUPPLIES, Device, Netlist, NetlistError, read_netlist
 from onpitch.spice.measure import FALL, RISE
-from onpitch.views import libparse, liberty
+from onpitch.spice.netlist import SUPPLIES, Device, Netlist, NetlistError, read_netlist
+from onpitch.views import liberty
 
 EXTRACTED = cells.BUILD / "extracted"
 WORK = cells.BUILD / "char"

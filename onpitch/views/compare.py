@@ -9,10 +9,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from onpitch import cells, corners, kit, logic, spec
+from onpitch import cells, corners, kit, libparse, logic, spec
 from onpitch.bench import threshold
 from onpitch.report import shown, table
-from onpitch.views import char, libparse
+from onpitch.views import char
 
 OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1", "onp_mux2pt2_1")
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")

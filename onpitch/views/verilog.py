@@ -2,8 +2,7 @@
 
 from pathlib import Path
 
-from onpitch import cells, logic
-from onpitch.views import libparse
+from onpitch import cells, libparse, logic
 
 HEADER = ("// Written by onpitch verilog (make views) from the cell's declared logic and the\n"
           "// typical Liberty. Each path delay is the Liberty table's value at its middle point\n"
