@@ -10,6 +10,9 @@ from onpitch.spec import ROOT
 LIMITS = ROOT / "signoff" / "slices.limits.toml"
 TYPICAL = "tt"
 
+# The kit names its Liberty files by speed, not by process
+KIT_SPEEDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
 
 class CornerError(Exception):
     pass
@@ -67,3 +70,10 @@ def typical(path: Path = LIMITS) -> Corner:
     if len(found) != 1:
         raise CornerError(f"{path.name} has {len(found)} corners of process {TYPICAL}, not one")
     return found[0]
+
+
+def kit_liberty(corner: Corner) -> Path:
+    """The kit's standard-cell Liberty of a corner's process and conditions."""
+    if corner.process not in KIT_SPEEDS:
+        raise CornerError(f"corner {corner.name}: the kit has no Liberty for process {corner.process}")
+    return kit.stdcell_dir() / "lib" / f"sg13g2_stdcell_{KIT_SPEEDS[corner.process]}_{corner.conditions}.lib"

@@ -1,6 +1,6 @@
 import pytest
 
-from onpitch import cells, cli, logic
+from onpitch import cells, cli, corners, logic
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE, MeasureError
 from onpitch.spice.netlist import Netlist, read_netlist
@@ -159,7 +159,7 @@ def kit_file(tmp_path, monkeypatch, loads='"0.001, 0.01, 0.02, 0.04"', renamed=N
         text = text.replace(f"({renamed})", "(other)")
     path = tmp_path / "kit.lib"
     path.write_text(text)
-    monkeypatch.setattr(char, "kit_liberty", lambda corner: path)
+    monkeypatch.setattr(corners, "kit_liberty", lambda corner: path)
 
 
 def test_kit_grid_comes_from_its_templates(tmp_path, monkeypatch):

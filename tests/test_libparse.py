@@ -3,7 +3,6 @@ import re
 import pytest
 
 from onpitch import corners, libparse, spec
-from onpitch.views import char
 
 TEXT = """/* a comment */
 library (test) {
@@ -84,7 +83,7 @@ def test_bare_words_stay_text():
 
 
 @pytest.mark.parametrize("path", [
-    char.kit_liberty(corners.typical()),
+    corners.kit_liberty(corners.typical()),
     spec.ROOT / "lib" / "onpitch_tt_1p20V_25C.lib",
     spec.ROOT / "lib" / "onpitch_ss_1p08V_125C.lib",
 ], ids=lambda path: path.name)

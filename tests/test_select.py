@@ -120,7 +120,7 @@ def test_weaker_edges_in_both_orders(candidate, reference, weaker):
 
 
 def test_kit_driver_holds_each_level_through_one_path():
-    library = select.read_liberty(select.kit_liberty(corners.typical()))
+    library = select.read_liberty(corners.kit_liberty(corners.typical()))
     inverter = select.read_driver("sg13g2_inv_1", library)
     assert inverter.holds == {1: {"A": 0}, 0: {"A": 1}}
     nor = select.read_driver("sg13g2_nor2_1", library)
@@ -162,7 +162,7 @@ def test_data_drivers_move_the_output_charge(xor_report):
 
 def test_hand_calculation_of_the_drivers_added_rc(xor_report):
     """The Liberty slope of the kit inverter's rising output times the load it charges, against the bench."""
-    library = select.read_liberty(select.kit_liberty(corners.typical()))
+    library = select.read_liberty(corners.kit_liberty(corners.typical()))
     transition = select.middle_transition(library, select.DRIVER)
     resistance = select.drive(library, select.DRIVER, "Y", transition).rise * 1e3
     chosen = next(item for item in xor_report["measurements"] if item["moving"] == "A")
@@ -279,7 +279,7 @@ def test_derate_file_sets_a_late_cell_derate_on_each_pass_instance(tmp_path):
         " sg13g2_inv_1 u1 (.A(a), .Y(n1));\n onp_xor2pt3_1 x1 (.A(n1), .B(b), .Y(n2));\n"
         " sg13g2_inv_1 u2 (.A(n2), .Y(y));\nendmodule\n")
     (tmp_path / "run.tcl").write_text("\n".join([
-        f"read_liberty {select.kit_liberty(corners.typical())}", f"read_liberty {OURS}",
+        f"read_liberty {corners.kit_liberty(corners.typical())}", f"read_liberty {OURS}",
         "read_verilog top.v", "link_design top", f"source {derate}", "write_sdc -no_timestamp out.sdc", ""]))
     result = subprocess.run([program, "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
                             capture_output=True, text=True)

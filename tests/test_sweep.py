@@ -8,7 +8,6 @@ from onpitch import corners, kit, libparse, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
 from onpitch.spice.netlist import KINDS, value
-from onpitch.views import char
 
 VDD = 1.2
 CELL = "onp_xnor2_1"
@@ -154,7 +153,7 @@ def test_one_transition_costs_the_c_v2_of_its_rising_nodes(xnor):
     text = sweep.EXTRACTED.joinpath(f"{CELL}.spice").read_text()
     inverter_text = (kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice").read_text()
     inverter = devices(inverter_text, stimulus["driver"])
-    liberty = libparse.read(char.kit_liberty(corners.typical()))
+    liberty = libparse.read(corners.kit_liberty(corners.typical()))
     input_farads = float(liberty.child("cell", stimulus["load"]).child("pin", "A").attributes["capacitance"]) * 1e-12
 
     # Gate capacitance per width, from the kit inverter's input capacitance and its two gates

@@ -277,15 +277,6 @@ def weaker_edges(candidate: Drive, reference: Drive) -> list[str]:
 
 # Kit cells
 
-def kit_liberty(corner: corners.Corner) -> Path:
-    from onpitch.views import char
-
-    try:
-        return char.kit_liberty(corner)
-    except char.CharError as error:
-        raise SelectError(str(error)) from None
-
-
 def read_liberty(path: Path) -> libparse.Group:
     if not path.is_file():
         raise SelectError(f"Liberty {shown(path)} is missing")
@@ -606,7 +597,7 @@ def bench(names: list[str], driver_name: str = DRIVER, netlists: dict[str, Path]
     if unknown:
         raise SelectError(f"corner {', '.join(unknown)} is not one of {', '.join(found)}")
     corner_list = [found[name] for name in corner_names or found]
-    library = read_liberty(kit_liberty(typical))
+    library = read_liberty(corners.kit_liberty(typical))
     driver = read_driver(driver_name, library)
     driver_drive = drive(library, driver.name, driver.output, middle_transition(library, driver.name))
     pass_list = [read_cell(name, netlists.get(name)) for name in names]
@@ -618,7 +609,7 @@ def bench(names: list[str], driver_name: str = DRIVER, netlists: dict[str, Path]
     report = {
         "generator": GENERATOR,
         "driver": {"cell": driver.name, "pin": driver.output, "rise_kohm": driver_drive.rise,
-                   "fall_kohm": driver_drive.fall, "liberty": shown(kit_liberty(typical)),
+                   "fall_kohm": driver_drive.fall, "liberty": shown(corners.kit_liberty(typical)),
                    "holds": {str(level): inputs for level, inputs in sorted(driver.holds.items())}},
         "load": {"capacitance_ff": spec.current()["liberty"]["pass_max_capacitance_ff"],
                  "cell": spec.current()["stimulus"]["load"]},
@@ -917,7 +908,7 @@ def drivers_main(netlist: Path, report_path: Path, ours: Path | None = None, kit
         if not netlist.is_file():
             raise SelectError(f"netlist {shown(netlist)} is missing (make block)")
         design = crossing.read_verilog(netlist)
-        kit_library = read_liberty(kit_path or kit_liberty(typical))
+        kit_library = read_liberty(kit_path or corners.kit_liberty(typical))
         libraries = [kit_library, read_liberty(ours or our_liberty(typical))]
         reference_cell = read_driver(report["driver"]["cell"], kit_library)
         transition = middle_transition(kit_library, reference_cell.name)
@@ -985,7 +976,7 @@ def run_main(arguments) -> int:
         for name, path in given.items():
             report["cells"][name]["netlist"] = shown(path)
         paths = write_outputs(report, markdown_path=Path(arguments.out))
-    except (SelectError, kit.KitError, spec.SpecError, OSError) as error:
+    except (SelectError, corners.CornerError, kit.KitError, spec.SpecError, OSError) as error:
         print(f"onpitch select: {error}", file=sys.stderr)
         return 2
     for path in paths:

@@ -34,7 +34,6 @@ SCHEMATIC_OUT = WORK / "adders_schematic.md"
 RESULT = spec.ROOT / "results" / "adders.md"
 TARGET = "make adders"
 SCHEMATIC_COMMAND = "python -m onpitch.views.adders --schematic"
-KIT_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 IDENTIFIER = r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
 CONNECTION = re.compile(rf"\.({IDENTIFIER})\s*\(\s*({IDENTIFIER})?\s*\)")
@@ -99,10 +98,6 @@ class Row:
 
 
 # Kit adder
-
-def kit_liberty() -> Path:
-    return kit.stdcell_dir() / "lib" / KIT_LIBERTY
-
 
 def map_kit_adder(out: Path = STRUCTURAL, script: Path = SCRIPT) -> Path:
     """Map rtl/kit_adder.v onto the kit's cells with Yosys and ABC, and return the structural netlist."""
@@ -284,7 +279,7 @@ def write_kit_adder(folder: Path = WORK, extracted: Path = sweep.EXTRACTED) -> t
 
 def kit_areas(structure: Structure, liberty: Path | None = None) -> dict[str, float]:
     """Each instance's area from the kit's Liberty."""
-    liberty = liberty or kit_liberty()
+    liberty = liberty or corners.kit_liberty(corners.typical())
     if not liberty.is_file():
         raise AddersError(f"kit Liberty {liberty} is missing")
     try:
@@ -496,7 +491,7 @@ def design_text(structure: Structure, corner: corners.Corner) -> list[str]:
         f"(mos_{corner.process} at {corner.vdd:g} V and {corner.temp:g} C).",
         "",
         f"{KIT_ADDER} is {shown(SOURCE)} mapped by Yosys and ABC onto the kit's typical Liberty, "
-        f"{KIT_LIBERTY}, with {shown(SCRIPT)}. The kit has no full-adder cell, and ABC builds the adder from "
+        f"{corners.kit_liberty(corners.typical()).name}, with {shown(SCRIPT)}. The kit has no full-adder cell, and ABC builds the adder from "
         f"{placed}. We join the kit cells' netlists, each extracted by `signoff extract` with Magic as our "
         f"cells are, into one flat subcircuit. The kit cells' layouts are not placed or wired together, so "
         f"{KIT_ADDER} carries no wiring between its cells, which favours it in delay and energy.",

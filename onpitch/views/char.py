@@ -7,7 +7,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, kit, libparse, logic, spec
+from onpitch import cells, corners, libparse, logic, spec
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
@@ -21,7 +21,6 @@ LEF_DIR = spec.ROOT / "lef"
 COMMITTED = spec.ROOT / "lib"
 KIT_PREFIX = "sg13g2_"
 
-KIT_CORNERS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 MIDDLE = 3
 
 # Each transient holds its inputs for LEAD, then ramps one or more, each followed by a wait for
@@ -128,17 +127,10 @@ def read_corners() -> list[corners.Corner]:
         raise CharError(str(error)) from None
 
 
-def kit_liberty(corner: corners.Corner) -> Path:
-    if corner.process not in KIT_CORNERS:
-        raise CharError(f"corner {corner.name}: the kit has no Liberty for process {corner.process}")
-    name = f"sg13g2_stdcell_{KIT_CORNERS[corner.process]}_{corner.conditions}.lib"
-    return kit.stdcell_dir() / "lib" / name
-
-
 def read_grid(corner: corners.Corner) -> Grid:
     """index_1 and index_2 of the kit's delay and power templates, which must agree."""
-    path = kit_liberty(corner)
     try:
+        path = corners.kit_liberty(corner)
         library = libparse.read(path)
         if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
             raise CharError(f"{path.name}: units are not ns and pF")
@@ -146,6 +138,8 @@ def read_grid(corner: corners.Corner) -> Grid:
         for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE)):
             template = library.child(kind, name)
             indices.append((tuple(template.floats("index_1")), tuple(template.floats("index_2"))))
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
     except libparse.LibertyError as error:
         raise CharError(f"corner {corner.name}: {error}") from None
     if indices[0] != indices[1]:
@@ -196,7 +190,7 @@ def is_kit_cell(name: str) -> bool:
 def kit_plan(name: str, extracted: Path | None = None) -> Plan:
     """A kit cell, with its pin directions, logic and area from the kit's typical Liberty."""
     try:
-        path = kit_liberty(corners.typical())
+        path = corners.kit_liberty(corners.typical())
     except corners.CornerError as error:
         raise CharError(str(error)) from None
     try:

@@ -401,8 +401,8 @@ class CornerData:
 def read_corner(corner: corners.Corner, library: Path, kit_library: Path) -> CornerData:
     try:
         point = char.read_grid(corner).middle
-        reference_path = char.kit_liberty(corner)
-    except char.CharError as error:
+        reference_path = corners.kit_liberty(corner)
+    except (char.CharError, corners.CornerError) as error:
         raise CompareError(str(error)) from None
     ours_path = library / f"{corner.library}.lib"
     kit_path = kit_library / f"{corner.library}.lib"
