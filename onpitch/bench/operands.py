@@ -15,6 +15,7 @@ from onpitch.bench import sweep
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, logical_lines
+from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "operands"
 RTL = spec.ROOT / "rtl"
@@ -241,7 +242,7 @@ def measure_ripple(index: int, operand: Operand, period: sweep.Period, columns, 
     time = columns["time"]
     moments = {}
     for pin in ("CI", "CO"):
-        moment = sweep.last_crossing(time, columns[f"v({sweep.node(pin)})"], level, edge, period)
+        moment = sweep.last_crossing(time, columns[f"v({node(pin)})"], level, edge, period)
         if moment is None:
             raise OperandsError(f"{pin} never {edge}s through {level:.3g} V in operand {index}, {operand.describe()}")
         moments[pin] = moment
@@ -273,7 +274,7 @@ def simulate(name: str, conditions: sweep.Conditions, operands: list[Operand], s
     bench = dataclasses.replace(conditions, header=conditions.header.resolve(), netlist=conditions.netlist.resolve())
     periods = sweep.timeline([operand.vector() for operand in operands],
                              spec.current()["array"]["period_ns"] * 1e-9)
-    probes = {pin: f"v({sweep.node(bench_pin(pin))})" for pin in INPUTS + OUTPUTS}
+    probes = {pin: f"v({node(bench_pin(pin))})" for pin in INPUTS + OUTPUTS}
     deck = folder / f"{name}_operands.sp"
     (folder / sweep.DATA).unlink(missing_ok=True)
     deck.write_text(sweep.deck(name, tuple(bench_pin(port) for port in ports),

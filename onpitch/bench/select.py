@@ -1,7 +1,7 @@
 """Select delay of the pass cells with their data inputs driven by a kit cell, against ideal sources."""
 
 import argparse
-import concurrent.futures
+import functools
 import itertools
 import json
 import math
@@ -18,6 +18,7 @@ from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
+from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "select"
 EXTRACTED = cells.BUILD / "extracted"
@@ -37,7 +38,6 @@ WORKERS = 2
 # then holds it for one period of the sweep, as the characteriser starts from its operating point
 LEAD = 100e-12
 LARGEST_STEP = 1e-12
-OPTIONS = ".option method=gear reltol=1e-4"
 
 # The hand calculation takes a run whose data driver ends with less standing current than this,
 # since a fight at the end vector would add its current to the charge the driver moves
@@ -350,10 +350,6 @@ def read_driver(name: str, library: libparse.Group) -> Driver:
 
 # Decks
 
-def node(pin: str) -> str:
-    return pin.lower()
-
-
 @dataclass(frozen=True)
 class Run:
     """One edge of one arc at one corner, with ideal or driven data inputs, in a folder of its own."""
@@ -394,7 +390,7 @@ def deck(run: Run, driver: Driver) -> str:
         *corner.model_lines(),
         f'.include "{cell.netlist.resolve()}"',
         f'.include "{kit_spice()}"',
-        OPTIONS,
+        ngspice.OPTIONS,
         "",
         f"vsupply vdd 0 {vdd:g}",
         "vground vss 0 0",
@@ -424,8 +420,7 @@ def deck(run: Run, driver: Driver) -> str:
     lines += [
         "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngspice.WRDATA_SETTINGS,
         f"tran {LARGEST_STEP:g} {stop_time():.6g} 0 {LARGEST_STEP:g}",
         f"wrdata {DATA} {' '.join(probes)}",
         "quit",
@@ -508,21 +503,6 @@ def plan(cell: Cell, corner_list: list[corners.Corner], work: Path) -> list[Run]
     return runs
 
 
-def run_all(runs: list[Run], driver: Driver, workers: int = WORKERS) -> dict[tuple, Reading]:
-    """Readings by run key, two ngspice runs at a time. The first failure stops what has not started."""
-    found = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(simulate, run, driver): run for run in runs}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                found[futures[future].key] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return found
-
-
 # Bench
 
 def ratio_of(ideal: float, driven: float) -> float:
@@ -603,7 +583,7 @@ def bench(names: list[str], driver_name: str = DRIVER, netlists: dict[str, Path]
     pass_list = [read_cell(name, netlists.get(name)) for name in names]
 
     runs = [run for cell in pass_list for run in plan(cell, corner_list, work)]
-    readings = run_all(runs, driver)
+    readings = ngspice.run_all({run.key: functools.partial(simulate, run, driver) for run in runs}, WORKERS)
     measurements = [measurement(run, readings[run.key], readings[run.key[:-1] + ("driven",)])
                     for run in runs if run.case == "ideal"]
     report = {

@@ -15,6 +15,7 @@ from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import NetlistError, read_netlist
+from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "sweep"
 EXTRACTED = cells.BUILD / "extracted"
@@ -25,9 +26,7 @@ SUPPLIES = ("cell", "drivers", "loads")
 FIGURES = ("flagged", "confirmed", "missed", "out_of_band", "energy_fj", "energy_worst_fj", "energy_cell_fj",
            "delay_ps")
 
-# Gear integration keeps the supply currents free of the trapezoidal rule's ringing, and a 10 ps
-# largest step keeps the 50% crossings well resolved between edges.
-OPTIONS = ".option method=gear reltol=1e-4"
+# A 10 ps largest step keeps the 50% crossings well resolved between edges
 LARGEST_STEP = 10e-12
 
 
@@ -176,13 +175,9 @@ def count(flags: dict, readings: list[Reading], vdd: float, levels: dict | None 
 
 # Deck
 
-def node(port: str) -> str:
-    return port.lower()
-
-
 def probe(gate_node: str, ports: tuple[str, ...]) -> str:
-    """A port is a net of the bench, any other node lies inside the cell's instance."""
-    return f"v({node(gate_node)})" if gate_node in ports else f"v(xdut.{node(gate_node)})"
+    """A port is a net of the bench, any other node lies inside the cell's instance, under its own name."""
+    return f"v({node(gate_node)})" if gate_node in ports else f"v(xdut.{gate_node.lower()})"
 
 
 def brings_inverter(text: str, driver: str) -> bool:
@@ -242,7 +237,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
     ]
     if inverter:
         lines.append(f'.include "{inverter}"')
-    lines += [OPTIONS, ""]
+    lines += [ngspice.OPTIONS, ""]
     lines += [f"vsupply_{supply} vdd_{supply} 0 {vdd:g}" for supply in SUPPLIES]
     lines += ["vsupply_vss vss 0 0", ""]
     for position, pin in enumerate(inputs):
@@ -255,8 +250,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
     lines += [
         "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngspice.WRDATA_SETTINGS,
         f"tran {largest_step:g} {periods[-1].end:.12g} 0 {largest_step:g}",
         f"wrdata {DATA} {' '.join(probes)}",
         "quit",

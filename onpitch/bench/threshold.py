@@ -12,6 +12,7 @@ from onpitch.report import shown, table
 from onpitch.spice import ngspice
 from onpitch.spice.measure import FALL
 from onpitch.spice.netlist import NetlistError, read_netlist
+from onpitch.spice.ngspice import node
 
 CELL = "onp_xor2pt3_1"
 OUTPUT = "Y"
@@ -208,8 +209,7 @@ def threshold_deck(corner: corners.Corner, header: Path, width: float, length: f
         f"xmeasured 0 0 level well sg13_lv_pmos w={width:g}u l={length:g}u",
         "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngspice.WRDATA_SETTINGS,
         f"dc vgate 0 {-corner.vdd:g} {-SWEEP_STEP:g}",
         f"wrdata {THRESHOLD_DATA} " + " ".join(f"i(vsense{index})" for index in range(len(BODY_BIASES))),
         "op",
@@ -289,7 +289,7 @@ def read_levels(path: Path) -> Levels:
 def creep(result: sweep.Result, previous: str, level: float) -> tuple[float | None, float]:
     """When Y falls through level after the vector (0,0) starts, and its slope at the end of that period."""
     columns = ngspice.read_columns(result.conditions.folder / sweep.DATA)
-    column = f"v({sweep.node(OUTPUT)})"
+    column = f"v({node(OUTPUT)})"
     if column not in columns:
         raise ThresholdError(f"{sweep.DATA} lacks {column}")
     time, volts = columns["time"], columns[column]

@@ -1,5 +1,6 @@
 """ngspice in batch mode on the kit's models, one thread a run."""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -15,9 +16,21 @@ ERROR = re.compile(r"^\s*error\b|\berror:", re.IGNORECASE)
 FAILED = re.compile(r"\bfailed\b", re.IGNORECASE)
 PLACEHOLDER = re.compile(r"\$[A-Z][A-Z_]*\b")
 
+# Gear integration keeps the supply currents free of the trapezoidal rule's ringing
+OPTIONS = ".option method=gear reltol=1e-4"
+
+# Control lines that make `wrdata` write what read_columns reads
+WRDATA_SETTINGS = ("set wr_singlescale", "set wr_vecnames")
+
 
 class NgspiceError(Exception):
     pass
+
+
+def node(pin: str) -> str:
+    """A bench's net for a pin, lower case as ngspice keeps it, with an underscore for any other character
+    than a letter, a digit or an underscore."""
+    return re.sub(r"\W", "_", pin.lower())
 
 
 def write_spiceinit(folder: Path) -> Path:
@@ -61,7 +74,7 @@ def parse_figures(name: str, output: str) -> dict[str, float]:
 
 
 def read_columns(path: Path) -> dict[str, list[float]]:
-    """The vectors that `wrdata` wrote under `set wr_singlescale` and `set wr_vecnames`, by name."""
+    """The vectors that `wrdata` wrote under WRDATA_SETTINGS, by name."""
     path = Path(path)
     if not path.is_file():
         raise NgspiceError(f"{path.name}: ngspice wrote no data")
@@ -124,3 +137,20 @@ def run(deck: Path, folder: Path, values: dict | None = None, expected=()) -> di
     if missing:
         raise NgspiceError(f"{name}: figure {', '.join(missing)} is missing")
     return figures
+
+
+def run_all(calls: dict, workers: int) -> dict:
+    """Each call's result by its key, `workers` calls at a time in the order given.
+
+    The first failure stops what has not started and is raised."""
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(call): key for key, call in calls.items()}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                found[futures[future]] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return found

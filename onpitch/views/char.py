@@ -1,7 +1,7 @@
 """Characterisation of the library's cells on the netlists that signoff extracts."""
 
 import bisect
-import concurrent.futures
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -12,6 +12,7 @@ from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, Device, Netlist, NetlistError, read_netlist
+from onpitch.spice.ngspice import node
 from onpitch.views import liberty
 
 EXTRACTED = cells.BUILD / "extracted"
@@ -33,7 +34,7 @@ SETTLE_OHMS = 100e3
 STEPS = 400
 SETTLED_SHARE = 0.02
 CHARGE_TOLERANCE = 1e-16
-OPTIONS = f".option klu method=gear reltol=1e-4 chgtol={CHARGE_TOLERANCE:g} trtol=0.15"
+OPTIONS = f"{ngspice.OPTIONS} klu chgtol={CHARGE_TOLERANCE:g} trtol=0.15"
 
 
 class CharError(Exception):
@@ -375,10 +376,6 @@ def feeding_inputs(plan: Plan, output: str, vector: tuple[int, ...]) -> tuple[st
 
 # Decks and runs
 
-def node(port: str) -> str:
-    return re.sub(r"\W", "_", port.lower())
-
-
 def window(case: Case, ramp_share: float, hold: float | None = None) -> tuple[float, float, float]:
     """(ramp, segment, largest step) in seconds. Each edge of a case ramps and holds for the rest of its segment.
 
@@ -433,7 +430,7 @@ def transient_deck(plan: Plan, corner: corners.Corner, title: str, cases: tuple[
     lines += [f"vin_{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in plan.inputs]
     lines += [f"xdut {' '.join(node(port) for port in plan.ports)} {plan.name}"]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in plan.outputs]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", *ngspice.WRDATA_SETTINGS]
     for index, pin in enumerate(plan.inputs):
         for position in range(length):
             levels = (case.path[position][index] * vdd for case in cases)
@@ -657,21 +654,9 @@ class Task:
 
 
 def run_all(tasks: list[Task], work: Path, workers: int) -> dict[tuple, object]:
-    """Results by task key. The first failure stops what has not started and is raised."""
-    found = {}
-    if not tasks:
-        return found
+    """Results by task key, the largest tasks first."""
     ordered = sorted(tasks, key=lambda task: -task.size)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(task.run, work): task for task in ordered}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                found[futures[future].key] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return found
+    return ngspice.run_all({task.key: functools.partial(task.run, work) for task in ordered}, workers)
 
 
 def capacitance_cases(plan: Plan, grid: Grid) -> tuple[Case, ...]:
