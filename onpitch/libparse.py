@@ -1,5 +1,6 @@
-"""A reader for Liberty files: groups, simple and complex attributes."""
+"""A reader for Liberty files: groups, simple and complex attributes, and tables read between their points."""
 
+import bisect
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -130,3 +131,14 @@ def read(path: Path) -> Group:
         return parse(path.read_text())
     except LibertyError as error:
         raise LibertyError(f"{path.name}: {error}") from None
+
+
+def interpolate(points: list[float], values: list[float], at: float, axis: str, unit: str) -> float:
+    """The value at a point of one index, linear between the two points around it, as timing analysis reads a
+    table. axis and unit name the index, such as the loads in pF."""
+    if not points[0] <= at <= points[-1]:
+        raise LibertyError(f"{at:g} {unit} lies outside the {axis} {points[0]:g} to {points[-1]:g} {unit}")
+    index = max(bisect.bisect_left(points, at), 1)
+    low, high = points[index - 1], points[index]
+    share = (at - low) / (high - low) if high > low else 0.0
+    return values[index - 1] + share * (values[index] - values[index - 1])

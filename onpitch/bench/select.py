@@ -201,25 +201,17 @@ class Drive:
         return self.rise if edge == RISE else self.fall
 
 
-def interpolate(points: list[float], values: list[float], at: float, where: str) -> float:
-    if not points[0] <= at <= points[-1]:
-        raise SelectError(f"{where}: transition {at:g} ns lies outside {points[0]:g} to {points[-1]:g} ns")
-    index = max(next(index for index, point in enumerate(points) if point >= at), 1)
-    low, high = points[index - 1], points[index]
-    share = (at - low) / (high - low) if high > low else 0.0
-    return values[index - 1] + share * (values[index] - values[index - 1])
-
-
 def load_slope(group: libparse.Group, transition: float, where: str) -> float:
     """Least-squares slope over load of one delay table, interpolated at the transition."""
     try:
         transitions, loads, values = group.grid()
+        if len(loads) < 2:
+            raise SelectError(f"{where}: fewer than two loads")
+        rows = range(len(transitions))
+        column = [libparse.interpolate(transitions, [values[row * len(loads) + index] for row in rows], transition,
+                                       "transitions", "ns") for index in range(len(loads))]
     except libparse.LibertyError as error:
         raise SelectError(f"{where}: {error}") from None
-    if len(loads) < 2:
-        raise SelectError(f"{where}: fewer than two loads")
-    column = [interpolate(transitions, [values[row * len(loads) + index] for row in range(len(transitions))],
-                          transition, where) for index in range(len(loads))]
     mean_load, mean_delay = sum(loads) / len(loads), sum(column) / len(column)
     covariance = sum((load - mean_load) * (delay - mean_delay) for load, delay in zip(loads, column))
     spread = sum((load - mean_load) ** 2 for load in loads)

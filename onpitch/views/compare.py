@@ -1,7 +1,6 @@
 """Our row cells beside the kit's, and our characterisation of the kit's cells against the kit's Liberty."""
 
 import argparse
-import bisect
 import math
 import re
 import statistics
@@ -241,13 +240,11 @@ def interpolated(table: Table, transition: float, load: float, where: str) -> fl
     row = char.MIDDLE
     if len(table.transitions) <= row or not math.isclose(table.transitions[row], transition, rel_tol=1e-6):
         raise CompareError(f"{where}: the table has no row {row} at {transition:g} ns")
-    loads = table.loads
-    if not loads[0] <= load <= loads[-1]:
-        raise CompareError(f"{where}: {load:g} pF lies outside the loads {loads[0]:g} to {loads[-1]:g} pF")
-    column = max(1, min(bisect.bisect_left(loads, load), len(loads) - 1))
-    before, after = loads[column - 1], loads[column]
-    share = (load - before) / (after - before)
-    return table.at(row, column - 1) + share * (table.at(row, column) - table.at(row, column - 1))
+    try:
+        return libparse.interpolate(table.loads, [table.at(row, column) for column in range(len(table.loads))], load,
+                                    "loads", "pF")
+    except libparse.LibertyError as error:
+        raise CompareError(f"{where}: {error}") from None
 
 
 def worst_interpolated(arcs: tuple[Arc, ...], at: Reading, where: str) -> float:
