@@ -13,6 +13,7 @@ from onpitch.decks import erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
+from onpitch.views import lef
 from onpitch.views.compare import count, listing, significant, spelled
 
 OURS = ("onp_fa28",)
@@ -300,18 +301,10 @@ def kit_areas(structure: Structure, liberty: Path | None = None) -> dict[str, fl
 # Our adders
 
 def lef_area(path: Path, macro: str) -> float:
-    if not path.is_file():
-        raise AddersError(f"LEF {path} is missing")
-    text = path.read_text(errors="replace")
-    found = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
-                      flags=re.S | re.M)
-    if not found:
-        raise AddersError(f"{path.name}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), flags=re.M)
     try:
-        return float(size.group(1)) * float(size.group(2))
-    except (AttributeError, ValueError):
-        raise AddersError(f"{path.name}: MACRO {macro} has no numeric SIZE") from None
+        return lef.macro_area(path, macro)
+    except lef.LefError as error:
+        raise AddersError(str(error)) from None
 
 
 def schematic_netlist(name: str, out: Path) -> Path:

@@ -13,7 +13,7 @@ from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, Device, Netlist, NetlistError, read_netlist
 from onpitch.spice.ngspice import node
-from onpitch.views import liberty
+from onpitch.views import lef, liberty
 
 EXTRACTED = cells.BUILD / "extracted"
 WORK = cells.BUILD / "char"
@@ -175,13 +175,10 @@ def read_channels(name: str, path: Path) -> Netlist:
 
 
 def lef_area(name: str, folder: Path = LEF_DIR) -> float:
-    path = folder / f"{name}.lef"
-    if not path.is_file():
-        raise CharError(f"{name}: {path} is missing, so the area is unknown")
-    found = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
-    if not found:
-        raise CharError(f"{name}: {path.name} has no SIZE")
-    return round(float(found.group(1)) * float(found.group(2)), 6)
+    try:
+        return lef.macro_area(folder / f"{name}.lef", name)
+    except lef.LefError as error:
+        raise CharError(f"{name}: {error}, so the area is unknown") from None
 
 
 def is_kit_cell(name: str) -> bool:

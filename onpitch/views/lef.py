@@ -1,5 +1,6 @@
-"""LEF views of the library's cells, read from their GDS and schematics."""
+"""LEF views of the library's cells, read from their GDS and schematics, and their size read back."""
 
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -271,3 +272,20 @@ def is_row_cell(name: str, config: Path = cells.CONFIG) -> bool:
 def write_cell_lef(name: str, path: Path | None = None, row: bool = True) -> Path:
     layout, schematic = read_cell(name)
     return write_lef(layout, schematic, path or LEF_DIR / f"{name}.lef", row)
+
+
+def macro_area(path: Path, macro: str) -> float:
+    """Width times height of a macro's SIZE in um^2, rounded to the um^2 millionth to drop the product's
+    float noise."""
+    if not path.is_file():
+        raise LefError(f"LEF {path} is missing")
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
+                      flags=re.S | re.M)
+    if not found:
+        raise LefError(f"{path.name}: no MACRO {macro}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), flags=re.M)
+    try:
+        return round(float(size.group(1)) * float(size.group(2)), 6)
+    except (AttributeError, ValueError):
+        raise LefError(f"{path.name}: MACRO {macro} has no numeric SIZE") from None
