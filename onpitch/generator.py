@@ -9,7 +9,8 @@ from onpitch.pcells import LIBRARY_NAME, register
 from onpitch.pcells.draw import DBU_UM, DrawError, Painter, rule_nm
 from onpitch.pcells.frame import check_row_width
 from onpitch.pcells.mos import Stack, finger_ends, stack_geometry
-from onpitch.pcells.slice import OPEN, SliceTracks, slice_tracks
+from onpitch.pcells.slice import SliceTracks, slice_tracks
+from onpitch.spec import OPEN
 
 
 class CellBuilder:

@@ -65,6 +65,9 @@ TEMPLATE_KEYS = {
     "sides": {"open": dict, "closed": dict},
 }
 
+# A slice's side profiles, each a table of the template's [sides]
+OPEN, CLOSED = "open", "closed"
+PROFILES = (OPEN, CLOSED)
 SIDE_KEYS = ("rails", "carry", "nwell", "psd")
 BUS_TRACKS = ("a_track", "b_track", "s_track")
 
@@ -173,7 +176,7 @@ def check_template(data: dict) -> None:
             raise SpecError(f"template.toml: {table}.{key} = {data[table][key]} is not positive")
     if data["slice"]["height_um"] != data["row"]["height_um"]:
         raise SpecError("template.toml: slice.height_um differs from row.height_um")
-    for profile in ("open", "closed"):
+    for profile in PROFILES:
         for key in SIDE_KEYS:
             if key not in data["sides"][profile]:
                 raise SpecError(f"template.toml: key sides.{profile}.{key} is missing")
@@ -247,3 +250,7 @@ def load(spec_file: Path = SPEC_FILE, template_file: Path = TEMPLATE_FILE) -> Sp
 @lru_cache(maxsize=None)
 def current() -> Spec:
     return load()
+
+
+def template() -> dict:
+    return current().template

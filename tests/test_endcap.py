@@ -3,7 +3,8 @@ import pytest
 
 from onpitch import cells, generator, kit, spec
 from onpitch.pcells.draw import DrawError, nm
-from onpitch.pcells.slice import CLOSED, OPEN, least_sites, slice_tracks
+from onpitch.pcells.slice import least_sites, slice_tracks
+from onpitch.spec import CLOSED, OPEN
 from onpitch.spice.netlist import read_netlist
 
 CELL = "onp_endcap"

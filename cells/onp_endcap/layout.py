@@ -6,7 +6,8 @@ uses the same cell mirrored."""
 from onpitch import spec
 from onpitch.pcells.draw import nm, rule_nm
 from onpitch.pcells.mos import contact_rows, least_spans
-from onpitch.pcells.slice import CLOSED, OPEN, half_space, least_sites
+from onpitch.pcells.slice import half_space, least_sites
+from onpitch.spec import CLOSED, OPEN
 
 FUNCTIONS = {}
 FULL_SWING_INPUTS = ()

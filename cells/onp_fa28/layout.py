@@ -4,7 +4,7 @@ The carry stage gives CO_N = !(A & B | CI & (A | B)) and the sum stage S_N = !(A
 each with a pull-up that mirrors its pull-down, so every node is driven by a full-swing stack."""
 
 from onpitch.pcells.draw import rule_nm, via1_landing
-from onpitch.pcells.slice import OPEN
+from onpitch.spec import OPEN
 
 FUNCTIONS = {"S": "A^B^CI", "CO": "A&B | CI&(A|B)"}
 FULL_SWING_INPUTS = ()

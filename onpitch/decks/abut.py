@@ -7,8 +7,9 @@ import klayout.db as db
 
 from onpitch import cells
 from onpitch.decks.layout import DeckError, Finding, Source, layer_names, publish, um, where
-from onpitch.decks.tiling import (CLOSED, OPEN, bit_pitch, boundary, declared_sides, library_array, nm, read_sides,
-                                  slice_names, template)
+from onpitch.decks.tiling import (bit_pitch, boundary, declared_sides, library_array, nm, read_sides, slice_names,
+                                  template)
+from onpitch.spec import CLOSED, OPEN
 
 DECK = "abut"
 

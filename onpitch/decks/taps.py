@@ -7,7 +7,8 @@ import klayout.db as db
 
 from onpitch import cells, spec
 from onpitch.decks.layout import DeckError, Finding, Source, publish, where
-from onpitch.decks.tiling import OPEN, declared_sides, library_array, slice_names
+from onpitch.decks.tiling import declared_sides, library_array, slice_names
+from onpitch.spec import OPEN
 
 DECK = "taps"
 SUPPLY_OF = {"ntap1": "VDD", "ptap1": "VSS"}

@@ -7,15 +7,9 @@ import klayout.db as db
 from onpitch import cells, spec
 from onpitch.decks.layout import DeckError, Source
 from onpitch.pcells.draw import nm
+from onpitch.spec import PROFILES, template
 
-OPEN = "open"
-CLOSED = "closed"
-PROFILES = (OPEN, CLOSED)
 ARRAYS = cells.BUILD / "arrays"
-
-
-def template() -> dict:
-    return spec.current().template
 
 
 def bit_pitch() -> int:

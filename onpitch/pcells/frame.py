@@ -2,10 +2,7 @@
 
 from onpitch import spec
 from onpitch.pcells.draw import DrawError, Painter, nm, rule_nm
-
-
-def template() -> dict:
-    return spec.current().template
+from onpitch.spec import template
 
 
 def tap_contacts(painter: Painter, x1: int, x2: int, y: int) -> None:

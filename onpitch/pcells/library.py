@@ -4,7 +4,8 @@ from onpitch import spec
 from onpitch.pcells.draw import Painter, nm
 from onpitch.pcells.frame import draw_ntap1, draw_ptap1, draw_row_frame
 from onpitch.pcells.mos import DEVICES, draw_stack, stack_geometry
-from onpitch.pcells.slice import OPEN, PROFILES, draw_slice_frame
+from onpitch.pcells.slice import draw_slice_frame
+from onpitch.spec import OPEN, PROFILES
 
 LIBRARY_NAME = "onpitch"
 

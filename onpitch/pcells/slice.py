@@ -5,10 +5,8 @@ from dataclasses import dataclass
 
 from onpitch import spec
 from onpitch.pcells.draw import DrawError, Painter, nm, rule_nm
+from onpitch.spec import CLOSED, OPEN, PROFILES, template
 
-OPEN = "open"
-CLOSED = "closed"
-PROFILES = (OPEN, CLOSED)
 BUSES = {"A": "a_track", "B": "b_track", "S": "s_track"}
 RAIL_PINS = (("VDD", "vdd_y_um"), ("VSS", "vss_y_um"))
 
@@ -51,10 +49,6 @@ class SliceTracks:
     @property
     def wires(self) -> tuple[Wire, ...]:
         return self.rails + tuple(self.buses.values()) + self.carry
-
-
-def template() -> dict:
-    return spec.current().template
 
 
 def profile(name: str) -> dict[str, bool]:
