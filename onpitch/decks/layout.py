@@ -8,8 +8,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from onpitch import kit
-
-DBU_UM = 0.001
+from onpitch.pcells.draw import DBU_UM, um
 
 
 class DeckError(Exception):
@@ -33,10 +32,6 @@ class Finding:
     def __str__(self) -> str:
         x1, y1, x2, y2 = self.place
         return f"{self.rule} {self.cell} ({x1:g}, {y1:g}; {x2:g}, {y2:g}): {self.message}"
-
-
-def um(value: int) -> str:
-    return f"{value * DBU_UM:g}"
 
 
 def where(box: db.Box) -> str:

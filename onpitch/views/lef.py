@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from onpitch import cells, kit, spec
-from onpitch.cells import Schematic
+from onpitch.pcells.draw import um
+from onpitch.spice.netlist import Schematic
 
 LEF_DIR = cells.ROOT / "lef"
 
@@ -161,11 +162,6 @@ def read_macro(layout: db.Layout, schematic: Schematic) -> Macro:
         if rectangles:
             macro.obstructions[layer] = rectangles
     return macro
-
-
-def um(value: int) -> str:
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
 
 
 def rectangle_lines(rectangles: list[Rectangle], indent: str) -> list[str]:
