@@ -106,26 +106,26 @@ build/review/review_cases.md: $(wildcard tests/cases/review/*.sp) $(SOURCES) | v
 xor3t: build/xor3t/xor3t.md
 
 build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
-	$(PYTHON) -m onpitch.bench.threshold $@
+	$(PYTHON) -m onpitch.studies.threshold $@
 
 # Our row cells against the kit's, characterised the same way
 
 compare: build/compare/xor_vs_kit.md
 
 build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
-	kit_cells="$$($(PYTHON) -m onpitch.views.compare --kit-cells)"; \
+	kit_cells="$$($(PYTHON) -m onpitch.studies.compare --kit-cells)"; \
 	signoff extract $(CONFIG) $$kit_cells; \
 	$(ONPITCH) char --out build/kitlib $$kit_cells
-	$(PYTHON) -m onpitch.views.compare --out $@
+	$(PYTHON) -m onpitch.studies.compare --out $@
 
 # Our full adders beside the kit's composed one, swept by the same bench
 
 adders: build/adders/adders.md
 
 build/adders/adders.md: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard rtl/*) $(SOURCES) $(CONFIG) | venv
-	kit_cells="$$($(PYTHON) -m onpitch.views.adders --kit-cells)"; \
+	kit_cells="$$($(PYTHON) -m onpitch.studies.adders --kit-cells)"; \
 	signoff extract $(CONFIG) $$kit_cells
-	$(PYTHON) -m onpitch.views.adders --out $@
+	$(PYTHON) -m onpitch.studies.adders --out $@
 
 # Select delay of the pass cells with real data drivers
 # The weakest kit cell on a data input of a pass cell in the routed dp8, which `make block` checks
@@ -134,7 +134,7 @@ SELECT_DRIVER := sg13g2_nand2_1
 select: build/select/select_delay.md
 
 build/select/select_delay.md build/select/derate.tcl &: $(EXTRACTED) $(SOURCES) $(CONFIG) | venv
-	$(PYTHON) -m onpitch.bench.select run --driver $(SELECT_DRIVER) --out build/select/select_delay.md
+	$(PYTHON) -m onpitch.studies.select --driver $(SELECT_DRIVER) --out build/select/select_delay.md
 
 # Real block, which the flow rebuilds from an empty folder since it does not track our views
 

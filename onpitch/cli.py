@@ -139,7 +139,7 @@ def command_operands(arguments) -> int:
 
 
 def command_review(arguments) -> int:
-    from onpitch import review
+    from onpitch.studies import review
 
     return review.main(Path(arguments.out))
 

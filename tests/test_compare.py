@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from onpitch import libparse
-from onpitch.views import char, compare
-from onpitch.views.compare import Arc, Cell, CompareError, Table
+from onpitch.studies import compare
+from onpitch.studies.compare import Arc, Cell, CompareError, Table
+from onpitch.views import char
 
 TRANSITIONS = (0.1, 0.2)
 LOADS = (0.01, 0.02)

@@ -1,5 +1,6 @@
-from onpitch import corners, review, spec
+from onpitch import corners, spec
 from onpitch.spice import ngspice
+from onpitch.studies import review
 
 
 def test_stimulus_is_filled_from_the_spec(monkeypatch):

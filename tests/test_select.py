@@ -5,9 +5,10 @@ import subprocess
 import pytest
 
 from onpitch import cells, corners, spec
-from onpitch.bench import select
+from onpitch.bench import drive, select
 from onpitch.decks import crossing
 from onpitch.spice.measure import FALL, RISE
+from onpitch.studies import select as study
 
 XOR = "onp_xor2pt3_1"
 MUX = "onp_mux2pt2_1"
@@ -22,7 +23,7 @@ def extracted(name):
 
 
 def schematic(name, folder):
-    return select.prepared(name, cells.schematic_path(name), folder)
+    return study.prepared(name, cells.schematic_path(name), folder)
 
 
 def summary(cell):
@@ -89,22 +90,22 @@ def liberty(cells_slopes, path):
 
 
 def test_load_slope_of_a_linear_table(tmp_path):
-    library = select.read_liberty(liberty({"weak": [(3.0, 2.0)]}, tmp_path / "fake.lib"))
-    found = select.drive(library, "weak", "Y", 0.3)
+    library = drive.read_liberty(liberty({"weak": [(3.0, 2.0)]}, tmp_path / "fake.lib"))
+    found = drive.drive(library, "weak", "Y", 0.3)
     assert found.rise == pytest.approx(3.0) and found.fall == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("pairs", [[(2.0, 1.0), (3.0, 4.0)], [(3.0, 4.0), (2.0, 1.0)]])
 def test_drive_takes_the_steepest_arc_in_either_order(tmp_path, pairs):
-    library = select.read_liberty(liberty({"two": pairs}, tmp_path / "fake.lib"))
-    found = select.drive(library, "two", "Y", 0.3)
+    library = drive.read_liberty(liberty({"two": pairs}, tmp_path / "fake.lib"))
+    found = drive.drive(library, "two", "Y", 0.3)
     assert (found.rise, found.fall) == (pytest.approx(3.0), pytest.approx(4.0))
 
 
 def test_transition_outside_the_table_is_refused(tmp_path):
-    library = select.read_liberty(liberty({"weak": [(3.0, 2.0)]}, tmp_path / "fake.lib"))
-    with pytest.raises(select.SelectError, match="outside"):
-        select.drive(library, "weak", "Y", 0.6)
+    library = drive.read_liberty(liberty({"weak": [(3.0, 2.0)]}, tmp_path / "fake.lib"))
+    with pytest.raises(drive.DriveError, match="outside"):
+        drive.drive(library, "weak", "Y", 0.6)
 
 
 @pytest.mark.parametrize("candidate, reference, weaker", [
@@ -116,17 +117,17 @@ def test_transition_outside_the_table_is_refused(tmp_path):
     ((3.0, 2.0), (2.0, 3.0), [RISE]),
 ])
 def test_weaker_edges_in_both_orders(candidate, reference, weaker):
-    assert select.weaker_edges(select.Drive("a", "Y", *candidate), select.Drive("b", "Y", *reference)) == weaker
+    assert drive.weaker_edges(drive.Drive("a", "Y", *candidate), drive.Drive("b", "Y", *reference)) == weaker
 
 
 def test_kit_driver_holds_each_level_through_one_path():
-    library = select.read_liberty(corners.kit_liberty(corners.typical()))
-    inverter = select.read_driver("sg13g2_inv_1", library)
+    library = drive.read_liberty(corners.kit_liberty(corners.typical()))
+    inverter = drive.read_driver("sg13g2_inv_1", library)
     assert inverter.holds == {1: {"A": 0}, 0: {"A": 1}}
-    nor = select.read_driver("sg13g2_nor2_1", library)
+    nor = drive.read_driver("sg13g2_nor2_1", library)
     assert nor.holds[1] == {"A": 0, "B": 0} and sorted(nor.holds[0].values()) == [0, 1]
-    with pytest.raises(select.SelectError, match="no cell"):
-        select.read_driver("nokit_inv_1", library)
+    with pytest.raises(drive.DriveError, match="no cell"):
+        drive.read_driver("nokit_inv_1", library)
 
 
 # Bench on the extracted 3T XOR and the mux's schematic
@@ -134,13 +135,13 @@ def test_kit_driver_holds_each_level_through_one_path():
 @pytest.fixture(scope="module")
 def xor_report(tmp_path_factory):
     extracted(XOR)
-    return select.bench([XOR], work=tmp_path_factory.mktemp("select"), corner_names=(corners.typical().name,))
+    return study.bench([XOR], work=tmp_path_factory.mktemp("select"), corner_names=(corners.typical().name,))
 
 
 @pytest.fixture(scope="module")
 def mux_report(tmp_path_factory):
     extracted(MUX)
-    return select.bench([MUX], work=tmp_path_factory.mktemp("select"), corner_names=(corners.typical().name,))
+    return study.bench([MUX], work=tmp_path_factory.mktemp("select"), corner_names=(corners.typical().name,))
 
 
 def test_every_select_edge_is_measured_and_slowed_by_a_real_driver(xor_report, mux_report):
@@ -162,15 +163,15 @@ def test_data_drivers_move_the_output_charge(xor_report):
 
 def test_hand_calculation_of_the_drivers_added_rc(xor_report):
     """The Liberty slope of the kit inverter's rising output times the load it charges, against the bench."""
-    library = select.read_liberty(corners.kit_liberty(corners.typical()))
-    transition = select.middle_transition(library, select.DRIVER)
-    resistance = select.drive(library, select.DRIVER, "Y", transition).rise * 1e3
+    library = drive.read_liberty(corners.kit_liberty(corners.typical()))
+    transition = drive.middle_transition(library, study.DRIVER)
+    resistance = drive.drive(library, study.DRIVER, "Y", transition).rise * 1e3
     chosen = next(item for item in xor_report["measurements"] if item["moving"] == "A")
     charge = chosen["charge_fc"]["B"] * 1e-15
     swing = chosen["threshold_v"] - chosen["start_v"]
     calculated = resistance * charge / swing
     measured = (chosen["driven_ps"] - chosen["ideal_ps"]) * 1e-12
-    assert select.agrees(measured, calculated)
+    assert study.agrees(measured, calculated)
     hand = xor_report["hand"]
     assert hand["agrees"] and hand["arc"] == chosen["arc"]
     assert hand["calculated_ps"] == pytest.approx(calculated * 1e12)
@@ -181,24 +182,24 @@ def test_hand_calculation_of_the_drivers_added_rc(xor_report):
     (1.0, 1.0, True), (0.0, 1.0, False), (1.0, -1.0, False),
 ])
 def test_agreement_within_a_factor_of_two(measured, calculated, agreed):
-    assert select.agrees(measured, calculated) is agreed
+    assert study.agrees(measured, calculated) is agreed
 
 
 def test_hand_calculation_skips_a_run_with_standing_current():
-    drive = select.Drive("sg13g2_inv_1", "Y", 3.0, 2.5)
+    reference = drive.Drive("sg13g2_inv_1", "Y", 3.0, 2.5)
     item = {"cell": "c", "arc": "S to Y", "edge": RISE, "corner": "tt", "sources": ["D0"], "ideal_ps": 50.0,
             "driven_ps": 80.0, "charge_fc": {"D0": 12.0}, "standing_ua": {"D0": 0.0}, "start_v": 0.0,
             "threshold_v": 0.6, "end_v": 1.2, "run": "build/select/c"}
     fighting = {**item, "arc": "A to Y", "driven_ps": 180.0, "standing_ua": {"D0": 75.0}}
     for order in ([item, fighting], [fighting, item]):
-        assert select.hand_calculation(order, drive, "tt")["arc"] == "S to Y"
+        assert study.hand_calculation(order, reference, "tt")["arc"] == "S to Y"
     with pytest.raises(select.SelectError):
-        select.hand_calculation([fighting], drive, "tt")
+        study.hand_calculation([fighting], reference, "tt")
 
 
 def test_ideal_delay_must_be_positive():
     with pytest.raises(select.SelectError):
-        select.ratio_of(0.0, 1e-10)
+        study.ratio_of(0.0, 1e-10)
 
 
 # Reports
@@ -218,26 +219,26 @@ def report_of(ratios, driver="sg13g2_inv_1", data=("A", "B")):
 @pytest.mark.parametrize("ratios", [[1.2, 1.5], [1.5, 1.2]])
 def test_worst_ratio_in_either_order(ratios):
     report = report_of(ratios)
-    assert select.worst(report["measurements"])["ratio"] == 1.5
-    assert "set onpitch_select_derate 1.5000" in select.derate_tcl(report)
+    assert study.worst(report["measurements"])["ratio"] == 1.5
+    assert "set onpitch_select_derate 1.5000" in study.derate_tcl(report)
 
 
 def test_derate_below_one_is_refused():
     with pytest.raises(select.SelectError, match="below 1"):
-        select.derate_tcl(report_of([0.9]))
+        study.derate_tcl(report_of([0.9]))
 
 
 @pytest.mark.parametrize("ratio, derate", [(1.0, 1.0), (1.23451, 1.2346), (1.2345, 1.2345), (1.23449, 1.2345)])
 def test_derate_is_the_ratio_rounded_up(ratio, derate):
-    assert select.derate_of(ratio) == derate
+    assert study.derate_of(ratio) == derate
 
 
 def test_written_report_reads_back(tmp_path):
     report = report_of([1.3, 1.4])
-    paths = select.write_outputs(report, tmp_path / "r.json", tmp_path / "r.md", tmp_path / "derate.tcl")
+    paths = study.write_outputs(report, tmp_path / "r.json", tmp_path / "r.md", tmp_path / "derate.tcl")
     assert select.read_report(paths[0])["worst"]["ratio"] == 1.4
     text = paths[1].read_text()
-    assert text.startswith(f"Generated by `{select.TARGET}` from {select.GENERATOR}. Do not edit.")
+    assert text.startswith(f"Generated by `{study.TARGET}` from {study.GENERATOR}. Do not edit.")
     assert "| onp_xor2pt3_1 | arc 1 | rise | tt | 100.0 | 140.0 | 1.400 | build/select/1 |" in text
 
 
@@ -247,7 +248,7 @@ def test_no_derate_where_the_hand_calculation_disagrees(tmp_path):
             "calculated_ps": 50.0, "measured_ps": 120.0, "run": "build/select/0"}
     derate = tmp_path / "derate.tcl"
     derate.write_text("stale\n")
-    paths = select.write_outputs({**report_of([1.3]), "hand": hand}, tmp_path / "r.json", tmp_path / "r.md", derate)
+    paths = study.write_outputs({**report_of([1.3]), "hand": hand}, tmp_path / "r.json", tmp_path / "r.md", derate)
     assert derate not in paths and not derate.exists()
     assert "does not agree" in (tmp_path / "r.md").read_text()
 
@@ -273,7 +274,7 @@ def test_derate_file_sets_a_late_cell_derate_on_each_pass_instance(tmp_path):
     if program is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
     derate = tmp_path / "derate.tcl"
-    derate.write_text(select.derate_tcl(report_of([1.25])))
+    derate.write_text(study.derate_tcl(report_of([1.25])))
     (tmp_path / "top.v").write_text(
         "module top (a, b, y);\n input a; input b; output y;\n wire n1, n2;\n"
         " sg13g2_inv_1 u1 (.A(a), .Y(n1));\n onp_xor2pt3_1 x1 (.A(n1), .B(b), .Y(n2));\n"

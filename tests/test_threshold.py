@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from onpitch.bench import threshold
-from onpitch.bench.threshold import ThresholdError
+from onpitch.studies import threshold
+from onpitch.studies.threshold import ThresholdError
 
 VT0, GAMMA, PHI = 0.42, 0.29, 0.9
 VDD = 1.2
