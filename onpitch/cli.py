@@ -3,12 +3,12 @@ import sys
 from pathlib import Path
 
 from onpitch import cells, corners, kit, spec
-from onpitch.pcells.draw import DrawError
-from onpitch.spice.ngspice import NgspiceError
 from onpitch.decks.erc import ErcError
 from onpitch.decks.layout import DeckError
-from onpitch.views.char import CharError
+from onpitch.pcells.draw import DrawError
+from onpitch.spice.ngspice import NgspiceError
 from onpitch.views.lef import LefError
+from onpitch.views.plans import CharError
 from onpitch.views.verilog import VerilogError
 
 FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,

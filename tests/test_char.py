@@ -4,7 +4,7 @@ from onpitch import cells, cli, corners, logic
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE, MeasureError
 from onpitch.spice.netlist import Netlist, read_netlist
-from onpitch.views import char
+from onpitch.views import arcs, char, plans, transients
 
 VDD = 1.2
 NS = 1e-9
@@ -25,14 +25,14 @@ def samples(points, step=0.01):
 
 
 def corner(name):
-    return {corner.name: corner for corner in char.read_corners()}[name]
+    return {corner.name: corner for corner in plans.read_corners()}[name]
 
 
 def xnor_plan():
-    path = char.EXTRACTED / "onp_xnor2_1.spice"
+    path = plans.EXTRACTED / "onp_xnor2_1.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run `make extract` first")
-    return char.plan("onp_xnor2_1")
+    return plans.plan("onp_xnor2_1")
 
 
 # Measurement
@@ -108,7 +108,7 @@ FIGHT = held(FIGHT_TIME, [(0, 2e-6), (0.15, 2e-6), (0.25, 50e-6), (1.0, 50e-6)],
 
 def test_held_charge_leaves_out_each_levels_standing_current():
     edges = [(0.15 * NS, 0.25 * NS)]
-    assert char.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6]) == pytest.approx(1e-15, rel=0.02)
+    assert transients.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6]) == pytest.approx(1e-15, rel=0.02)
     # The current it ends with, taken for the whole window, would count the fight before the edge.
     assert measure.charge(FIGHT_TIME, FIGHT) < -8e-15
 
@@ -119,10 +119,10 @@ def test_held_charge_of_a_cycle_starts_at_its_second_edge():
               (1.0, 3e-6)]
     # 1 fC on the first edge, which only sets the level the cycle starts from, and 2 fC in the cycle
     amperes = held(FIGHT_TIME, levels, [(0.15, 0.25, 10e-6), (0.45, 0.55, 10e-6), (0.75, 0.85, 10e-6)])
-    assert char.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.45 * NS) == pytest.approx(
+    assert transients.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.45 * NS) == pytest.approx(
         2e-15, rel=0.02)
     with pytest.raises(MeasureError, match="needs an edge after it"):
-        char.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.5 * NS)
+        transients.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.5 * NS)
 
 
 @pytest.mark.parametrize("time, amperes, standing", [
@@ -132,7 +132,7 @@ def test_held_charge_of_a_cycle_starts_at_its_second_edge():
 ], ids=["lengths differ", "standing current missing", "one sample"])
 def test_held_charge_of_garbled_samples_fails(time, amperes, standing):
     with pytest.raises(MeasureError):
-        char.held_charge(time, amperes, [(0.15 * NS, 0.25 * NS)], standing)
+        transients.held_charge(time, amperes, [(0.15 * NS, 0.25 * NS)], standing)
 
 
 def test_garbled_waveform_file_fails(tmp_path):
@@ -164,7 +164,7 @@ def kit_file(tmp_path, monkeypatch, loads='"0.001, 0.01, 0.02, 0.04"', renamed=N
 
 def test_kit_grid_comes_from_its_templates(tmp_path, monkeypatch):
     kit_file(tmp_path, monkeypatch)
-    grid = char.read_grid(corner("tt"))
+    grid = plans.read_grid(corner("tt"))
     assert (grid.transitions, grid.loads) == ((0.1, 0.2, 0.3, 0.4), (0.001, 0.01, 0.02, 0.04))
 
 
@@ -174,15 +174,15 @@ def test_kit_grid_comes_from_its_templates(tmp_path, monkeypatch):
 ], ids=["other loads", "garbled"])
 def test_kit_templates_that_disagree_or_are_garbled_fail(tmp_path, monkeypatch, loads, message):
     kit_file(tmp_path, monkeypatch, loads)
-    with pytest.raises(char.CharError, match=message):
-        char.read_grid(corner("tt"))
+    with pytest.raises(plans.CharError, match=message):
+        plans.read_grid(corner("tt"))
 
 
 @pytest.mark.parametrize("name", ["TIMING_DELAY_7x7ds1", "POWER_7x7ds1"])
 def test_missing_kit_template_fails(tmp_path, monkeypatch, name):
     kit_file(tmp_path, monkeypatch, renamed=name)
-    with pytest.raises(char.CharError, match=name):
-        char.read_grid(corner("tt"))
+    with pytest.raises(plans.CharError, match=name):
+        plans.read_grid(corner("tt"))
 
 
 # Side states
@@ -191,20 +191,20 @@ def test_missing_kit_template_fails(tmp_path, monkeypatch, name):
 def test_slowest_side_state_is_chosen(order):
     fast, slow = (("B", 0), ("C", 1)), (("B", 1), ("C", 0))
     delays = [(fast, 101e-12), (slow, 135e-12)][::order]
-    assert char.slowest(delays) == slow
+    assert arcs.slowest(delays) == slow
 
 
 def three_input_plan():
     function = logic.parse("Y", "A&(B^C)", ("A", "B", "C"))
     ports = ("A", "B", "C", "Y", "VDD", "VSS")
-    return char.Plan("three", char.EXTRACTED / "three.spice", ports, ("A", "B", "C"), ("Y",), (function,), 1.0,
-                     {}, None, Netlist("three", ports, []))
+    return plans.Plan("three", plans.EXTRACTED / "three.spice", ports, ("A", "B", "C"), ("Y",), (function,), 1.0,
+                      {}, None, Netlist("three", ports, []))
 
 
 @pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])
 def test_probes_choose_the_grid_state(first):
     plan, where = three_input_plan(), corner("tt")
-    grid = char.read_grid(where)
+    grid = plans.read_grid(where)
     probes = {task.key: task for task in char.probe_tasks(plan, where, grid)}
     arc = logic.arcs(plan.functions[0])[0]
     one, other = arc.side_states
@@ -217,7 +217,7 @@ def test_probes_choose_the_grid_state(first):
     for key in probes:
         _, _, _, probed, state, edge = key
         delay = first if (state == one) == (edge == RISE) else 120e-12
-        found[key] = [char.Result({"Y": delay}, {"Y": 50e-12}, 0.0, {})]
+        found[key] = [plans.Result({"Y": delay}, {"Y": 50e-12}, 0.0, {})]
     chosen = char.chosen_states(plan, where, found)
     slow = one if first > 120e-12 else other
     fast = other if slow == one else one
@@ -234,7 +234,7 @@ def test_arc_conditions():
     function = logic.parse("Y", "A&(B|C)", ("A", "B", "C"))
     arc, = logic.arcs(function)[:1]
     assert arc.pin == "A" and len(arc.side_states) == 3
-    assert char.sdf_condition(arc) == ("(B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0) || "
+    assert arcs.sdf_condition(arc) == ("(B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0) || "
                                        "(B == 1'b1 && C == 1'b1)")
 
 
@@ -247,9 +247,9 @@ def schematic_plan(name):
     """A cell with its schematic's devices, which tell pass pins apart as an extraction's do."""
     path = cells.schematic_path(name)
     schematic = cells.read_schematic(path, name)
-    return char.Plan(name, path, schematic.ports, tuple(schematic.inputs), tuple(schematic.outputs),
-                     tuple(cells.functions(name)), 1.0, cells.stated_levels(name), None,
-                     read_netlist(path.read_text(), name))
+    return plans.Plan(name, path, schematic.ports, tuple(schematic.inputs), tuple(schematic.outputs),
+                      tuple(cells.functions(name)), 1.0, cells.stated_levels(name), None,
+                      read_netlist(path.read_text(), name))
 
 
 @pytest.mark.parametrize("name, outputs, inputs", [
@@ -265,28 +265,28 @@ def test_pass_pins(name, outputs, inputs):
 
 
 def test_pass_grid_runs_from_the_kits_first_load_to_the_pass_load():
-    kit = char.read_grid(corner("tt"))
-    grid = char.pass_grid(kit)
+    kit = plans.read_grid(corner("tt"))
+    grid = arcs.pass_grid(kit)
     assert grid.transitions == kit.transitions
     assert grid.loads == (0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01)
-    assert grid.loads[0] == kit.loads[0] and grid.loads[-1] == char.pass_load()
+    assert grid.loads[0] == kit.loads[0] and grid.loads[-1] == arcs.pass_load()
     assert (grid.delay_template, grid.power_template) == ("pass_TIMING_DELAY_7x7ds1", "pass_POWER_7x7ds1")
 
 
 @pytest.mark.parametrize("share", [1.0, 0.5], ids=["at the first load", "below it"])
 def test_pass_load_not_above_the_kits_first_load_fails(monkeypatch, share):
-    kit = char.read_grid(corner("tt"))
-    monkeypatch.setattr(char, "pass_load", lambda: kit.loads[0] * share)
-    with pytest.raises(char.CharError, match="pass_max_capacitance_ff"):
-        char.pass_grid(kit)
+    kit = plans.read_grid(corner("tt"))
+    monkeypatch.setattr(arcs, "pass_load", lambda: kit.loads[0] * share)
+    with pytest.raises(plans.CharError, match="pass_max_capacitance_ff"):
+        arcs.pass_grid(kit)
 
 
 @pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xor2tg_1", False),
                                              ("onp_xnor2_1", False)])
 def test_cells_whose_outputs_all_pass_take_the_pass_grid(name, pass_cell):
-    kit = char.read_grid(corner("tt"))
-    grid = char.cell_grid(schematic_plan(name), kit)
-    assert grid == (char.pass_grid(kit) if pass_cell else kit)
+    kit = plans.read_grid(corner("tt"))
+    grid = arcs.cell_grid(schematic_plan(name), kit)
+    assert grid == (arcs.pass_grid(kit) if pass_cell else kit)
 
 
 def test_cell_with_pass_and_driven_outputs_fails():
@@ -295,16 +295,16 @@ def test_cell_with_pass_and_driven_outputs_fails():
             "M1 Z A VSS VSS sg13_lv_nmos W=1u L=0.13u\nM2 Z A VDD VDD sg13_lv_pmos W=1u L=0.13u\n.ends\n")
     ports = ("A", "B", "Y", "Z", "VDD", "VSS")
     functions = (logic.parse("Y", "B", ("A", "B")), logic.parse("Z", "!A", ("A", "B")))
-    plan = char.Plan("mixed", char.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
-                     None, read_netlist(text, "mixed"))
+    plan = plans.Plan("mixed", plans.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
+                      None, read_netlist(text, "mixed"))
     assert plan.pass_outputs == ("Y",)
-    with pytest.raises(char.CharError, match="mixed: pass outputs Y and driven outputs Z"):
-        char.cell_grid(plan, char.read_grid(corner("tt")))
+    with pytest.raises(plans.CharError, match="mixed: pass outputs Y and driven outputs Z"):
+        arcs.cell_grid(plan, plans.read_grid(corner("tt")))
 
 
 def test_pass_cell_probes_and_grids_on_its_own_loads():
     plan, where = schematic_plan(MUX), corner("tt")
-    grid = char.cell_grid(plan, char.read_grid(where))
+    grid = arcs.cell_grid(plan, plans.read_grid(where))
     probes = char.probe_tasks(plan, where, grid)
     assert probes and {case.load for task in probes for case in task.cases} == {grid.loads[3]}
     chosen = {key: arc.side_states[0] for function in plan.functions for arc in logic.arcs(function)
@@ -315,16 +315,16 @@ def test_pass_cell_probes_and_grids_on_its_own_loads():
 
 def test_pass_inputs_carry_the_pass_load_where_the_select_holds_their_channel_on():
     plan = schematic_plan(MUX)
-    grid = char.read_grid(corner("tt"))
+    grid = plans.read_grid(corner("tt"))
     loads = {}
-    for case in char.capacitance_cases(plan, grid):
+    for case in arcs.capacitance_cases(plan, grid):
         pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
         select = dict(zip(plan.inputs, case.before))["S"]
         loads.setdefault((pin, select), set()).add(case.load)
-    assert loads == {("D0", 0): {char.pass_load()}, ("D0", 1): {grid.loads[0]},
-                     ("D1", 0): {grid.loads[0]}, ("D1", 1): {char.pass_load()},
+    assert loads == {("D0", 0): {arcs.pass_load()}, ("D0", 1): {grid.loads[0]},
+                     ("D1", 0): {grid.loads[0]}, ("D1", 1): {arcs.pass_load()},
                      ("S", 0): {grid.loads[0]}, ("S", 1): {grid.loads[0]}}
-    assert char.pass_load() == pytest.approx(0.01)
+    assert arcs.pass_load() == pytest.approx(0.01)
 
 
 def test_pass_input_that_no_state_holds_on_fails():
@@ -332,11 +332,11 @@ def test_pass_input_that_no_state_holds_on_fails():
     text = (".subckt odd A Y VDD VSS\nM0 Y A A VSS sg13_lv_nmos W=1u L=0.13u\n"
             "M1 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends\n")
     ports = ("A", "Y", "VDD", "VSS")
-    plan = char.Plan("odd", char.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
-                     1.0, {}, None, read_netlist(text, "odd"))
+    plan = plans.Plan("odd", plans.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
+                      1.0, {}, None, read_netlist(text, "odd"))
     assert (plan.pass_outputs, plan.pass_inputs) == (("Y",), ("A",))
-    with pytest.raises(char.CharError, match="no state of the other inputs holds a channel from pass input A"):
-        char.capacitance_cases(plan, char.read_grid(corner("tt")))
+    with pytest.raises(plans.CharError, match="no state of the other inputs holds a channel from pass input A"):
+        arcs.capacitance_cases(plan, plans.read_grid(corner("tt")))
 
 
 @pytest.mark.parametrize("name, vector, feeding", [
@@ -350,16 +350,16 @@ def test_pass_input_that_no_state_holds_on_fails():
 def test_the_input_at_the_outputs_level_charges_a_pass_output(name, vector, feeding):
     plan = schematic_plan(name)
     assert plan.levels(vector)["Y"] == 1
-    assert char.feeding_inputs(plan, "Y", vector) == feeding
+    assert arcs.feeding_inputs(plan, "Y", vector) == feeding
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["largest last", "largest first"])
 def test_largest_charge_of_the_states_is_published(order):
     plan = schematic_plan(MUX)
-    grid = char.read_grid(corner("tt"))
-    cases = char.capacitance_cases(plan, grid)
+    grid = plans.read_grid(corner("tt"))
+    cases = arcs.capacitance_cases(plan, grid)
     charges = [1e-15 * (2 + index) for index in range(len(cases))][::order]
-    results = [char.Result({}, {}, 0.0, {pin: charge * VDD * (1 if new > old else -1)
+    results = [plans.Result({}, {}, 0.0, {pin: charge * VDD * (1 if new > old else -1)
                                          for pin, old, new in zip(plan.inputs, case.before, case.after) if old != new})
                for case, charge in zip(cases, charges)]
     found = char.pin_capacitances(plan, grid, VDD, results)
@@ -369,7 +369,7 @@ def test_largest_charge_of_the_states_is_published(order):
                      if case.after[plan.inputs.index(pin)] == rising and case.before != case.after
                      and case.before[plan.inputs.index(pin)] != rising]
             assert published == pytest.approx(max(moved) * 1e12)
-    with pytest.raises(char.CharError, match="capacitance results"):
+    with pytest.raises(plans.CharError, match="capacitance results"):
         char.pin_capacitances(plan, grid, VDD, results[1:])
 
 
@@ -377,13 +377,13 @@ def test_cycle_deck_ramps_three_edges_and_keeps_cases_apart():
     plan = schematic_plan("onp_xor2pt3_1")
     where = corner("tt")
     arc = logic.arcs(plan.functions[0])[0]
-    cycle = char.cycle_case(plan, arc, arc.side_states[0], 0.0186, 0.001)
+    cycle = arcs.cycle_case(plan, arc, arc.side_states[0], 0.0186, 0.001)
     assert cycle.path == ((1, 0), (0, 0), (1, 0), (0, 0))
-    deck = char.transient_deck(plan, where, "cycle", (cycle,))
+    deck = transients.transient_deck(plan, where, "cycle", (cycle,))
     assert "$&finish3 $&level3 $&stop $&level3 ]" in deck and "finish4" not in deck
-    single = char.Case((0, 0), (1, 0), 0.0186, 0.001)
-    with pytest.raises(char.CharError, match="cases of \\[2, 4\\] levels in one deck"):
-        char.transient_deck(plan, where, "mixed", (single, cycle))
+    single = plans.Case((0, 0), (1, 0), 0.0186, 0.001)
+    with pytest.raises(plans.CharError, match="cases of \\[2, 4\\] levels in one deck"):
+        transients.transient_deck(plan, where, "mixed", (single, cycle))
 
 
 # Failures
@@ -392,7 +392,7 @@ def run_cli(tmp_path, monkeypatch, extracted):
     out = tmp_path / "lib"
     out.mkdir()
     (out / "onpitch_tt_1p20V_25C.lib").write_text("older\n")
-    monkeypatch.setattr(char, "EXTRACTED", extracted)
+    monkeypatch.setattr(plans, "EXTRACTED", extracted)
     monkeypatch.setattr(char, "WORK", tmp_path / "char")
     code = cli.main(["char", "onp_xnor2_1", "--out", str(out)])
     assert sorted(path.name for path in out.iterdir()) == ["onpitch_tt_1p20V_25C.lib"]
@@ -463,14 +463,14 @@ def check_run(tmp_path, plan, edge, transition, load):
 
 def characterised(tmp_path, plan, edge, transition, load):
     rising = edge == RISE
-    case = char.Case((0, 0) if rising else (1, 0), (1, 0) if rising else (0, 0), transition, load)
-    result, = char.run_cases(plan, corner("tt"), f"single_{edge}", (case,), tmp_path / f"single_{edge}")
+    case = plans.Case((0, 0) if rising else (1, 0), (1, 0) if rising else (0, 0), transition, load)
+    result, = transients.run_cases(plan, corner("tt"), f"single_{edge}", (case,), tmp_path / f"single_{edge}")
     return result
 
 
 def test_pin_capacitance_against_a_separate_run(tmp_path):
     plan = xnor_plan()
-    grid = char.read_grid(corner("tt"))
+    grid = plans.read_grid(corner("tt"))
     transition, load = grid.transitions[0], grid.loads[0]
     ours = abs(characterised(tmp_path, plan, RISE, transition, load).charges["A"]) / VDD
     theirs = -check_run(tmp_path, plan, RISE, transition, load)["charge"] / VDD
@@ -480,7 +480,7 @@ def test_pin_capacitance_against_a_separate_run(tmp_path):
 
 def test_delay_against_a_separate_run(tmp_path):
     plan = xnor_plan()
-    grid = char.read_grid(corner("tt"))
+    grid = plans.read_grid(corner("tt"))
     transition, load = grid.transitions[2], grid.loads[2]
     falling = check_run(tmp_path, plan, RISE, transition, load)["delay"]
     rising = check_run(tmp_path, plan, FALL, transition, load)["delay"]
@@ -510,7 +510,7 @@ UNITS = {"p": 1e-12, "u": 1e-6}
 
 
 def mux_netlist():
-    path = char.EXTRACTED / f"{MUX}.spice"
+    path = plans.EXTRACTED / f"{MUX}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run `make extract` first")
     return path.read_text()
@@ -552,7 +552,7 @@ def mux_hand_figures(vdd):
     netlist = read_netlist(text, MUX)
     sizes, wires = diffusions(text), wiring(text)
     swing = cells.stated_levels(MUX)["Y"][1].at(vdd)
-    load = char.pass_load() * 1e-12
+    load = arcs.pass_load() * 1e-12
 
     # The on NMOS loses its inversion charge as Y reaches vdd less its threshold, the stated level
     nmos = KIT["nmos"]
@@ -574,10 +574,10 @@ def mux_hand_figures(vdd):
 @pytest.fixture(scope="module")
 def mux_capacitance(tmp_path_factory):
     mux_netlist()
-    plan, where = char.plan(MUX), corner("tt")
-    grid = char.read_grid(where)
-    cases = char.capacitance_cases(plan, grid)
-    return plan, grid, cases, char.run_cases(plan, where, "capacitance", cases, tmp_path_factory.mktemp("mux"))
+    plan, where = plans.plan(MUX), corner("tt")
+    grid = plans.read_grid(where)
+    cases = arcs.capacitance_cases(plan, grid)
+    return plan, grid, cases, transients.run_cases(plan, where, "capacitance", cases, tmp_path_factory.mktemp("mux"))
 
 
 def test_pass_input_capacitance_against_a_hand_calculation(mux_capacitance):
@@ -597,7 +597,7 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     # n-well and wires at VDD give up, far short of the load's C V^2
     assert VDD * result.charges["D1"] == pytest.approx(VDD * charge, rel=0.25)
     assert supply < 0 and supply * 1.5 < result.energy < supply / 1.5
-    assert abs(result.energy) < 0.05 * char.pass_load() * 1e-12 * VDD ** 2
+    assert abs(result.energy) < 0.05 * arcs.pass_load() * 1e-12 * VDD ** 2
 
 
 @pytest.mark.parametrize("name, before, after, outputs", [
@@ -609,6 +609,6 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     ("onp_mux2pt2_1", (0, 0, 1), (0, 1, 1), 0),
 ])
 def test_every_output_that_the_supply_charges_is_counted(name, before, after, outputs):
-    plan = char.plan(name)
-    case = char.Case(before, after, 0.1, 0.01)
+    plan = plans.plan(name)
+    case = plans.Case(before, after, 0.1, 0.01)
     assert char.supplied_outputs(plan, case) == outputs

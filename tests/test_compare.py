@@ -5,7 +5,7 @@ import pytest
 from onpitch import libparse
 from onpitch.studies import compare
 from onpitch.studies.compare import Arc, Cell, CompareError, Table
-from onpitch.views import char
+from onpitch.views import char, plans
 
 TRANSITIONS = (0.1, 0.2)
 LOADS = (0.01, 0.02)
@@ -75,7 +75,7 @@ def test_arc_on_one_side_is_listed_in_the_report(tmp_path):
 
     ours = {name: cell(name, (arc("A", "!B", (1.1, 2.0, 3.0, 4.0)), arc("B", "A"))) for name in compare.KIT_CELLS}
     kit = {name: cell(name, (arc("A", "!B"), arc("A", None), arc("B", "!A"))) for name in compare.KIT_CELLS}
-    tt = {corner.name: corner for corner in char.read_corners()}["tt"]
+    tt = {corner.name: corner for corner in plans.read_corners()}["tt"]
     data = compare.CornerData(tt, (0.2, 0.02), tmp_path / "ours.lib", tmp_path / "kit.lib", tmp_path / "kit.lib",
                               {}, ours, kit)
     text = "\n".join(compare.reference_corner(data)[0])
@@ -99,7 +99,7 @@ def test_missing_liberty_fails_with_its_path(tmp_path, monkeypatch, capsys):
 def test_kit_cell_takes_pins_logic_and_area_from_the_kits_liberty(tmp_path):
     (tmp_path / "sg13g2_xnor2_1.spice").write_text(
         ".subckt sg13g2_xnor2_1 Y A B VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
-    plan = char.plan("sg13g2_xnor2_1", tmp_path)
+    plan = plans.plan("sg13g2_xnor2_1", tmp_path)
     assert (plan.inputs, plan.outputs) == (("A", "B"), ("Y",))
     assert [plan.levels(vector)["Y"] for vector in ((0, 0), (0, 1), (1, 0), (1, 1))] == [1, 0, 0, 1]
     assert plan.area == pytest.approx(14.5152)
@@ -107,7 +107,7 @@ def test_kit_cell_takes_pins_logic_and_area_from_the_kits_liberty(tmp_path):
 
 @pytest.mark.parametrize("folder", [char.OUT, char.COMMITTED], ids=["build/lib", "lib"])
 def test_kit_cells_stay_out_of_our_library(folder):
-    with pytest.raises(char.CharError, match="build/kitlib"):
+    with pytest.raises(plans.CharError, match="build/kitlib"):
         char.characterise(["sg13g2_xor2_1"], folder)
 
 
@@ -198,7 +198,7 @@ def test_full_swing_table_off_the_kits_middle_point_fails():
 def test_report_says_where_a_pass_cell_is_read(tmp_path):
     ours = {"onp_mux2pt2_1": made_cell("onp_mux2pt2_1", PASS_LOADS, {"Y": 0.01})}
     kit = {"sg13g2_mux2_1": made_cell("sg13g2_mux2_1", KIT_LOADS, {"Y": 0.3}, "(!S*A0)+(S*A1)", ("A0", "A1", "S"))}
-    tt = {corner.name: corner for corner in char.read_corners()}["tt"]
+    tt = {corner.name: corner for corner in plans.read_corners()}["tt"]
     data = compare.CornerData(tt, MIDDLE, tmp_path / "ours.lib", tmp_path / "kit.lib", tmp_path / "kit.lib",
                               ours, kit, {})
     text = "\n".join(compare.middle_corner(data))
@@ -218,7 +218,7 @@ def test_kit_table_is_read_between_its_loads():
     values = tuple(float(value) for value in range(len(KIT_TRANSITIONS) * len(loads)))
     table = Table(KIT_TRANSITIONS, loads, values)
     row = MIDDLE[0]
-    base = compare.char.MIDDLE * len(loads)
+    base = compare.plans.MIDDLE * len(loads)
     assert compare.interpolated(table, row, 0.001, "t") == values[base]
     assert compare.interpolated(table, row, 0.0055, "t") == pytest.approx(values[base] + 0.5)
     assert compare.interpolated(table, row, 0.1, "t") == values[base + 2]

@@ -9,7 +9,7 @@ import pytest
 from onpitch import cells, logic
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import read_netlist
-from onpitch.views import char, liberty
+from onpitch.views import arcs, char, liberty, plans
 
 NAME = "onp_xnor2_1"
 PASS_NAME = "onp_xor2pt3_1"
@@ -19,7 +19,7 @@ CAPACITANCE = 4.8e-15
 
 
 def corner():
-    return {corner.name: corner for corner in char.read_corners()}["tt"]
+    return {corner.name: corner for corner in plans.read_corners()}["tt"]
 
 
 def plan(name=NAME):
@@ -28,9 +28,9 @@ def plan(name=NAME):
     schematic = cells.read_schematic(path, name)
     stated = cells.stated_levels(name)
     hold = cells.step_ns(name)
-    return char.Plan(name, Path(f"{name}.spice"), schematic.ports, tuple(schematic.inputs),
-                     tuple(schematic.outputs), tuple(cells.functions(name)), 14.5152, stated, hold and hold * 1e-9,
-                     read_netlist(path.read_text(), name))
+    return plans.Plan(name, Path(f"{name}.spice"), schematic.ports, tuple(schematic.inputs),
+                      tuple(schematic.outputs), tuple(cells.functions(name)), 14.5152, stated, hold and hold * 1e-9,
+                      read_netlist(path.read_text(), name))
 
 
 def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
@@ -47,15 +47,15 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
                     slew = (15 + 100 * transition + 6000 * load) * 1e-12
                     # A rising output draws its load's C V^2 from VDD as well.
                     energy = rise + load * 1e-12 * where.vdd ** 2 if edge == RISE else fall
-                    rows.append(char.Result({function.output: delay}, {function.output: slew}, energy, {}))
+                    rows.append(plans.Result({function.output: delay}, {function.output: slew}, energy, {}))
                 found["grid", one.name, where.name, arc, edge] = rows
             for state in arc.side_states:
                 found["cycle", one.name, where.name, arc, state] = [
-                    char.Result({}, {}, cycle, {}) for _ in grid.points()]
+                    plans.Result({}, {}, cycle, {}) for _ in grid.points()]
     found["capacitance", one.name, where.name] = [
-        char.Result({}, {}, 0.0, {pin: CAPACITANCE * where.vdd * (1 if new > old else -1)
+        plans.Result({}, {}, 0.0, {pin: CAPACITANCE * where.vdd * (1 if new > old else -1)
                                   for pin, old, new in zip(one.inputs, case.before, case.after) if old != new})
-        for case in char.capacitance_cases(one, grid)]
+        for case in arcs.capacitance_cases(one, grid)]
     found["leakage", one.name, where.name] = {
         tuple(vector.values()): (100 + 10 * index) * 1e-12 for index, vector in enumerate(logic.vectors(one.inputs))}
     return found
@@ -64,7 +64,7 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
 def one_cell(name=NAME, **energies):
     where = corner()
     one = plan(name)
-    grid = char.cell_grid(one, char.read_grid(where))
+    grid = arcs.cell_grid(one, plans.read_grid(where))
     chosen = {(arc, edge): arc.side_states[0] for function in one.functions for arc in logic.arcs(function)
               for edge in (RISE, FALL)}
     return char.cell_model(one, where, grid, results(one, where, grid, **energies), chosen)
@@ -72,7 +72,7 @@ def one_cell(name=NAME, **energies):
 
 def model(name=NAME, **energies):
     found = one_cell(name, **energies)
-    return found, char.library_model(corner(), char.read_grid(corner()), [found])
+    return found, char.library_model(corner(), plans.read_grid(corner()), [found])
 
 
 def powers(cell, output="Y"):
@@ -100,7 +100,7 @@ def test_tables_are_in_the_kits_units():
 def test_pass_output_takes_the_pass_load_and_a_stated_swing_cell_is_dont_use():
     cell, library = model(PASS_NAME)
     output = next(pin for pin in cell.pins if pin.name == "Y")
-    assert output.max_capacitance == pytest.approx(char.pass_load()) == pytest.approx(0.01)
+    assert output.max_capacitance == pytest.approx(arcs.pass_load()) == pytest.approx(0.01)
     assert cell.dont_use
     text = liberty.text(library)
     assert text.count("dont_use : true;") == 1
@@ -112,7 +112,7 @@ def output_pin(cell):
 
 
 def kit_grid():
-    return char.read_grid(corner())
+    return plans.read_grid(corner())
 
 
 def with_output(cell, **changes):
@@ -138,7 +138,7 @@ def test_pass_cell_tables_end_at_its_max_capacitance(name):
         assert table.transitions == kit.transitions
         assert len(table.loads) == len(kit.loads)
         assert table.loads[0] == kit.loads[0]
-        assert table.loads[-1] == output.max_capacitance == char.pass_load()
+        assert table.loads[-1] == output.max_capacitance == arcs.pass_load()
     assert (library.transitions, library.loads) == (kit.transitions, kit.loads)
 
 
@@ -247,7 +247,7 @@ def test_input_charged_pair_keeps_the_loads_energy():
 
 def test_pair_that_gives_back_energy_fails():
     # The simulator's charge tolerance at 1.2 V is 0.12 fJ.
-    with pytest.raises(char.CharError, match="give back 0.13 fJ"):
+    with pytest.raises(plans.CharError, match="give back 0.13 fJ"):
         model(rise=-0.5e-15, fall=0.37e-15)
 
 

@@ -9,9 +9,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onpitch import cells, corners, kit, libparse, logic, spec
-from onpitch.studies import threshold
 from onpitch.report import shown, table
-from onpitch.views import char
+from onpitch.studies import threshold
+from onpitch.views import plans
 
 OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1", "onp_mux2pt2_1")
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
@@ -220,11 +220,11 @@ def reading(cell: Cell, point: tuple[float, float]) -> Reading:
     limit = min(cell.max_capacitances.values(), default=point[1])
     if limit < point[1]:
         return Reading(point[0], limit, LAST)
-    return Reading(*point, char.MIDDLE)
+    return Reading(*point, plans.MIDDLE)
 
 
 def value_at(table: Table, at: Reading, where: str) -> float:
-    row = char.MIDDLE
+    row = plans.MIDDLE
     if len(table.transitions) <= row or len(table.loads) <= row:
         raise CompareError(f"{where}: the table has no point {row}, {row}")
     column = at.column % len(table.loads)
@@ -237,7 +237,7 @@ def value_at(table: Table, at: Reading, where: str) -> float:
 
 def interpolated(table: Table, transition: float, load: float, where: str) -> float:
     """The middle transition's row at a load between two of the table's loads, linear as timing analysis reads it."""
-    row = char.MIDDLE
+    row = plans.MIDDLE
     if len(table.transitions) <= row or not math.isclose(table.transitions[row], transition, rel_tol=1e-6):
         raise CompareError(f"{where}: the table has no row {row} at {transition:g} ns")
     try:
@@ -397,9 +397,9 @@ class CornerData:
 
 def read_corner(corner: corners.Corner, library: Path, kit_library: Path) -> CornerData:
     try:
-        point = char.read_grid(corner).middle
+        point = plans.read_grid(corner).middle
         reference_path = corners.kit_liberty(corner)
-    except (char.CharError, corners.CornerError) as error:
+    except (plans.CharError, corners.CornerError) as error:
         raise CompareError(str(error)) from None
     ours_path = library / f"{corner.library}.lib"
     kit_path = kit_library / f"{corner.library}.lib"
@@ -453,7 +453,7 @@ def middle_text(data: list[CornerData]) -> list[str]:
     lines = [
         "## Cells at the middle point",
         "",
-        f"We read each table at the kit's middle grid point, index_1[{char.MIDDLE}] and index_2[{char.MIDDLE}] "
+        f"We read each table at the kit's middle grid point, index_1[{plans.MIDDLE}] and index_2[{plans.MIDDLE}] "
         "counted from 0. cell_rise, cell_fall, rise_transition and fall_transition are each the largest over the "
         "cell's arcs, which are its timing groups. The internal energy is the mean of rise_power and fall_power over "
         "the cell's internal_power groups at the same point. The leakage is cell_leakage_power, the mean over the "
@@ -461,11 +461,11 @@ def middle_text(data: list[CornerData]) -> list[str]:
         "values.",
         "",
         "A cell whose outputs allow less than the middle point's load, as our pass cells' do, has tables whose loads "
-        f"end at that max_capacitance. We read it at index_1[{char.MIDDLE}] and at its last load, so that its "
+        f"end at that max_capacitance. We read it at index_1[{plans.MIDDLE}] and at its last load, so that its "
         "figures lie within the range in which timing analysis lets it be used. The load column gives the load at "
         "which each cell is read.",
         "",
-        *table(["corner", f"input transition, index_1[{char.MIDDLE}] (ns)", f"load, index_2[{char.MIDDLE}] (pF)"],
+        *table(["corner", f"input transition, index_1[{plans.MIDDLE}] (ns)", f"load, index_2[{plans.MIDDLE}] (pF)"],
                [[one.corner.name, f"{one.point[0]:g}", f"{one.point[1]:g}"] for one in data]),
     ]
     for one in data:

@@ -3,11 +3,11 @@
 from pathlib import Path
 
 from onpitch import cells, libparse, logic
+from onpitch.views.plans import MIDDLE
 
 HEADER = ("// Written by onpitch verilog (make views) from the cell's declared logic and the\n"
           "// typical Liberty. Each path delay is the Liberty table's value at its middle point\n"
           "// ({transition} ns input transition, {load} pF load).")
-MIDDLE = 3
 
 
 class VerilogError(Exception):

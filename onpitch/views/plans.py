@@ -1,0 +1,230 @@
+"""The characteriser's view of a cell: its pins, logic, area and channels, and the grid of its tables."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from onpitch import cells, corners, libparse, logic, spec
+from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
+from onpitch.views import lef, liberty
+
+EXTRACTED = cells.BUILD / "extracted"
+LEF_DIR = spec.ROOT / "lef"
+KIT_PREFIX = "sg13g2_"
+
+# The kit's middle grid point, index_1[3] and index_2[3] of its seven
+MIDDLE = 3
+
+
+class CharError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Input transitions (ns) and loads (pF) of a cell's tables at one corner, and the names of their templates."""
+
+    transitions: tuple[float, ...]
+    loads: tuple[float, ...]
+    delay_template: str = liberty.DELAY_TEMPLATE
+    power_template: str = liberty.POWER_TEMPLATE
+
+    @property
+    def middle(self) -> tuple[float, float]:
+        return self.transitions[MIDDLE], self.loads[MIDDLE]
+
+    def points(self) -> list[tuple[float, float]]:
+        return [(transition, load) for transition in self.transitions for load in self.loads]
+
+    @property
+    def template(self) -> liberty.Template:
+        return liberty.Template(self.delay_template, self.power_template, self.transitions, self.loads)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """One cell as the characteriser sees it."""
+
+    name: str
+    netlist: Path
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    functions: tuple[logic.Function, ...]
+    area: float
+    stated: dict
+    hold: float | None
+    channels: Netlist
+
+    def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
+        values = dict(zip(self.inputs, inputs))
+        return {**values, **{function.output: function.value(values) for function in self.functions}}
+
+    @property
+    def pass_outputs(self) -> tuple[str, ...]:
+        return self.channels.pass_outputs(self.inputs, self.outputs)
+
+    @property
+    def pass_inputs(self) -> tuple[str, ...]:
+        """Inputs that a channel joins to a pass output, so that they drive its load."""
+        outputs = set(self.pass_outputs)
+        joined = set().union(*[group for group in self.channels.pass_groups(self.inputs) if group & outputs])
+        return tuple(pin for pin in self.channels.pass_inputs(self.inputs) if pin in joined)
+
+
+@dataclass(frozen=True)
+class Case:
+    """One transient: every input from one level to another and on through any further levels, each
+    held for a segment, with one transition (ns) and load (pF)."""
+
+    before: tuple[int, ...]
+    after: tuple[int, ...]
+    transition: float
+    load: float
+    then: tuple[tuple[int, ...], ...] = ()
+
+    @property
+    def path(self) -> tuple[tuple[int, ...], ...]:
+        return (self.before, self.after, *self.then)
+
+
+@dataclass(frozen=True)
+class Result:
+    """What one transient measured, in SI units: delays and slews by output, charges by input."""
+
+    delays: dict[str, float]
+    slews: dict[str, float]
+    energy: float
+    charges: dict[str, float]
+
+
+# Corners, grids and cells
+
+def read_corners() -> list[corners.Corner]:
+    try:
+        return list(corners.read().values())
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
+
+
+def read_grid(corner: corners.Corner) -> Grid:
+    """index_1 and index_2 of the kit's delay and power templates, which must agree."""
+    try:
+        path = corners.kit_liberty(corner)
+        library = libparse.read(path)
+        if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
+            raise CharError(f"{path.name}: units are not ns and pF")
+        indices = []
+        for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE)):
+            template = library.child(kind, name)
+            indices.append((tuple(template.floats("index_1")), tuple(template.floats("index_2"))))
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
+    except libparse.LibertyError as error:
+        raise CharError(f"corner {corner.name}: {error}") from None
+    if indices[0] != indices[1]:
+        raise CharError(f"{path.name}: {liberty.DELAY_TEMPLATE} and {liberty.POWER_TEMPLATE} have other indices")
+    transitions, loads = indices[0]
+    if len(transitions) <= MIDDLE or len(loads) <= MIDDLE:
+        raise CharError(f"{path.name}: {liberty.DELAY_TEMPLATE} has too few points")
+    return Grid(transitions, loads)
+
+
+def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
+    """Ports of the extracted subcircuit, in its order."""
+    if not path.is_file():
+        raise CharError(f"{name}: extracted netlist {path} is missing (make extract)")
+    lines = path.read_text(errors="replace").splitlines()
+    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    heads = [words for words in heads if len(words) > 1 and words[1] == name]
+    if len(heads) != 1:
+        raise CharError(f"{name}: extracted netlist {path.name} has {len(heads)} .subckt {name} lines, not one")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise CharError(f"{name}: extracted netlist {path.name} has no .ends")
+    if not any(re.match(r"[xXmM]\S*\s", line) for line in lines):
+        raise CharError(f"{name}: extracted netlist {path.name} holds no device")
+    return tuple(heads[0][2:])
+
+
+def read_channels(name: str, path: Path) -> Netlist:
+    try:
+        return read_netlist(path.read_text(errors="replace"), name)
+    except NetlistError as error:
+        raise CharError(f"{name}: extracted netlist {path.name}: {error}") from None
+
+
+def lef_area(name: str, folder: Path = LEF_DIR) -> float:
+    try:
+        return lef.macro_area(folder / f"{name}.lef", name)
+    except lef.LefError as error:
+        raise CharError(f"{name}: {error}, so the area is unknown") from None
+
+
+def is_kit_cell(name: str) -> bool:
+    return name.startswith(KIT_PREFIX)
+
+
+def kit_plan(name: str, extracted: Path | None = None) -> Plan:
+    """A kit cell, with its pin directions, logic and area from the kit's typical Liberty."""
+    try:
+        path = corners.kit_liberty(corners.typical())
+    except corners.CornerError as error:
+        raise CharError(str(error)) from None
+    try:
+        found = libparse.read(path).child("cell", name)
+        area = float(found.attributes["area"])
+    except libparse.LibertyError as error:
+        raise CharError(f"{name}: {error}") from None
+    except (KeyError, ValueError):
+        raise CharError(f"{name}: {path.name} gives no numeric area") from None
+    directions = {pin.name: pin.attributes.get("direction") for pin in found.children("pin")}
+
+    netlist = (extracted or EXTRACTED) / f"{name}.spice"
+    ports = netlist_ports(name, netlist)
+    signals = [port for port in ports if port not in SUPPLIES]
+    if sorted(signals) != sorted(directions):
+        raise CharError(f"{name}: extracted netlist ports {' '.join(signals)} are not the pins "
+                        f"{' '.join(directions)} of {path.name}")
+    inputs = tuple(port for port in signals if directions[port] == "input")
+    outputs = tuple(port for port in signals if directions[port] == "output")
+    others = set(signals) - set(inputs) - set(outputs)
+    if others:
+        raise CharError(f"{name}: pins {', '.join(sorted(others))} of {path.name} are no input or output")
+
+    functions = []
+    for output in outputs:
+        text = found.child("pin", output).attributes.get("function")
+        if not isinstance(text, str):
+            raise CharError(f"{name}: {path.name} gives pin {output} no function")
+        try:
+            functions.append(logic.parse(output, text, inputs))
+        except logic.LogicError as error:
+            raise CharError(f"{name}: {error}") from None
+    return Plan(name, netlist, ports, inputs, outputs, tuple(functions), area, {}, None, read_channels(name, netlist))
+
+
+def plan(name: str, extracted: Path | None = None) -> Plan:
+    if is_kit_cell(name):
+        return kit_plan(name, extracted)
+    try:
+        schematic = cells.read_schematic(cells.schematic_path(name), name)
+        functions = tuple(cells.functions(name))
+        stated = cells.stated_levels(name)
+        hold = cells.step_ns(name)
+    except cells.CellError as error:
+        raise CharError(f"{name}: {error}") from None
+    path = (extracted or EXTRACTED) / f"{name}.spice"
+    ports = netlist_ports(name, path)
+    if sorted(ports) != sorted(schematic.ports):
+        raise CharError(f"{name}: extracted netlist ports {' '.join(ports)} are not the schematic's "
+                        f"{' '.join(schematic.ports)}")
+    others = set(ports) - set(schematic.inputs) - set(schematic.outputs) - set(SUPPLIES)
+    if others:
+        raise CharError(f"{name}: ports {', '.join(sorted(others))} are no input, output or supply")
+    unknown = set(stated) - set(schematic.outputs)
+    if unknown:
+        raise CharError(f"{name}: levels are stated for {', '.join(sorted(unknown))}, which are not outputs")
+    if stated and hold is None:
+        raise CharError(f"{name}: a cell with stated levels needs step_ns in its [[cell]] entry")
+    return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name),
+                stated, hold and hold * 1e-9, read_channels(name, path))
