@@ -87,7 +87,8 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES)
 
 lib: $(LIBERTY)
 
-$(LIBERTY): $(LOGIC_CELLS:%=build/extracted/%.spice) $(LOGIC_CELLS:%=lef/%.lef) $(SOURCES) $(CONFIG)
+# The characteriser takes each cell's area from the LEF that the same build writes
+$(LIBERTY): $(LOGIC_CELLS:%=build/extracted/%.spice) $(LOGIC_CELLS:%=build/lef/%.lef) $(SOURCES) $(CONFIG)
 	$(ONPITCH) char --out build/lib
 	touch $@
 
@@ -169,7 +170,7 @@ update-views: $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES)
 	cp $(VERILOG) verilog/
 	cp $(STUDIES) results/
 
-test: venv $(EXTRACTED)
+test: venv $(EXTRACTED) $(LEF)
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -4,12 +4,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, libparse, logic, spec
+from onpitch import cells, corners, libparse, logic
 from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
 from onpitch.views import lef, liberty
 
 EXTRACTED = cells.BUILD / "extracted"
-LEF_DIR = spec.ROOT / "lef"
+LEF_DIR = cells.BUILD / "lef"
 KIT_PREFIX = "sg13g2_"
 
 # The kit's middle grid point, index_1[3] and index_2[3] of its seven
