@@ -91,3 +91,15 @@ To see a layout deck's findings on the layout, open the GDS file in KLayout and 
 | `rtl/` | the adders' Verilog references, the array's structural Verilog, and the Icarus and Yosys scripts that use them |
 | `doc/` | the design-review table |
 | `tests/` | the tests, `cases/` for inputs we write and `fixtures/` for files from elsewhere |
+
+The package is built in layers. A module imports only from its own layer and the layers below it, so the readers at the bottom load without any deck or bench, and tests/test_layers.py holds every module to this order.
+
+| layer, lowest first | modules | holds |
+|---|---|---|
+| readers | `kit`, `spec`, `tokens`, `logic`, `libparse`, `report`, `corners`, `spice/` | the kit, the specification and its template, the corners, the Liberty reader, the SPICE and CDL netlist reader, ngspice with its measurements, and the pieces of the studies' reports |
+| cells | `cells`, `pcells/`, `generator` | the library's cells, our PCells and the generator that draws a cell with them |
+| decks | `decks/` | the abutment deck, the tap and well deck, the ERC and its rule across cells |
+| benches | `bench/` | the sweep, decoupling, operand and select benches, and the drive of cells read from Liberty |
+| views | `views/` | the LEF writer, the characteriser with its Liberty writer, and the Verilog models |
+| studies | `studies/` | the studies that write results/ |
+| tools | `cases`, `mutate`, `plots`, `cli` | the decks' corpus, the mutation score, the sweep plots and the command line |
