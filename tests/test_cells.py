@@ -1,10 +1,9 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from onpitch import cells, generator, kit, spec
 from onpitch.spice.netlist import read_netlist
+from onpitch.views import lef
 
 NAMES = cells.cell_names()
 
@@ -24,10 +23,8 @@ def region(layout, cell, name, purpose="drawing"):
 
 
 def lef_size(name):
-    text = (spec.ROOT / "lef" / f"{name}.lef").read_text()
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    assert match, f"{name}.lef has no SIZE"
-    return round(float(match.group(1)) * 1000), round(float(match.group(2)) * 1000)
+    width, height = lef.macro_size(spec.ROOT / "lef" / f"{name}.lef", name)
+    return round(width * 1000), round(height * 1000)
 
 
 def test_boundary_is_the_lef_size(built):

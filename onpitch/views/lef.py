@@ -270,9 +270,8 @@ def write_cell_lef(name: str, path: Path | None = None, row: bool = True) -> Pat
     return write_lef(layout, schematic, path or LEF_DIR / f"{name}.lef", row)
 
 
-def macro_area(path: Path, macro: str) -> float:
-    """Width times height of a macro's SIZE in um^2, rounded to the um^2 millionth to drop the product's
-    float noise."""
+def macro_size(path: Path, macro: str) -> tuple[float, float]:
+    """Width and height of a macro's SIZE, in um."""
     if not path.is_file():
         raise LefError(f"LEF {path} is missing")
     text = path.read_text(errors="replace")
@@ -282,6 +281,13 @@ def macro_area(path: Path, macro: str) -> float:
         raise LefError(f"{path.name}: no MACRO {macro}")
     size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), flags=re.M)
     try:
-        return round(float(size.group(1)) * float(size.group(2)), 6)
+        return float(size.group(1)), float(size.group(2))
     except (AttributeError, ValueError):
         raise LefError(f"{path.name}: MACRO {macro} has no numeric SIZE") from None
+
+
+def macro_area(path: Path, macro: str) -> float:
+    """Width times height of a macro's SIZE in um^2, rounded to the um^2 millionth to drop the product's
+    float noise."""
+    width, height = macro_size(path, macro)
+    return round(width * height, 6)
