@@ -13,8 +13,8 @@ from onpitch.decks import erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
 from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
-from onpitch.views import lef
 from onpitch.studies.compare import count, listing, significant, spelled
+from onpitch.views import lef
 
 OURS = ("onp_fa28",)
 KIT_ADDER = "kit_fa"
