@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+CELL_PREFIX = "sg13g2_"
 
 LAYERS = (
     "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
@@ -42,6 +43,11 @@ def drc_rules_file() -> Path:
 
 def stdcell_dir() -> Path:
     return root() / "libs.ref/sg13g2_stdcell"
+
+
+def stdcell_spice() -> Path:
+    """The standard cells' netlists as the kit gives them for simulation."""
+    return stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
 
 
 @lru_cache(maxsize=None)

@@ -11,7 +11,7 @@ from onpitch.studies import adders
 
 
 def kit_netlists():
-    return kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    return kit.stdcell_spice()
 
 
 @pytest.fixture(scope="module")

@@ -151,7 +151,7 @@ def supplied_energy(capacitors, swings, vdd):
 def test_one_transition_costs_the_c_v2_of_its_rising_nodes(xnor):
     stimulus = spec.current()["stimulus"]
     text = sweep.EXTRACTED.joinpath(f"{CELL}.spice").read_text()
-    inverter_text = (kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice").read_text()
+    inverter_text = kit.stdcell_spice().read_text()
     inverter = devices(inverter_text, stimulus["driver"])
     liberty = libparse.read(corners.kit_liberty(corners.typical()))
     input_farads = float(liberty.child("cell", stimulus["load"]).child("pin", "A").attributes["capacitance"]) * 1e-12

@@ -122,7 +122,7 @@ class Driver:
 
 
 def kit_spice() -> Path:
-    path = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    path = kit.stdcell_spice()
     if not path.is_file():
         raise DriveError(f"{shown(path)} is missing")
     return path

@@ -188,7 +188,7 @@ def kit_cells(text: str) -> Path | None:
     """The kit's cell netlists, unless the header or netlist already brings the driver."""
     if brings_inverter(text, spec.current()["stimulus"]["driver"]):
         return None
-    path = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    path = kit.stdcell_spice()
     if not path.is_file():
         raise SweepError(f"{path} is missing")
     return path

@@ -11,7 +11,6 @@ from onpitch.report import shown
 from onpitch.spice import netlist
 
 RULE = "erc.full_swing_input"
-KIT_PREFIX = "sg13g2_"
 VERILOG_SUFFIXES = (".v",)
 CDL_SUFFIXES = (".cdl", ".sp", ".spice")
 
@@ -171,7 +170,7 @@ class Library:
     def kit_cell(self, name: str) -> CellPins:
         if self.kit is None:
             self.kit = read_kit_cells(self.kit_netlist or kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl")
-        if not name.startswith(KIT_PREFIX) or name not in self.kit:
+        if not name.startswith(kit.CELL_PREFIX) or name not in self.kit:
             raise CrossingError(f"{name} is neither a cell of {shown(self.config)} nor a kit standard cell")
         return self.kit[name]
 
@@ -496,7 +495,7 @@ def read_cdl(path: Path, library: Library) -> Block:
         return found
 
     parsed = {name: instances_of(name) for name in definitions
-              if name not in library.ours and not name.startswith(KIT_PREFIX)}
+              if name not in library.ours and not name.startswith(kit.CELL_PREFIX)}
     used = {master for found in parsed.values() for _, master, _ in found}
     tops = [name for name in parsed if name not in used]
     if len(tops) != 1:

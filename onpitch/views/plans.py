@@ -4,13 +4,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, libparse, logic
+from onpitch import cells, corners, kit, libparse, logic
 from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
 from onpitch.views import lef, liberty
 
 EXTRACTED = cells.BUILD / "extracted"
 LEF_DIR = cells.BUILD / "lef"
-KIT_PREFIX = "sg13g2_"
 
 # The kit's middle grid point, index_1[3] and index_2[3] of its seven
 MIDDLE = 3
@@ -161,7 +160,7 @@ def lef_area(name: str, folder: Path = LEF_DIR) -> float:
 
 
 def is_kit_cell(name: str) -> bool:
-    return name.startswith(KIT_PREFIX)
+    return name.startswith(kit.CELL_PREFIX)
 
 
 def kit_plan(name: str, extracted: Path | None = None) -> Plan:
