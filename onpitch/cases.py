@@ -18,7 +18,9 @@ from onpitch.bench import schematic, sweep
 from onpitch.decks import crossing, erc
 from onpitch.decks.layout import DeckError, Finding, Source
 from onpitch.pcells.draw import Painter
+from onpitch.progress import Progress
 from onpitch.report import shown
+from onpitch.spice.netlist import NetlistError, logical_lines, read_netlist
 
 CASES = cells.ROOT / "tests" / "cases"
 MISSES = CASES / "misses.toml"
@@ -250,7 +252,8 @@ class Decision:
 
 def crash(error: Exception) -> str:
     """A deck's error as the score reports it, with the kind of error where it is not one the decks raise."""
-    if isinstance(error, (DeckError, erc.ErcError, sweep.SweepError, cells.CellError, corners.CornerError)):
+    if isinstance(error, (DeckError, erc.ErcError, NetlistError, sweep.SweepError, cells.CellError,
+                          corners.CornerError)):
         return str(error)
     return f"{type(error).__name__}: {error}"
 
@@ -319,12 +322,12 @@ def decide_extracted(path: Path) -> Decision:
     """A library cell as the sign-off extracts it, a clean case of the ERC's static rule."""
     try:
         text = path.read_text(errors="replace")
-        names = [line.split()[1] for line in erc.logical_lines(text)
+        names = [line.split()[1] for line in logical_lines(text)
                  if line.lower().startswith(".subckt") and len(line.split()) > 1]
         if not names:
             raise erc.ErcError(f"{path} holds no .subckt")
         name = names[0]
-        report = erc.analyse(erc.read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
+        report = erc.analyse(read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
     except Exception as error:
         return Decision(f"erc/extracted {path.name}", True, (), (), crash(error), False)
     found = tuple(f"erc.{kind} {node} {vector_text(vectors)}"
@@ -497,7 +500,9 @@ def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extra
     # folder, so the folders are given whole.
     decisions, refusals = [], []
     work = out.resolve() / "sweep"
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+    total = len(found) + (extracted is not None)
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool, \
+            Progress("cases", total, "cases") as progress:
         pending = [(kind, case, pool.submit(decide_erc, case, work) if kind == "erc" else None)
                    for kind, case in found]
         for kind, case, simulated in pending:
@@ -509,8 +514,10 @@ def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extra
                 decisions.append(decide_block(case))
             else:
                 refusals.append(case.name)
-    if extracted is not None:
-        decisions.append(decide_extracted(extracted))
+            progress.advance(note=erc_name(case) if kind == "erc" else case.name)
+        if extracted is not None:
+            decisions.append(decide_extracted(extracted))
+            progress.advance(note=extracted.name)
     return Score(decisions, listed, refusals)
 
 

@@ -3,12 +3,12 @@ import sys
 from pathlib import Path
 
 from onpitch import cells, corners, kit, spec
-from onpitch.pcells.draw import DrawError
-from onpitch.spice.ngspice import NgspiceError
 from onpitch.decks.erc import ErcError
 from onpitch.decks.layout import DeckError
-from onpitch.views.char import CharError
+from onpitch.pcells.draw import DrawError
+from onpitch.spice.ngspice import NgspiceError
 from onpitch.views.lef import LefError
+from onpitch.views.plans import CharError
 from onpitch.views.verilog import VerilogError
 
 FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,
@@ -16,8 +16,10 @@ FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawErro
 
 
 def command_gds(arguments) -> int:
+    from onpitch import generator
+
     for name in arguments.cells or cells.cell_names():
-        print(f"wrote {cells.write_gds(name).relative_to(cells.ROOT)}")
+        print(f"wrote {generator.write_gds(name).relative_to(cells.ROOT)}")
     return 0
 
 
@@ -137,7 +139,7 @@ def command_operands(arguments) -> int:
 
 
 def command_review(arguments) -> int:
-    from onpitch import review
+    from onpitch.studies import review
 
     return review.main(Path(arguments.out))
 

@@ -13,6 +13,7 @@ from onpitch.cases import shapes_of
 from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import DeckError, Finding, Source, um, where
 from onpitch.decks.tiling import boundary, declared_sides, nm, slice_names, template
+from onpitch.spice.netlist import Device, Netlist, NetlistError, read_netlist
 
 SHAPE_MOVED = "shape_moved"
 SLICE_MOVED = "slice_moved"
@@ -144,7 +145,7 @@ def own_taps(source: Source) -> list[tuple[str, int]]:
             if tap_strips(source.layout, source.cell, polygon)]
 
 
-def pass_devices(netlist: erc.Netlist, inputs) -> list[erc.Device]:
+def pass_devices(netlist: Netlist, inputs) -> list[Device]:
     """Devices whose channel lies between nets that an input reaches through channels."""
     joined = set().union(*netlist.pass_groups(inputs))
     return [device for device in netlist.devices if device.drain in joined and device.source in joined]
@@ -178,9 +179,9 @@ def add_netlist(cell: Cell) -> None:
         raise DeckError(f"{cell.name}: netlist {path} is missing")
     cell.netlist = path.read_text(errors="replace")
     try:
-        netlist = erc.read_netlist(cell.netlist, cell.name)
+        netlist = read_netlist(cell.netlist, cell.name)
         report = erc.analyse(netlist, cell.schematic)
-    except erc.ErcError as error:
+    except (erc.ErcError, NetlistError) as error:
         raise DeckError(f"{cell.name}: {path}: {error}") from None
     cell.baseline |= set(erc_keys(report))
     cell.choices[DEVICE_DELETED] = [(device.name,) for device in netlist.devices]
@@ -247,7 +248,7 @@ def draw(rng: random.Random, library: dict[str, Cell], count: int) -> list[tuple
 
 # Mutations out of the score
 
-def twins(devices: list[erc.Device], name: str) -> list[str]:
+def twins(devices: list[Device], name: str) -> list[str]:
     """Devices of the named one's model on its gate and its pair of channel nets, either way round."""
     device = next(device for device in devices if device.name == name)
     channel = sorted((device.drain, device.source))
@@ -300,10 +301,10 @@ class DeckPlaces:
         return None
 
 
-def clean_devices(cell: Cell) -> list[erc.Device]:
+def clean_devices(cell: Cell) -> list[Device]:
     try:
-        return erc.read_netlist(cell.netlist, cell.name).devices
-    except erc.ErcError as error:
+        return read_netlist(cell.netlist, cell.name).devices
+    except NetlistError as error:
         raise DeckError(f"{cell.name}: {error}") from None
 
 
@@ -395,9 +396,9 @@ def run_mutation(cell: Cell, number: int, kind: str, choice: tuple, folder: Path
         path = folder / f"{number:02d}_{cell.name}.spice"
         path.write_text(text)
         try:
-            keys = erc_keys(erc.analyse(erc.read_netlist(text, cell.name), cell.schematic))
+            keys = erc_keys(erc.analyse(read_netlist(text, cell.name), cell.schematic))
             errors = []
-        except erc.ErcError as error:
+        except (erc.ErcError, NetlistError) as error:
             keys, errors = [], [f"erc: {error}"]
     else:
         source = Source.read(cell.gds, cell.name)

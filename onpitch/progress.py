@@ -44,6 +44,11 @@ class Progress:
             self.note = note or self.note
             self.show()
 
+    def extend(self, amount: float) -> None:
+        """Add work that became known while the first ran."""
+        with self.lock:
+            self.total += amount
+
     def reach(self, done: float) -> None:
         """Set the work finished so far, as a simulator reports the time it has reached."""
         with self.lock:

@@ -1,10 +1,9 @@
-import re
-
 import klayout.db as db
 import pytest
 
-from onpitch import cells, kit, spec
-from onpitch.decks import erc
+from onpitch import cells, generator, kit, spec
+from onpitch.spice.netlist import read_netlist
+from onpitch.views import lef
 
 NAMES = cells.cell_names()
 
@@ -12,7 +11,7 @@ NAMES = cells.cell_names()
 @pytest.fixture(scope="module", params=NAMES)
 def built(request):
     name = request.param
-    layout = cells.build_layout(name)
+    layout = generator.build_layout(name)
     return name, layout, layout.cell(name)
 
 
@@ -24,10 +23,8 @@ def region(layout, cell, name, purpose="drawing"):
 
 
 def lef_size(name):
-    text = (spec.ROOT / "lef" / f"{name}.lef").read_text()
-    match = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    assert match, f"{name}.lef has no SIZE"
-    return round(float(match.group(1)) * 1000), round(float(match.group(2)) * 1000)
+    width, height = lef.macro_size(spec.ROOT / "lef" / f"{name}.lef", name)
+    return round(width * 1000), round(height * 1000)
 
 
 def test_boundary_is_the_lef_size(built):
@@ -82,7 +79,7 @@ def test_gate_widths_and_kinds_match_the_schematic(built):
     gates = region(layout, cell, "GatPoly") & region(layout, cell, "Activ")
     pmos = gates & region(layout, cell, "pSD") & region(layout, cell, "NWell")
     nmos = gates - region(layout, cell, "pSD") - region(layout, cell, "NWell")
-    netlist = erc.read_netlist(cells.flat_schematic(name), name)
+    netlist = read_netlist(cells.flat_schematic(name), name)
     widths = {}
     for device in netlist.devices:
         widths[device.model] = widths.get(device.model, 0) + round(device.width * 1e9)
@@ -116,9 +113,9 @@ def test_every_shape_is_on_the_grid(built):
 
 
 def test_a_flat_schematic_holds_every_device_of_its_instances():
-    flat = erc.read_netlist(cells.flat_schematic("onp_rca8"), "onp_rca8")
-    one = erc.read_netlist(cells.flat_schematic("onp_fa28"), "onp_fa28")
-    endcap = erc.read_netlist(cells.flat_schematic("onp_endcap"), "onp_endcap")
+    flat = read_netlist(cells.flat_schematic("onp_rca8"), "onp_rca8")
+    one = read_netlist(cells.flat_schematic("onp_fa28"), "onp_fa28")
+    endcap = read_netlist(cells.flat_schematic("onp_endcap"), "onp_endcap")
     assert len(flat.devices) == 8 * len(one.devices) + 2 * len(endcap.devices)
     gates = {device.gate for device in flat.devices}
     assert {"A[0]", "B[7]", "CI", "XBIT3.CO_N"} <= gates

@@ -7,9 +7,9 @@ import klayout.db as db
 import pytest
 
 from onpitch import cells, mutate
-from onpitch.decks import erc
 from onpitch.decks.layout import DeckError, Source
 from onpitch.decks.tiling import slice_names
+from onpitch.spice.netlist import Device, read_netlist
 
 
 @pytest.fixture(scope="module")
@@ -26,7 +26,7 @@ def run(capsys, seed, count, out):
 
 
 def devices(path, name):
-    return {device.name: device for device in erc.read_netlist(path.read_text(), name).devices}
+    return {device.name: device for device in read_netlist(path.read_text(), name).devices}
 
 
 # The draw
@@ -160,7 +160,7 @@ def test_a_deck_that_cannot_run_is_no_catch():
 # Mutations out of the score
 
 def device(name, kind="pmos", drain="Y", gate="S", source="D0", width=1e-6):
-    return erc.Device(name, kind, drain, gate, source, width, 0.13e-6)
+    return Device(name, kind, drain, gate, source, width, 0.13e-6)
 
 
 def test_a_deletion_with_a_twin_on_swapped_drain_and_source_is_equivalent(library, tmp_path):

@@ -52,6 +52,15 @@ def test_no_closing_line_after_a_failure():
     assert stream.getvalue() == ""
 
 
+def test_work_found_later_joins_the_total():
+    progress, clock, stream = watched(total=4)
+    progress.advance(4)
+    progress.extend(6)
+    clock.now += 5.0
+    progress.advance(1)
+    assert stream.getvalue() == "char tt: 5 of 10 transients, 5 s\n"
+
+
 def test_reached_time_never_goes_back_nor_past_the_end():
     progress, clock, stream = watched(total=2800)
     progress.reach(1200)
@@ -112,3 +121,21 @@ def test_run_reports_simulated_times(tmp_path):
     assert figures["last"] == pytest.approx(1.0)
     assert reached and reached == sorted(reached)
     assert all(0 < moment <= 20e-6 for moment in reached)
+
+
+def test_pool_passes_each_finished_key():
+    finished = []
+    found = ngspice.run_all({key: (lambda key=key: key * 2) for key in range(5)}, 2, finished.append)
+    assert found == {key: key * 2 for key in range(5)}
+    assert sorted(finished) == list(range(5))
+
+
+def test_pool_failure_is_raised_and_not_passed_as_finished():
+    finished = []
+
+    def fail():
+        raise ngspice.NgspiceError("deck.sp: ngspice exit 1")
+
+    with pytest.raises(ngspice.NgspiceError, match="deck.sp"):
+        ngspice.run_all({"bad": fail}, 1, finished.append)
+    assert finished == []

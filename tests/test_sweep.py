@@ -4,10 +4,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from onpitch import corners, kit, spec
+from onpitch import corners, kit, libparse, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
-from onpitch.views import char, libparse
+from onpitch.spice.netlist import KINDS, value
 
 VDD = 1.2
 CELL = "onp_xnor2_1"
@@ -120,9 +120,9 @@ def devices(text, name):
     found = []
     for line in body.splitlines():
         words = line.split()
-        if len(words) > 5 and words[0][0] in "xXmM" and words[5] in erc.KINDS:
-            sizes = {key: erc.value(number, line) for key, number in (word.lower().split("=") for word in words[6:])}
-            found.append((*[word.lower() for word in words[1:5]], erc.KINDS[words[5]], sizes))
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5] in KINDS:
+            sizes = {key: value(number, line) for key, number in (word.lower().split("=") for word in words[6:])}
+            found.append((*[word.lower() for word in words[1:5]], KINDS[words[5]], sizes))
     return found
 
 
@@ -151,16 +151,16 @@ def supplied_energy(capacitors, swings, vdd):
 def test_one_transition_costs_the_c_v2_of_its_rising_nodes(xnor):
     stimulus = spec.current()["stimulus"]
     text = sweep.EXTRACTED.joinpath(f"{CELL}.spice").read_text()
-    inverter_text = (kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice").read_text()
+    inverter_text = kit.stdcell_spice().read_text()
     inverter = devices(inverter_text, stimulus["driver"])
-    liberty = libparse.read(char.kit_liberty(corners.typical()))
+    liberty = libparse.read(corners.kit_liberty(corners.typical()))
     input_farads = float(liberty.child("cell", stimulus["load"]).child("pin", "A").attributes["capacitance"]) * 1e-12
 
     # Gate capacitance per width, from the kit inverter's input capacitance and its two gates
     gate_per_metre = input_farads / sum(sizes["w"] for *_, sizes in inverter)
     bulk = {"nmos": "vss", "pmos": "vdd"}
 
-    capacitors = [(words[1].lower(), words[2].lower(), erc.value(words[3], line))
+    capacitors = [(words[1].lower(), words[2].lower(), value(words[3], line))
                   for line in text.splitlines() if (words := line.split()) and words[0].startswith("Cw")]
     for drain, gate, source, _, kind, sizes in devices(text, CELL):
         capacitors += [(gate, "vss", gate_per_metre * sizes["w"]),

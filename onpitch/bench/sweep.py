@@ -15,6 +15,8 @@ from onpitch.decks import erc
 from onpitch.progress import simulated
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
+from onpitch.spice.netlist import NetlistError, read_netlist
+from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "sweep"
 EXTRACTED = cells.BUILD / "extracted"
@@ -25,9 +27,7 @@ SUPPLIES = ("cell", "drivers", "loads")
 FIGURES = ("flagged", "confirmed", "missed", "out_of_band", "energy_fj", "energy_worst_fj", "energy_cell_fj",
            "delay_ps")
 
-# Gear integration keeps the supply currents free of the trapezoidal rule's ringing, and a 10 ps
-# largest step keeps the 50% crossings well resolved between edges.
-OPTIONS = ".option method=gear reltol=1e-4"
+# A 10 ps largest step keeps the 50% crossings well resolved between edges
 LARGEST_STEP = 10e-12
 
 
@@ -176,13 +176,9 @@ def count(flags: dict, readings: list[Reading], vdd: float, levels: dict | None 
 
 # Deck
 
-def node(port: str) -> str:
-    return port.lower()
-
-
 def probe(gate_node: str, ports: tuple[str, ...]) -> str:
-    """A port is a net of the bench, any other node lies inside the cell's instance."""
-    return f"v({node(gate_node)})" if gate_node in ports else f"v(xdut.{node(gate_node)})"
+    """A port is a net of the bench, any other node lies inside the cell's instance, under its own name."""
+    return f"v({node(gate_node)})" if gate_node in ports else f"v(xdut.{gate_node.lower()})"
 
 
 def brings_inverter(text: str, driver: str) -> bool:
@@ -193,7 +189,7 @@ def kit_cells(text: str) -> Path | None:
     """The kit's cell netlists, unless the header or netlist already brings the driver."""
     if brings_inverter(text, spec.current()["stimulus"]["driver"]):
         return None
-    path = kit.stdcell_dir() / "spice" / "sg13g2_stdcell.spice"
+    path = kit.stdcell_spice()
     if not path.is_file():
         raise SweepError(f"{path} is missing")
     return path
@@ -242,7 +238,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
     ]
     if inverter:
         lines.append(f'.include "{inverter}"')
-    lines += [OPTIONS, ""]
+    lines += [ngspice.OPTIONS, ""]
     lines += [f"vsupply_{supply} vdd_{supply} 0 {vdd:g}" for supply in SUPPLIES]
     lines += ["vsupply_vss vss 0 0", ""]
     for position, pin in enumerate(inputs):
@@ -255,8 +251,7 @@ def deck(name: str, ports: tuple[str, ...], inputs: tuple[str, ...], outputs: tu
     lines += [
         "",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *ngspice.WRDATA_SETTINGS,
         f"tran {largest_step:g} {periods[-1].end:.12g} 0 {largest_step:g}",
         f"wrdata {DATA} {' '.join(probes)}",
         "quit",
@@ -356,7 +351,7 @@ def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | Non
             legal = cells.legal_statement(name)
     except cells.CellError as error:
         raise SweepError(str(error)) from None
-    netlist = erc.read_netlist(text, name)
+    netlist = read_netlist(text, name)
     report = erc.analyse(netlist, schematic, legal)
     inputs, outputs, ports = report.inputs, report.outputs, netlist.ports
     if not inputs:
@@ -538,8 +533,8 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
         result = simulate(name, conditions, shown=True)
         write_report(result)
         return result
-    except (SweepError, erc.ErcError, ngspice.NgspiceError, measure.MeasureError, kit.KitError, spec.SpecError,
-            OSError) as error:
+    except (SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
+            spec.SpecError, OSError) as error:
         message = str(error)
         if message.startswith(f"{name}: "):
             message = message[len(name) + 2:]

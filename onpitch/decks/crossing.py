@@ -6,11 +6,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onpitch import cells, kit
-from onpitch.decks.erc import ErcError, logical_lines
+from onpitch.decks.erc import ErcError
 from onpitch.report import shown
+from onpitch.spice import netlist
 
 RULE = "erc.full_swing_input"
-KIT_PREFIX = "sg13g2_"
 VERILOG_SUFFIXES = (".v",)
 CDL_SUFFIXES = (".cdl", ".sp", ".spice")
 
@@ -126,21 +126,14 @@ def read_kit_cells(path: Path) -> dict[str, CellPins]:
     """Every subcircuit of the kit's CDL with the directions of its *.PININFO line."""
     if not path.is_file():
         raise CrossingError(f"kit netlist {shown(path)} is missing")
-    found = {}
-    name, ports = None, ()
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if words and words[0].upper() == ".SUBCKT" and len(words) > 1:
-            name, ports = words[1], tuple(words[2:])
-        elif words and words[0].upper() == "*.PININFO" and name:
-            directions = dict(item.rsplit(":", 1) for item in words[1:] if ":" in item)
-            found[name] = CellPins(name, ports,
-                                   tuple(port for port in ports if directions.get(port) == "I"),
-                                   tuple(port for port in ports if directions.get(port) == "O"))
-            name = None
+    try:
+        found = netlist.read_pininfo(path.read_text(errors="replace"), shown(path))
+    except netlist.NetlistError as error:
+        raise CrossingError(str(error)) from None
     if not found:
         raise CrossingError(f"kit netlist {shown(path)} holds no subcircuit with a *.PININFO line")
-    return found
+    return {name: CellPins(name, pins.ports, tuple(pins.inputs), tuple(pins.outputs))
+            for name, pins in found.items()}
 
 
 class Library:
@@ -177,7 +170,7 @@ class Library:
     def kit_cell(self, name: str) -> CellPins:
         if self.kit is None:
             self.kit = read_kit_cells(self.kit_netlist or kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl")
-        if not name.startswith(KIT_PREFIX) or name not in self.kit:
+        if not name.startswith(kit.CELL_PREFIX) or name not in self.kit:
             raise CrossingError(f"{name} is neither a cell of {shown(self.config)} nor a kit standard cell")
         return self.kit[name]
 
@@ -478,37 +471,12 @@ def read_verilog(path: Path) -> Block:
 def read_cdl(path: Path, library: Library) -> Block:
     """The one subcircuit that no other instantiates, whose X instances connect by position."""
     where = path.name
-    definitions: dict[str, tuple[str, ...]] = {}
-    bodies: dict[str, list[list[str]]] = {}
-    current = None
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if not words or words[0].startswith(("*", "$")):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise CrossingError(f"{where}: .SUBCKT {current} has no .ENDS")
-            if len(words) < 2:
-                raise CrossingError(f"{where}: .SUBCKT without a name")
-            current = words[1]
-            if current in definitions:
-                raise CrossingError(f"{where}: .SUBCKT {current} is defined twice")
-            definitions[current] = tuple(word for word in words[2:] if "=" not in word
-                                         and word.lower() not in ("params:", "/"))
-            bodies[current] = []
-        elif head == ".ends":
-            if current is None:
-                raise CrossingError(f"{where}: .ENDS without .SUBCKT")
-            current = None
-        elif head in (".global", ".end"):
-            continue
-        elif current is None:
-            raise CrossingError(f"{where}: line outside any subcircuit: {line}")
-        else:
-            bodies[current].append(words)
-    if current is not None:
-        raise CrossingError(f"{where}: .SUBCKT {current} has no .ENDS")
+    try:
+        subcircuits = netlist.read_subcircuits(path.read_text(errors="replace"), where)
+    except netlist.NetlistError as error:
+        raise CrossingError(str(error)) from None
+    definitions = {name: subcircuit.ports for name, subcircuit in subcircuits.items()}
+    bodies = {name: subcircuit.lines for name, subcircuit in subcircuits.items()}
 
     def instances_of(name: str) -> list[tuple[str, str, list[str]]]:
         found = []
@@ -527,7 +495,7 @@ def read_cdl(path: Path, library: Library) -> Block:
         return found
 
     parsed = {name: instances_of(name) for name in definitions
-              if name not in library.ours and not name.startswith(KIT_PREFIX)}
+              if name not in library.ours and not name.startswith(kit.CELL_PREFIX)}
     used = {master for found in parsed.values() for _, master, _ in found}
     tops = [name for name in parsed if name not in used]
     if len(tops) != 1:

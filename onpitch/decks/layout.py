@@ -8,8 +8,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from onpitch import kit
-
-DBU_UM = 0.001
+from onpitch.pcells.draw import DBU_UM, um
 
 
 class DeckError(Exception):
@@ -42,10 +41,6 @@ class Label:
     text: str
     layer: str
     point: db.Point
-
-
-def um(value: int) -> str:
-    return f"{value * DBU_UM:g}"
 
 
 def where(box: db.Box) -> str:

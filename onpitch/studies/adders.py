@@ -7,13 +7,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from onpitch import cells, corners, kit, logic, spec
+from onpitch import cells, corners, kit, libparse, logic, spec
 from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
-from onpitch.spice import measure, ngspice
 from onpitch.report import shown, table
-from onpitch.views import libparse
-from onpitch.views.compare import count, listing, significant, spelled
+from onpitch.spice import measure, ngspice
+from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
+from onpitch.studies.compare import count, listing, significant, spelled
+from onpitch.views import lef
 
 OURS = ("onp_fa28",)
 KIT_ADDER = "kit_fa"
@@ -33,12 +34,10 @@ OUT = WORK / "adders.md"
 SCHEMATIC_OUT = WORK / "adders_schematic.md"
 RESULT = spec.ROOT / "results" / "adders.md"
 TARGET = "make adders"
-SCHEMATIC_COMMAND = "python -m onpitch.views.adders --schematic"
-KIT_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+SCHEMATIC_COMMAND = "python -m onpitch.studies.adders --schematic"
 
 IDENTIFIER = r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*"
 CONNECTION = re.compile(rf"\.({IDENTIFIER})\s*\(\s*({IDENTIFIER})?\s*\)")
-SUPPLIES = ("VDD", "VSS")
 
 
 class AddersError(Exception):
@@ -100,10 +99,6 @@ class Row:
 
 
 # Kit adder
-
-def kit_liberty() -> Path:
-    return kit.stdcell_dir() / "lib" / KIT_LIBERTY
-
 
 def map_kit_adder(out: Path = STRUCTURAL, script: Path = SCRIPT) -> Path:
     """Map rtl/kit_adder.v onto the kit's cells with Yosys and ABC, and return the structural netlist."""
@@ -188,7 +183,7 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
     if not path.is_file():
         raise AddersError(f"extracted netlist {shown(path)} is missing (signoff extract signoff/slices.toml {name})")
     ports, lines, inside, closed = None, [], False, False
-    for line in erc.logical_lines(path.read_text(errors="replace")):
+    for line in logical_lines(path.read_text(errors="replace")):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -285,7 +280,7 @@ def write_kit_adder(folder: Path = WORK, extracted: Path = sweep.EXTRACTED) -> t
 
 def kit_areas(structure: Structure, liberty: Path | None = None) -> dict[str, float]:
     """Each instance's area from the kit's Liberty."""
-    liberty = liberty or kit_liberty()
+    liberty = liberty or corners.kit_liberty(corners.typical())
     if not liberty.is_file():
         raise AddersError(f"kit Liberty {liberty} is missing")
     try:
@@ -306,18 +301,10 @@ def kit_areas(structure: Structure, liberty: Path | None = None) -> dict[str, fl
 # Our adders
 
 def lef_area(path: Path, macro: str) -> float:
-    if not path.is_file():
-        raise AddersError(f"LEF {path} is missing")
-    text = path.read_text(errors="replace")
-    found = re.search(rf"^\s*MACRO\s+{re.escape(macro)}\s*$(.*?)^\s*END\s+{re.escape(macro)}\s*$", text,
-                      flags=re.S | re.M)
-    if not found:
-        raise AddersError(f"{path.name}: no MACRO {macro}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", found.group(1), flags=re.M)
     try:
-        return float(size.group(1)) * float(size.group(2))
-    except (AttributeError, ValueError):
-        raise AddersError(f"{path.name}: MACRO {macro} has no numeric SIZE") from None
+        return lef.macro_area(path, macro)
+    except lef.LefError as error:
+        raise AddersError(str(error)) from None
 
 
 def schematic_netlist(name: str, out: Path) -> Path:
@@ -361,7 +348,7 @@ def kit_adder(folder: Path) -> tuple[Adder, Structure]:
 # Sweep
 
 def transistors(path: Path, name: str) -> int:
-    return len(erc.read_netlist(path.read_text(errors="replace"), name).devices)
+    return len(read_netlist(path.read_text(errors="replace"), name).devices)
 
 
 def row(adder: Adder, result: sweep.Result) -> Row:
@@ -394,7 +381,7 @@ def sweep_adder(adder: Adder, corner: corners.Corner, folder: Path) -> Row:
     try:
         result = sweep.simulate(adder.name, conditions, adder.schematic, list(adder.functions))
         sweep.write_report(result)
-    except (sweep.SweepError, erc.ErcError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
+    except (sweep.SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
             spec.SpecError) as error:
         raise AddersError(f"{adder.name} at {corner.name}: {error}") from None
     return row(adder, result)
@@ -497,7 +484,7 @@ def design_text(structure: Structure, corner: corners.Corner) -> list[str]:
         f"(mos_{corner.process} at {corner.vdd:g} V and {corner.temp:g} C).",
         "",
         f"{KIT_ADDER} is {shown(SOURCE)} mapped by Yosys and ABC onto the kit's typical Liberty, "
-        f"{KIT_LIBERTY}, with {shown(SCRIPT)}. The kit has no full-adder cell, and ABC builds the adder from "
+        f"{corners.kit_liberty(corners.typical()).name}, with {shown(SCRIPT)}. The kit has no full-adder cell, and ABC builds the adder from "
         f"{placed}. We join the kit cells' netlists, each extracted by `signoff extract` with Magic as our "
         f"cells are, into one flat subcircuit. The kit cells' layouts are not placed or wired together, so "
         f"{KIT_ADDER} carries no wiring between its cells, which favours it in delay and energy.",
@@ -522,7 +509,7 @@ def design_text(structure: Structure, corner: corners.Corner) -> list[str]:
 
 def report(rows: list[Row], structure: Structure, corner: corners.Corner, command: str = TARGET) -> str:
     lines = [
-        f"Generated by `{command}` from onpitch/views/adders.py. Do not edit.",
+        f"Generated by `{command}` from onpitch/studies/adders.py. Do not edit.",
         "",
         "# Full adders",
         "",
@@ -557,7 +544,7 @@ def committed(path: Path) -> bool:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m onpitch.views.adders",
+    parser = argparse.ArgumentParser(prog="python -m onpitch.studies.adders",
                                      description="sweep our full adders beside one of the kit's cells")
     parser.add_argument("--out", help=f"report to write (default: {shown(OUT)}, or {shown(SCHEMATIC_OUT)} "
                                       f"with --schematic)")
