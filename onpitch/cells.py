@@ -202,26 +202,17 @@ def flat_schematic(name: str) -> str:
         path = schematic_path(cell)
         if not path.is_file():
             raise CellError(f"{name}: schematic of {cell} ({path}) is missing")
-        ports, lines, inside = (), [], False
-        for line in netlist.logical_lines(path.read_text()):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                inside = words[1] == cell
-                ports = tuple(words[2:]) if inside else ports
-            elif head == ".ends":
-                inside = False
-            elif inside:
-                lines.append(words)
-        mapped = dict(zip(ports, (nets.get(port, port) for port in ports)))
+        try:
+            own = netlist.subcircuit(path.read_text(), cell, path.name)
+        except netlist.NetlistError as error:
+            raise CellError(f"{name}: {error}") from None
+        mapped = dict(zip(own.ports, (nets.get(port, port) for port in own.ports)))
 
         def net(word: str) -> str:
             return mapped.get(word, f"{prefix}{word}")
 
         found = []
-        for words in lines:
+        for words in own.lines:
             positional = [word for word in words[1:] if "=" not in word]
             parameters = [word for word in words[1:] if "=" in word]
             if words[0][0] in "Xx" and schematic_path(positional[-1]).is_file():

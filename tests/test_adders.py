@@ -138,9 +138,9 @@ def test_missing_extraction_fails_with_its_name(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".subckt sg13g2_xor2_1", ".subckt sg13g2_xnor2_1", "no .subckt sg13g2_xor2_1"),
+    (".subckt sg13g2_xor2_1", ".subckt sg13g2_xnor2_1", "no .SUBCKT sg13g2_xor2_1"),
     ("Cw0 A B 1.3e-16", "Lw0 A B 1n", "unreadable line"),
-    (".ends sg13g2_xor2_1\n", "", "has no .ends"),
+    (".ends sg13g2_xor2_1\n", "", "has no .ENDS"),
 ])
 def test_garbled_extraction_fails_with_its_name(tmp_path, old, new, message):
     path = tmp_path / "sg13g2_xor2_1.spice"

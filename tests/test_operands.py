@@ -248,7 +248,7 @@ def test_other_ports_fail(ports, words):
 
 
 def test_netlist_without_the_cell_fails():
-    with pytest.raises(operands.OperandsError, match=f"no .subckt {CELL}"):
+    with pytest.raises(operands.OperandsError, match=f"no .SUBCKT {CELL}"):
         operands.netlist_ports(f".subckt onp_fa28 {PORTS}\n.ends\n", CELL)
 
 

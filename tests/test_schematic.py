@@ -58,7 +58,7 @@ def test_full_adder_has_28_devices_and_no_pass_device():
     (INVERTER.replace("W=0.5u", "W=0.5uu"), "unreadable number"),
     (INVERTER.replace(".ENDS", ""), "no .ENDS"),
     (INVERTER.replace(".SUBCKT inverter", ".SUBCKT other"), "no .SUBCKT inverter"),
-    (INVERTER + INVERTER, "appears twice"),
+    (INVERTER + INVERTER, "defined twice"),
     (INVERTER.replace("MP Y", "MN Y"), "appears twice"),
     ("".join(line + "\n" for line in INVERTER.splitlines() if not line.startswith(("M", "+"))), "no device"),
     ("", "no .SUBCKT"),

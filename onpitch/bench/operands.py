@@ -15,7 +15,7 @@ from onpitch.bench import sweep
 from onpitch.progress import simulated
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
-from onpitch.spice.netlist import SUPPLIES, logical_lines
+from onpitch.spice.netlist import SUPPLIES, NetlistError, subcircuit
 from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "operands"
@@ -218,13 +218,10 @@ def bench_pin(port: str) -> str:
 
 
 def netlist_ports(text: str, name: str) -> tuple[str, ...]:
-    for line in logical_lines(text):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = tuple(words[2:])
-            break
-    else:
-        raise OperandsError(f"no .subckt {name} in the netlist")
+    try:
+        ports = subcircuit(text, name, "netlist").ports
+    except NetlistError as error:
+        raise OperandsError(str(error)) from None
     wanted = (*INPUTS, *OUTPUTS, *SUPPLIES)
     missing = [port for port in wanted if port not in ports]
     extra = [port for port in ports if port not in wanted]

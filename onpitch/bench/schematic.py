@@ -8,7 +8,7 @@ from onpitch import cells, corners, kit, spec
 from onpitch.bench import sweep
 from onpitch.decks import erc
 from onpitch.spice import measure, ngspice
-from onpitch.spice.netlist import KINDS, NetlistError, logical_lines, read_netlist, value
+from onpitch.spice.netlist import KINDS, NetlistError, read_netlist, subcircuit, value
 
 WORK = cells.BUILD / "schematic"
 COMMAND = "python -m onpitch.bench.schematic"
@@ -42,28 +42,15 @@ def convert(text: str, name: str) -> str:
 
     The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits in ngspice, so a CDL's M lines, which LVS
     reads, must become X lines for a simulation."""
-    ports = None
+    try:
+        found = subcircuit(text, name, name)
+    except NetlistError as error:
+        raise SchematicError(str(error)) from None
     devices = []
     names = set()
-    inside = closed = False
-    for line in logical_lines(text):
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
+    for words in found.lines:
+        line = " ".join(words)
         head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == name
-            if inside:
-                if ports is not None:
-                    raise SchematicError(f"{name}: .SUBCKT {name} appears twice")
-                ports = words[2:]
-            continue
-        if head == ".ends":
-            closed = closed or inside
-            inside = False
-            continue
-        if not inside:
-            continue
         if not head.startswith("m") or len(head) < 2:
             raise SchematicError(f"{name}: a line that is not a MOS device: {line}")
         positional = [word for word in words[1:] if "=" not in word]
@@ -85,13 +72,9 @@ def convert(text: str, name: str) -> str:
         names.add(instance)
         devices.append(" ".join([f"X{words[0][1:]}", *positional,
                                  *(f"{key.lower()}={text_value}" for key, text_value in parameters)]))
-    if ports is None:
-        raise SchematicError(f"{name}: no .SUBCKT {name} in the schematic")
-    if not closed:
-        raise SchematicError(f"{name}: .SUBCKT {name} has no .ENDS")
     if not devices:
         raise SchematicError(f"{name}: the schematic holds no device")
-    lines = [f"* {name}: schematic with kit MOS subcircuit instances", f".subckt {name} {' '.join(ports)}",
+    lines = [f"* {name}: schematic with kit MOS subcircuit instances", f".subckt {name} {' '.join(found.ports)}",
              *devices, ".ends"]
     return "\n".join(lines) + "\n"
 

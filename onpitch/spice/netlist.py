@@ -156,6 +156,14 @@ def read_subcircuits(text: str, where: str) -> dict[str, Subcircuit]:
     return {name: Subcircuit(name, ports[name], tuple(bodies[name])) for name in ports}
 
 
+def subcircuit(text: str, name: str, where: str) -> Subcircuit:
+    """The subcircuit `name` of a netlist, which every subcircuit of the text must close with its .ENDS."""
+    found = read_subcircuits(text, where)
+    if name not in found:
+        raise NetlistError(f"{where}: no .SUBCKT {name}")
+    return found[name]
+
+
 # MOS devices
 
 @dataclass(frozen=True)

@@ -12,7 +12,7 @@ from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
-from onpitch.spice.netlist import SUPPLIES, NetlistError, logical_lines, read_netlist
+from onpitch.spice.netlist import SUPPLIES, NetlistError, read_netlist, subcircuit
 from onpitch.studies.compare import count, listing, significant, spelled
 from onpitch.views import lef
 
@@ -182,31 +182,17 @@ def read_subcircuit(path: Path, name: str) -> Subcircuit:
     """The ports and element lines of one subcircuit of an extracted netlist."""
     if not path.is_file():
         raise AddersError(f"extracted netlist {shown(path)} is missing (signoff extract signoff/slices.toml {name})")
-    ports, lines, inside, closed = None, [], False, False
-    for line in logical_lines(path.read_text(errors="replace")):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) > 1 and words[1] == name:
-                ports, inside = tuple(words[2:]), True
-            continue
-        if head == ".ends":
-            closed = closed or inside
-            inside = False
-            continue
-        if inside:
-            if head[0] not in "xmcr" or len(words) < 4:
-                raise AddersError(f"{path.name}: unreadable line in {name}: {line}")
-            lines.append(line)
-    if ports is None:
-        raise AddersError(f"{path.name}: no .subckt {name}")
-    if not closed:
-        raise AddersError(f"{path.name}: .subckt {name} has no .ends")
+    try:
+        found = subcircuit(path.read_text(errors="replace"), name, path.name)
+    except NetlistError as error:
+        raise AddersError(str(error)) from None
+    lines = tuple(" ".join(words) for words in found.lines)
+    for words, line in zip(found.lines, lines):
+        if words[0][0].lower() not in "xmcr" or len(words) < 4:
+            raise AddersError(f"{path.name}: unreadable line in {name}: {line}")
     if not any(line[0].lower() in "xm" for line in lines):
         raise AddersError(f"{path.name}: {name} holds no device")
-    return Subcircuit(path, ports, tuple(lines))
+    return Subcircuit(path, found.ports, lines)
 
 
 def clean(net: str) -> str:

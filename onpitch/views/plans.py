@@ -1,11 +1,10 @@
 """The characteriser's view of a cell: its pins, logic, area and channels, and the grid of its tables."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from onpitch import cells, corners, kit, libparse, logic
-from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist
+from onpitch.spice.netlist import SUPPLIES, Netlist, NetlistError, read_netlist, subcircuit
 from onpitch.views import lef, liberty
 
 EXTRACTED = cells.BUILD / "extracted"
@@ -133,16 +132,13 @@ def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
     """Ports of the extracted subcircuit, in its order."""
     if not path.is_file():
         raise CharError(f"{name}: extracted netlist {path} is missing (make extract)")
-    lines = path.read_text(errors="replace").splitlines()
-    heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
-    heads = [words for words in heads if len(words) > 1 and words[1] == name]
-    if len(heads) != 1:
-        raise CharError(f"{name}: extracted netlist {path.name} has {len(heads)} .subckt {name} lines, not one")
-    if not any(line.lower().startswith(".ends") for line in lines):
-        raise CharError(f"{name}: extracted netlist {path.name} has no .ends")
-    if not any(re.match(r"[xXmM]\S*\s", line) for line in lines):
+    try:
+        found = subcircuit(path.read_text(errors="replace"), name, path.name)
+    except NetlistError as error:
+        raise CharError(f"{name}: extracted netlist {error}") from None
+    if not any(words[0][0].lower() in "xm" for words in found.lines):
         raise CharError(f"{name}: extracted netlist {path.name} holds no device")
-    return tuple(heads[0][2:])
+    return found.ports
 
 
 def read_channels(name: str, path: Path) -> Netlist:
