@@ -151,7 +151,10 @@ First review
        planned for it. The run that closed part 7 with the two layout decks
        took 33 minutes, the one that closed part 8 with onp_rca8 and its
        operand bench 29 minutes, and the runs with the corpus's score and
-       with the ERC's evaluation of loops 32 minutes each.
+       with the ERC's evaluation of loops 32 minutes each. The run that
+       repaired the layout decks' labels, gave the netlist and the studies
+       modules of their own and named the equivalent mutants took 25.4
+       minutes with nothing else on the machine.
    * - 10
      - A 2 ns period is shorter than the 8-bit carry ripple at ss, where a
        stand-in chain reached CO after 2.16 ns, so the demonstrator's
@@ -380,6 +383,94 @@ with the kit's models, for a 2T mux with 0.5 um devices.
        dp8 has a weaker driver. The hand calculation gives 81 ps of added
        delay against 56 ps measured.
 
+Review of the second release and the release after it
+------------------------------------------------------
+
+A schematic probe of the 3T adders came first. The 8T adder of "A High Speed
+8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section
+IV) and its dual fail at 1.2 V, restoring H alone still fails, a 14-transistor form
+keeps only the stated bound and does not chain, and the 28T adder at the
+kit's least width draws the least energy per add. The plan then gained
+onp_fa28lp, the restored 3T adders, the chain rule, the adder table, the
+slice kinds of the release after, and a 4 by 4 Liberty grid for slices. One
+stand-in carry chain was simulated with the kit's models, and the rest was
+worked from the plan's and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Number
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 19
+     - The adder table's energy came from the levels sweep, which loads an
+       unbuffered pass output with 10 fF and a driven output with 1 fF. S
+       and CO of onp_faxxm rise 16 times each in 56 transitions, so 9 fF
+       more costs 7.4 fJ per add at tt, more than the 0.3 to 1.8 fJ between
+       the probe's best adders.
+     - high
+     - The table's energy and delay are taken with every output at the
+       specification's stimulus load. The levels sweep keeps the largest
+       pass load for the stated swing only, and the chain bench adds the
+       energy per bit in use.
+     - The adder table's bench with its load beside each figure, and a test
+       that two adders differing only in a pass output get the same load.
+     - Open, part 12 (build:bench:energy_per_add and build:table:adders in
+       the open items).
+   * - 20
+     - The chain rule judged pairs. A transmission-gate carry reaches the ss
+       band 0.87 ns after the edge over two stages but 6.41 ns over eight,
+       past the array's 5 ns period, so a pass-carry slice passed its rows
+       and the pair bench while its array failed.
+     - high
+     - The chain bench tiles array_n slices at the array's period with the
+       directed ripple vectors. A slice that fails is resized or states its
+       longest chain, and every array's operand bench counts its levels out
+       of band.
+     - The onp_rca8_levels row and the level rows of onp_cmp42x8 and
+       onp_csa8, and the chain bench's eight-slice runs in the adder table.
+     - Open, parts 11, 13 and 14. The operand bench of onp_rca8 does not
+       count levels yet, so its row and the logic item of the bench that
+       stands in for the array's logic are open items.
+   * - 21
+     - The planted chain fault could not exercise the rule. With onp_fa8 in
+       one bit of a 28T array no pair joins a pass output to an input that
+       reaches a channel, so the fault passed only through the stated-swing
+       rule.
+     - high
+     - onp_fa8 sits in two neighbouring bits, so one's pass CO drives the
+       other's CI, and the fault must fail with erc.chain.
+     - The rca8 pass-chain fault, which must say erc.chain.
+     - Open, part 11 (build:fault:rca8_pass_chain).
+   * - 22
+     - The budget held 45 minutes on a 2-core run, but the same run took
+       1.61 times as long on a busier machine, and five-input slices have
+       16 side states an arc, so the release after reached 57 to 73 minutes
+       on a fast run.
+     - high
+     - Hold 37 minutes on a fast run and record both kinds. Group side
+       states by their switch-level paths, let studies read the sign-off's
+       runs, halve the cost per transient, time one five-input slice before
+       the second, and fall back to stand-in benches if still over.
+     - The CI time of each closing note, and the timed five-input slice.
+     - Open, part 13. The run that closed the repairs before the second
+       release, on a clean clone held to two cores with nothing else on
+       the machine, took 25.4 minutes, 10.6 of them in characterisation.
+   * - 23
+     - The table's area column read the LEF, which is the bit pitch times
+       the row height for every adder slice, so a 14-transistor adder and
+       the 28T one showed the same area.
+     - medium
+     - The table keeps the slice area as the pitch-matched cost and adds
+       each adder's least width in sites and its gate area, checked once
+       against a hand count.
+     - The adder table's columns and the gate-area test.
+     - Open, part 12 (build:table:adders).
+
 Found in use
 ------------
 
@@ -395,7 +486,7 @@ A cell tried as a new user would try it found one more fault.
      - Fix
      - Test or run that covers it
      - Status
-   * - 19
+   * - 24
      - The ERC's static rule stopped with an error on ordinary full-swing
        circuits with cross-coupled feedback, such as a CPL XOR with
        cross-coupled PMOS restorers or a DCVSL gate. It took every input
