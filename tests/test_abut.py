@@ -189,8 +189,8 @@ def test_cli_label_findings_exit_1_and_the_other_checks_go_on(tmp_path):
     labels = {tuple(finding["place"]): finding["message"] for finding in findings if finding["rule"] == "abut.label"}
     assert labels == {
         (7.92, 0.945, 7.92, 0.945): "label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um, not on "
-                                    "Metal2.text or Metal2.pin at its template place (7.92, 0.945) um",
-        (5.28, 3.78, 5.28, 3.78): "no label VDD on Metal1.text or Metal1.pin at its template place (5.28, 3.78) um",
+                                    "Metal2.text at its template place (7.92, 0.945) um",
+        (5.28, 3.78, 5.28, 3.78): "no label VDD on Metal1.text at its template place (5.28, 3.78) um",
     }
     assert "abut.bus" in {finding["rule"] for finding in findings}
 
@@ -300,12 +300,13 @@ def test_a_lone_label_one_step_along_its_pin_is_off_its_place(step):
     assert [finding.rule for finding in findings] == ["abut.label", "abut.label"]
     assert findings[0].message == (f"label A is at (2.16, {(1890 + step) / 1000:g}) um, its template place is "
                                    f"(2.16, 1.89) um")
-    assert findings[1].message == "no label A on Metal2.text or Metal2.pin at its template place (2.16, 1.89) um"
+    assert findings[1].message == "no label A on Metal2.text at its template place (2.16, 1.89) um"
 
 
 @pytest.mark.parametrize("layer, purpose, words", [
     ("Metal2", "drawing", "label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um"),
     ("Metal2", "label", "label S is on the wrong purpose, Metal2.label, at (7.92, 0.945) um"),
+    ("Metal2", "pin", "label S is on the wrong purpose, Metal2.pin, at (7.92, 0.945) um"),
     ("Metal1", "text", "label S is on the wrong layer, Metal1.text, at (7.92, 0.945) um"),
 ])
 def test_a_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, words):
@@ -314,14 +315,16 @@ def test_a_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, words):
     assert finding.message.startswith(words)
 
 
-def test_a_label_on_the_pin_purpose_is_read():
-    assert slice_findings(SLICE, lambda layout, cell: relabel(layout, cell, "Metal1", "VDD", "Metal1", "pin")) == []
+def test_a_label_on_the_pin_purpose_names_no_net():
+    (finding,) = slice_findings(SLICE, lambda layout, cell: relabel(layout, cell, "Metal1", "VDD", "Metal1", "pin"))
+    assert finding.rule == "abut.label"
+    assert finding.message.startswith("label VDD is on the wrong purpose, Metal1.pin, at (5.28, 3.78) um")
 
 
 def test_a_missing_label_is_found_at_its_template_place():
     (finding,) = slice_findings(ENDCAP, lambda layout, cell: remove_label(layout, cell, "Metal3", "C"))
     assert finding.rule == "abut.label" and finding.place == [0.96, 2.1, 0.96, 2.1]
-    assert finding.message == "no label C on Metal3.text or Metal3.pin at its template place (0.96, 2.1) um"
+    assert finding.message == "no label C on Metal3.text at its template place (0.96, 2.1) um"
 
 
 ON_VDD = "label {text} at (1, 3.78) um names another net on pin VDD (0, 3.56; 10.56, 4) um"

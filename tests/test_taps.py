@@ -133,7 +133,7 @@ def test_an_edge_case_names_only_the_far_activ(name, tmp_path):
     (("VDD",), [], None),
     (("VSS",), ["taps.ntap1_net"], "on VSS, not on VDD alone"),
     (("VDD", "VSS"), ["taps.ntap1_net"], "on VDD and VSS, not on VDD alone"),
-    ((), ["taps.label", "taps.ntap1_net"], "lands on Metal1 with no VDD or VSS label on Metal1.text or Metal1.pin"),
+    ((), ["taps.label", "taps.ntap1_net"], "lands on Metal1 with no VDD or VSS label on Metal1.text"),
 ])
 def test_ntap1_net(labels, expected, words):
     layout, cell, _ = synthetic(ntap1=labels)
@@ -265,7 +265,7 @@ def test_a_cell_without_its_vdd_label_exits_1_and_the_other_checks_go_on(tmp_pat
     assert set(found) == {"taps.label", "taps.ntap1_net", "taps.ptap1_reach"}
     assert found["taps.label"]["place"] == [0.0, 39.85, 1.0, 40.15]
     assert found["taps.label"]["message"] == ("ntap1 (0, 39.85; 1, 40.15) um lands on Metal1 with no VDD or VSS "
-                                              "label on Metal1.text or Metal1.pin")
+                                              "label on Metal1.text")
 
     database = rdb.ReportDatabase()
     database.load(str(tmp_path / "out" / "synthetic.lyrdb"))
@@ -297,6 +297,7 @@ def test_two_labels_on_one_tap_in_either_order(order):
 @pytest.mark.parametrize("layer, purpose, words", [
     ("Metal1", "drawing", "only a VDD label on the wrong purpose, Metal1.drawing, at (0.1, 40) um"),
     ("Metal1", "label", "only a VDD label on the wrong purpose, Metal1.label, at (0.1, 40) um"),
+    ("Metal1", "pin", "only a VDD label on the wrong purpose, Metal1.pin, at (0.1, 40) um"),
     ("Metal2", "text", "only a VDD label on the wrong layer, Metal2.text, at (0.1, 40) um"),
 ])
 def test_a_supply_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, words):
@@ -307,11 +308,11 @@ def test_a_supply_label_on_the_wrong_layer_or_purpose_says_so(layer, purpose, wo
     assert findings[0].box == TAPS["ntap1"] and findings[0].message.endswith(words)
 
 
-def test_a_supply_label_on_the_pin_purpose_is_read():
+def test_a_supply_label_on_the_pin_purpose_names_no_net():
     layout, cell, _ = synthetic()
     cases.relabel(layout, cell, "Metal1", "VDD", "Metal1", "pin")
     cases.relabel(layout, cell, "Metal1", "VSS", "Metal1", "pin")
-    assert rules(layout, cell, one_slice=True) == []
+    assert rules(layout, cell, one_slice=True) == ["taps.label", "taps.label", "taps.ntap1_net", "taps.ptap1_net"]
 
 
 def test_slice_without_gds_exits_2(tmp_path):

@@ -181,10 +181,11 @@ def coverage_findings(source: Source, frame: Frame) -> list[Finding]:
 
 
 def label_findings(cell: str, pin: Pin, labels: list[Label]) -> list[Finding]:
-    """A pin's label at its template place on its layer's text or pin purpose, and no label of another net on it.
+    """A pin's label at its template place on its layer's text purpose, and no label of another net on it.
 
-    A second label of the pin's name on the pin itself is legal, since LVS reads it as the same net."""
-    read = (f"{pin.layer}.text", f"{pin.layer}.pin")
+    A second label of the pin's name on the pin itself is legal, since LVS reads it as the same net. The
+    kit's LVS reads labels from the text purpose alone, so one on the pin purpose names no net."""
+    read = (f"{pin.layer}.text",)
     named = [label.point for label in labels if label.layer in read and label.text == pin.name]
     placed = pin.place in named
     findings = []

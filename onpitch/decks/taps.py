@@ -12,7 +12,8 @@ from onpitch.spec import OPEN
 
 DECK = "taps"
 SUPPLY_OF = {"ntap1": "VDD", "ptap1": "VSS"}
-READ = ("Metal1.text", "Metal1.pin")
+# The kit's LVS reads labels from the text purpose alone
+READ = ("Metal1.text",)
 
 # The reach is measured on a grid ten times finer than the database unit, with a polygon of
 # many sides that holds the whole circle of the reach, so a point exactly at the reach is

@@ -45,9 +45,9 @@ The array has too many inputs to characterise, so its operand bench stands in fo
 
 ## Layout decks
 
-Two decks read the drawn GDS. The abutment deck (`onpitch abut`) holds each slice to the template. It checks the boundary, the rails, each bus and the carry over their whole length, the pins and their labels, and every shape at the side edges, so that nothing but the template's rails, carry, tap strips, NWell and pSD crosses an open side. Each pin's label must lie at the pin's template place on its layer's text or pin purpose, the two purposes that the decks read labels from. A second label of the same name on the pin itself is legal, since LVS reads it as the same net, but one away from the pin is a finding, and so is a label on a pin that names another net. A closed side ends NWell and pSD inside the slice by the template's inset. The deck then tiles the slice eight times at the bit pitch between two end-caps and checks the array. Each rail must be one polygon from end to end, each CO must touch the next slice's CI and nothing else, and no bus may touch another. An array read from a GDS file is checked from its instance origins too.
+Two decks read the drawn GDS. The abutment deck (`onpitch abut`) holds each slice to the template. It checks the boundary, the rails, each bus and the carry over their whole length, the pins and their labels, and every shape at the side edges, so that nothing but the template's rails, carry, tap strips, NWell and pSD crosses an open side. Each pin's label must lie at the pin's template place on its layer's text purpose, the only purpose from which the kit's LVS reads labels. A second label of the same name on the pin itself is legal, since LVS reads it as the same net, but one away from the pin is a finding, and so is a label on a pin that names another net. A closed side ends NWell and pSD inside the slice by the template's inset. The deck then tiles the slice eight times at the bit pitch between two end-caps and checks the array. Each rail must be one polygon from end to end, each CO must touch the next slice's CI and nothing else, and no bus may touch another. An array read from a GDS file is checked from its instance origins too.
 
-The tap and well deck (`onpitch taps`) finds each ntap1 (Activ in NWell outside pSD with a Cont) and each ptap1 (Activ under pSD outside NWell with a Cont). Every NWell region must hold an ntap1, each ntap1 must land on Metal1 labelled VDD and each ptap1 on Metal1 labelled VSS, on Metal1's text or pin purpose, and every N+ Activ outside NWell must lie within the specification's reach of a ptap1 and every P+ Activ inside NWell within reach of an ntap1 (spec/spec.toml [taps]). Each cell is checked alone, as if its neighbours had no taps, and each array whole.
+The tap and well deck (`onpitch taps`) finds each ntap1 (Activ in NWell outside pSD with a Cont) and each ptap1 (Activ under pSD outside NWell with a Cont). Every NWell region must hold an ntap1, each ntap1 must land on Metal1 labelled VDD and each ptap1 on Metal1 labelled VSS, on Metal1's text purpose, and every N+ Activ outside NWell must lie within the specification's reach of a ptap1 and every P+ Activ inside NWell within reach of an ntap1 (spec/spec.toml [taps]). Each cell is checked alone, as if its neighbours had no taps, and each array whole.
 
 | command | checks | reports |
 |---|---|---|
@@ -56,11 +56,11 @@ The tap and well deck (`onpitch taps`) finds each ntap1 (Activ in NWell outside 
 
 Both exit with 0 when clean and 1 with findings. Each finding names its rule, its cell, its place in um and what is wrong. A label that is absent, on the wrong layer or purpose, or away from its pin is a fault of the layout like any other, so the deck reports it and goes on with its other checks. The abutment deck reports it as abut.label at the label's place, or at the pin's template place where the pin has no label there. The tap and well deck reports a tap whose Metal1 carries no VDD or VSS label as taps.label at the tap's box, beside the tap's net finding. Where a label of the right name lies on the wrong layer or purpose, the message says so. Given onp_fa28 with its S label on Metal2's drawing purpose (the case label_s_drawing_purpose), the abutment deck prints
 
-    abut.label onp_fa28 (7.92, 0.945; 7.92, 0.945): label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um, not on Metal2.text or Metal2.pin at its template place (7.92, 0.945) um
+    abut.label onp_fa28 (7.92, 0.945; 7.92, 0.945): label S is on the wrong purpose, Metal2.drawing, at (7.92, 0.945) um, not on Metal2.text at its template place (7.92, 0.945) um
 
 and given onp_xor2_1 with its VDD label on Metal1's drawing purpose (the case vdd_label_wrong_purpose), the tap and well deck prints
 
-    taps.label onp_xor2_1 (0, 3.63; 3.84, 3.93): ntap1 (0, 3.63; 3.84, 3.93) um lands on Metal1 with no VDD or VSS label on Metal1.text or Metal1.pin, only a VDD label on the wrong purpose, Metal1.drawing, at (1.92, 3.78) um
+    taps.label onp_xor2_1 (0, 3.63; 3.84, 3.93): ntap1 (0, 3.63; 3.84, 3.93) um lands on Metal1 with no VDD or VSS label on Metal1.text, only a VDD label on the wrong purpose, Metal1.drawing, at (1.92, 3.78) um
     taps.ntap1_net onp_xor2_1 (0, 3.63; 3.84, 3.93): ntap1 (0, 3.63; 3.84, 3.93) um is on no labelled Metal1, not on VDD alone
 
 A deck exits with 2 only when it can't read its input at all, such as a missing or unreadable file, a missing top cell, a layer that the deck needs and the file lacks, a layer that the kit does not name, or a missing template key, and the run stops at the input it could not read.
