@@ -11,8 +11,8 @@ from onpitch.views.lef import LefError
 from onpitch.views.plans import CharError
 from onpitch.views.verilog import VerilogError
 
-FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawError, ErcError, kit.KitError, LefError, NgspiceError,
-            spec.SpecError, VerilogError, OSError)
+FAILURES = (cells.CellError, CharError, corners.CornerError, DeckError, DrawError, ErcError, kit.KitError, LefError,
+            NgspiceError, spec.SpecError, VerilogError, OSError)
 
 
 def command_gds(arguments) -> int:

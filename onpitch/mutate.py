@@ -13,7 +13,7 @@ from onpitch.cases import shapes_of
 from onpitch.decks import abut, erc, taps
 from onpitch.decks.layout import DeckError, Finding, Source, um, where
 from onpitch.decks.tiling import boundary, declared_sides, nm, slice_names, template
-from onpitch.spice.netlist import Device, Netlist, NetlistError, read_netlist
+from onpitch.spice.netlist import Device, Netlist, NetlistError, Schematic, read_netlist
 
 SHAPE_MOVED = "shape_moved"
 SLICE_MOVED = "slice_moved"
@@ -43,7 +43,7 @@ class Cell:
     is_slice: bool
     array: bool
     netlist: str | None
-    schematic: cells.Schematic | None
+    schematic: Schematic | None
     baseline: set
     choices: dict[str, list[tuple]]
     skipped: dict[str, str]

@@ -3,10 +3,10 @@ import itertools
 
 import pytest
 
-from onpitch import cells, corners, kit, logic
+from onpitch import corners, kit, logic
 from onpitch.bench import sweep
 from onpitch.decks import erc
-from onpitch.spice.netlist import read_netlist
+from onpitch.spice.netlist import Schematic, read_netlist
 from onpitch.studies import adders
 
 
@@ -29,7 +29,7 @@ def flat_from_kit(structure):
 
 def test_mapping_is_a_full_adder_at_switch_level(mapped):
     netlist = read_netlist(flat_from_kit(mapped), adders.KIT_ADDER)
-    schematic = cells.Schematic(adders.KIT_ADDER, adders.PORTS, adders.DIRECTIONS)
+    schematic = Schematic(adders.KIT_ADDER, adders.PORTS, adders.DIRECTIONS)
     report = erc.analyse(netlist, schematic)
     assert report.inputs == ("A", "B", "CI")
     for a, b, ci in itertools.product((0, 1), repeat=3):
@@ -329,7 +329,7 @@ def test_schematic_option_never_writes_the_committed_report(out, capsys):
 
 # Sweep of a subcircuit with its pins and logic given
 
-XOR = cells.Schematic("kit_xor", ("A", "B", "X", "VDD", "VSS"),
+XOR = Schematic("kit_xor", ("A", "B", "X", "VDD", "VSS"),
                       {"A": "INPUT", "B": "INPUT", "X": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
 
 
@@ -376,7 +376,7 @@ def swept(energies, delays, folder):
 
 
 def adder_for(folder):
-    schematic = cells.Schematic(adders.KIT_ADDER, adders.PORTS, adders.DIRECTIONS)
+    schematic = Schematic(adders.KIT_ADDER, adders.PORTS, adders.DIRECTIONS)
     netlist = folder / "kit_fa.spice"
     netlist.write_text(".subckt kit_fa A B CI S CO VDD VSS\nX0 S A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
                        "X1 CO B VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")

@@ -557,7 +557,8 @@ def mux_hand_figures(vdd):
     # The on NMOS loses its inversion charge as Y reaches vdd less its threshold, the stated level
     nmos = KIT["nmos"]
     channel = sum(EPSILON_OXIDE / nmos["oxide"] * device.width * (device.length - 2 * nmos["overlap"])
-                  for device in netlist.devices if device.kind == "nmos" and {device.drain, device.source} == {"D1", "Y"})
+                  for device in netlist.devices
+                  if device.kind == "nmos" and {device.drain, device.source} == {"D1", "Y"})
     data, data_supply = node_capacitance(netlist, sizes, "D1")
     output, output_supply = node_capacitance(netlist, sizes, "Y")
     data += sum(farads for one, other, farads in wires if "D1" in (one, other) and "Y" not in (one, other))

@@ -6,7 +6,7 @@ import pytest
 
 from onpitch import cells, spec
 from onpitch.decks import erc
-from onpitch.spice.netlist import Netlist, NetlistError, read_netlist
+from onpitch.spice.netlist import Netlist, NetlistError, Schematic, read_netlist
 
 CASES = sorted((spec.ROOT / "tests" / "cases" / "erc").glob("*.sp"))
 
@@ -162,7 +162,7 @@ MP Y G VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 
 
 def analysed(text, name, legal=None):
-    schematic = cells.Schematic(name, *ports_and_directions(text))
+    schematic = Schematic(name, *ports_and_directions(text))
     return erc.analyse(read_netlist(text, name), schematic, legal)
 
 

@@ -15,7 +15,7 @@ from onpitch.decks import erc
 from onpitch.progress import simulated
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
-from onpitch.spice.netlist import NetlistError, read_netlist
+from onpitch.spice.netlist import NetlistError, Schematic, read_netlist
 from onpitch.spice.ngspice import node
 
 WORK = cells.BUILD / "sweep"
@@ -326,7 +326,7 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
     return delays
 
 
-def simulate(name: str, conditions: Conditions, schematic: cells.Schematic | None = None,
+def simulate(name: str, conditions: Conditions, schematic: Schematic | None = None,
              functions: list | None = None, timed: bool = True, legal: str | None = None,
              shown: bool = False) -> Result:
     """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.

@@ -185,8 +185,8 @@ def label_findings(cell: str, pin: Pin, labels: list[Label]) -> list[Finding]:
 
     A second label of the pin's name on the pin itself is legal, since LVS reads it as the same net. The
     kit's LVS reads labels from the text purpose alone, so one on the pin purpose names no net."""
-    read = (f"{pin.layer}.text",)
-    named = [label.point for label in labels if label.layer in read and label.text == pin.name]
+    read = f"{pin.layer}.text"
+    named = [label.point for label in labels if label.layer == read and label.text == pin.name]
     placed = pin.place in named
     findings = []
 
@@ -201,16 +201,16 @@ def label_findings(cell: str, pin: Pin, labels: list[Label]) -> list[Finding]:
 
     if not placed:
         strays = [label for label in labels
-                  if label.text == pin.name and label.layer not in read and pin.box.contains(label.point)]
+                  if label.text == pin.name and label.layer != read and pin.box.contains(label.point)]
         wrong = [f"on the wrong {'purpose' if stray.layer.partition('.')[0] == pin.layer else 'layer'}, "
                  f"{stray.layer}, at {at(stray.point)}" for stray in strays]
-        message = (f"label {pin.name} is {' and '.join(wrong)}, not on {' or '.join(read)} at its template place "
+        message = (f"label {pin.name} is {' and '.join(wrong)}, not on {read} at its template place "
                    f"{at(pin.place)}" if wrong else
-                   f"no label {pin.name} on {' or '.join(read)} at its template place {at(pin.place)}")
+                   f"no label {pin.name} on {read} at its template place {at(pin.place)}")
         findings.append(Finding(f"{DECK}.label", cell, db.Box(pin.place, pin.place), message))
 
     for label in labels:
-        if label.layer in read and label.text != pin.name and pin.box.contains(label.point):
+        if label.layer == read and label.text != pin.name and pin.box.contains(label.point):
             findings.append(Finding(f"{DECK}.label", cell, db.Box(label.point, label.point),
                                     f"label {label.text} at {at(label.point)} names another net on pin {pin.name} "
                                     f"{where(pin.box)}"))

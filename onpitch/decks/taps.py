@@ -13,7 +13,7 @@ from onpitch.spec import OPEN
 DECK = "taps"
 SUPPLY_OF = {"ntap1": "VDD", "ptap1": "VSS"}
 # The kit's LVS reads labels from the text purpose alone
-READ = ("Metal1.text",)
+READ = "Metal1.text"
 
 # The reach is measured on a grid ten times finer than the database unit, with a polygon of
 # many sides that holds the whole circle of the reach, so a point exactly at the reach is
@@ -40,8 +40,8 @@ class Taps:
         self.n_activ = activ - self.nwell - psd
         self.p_activ = activ & self.nwell & psd
         labels = [label for label in source.labels() if label.text in SUPPLY_OF.values()]
-        self.labels = [label for label in labels if label.layer in READ]
-        self.strays = [label for label in labels if label.layer not in READ]
+        self.labels = [label for label in labels if label.layer == READ]
+        self.strays = [label for label in labels if label.layer != READ]
 
 
 def circle(radius: int) -> db.Polygon:
@@ -113,7 +113,7 @@ def net_findings(cell: str, found: Taps) -> list[Finding]:
 
 def label_finding(cell: str, kind: str, tap: db.Polygon, landed: list[db.Polygon], strays: list[Label]) -> Finding:
     """A tap whose Metal1 carries no supply label, with any that lie on it on another layer or purpose."""
-    message = f"{kind} {where(tap.bbox())} lands on Metal1 with no VDD or VSS label on {' or '.join(READ)}"
+    message = f"{kind} {where(tap.bbox())} lands on Metal1 with no VDD or VSS label on {READ}"
     wrong = [f"a {stray.text} label on the wrong {'purpose' if stray.layer.startswith('Metal1.') else 'layer'}, "
              f"{stray.layer}, at {at(stray.point)}"
              for stray in strays if any(metal.inside(stray.point) for metal in landed)]

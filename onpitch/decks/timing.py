@@ -35,7 +35,7 @@ def side_by_side(name: str, inputs: int) -> tuple[Netlist, Schematic]:
         def net(node: str) -> str:
             return node if node in SUPPLIES else f"{node}_{copy}"
         placed += [Device(f"{device.name}_{copy}", device.kind, net(device.drain), net(device.gate),
-                              net(device.source), device.width, device.length) for device in devices]
+                          net(device.source), device.width, device.length) for device in devices]
     ports = tuple(f"{port}_{copy}" for copy in range(copies) for port in one.ports if port not in SUPPLIES)
     directions = {f"{port}_{copy}": one.directions[port] for copy in range(copies) for port in one.ports
                   if port not in SUPPLIES}

@@ -17,7 +17,7 @@ def nm(value_um: float) -> int:
 
 def um(value_nm: int) -> str:
     """A length in nm as um, to the nm and without trailing zeros, as LEF and the decks' findings write it."""
-    text = f"{value_nm / 1000:.3f}".rstrip("0").rstrip(".")
+    text = f"{value_nm * DBU_UM:.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 

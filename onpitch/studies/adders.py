@@ -12,7 +12,7 @@ from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
 from onpitch.report import shown, table
 from onpitch.spice import measure, ngspice
-from onpitch.spice.netlist import SUPPLIES, NetlistError, read_netlist, subcircuit
+from onpitch.spice.netlist import SUPPLIES, NetlistError, Schematic, read_netlist, subcircuit
 from onpitch.studies.compare import count, listing, significant, spelled
 from onpitch.views import lef
 
@@ -71,7 +71,7 @@ class Adder:
 
     name: str
     netlist: Path
-    schematic: cells.Schematic
+    schematic: Schematic
     functions: tuple
     source: str
     area_um2: float | None
@@ -324,7 +324,7 @@ def our_adder(name: str, folder: Path, from_schematic: bool = False) -> Adder:
 
 def kit_adder(folder: Path) -> tuple[Adder, Structure]:
     path, structure = write_kit_adder(folder)
-    schematic = cells.Schematic(KIT_ADDER, PORTS, dict(DIRECTIONS))
+    schematic = Schematic(KIT_ADDER, PORTS, dict(DIRECTIONS))
     inputs = tuple(schematic.inputs)
     functions = tuple(logic.parse(output, FUNCTIONS[output], inputs) for output in schematic.outputs)
     area = sum(kit_areas(structure).values())
@@ -470,7 +470,8 @@ def design_text(structure: Structure, corner: corners.Corner) -> list[str]:
         f"(mos_{corner.process} at {corner.vdd:g} V and {corner.temp:g} C).",
         "",
         f"{KIT_ADDER} is {shown(SOURCE)} mapped by Yosys and ABC onto the kit's typical Liberty, "
-        f"{corners.kit_liberty(corners.typical()).name}, with {shown(SCRIPT)}. The kit has no full-adder cell, and ABC builds the adder from "
+        f"{corners.kit_liberty(corners.typical()).name}, with {shown(SCRIPT)}. "
+        "The kit has no full-adder cell, and ABC builds the adder from "
         f"{placed}. We join the kit cells' netlists, each extracted by `signoff extract` with Magic as our "
         f"cells are, into one flat subcircuit. The kit cells' layouts are not placed or wired together, so "
         f"{KIT_ADDER} carries no wiring between its cells, which favours it in delay and energy.",

@@ -558,7 +558,8 @@ def reference_text(data: list[CornerData]) -> list[str]:
         "## Our characterisation against the kit's Liberty",
         "",
         f"For each of the kit's {spelled(len(KIT_CELLS))} cells we pair the timing arcs of our characterisation "
-        "with the kit's by output, related_pin and when, and take the relative error (ours - kit) / kit at every grid point of every pair. "
+        "with the kit's by output, related_pin and when, and take the relative error (ours - kit) / kit at every "
+        "grid point of every pair. "
         "Each row gives the median of its magnitude, the worst point with its sign, and the median of the signed "
         "error. A negative signed median means that our figures run fast, shorter than the kit's, and a positive "
         "one that they run slow. The kit's file also holds arcs without when, each timing one input over every "

@@ -209,7 +209,8 @@ def document(report: dict) -> str:
         "## Bench",
         "",
         f"The moving input ramps from an ideal source in {report['edge_ps']:g} ps from {low:g}% to {high:g}%, after "
-        f"{select.LEAD * 1e12:g} ps at the operating point, and then holds for {report['hold_ns']:g} ns. The output drives "
+        f"{select.LEAD * 1e12:g} ps at the operating point, and then holds for {report['hold_ns']:g} ns. "
+        "The output drives "
         f"one {load['cell']} and {load['capacitance_ff']:g} fF, the largest load that Liberty allows a pass output. "
         f"The data inputs are ideal sources in one run and the outputs of {driver['cell']} cells in the other. "
         f"{holding(driver)} The routed dp8 drives every data input of a pass cell with a cell no weaker than this "

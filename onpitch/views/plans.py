@@ -110,10 +110,12 @@ def read_grid(corner: corners.Corner) -> Grid:
     try:
         path = corners.kit_liberty(corner)
         library = libparse.read(path)
-        if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
+        units = (library.attributes.get("time_unit"), library.attributes.get("capacitive_load_unit"))
+        if units != ("1ns", ["1", "pf"]):
             raise CharError(f"{path.name}: units are not ns and pF")
         indices = []
-        for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE)):
+        templates = (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE))
+        for kind, name in templates:
             template = library.child(kind, name)
             indices.append((tuple(template.floats("index_1")), tuple(template.floats("index_2"))))
     except corners.CornerError as error:
