@@ -28,8 +28,8 @@ LIBERTY := build/lib/characterised
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract decks cases mutate plots deck-times views lib review xor3t compare select adders block signoff pending test \
-	update-views clean
+.PHONY: all venv gds extract decks cases mutate plots deck-times views lib review xor3t compare select adders held block signoff \
+	pending test update-views clean
 
 all: signoff pending
 
@@ -128,6 +128,14 @@ build/adders/adders.md: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard rtl/*) $(SO
 	signoff extract $(CONFIG) $$kit_cells
 	$(PYTHON) -m onpitch.studies.adders --out $@
 
+# The kit latch's held nodes, which the ERC does not flag, read in band by the sweep
+
+held: build/held/held_states.md
+
+build/held/held_states.md: $(SOURCES) $(CONFIG) | venv
+	signoff extract $(CONFIG) sg13g2_dlhq_1
+	$(PYTHON) -m onpitch.studies.held --out $@
+
 # Select delay of the pass cells with real data drivers
 # The weakest kit cell on a data input of a pass cell in the routed dp8, which `make block` checks
 SELECT_DRIVER := sg13g2_nand2_1
@@ -154,7 +162,7 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) build/select/derate.tcl $(CONFIG)
 # Sign-off
 
 STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md \
-	build/adders/adders.md
+	build/adders/adders.md build/held/held_states.md
 
 signoff: decks $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)
