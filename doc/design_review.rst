@@ -474,7 +474,7 @@ worked from the plan's and the measured figures.
 Found in use
 ------------
 
-A cell tried as a new user would try it found one more fault.
+A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults.
 
 .. list-table::
    :header-rows: 1
@@ -508,7 +508,40 @@ A cell tried as a new user would try it found one more fault.
      - Covered by tests/cases/erc and tests/test_erc.py. Without legal
        vectors the CPL XOR and the DCVSL AND2 get a verdict on all 16
        vectors, and with them both are clean under the rule and in the
-       sweep at tt and ss. The latch's M and Q are unknown with CLK low,
-       and the NAND2 shorts the supplies at A = B = 0. On four onp_fa28 side
+       sweep at tt and ss. Row 25 gives the latch's verdict now, and the
+       NAND2 shorts the supplies at A = B = 0. On four onp_fa28 side
        by side, 12 inputs and 4096 vectors, the rule takes 3.4 s
        (``make deck-times``).
+   * - 25
+     - The ERC refused or flagged most of a production library. Run on
+       each of the kit's 84 standard cells from the kit's CDL, it gave 49
+       the verdict that their schematics call for. Every latch, flip-flop
+       and clock gate had its storage nodes unknown in the vectors that
+       hold state, every three-state output was flagged floating while
+       disabled, both tie cells had every node unknown, and 11 cells
+       stopped with exit 2, for want of a MOS device, for diodes, or for a
+       gate length other than 0.13 um.
+     - high
+     - Where a storage loop leaves nodes undecided, the ERC tries each
+       consistent state of the loop. A node that every consistent state
+       drives full swing is held and reported as such, and a node that
+       some state leaves weak, fought or floating is flagged with that
+       state. A diode-connected device conducts towards its gate end only
+       and never at full swing. A declared three-state output may float
+       while its enable is off. Diodes and capacitors are read and
+       ignored, a cell with no device is clean, and MOS devices of any
+       length are judged. The one gate length of our cells is a test of
+       every generator.
+     - tests/test_kit_library.py holds every kit cell to its verdict in
+       tests/cases/erc/kit_library.toml, which was read from the cell's
+       schematic. ERC cases of latches with good and weak feedback, an SR
+       latch, a bus keeper, a ring oscillator, a tie cell, three-state
+       outputs declared right, with the wrong sense and weak while enabled,
+       a filler, an antenna cell and long gates. ``make held`` sweeps the
+       kit's latch at tt and ss.
+     - Covered. All 84 kit cells get their verdict, and only the tie cells
+       are flagged, each on the node that its diode holds weak. The whole
+       library takes 0.8 s, the setup of tests/test_kit_library.py as
+       ``pytest --durations`` reports it. Our latch case is now clean, with M and Q held
+       while CLK is low. results/held_states.md reads every held node of
+       sg13g2_dlhq_1 in band at tt and ss.

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from onpitch import cells, corners
+from onpitch import cells, corners, kit, logic
 from onpitch.bench import schematic, sweep
 from onpitch.decks import crossing, erc
 from onpitch.decks.layout import DeckError, Finding, Source
@@ -26,7 +26,9 @@ CASES = cells.ROOT / "tests" / "cases"
 MISSES = CASES / "misses.toml"
 LAYOUT_DECKS = ("abut", "taps")
 CLEAN = "clean"
-FOLDERS = {"abut": CASES / "abut", "taps": CASES / "taps", "erc": CASES / "erc", "blocks": CASES / "erc" / "blocks"}
+KIT_TABLE = CASES / "erc" / "kit_library.toml"
+FOLDERS = {"abut": CASES / "abut", "taps": CASES / "taps", "erc": CASES / "erc", "blocks": CASES / "erc" / "blocks",
+           "kit": KIT_TABLE}
 REPORT = "cases.json"
 SWEEP_RULE = "sweep.out_of_band"
 
@@ -285,21 +287,22 @@ def sweep_case(case: erc.Case, corner: str, work: Path) -> sweep.Result:
     return result
 
 
-def vector_text(vectors) -> str:
-    return " ".join("".join(map(str, vector)) for vector in vectors)
-
-
 def erc_name(case: erc.Case) -> str:
     return f"erc/{case.path.stem}"
 
 
+def held_text(held: dict[str, tuple]) -> tuple[str, ...]:
+    return tuple(f"held {node} {erc.vector_text(vectors)}" for node, vectors in sorted(held.items()))
+
+
 def decide_erc(case: erc.Case, work: Path) -> Decision:
     name = erc_name(case)
-    expected = tuple([f"erc.{kind} {node} {vector_text(vectors)}" for (node, kind), vectors in case.expected.items()]
+    expected = tuple([f"erc.{kind} {node} {erc.vector_text(vectors)}" for (node, kind), vectors in case.expected.items()]
                      + [f"{SWEEP_RULE} {node}" for node in case.out_of_band])
     where = ""
     try:
-        flags = erc.found_flags(erc.run_case(case))
+        report = erc.run_case(case)
+        flags = erc.found_flags(report)
         out_of_band = {}
         if case.simulated:
             for corner in corners.read():
@@ -307,8 +310,13 @@ def decide_erc(case: erc.Case, work: Path) -> Decision:
                 out_of_band[corner] = sweep_case(case, corner, work).counts.out_of_band
     except Exception as error:
         return Decision(name, case.clean, expected, (), where + crash(error), False)
-    found = tuple([f"erc.{kind} {node} {vector_text(vectors)}" for (node, kind), vectors in sorted(flags.items())]
+    found = tuple([f"erc.{kind} {node} {erc.vector_text(vectors)}" for (node, kind), vectors in sorted(flags.items())]
                   + [f"{SWEEP_RULE} {node} at {corner}" for corner, nodes in out_of_band.items() for node in nodes])
+    held = erc.found_held(report)
+    if held != case.held:
+        expected += held_text(case.held)
+        found += held_text(held)
+        return Decision(name, case.clean, expected, found, None, False)
     if case.clean:
         right = not found
     else:
@@ -330,9 +338,99 @@ def decide_extracted(path: Path) -> Decision:
         report = erc.analyse(read_netlist(text, name), cells.read_schematic(cells.schematic_path(name), name))
     except Exception as error:
         return Decision(f"erc/extracted {path.name}", True, (), (), crash(error), False)
-    found = tuple(f"erc.{kind} {node} {vector_text(vectors)}"
+    found = tuple(f"erc.{kind} {node} {erc.vector_text(vectors)}"
                   for (node, kind), vectors in sorted(erc.found_flags(report).items()))
     return Decision(f"erc/extracted {name}", True, (), found, None, not found)
+
+
+# ERC on the kit's library
+
+@dataclass(frozen=True)
+class KitVerdict:
+    """A kit cell's verdict as its schematic reads: its flags as NODE KIND, its held nodes and its three-state
+    outputs with the condition that drives each."""
+
+    name: str
+    kind: str
+    flags: frozenset[tuple[str, str]]
+    held: tuple[str, ...]
+    three_state: dict[str, str]
+
+    @property
+    def clean(self) -> bool:
+        return not self.flags
+
+    @property
+    def case(self) -> str:
+        return f"erc/kit {self.name}"
+
+
+def read_kit_table(path: Path = KIT_TABLE) -> dict[str, KitVerdict]:
+    if not path.is_file():
+        raise CaseError(f"{shown(path)} is missing")
+    try:
+        entries = tomllib.loads(path.read_text()).get("cell")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CaseError(f"{path.name}: not readable as TOML: {error}") from None
+    if not isinstance(entries, dict) or not entries:
+        raise CaseError(f"{path.name}: no [cell.NAME] entries")
+    verdicts = {}
+    for name, entry in entries.items():
+        flags = entry.get("flags", [])
+        if not isinstance(entry.get("kind"), str) or not isinstance(flags, list):
+            raise CaseError(f"{path.name}: {name} needs a kind and a list of flags")
+        pairs = [tuple(flag.split()) for flag in flags if isinstance(flag, str)]
+        if len(pairs) != len(flags) or any(len(pair) != 2 or pair[1] not in erc.KINDS_OF_FINDING for pair in pairs):
+            raise CaseError(f"{path.name}: {name} has a flag that is not NODE KIND: {flags}")
+        held, three_state = entry.get("held", []), entry.get("three_state", {})
+        if not isinstance(held, list) or not all(isinstance(node, str) for node in held):
+            raise CaseError(f"{path.name}: held of {name} is not a list of nodes")
+        if not isinstance(three_state, dict) or not all(isinstance(value, str) for value in three_state.values()):
+            raise CaseError(f"{path.name}: three_state of {name} is not a table of pins and their enables")
+        verdicts[name] = KitVerdict(name, entry["kind"], frozenset(pairs), tuple(sorted(held)), three_state)
+    return verdicts
+
+
+def same_enable(first: str, second: str, inputs: tuple[str, ...]) -> bool:
+    try:
+        one, other = logic.parse("enable", first, inputs), logic.parse("enable", second, inputs)
+    except logic.LogicError:
+        return False
+    return all(one.value(values) == other.value(values) for values in logic.vectors(inputs))
+
+
+def kit_text(flags, held, three_state) -> tuple[str, ...]:
+    return tuple([f"erc.{kind} {node}" for node, kind in sorted(flags)]
+                 + ([f"held {' '.join(held)}"] if held else [])
+                 + [f"three_state {pin} {enable}" for pin, enable in sorted(three_state.items())])
+
+
+def decide_kit(verdict: KitVerdict, found: erc.Report | Exception | None) -> Decision:
+    expected = kit_text(verdict.flags, verdict.held, verdict.three_state)
+    if found is None:
+        return Decision(verdict.case, verdict.clean, expected, (), f"no {verdict.name} in the kit's CDL", False)
+    if isinstance(found, Exception):
+        return Decision(verdict.case, verdict.clean, expected, (), crash(found), False)
+    flags = {(node, kind) for node, kind in erc.found_flags(found)}
+    held = tuple(sorted(found.held))
+    right = (flags == verdict.flags and held == verdict.held and set(found.three_state) == set(verdict.three_state)
+             and all(same_enable(enable, found.three_state[pin], found.inputs)
+                     for pin, enable in verdict.three_state.items()))
+    return Decision(verdict.case, verdict.clean, expected, kit_text(flags, held, found.three_state), None, right)
+
+
+def kit_decisions(table: Path = KIT_TABLE) -> list[Decision]:
+    """Every cell of the kit's standard-cell CDL through the ERC, three-state outputs declared by the typical
+    Liberty, against the table's verdict. A cell of the CDL that the table leaves out ends the score."""
+    verdicts = read_kit_table(table)
+    try:
+        found = erc.check_library(kit.stdcell_cdl(), corners.kit_liberty(corners.typical()))
+    except Exception as error:
+        return [decide_kit(verdict, error) for verdict in verdicts.values()]
+    strangers = sorted(set(found) - set(verdicts))
+    if strangers:
+        raise CaseError(f"{table.name} gives no verdict for {', '.join(strangers)} of the kit's CDL")
+    return [decide_kit(verdict, found.get(name)) for name, verdict in verdicts.items()]
 
 
 # ERC across cells
@@ -418,6 +516,18 @@ def read_any(kind: str, path: Path) -> Case | erc.Case | BlockCase:
         raise CaseError(message if path.name in message else f"{shown(path)}: {message}") from None
 
 
+def read_corpus(folders: dict[str, Path]) -> tuple[list[tuple[str, object]], dict[str, KitVerdict]]:
+    """Every case of the folders, each with the kind of its deck, and the kit's table where one is given."""
+    found = [(kind, read_any(kind, path)) for kind, folder in folders.items() if kind != "kit"
+             for path in corpus_paths(kind, folder)]
+    return found, read_kit_table(folders["kit"]) if "kit" in folders else {}
+
+
+def case_names(found: list[tuple[str, object]], table: dict[str, KitVerdict]) -> set[str]:
+    return ({erc_name(case) if kind == "erc" else case.name for kind, case in found}
+            | {verdict.case for verdict in table.values()})
+
+
 @dataclass
 class Score:
     decisions: list[Decision]
@@ -490,8 +600,8 @@ def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extra
         listed = misses(listed_path)
     except DeckError as error:
         raise CaseError(str(error)) from None
-    found = [(kind, read_any(kind, path)) for kind, folder in folders.items() for path in corpus_paths(kind, folder)]
-    names = {erc_name(case) if kind == "erc" else case.name for kind, case in found}
+    found, table = read_corpus(folders)
+    names = case_names(found, table)
     strangers = sorted(set(listed) - names)
     if strangers:
         raise CaseError(f"{listed_path.name} lists {', '.join(strangers)}, which is no case")
@@ -500,7 +610,7 @@ def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extra
     # folder, so the folders are given whole.
     decisions, refusals = [], []
     work = out.resolve() / "sweep"
-    total = len(found) + (extracted is not None)
+    total = len(found) + bool(table) + (extracted is not None)
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool, \
             Progress("cases", total, "cases") as progress:
         pending = [(kind, case, pool.submit(decide_erc, case, work) if kind == "erc" else None)
@@ -515,6 +625,9 @@ def score(folders: dict[str, Path], out: Path, listed_path: Path = MISSES, extra
             else:
                 refusals.append(case.name)
             progress.advance(note=erc_name(case) if kind == "erc" else case.name)
+        if table:
+            decisions += kit_decisions(folders["kit"])
+            progress.advance(note="the kit's library")
         if extracted is not None:
             decisions.append(decide_extracted(extracted))
             progress.advance(note=extracted.name)

@@ -63,20 +63,27 @@ def command_erc(arguments) -> int:
         raise ErcError("give a cell, or a block's netlist with --block")
     netlist = Path(arguments.netlist) if arguments.netlist else None
     schematic = Path(arguments.schematic) if arguments.schematic else None
-    report = erc.check_cell(arguments.cell, netlist, schematic)
+    liberty = erc.read_liberty(Path(arguments.liberty)) if arguments.liberty else None
+    report = erc.check_cell(arguments.cell, netlist, schematic, liberty)
     path = erc.write_report(report, Path(arguments.out))
     for finding in report.to_json()["findings"]:
         print(f"{finding['rule']} {finding['node']}: {finding['message']} ({' '.join(finding['vectors'])})")
+    for node, vectors in sorted(report.held.items()):
+        print(f"held {node}: full swing in every consistent state of its loop ({erc.vector_text(vectors)})")
+    for pin, vectors in sorted(report.disabled.items()):
+        print(f"three-state {pin}: undriven while {report.three_state[pin]} is off ({erc.vector_text(vectors)})")
+    for note in report.notes:
+        print(f"note: {note}")
     print(f"{report.cell}: {len(report.flags)} of {len(report.gate_nodes)} gate-feeding nodes flagged, "
-          f"report {path}")
+          f"{len(report.held)} held, report {path}")
     return 1 if report.findings else 0
 
 
 def command_erc_block(arguments) -> int:
     from onpitch.decks import crossing
 
-    if arguments.cell or arguments.netlist or arguments.schematic:
-        raise ErcError("--block reads a block's netlist alone, without a cell, --netlist or --schematic")
+    if arguments.cell or arguments.netlist or arguments.schematic or arguments.liberty:
+        raise ErcError("--block reads a block's netlist alone, without a cell, --netlist, --schematic or --liberty")
     report = crossing.check_block(Path(arguments.block))
     path = crossing.write_report(report, Path(arguments.out))
     for finding in report.findings:
@@ -181,6 +188,7 @@ def main(argv=None) -> int:
                        ".spice), whose nets must not join a stated-swing output to a full-swing input")
     check.add_argument("--netlist", help="netlist to read (default: build/extracted/CELL.spice)")
     check.add_argument("--schematic", help="schematic with *.PININFO (default: cells/CELL/CELL.cdl)")
+    check.add_argument("--liberty", help="Liberty whose three_state attributes declare the cell's three-state outputs")
     check.add_argument("--out", default="build/reports/erc", help="folder for the JSON report")
     check.set_defaults(handler=command_erc)
 

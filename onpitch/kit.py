@@ -45,6 +45,11 @@ def stdcell_dir() -> Path:
     return root() / "libs.ref/sg13g2_stdcell"
 
 
+def stdcell_cdl() -> Path:
+    """The standard cells' schematics as the kit gives them for LVS."""
+    return stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
+
+
 def stdcell_spice() -> Path:
     """The standard cells' netlists as the kit gives them for simulation."""
     return stdcell_dir() / "spice" / "sg13g2_stdcell.spice"

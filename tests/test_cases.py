@@ -32,9 +32,7 @@ def test_case_is_decided_as_expected(path, tmp_path):
 
 
 def corpus_names():
-    return {cases.erc_name(case) if kind == "erc" else case.name
-            for kind, folder in cases.FOLDERS.items() for case in
-            (cases.read_any(kind, path) for path in cases.corpus_paths(kind, folder))}
+    return cases.case_names(*cases.read_corpus(cases.FOLDERS))
 
 
 def test_every_listed_miss_is_a_case():
@@ -189,7 +187,7 @@ NETLIST = """.SUBCKT {name} A S Y VDD VSS
 *.PININFO A:I S:I Y:O VDD:B VSS:B
 MSN SN S VSS VSS sg13_lv_nmos W=0.5u L=0.13u
 MSP SN S VDD VDD sg13_lv_pmos W=0.74u L=0.13u
-MPASS N S A VSS sg13_lv_nmos W=0.5u L={length}
+MPASS N S A VSS {model} W=0.5u L=0.13u
 MPULL N SN VSS VSS sg13_lv_nmos W=0.5u L=0.13u
 MN Y N VSS VSS sg13_lv_nmos W=0.5u L=0.13u
 MP Y N VDD VDD sg13_lv_pmos W=0.74u L=0.13u
@@ -199,7 +197,7 @@ MP Y N VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 INVERTER = """* expect clean
 .SUBCKT {name} A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN Y A VSS VSS sg13_lv_nmos W=0.5u L={length}
+MN Y A VSS VSS {model} W=0.5u L=0.13u
 MP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 .ENDS
 """
@@ -208,8 +206,8 @@ MP Y A VDD VDD sg13_lv_pmos W=0.74u L=0.13u
 def corpus(tmp_path, files, listed=""):
     folder = tmp_path / "erc"
     folder.mkdir()
-    for name, (head, body, length) in files.items():
-        (folder / f"{name}.sp").write_text(head + body.format(name=name, length=length))
+    for name, (head, body, model) in files.items():
+        (folder / f"{name}.sp").write_text(head + body.format(name=name, model=model))
     misses = tmp_path / "misses.toml"
     misses.write_text(listed)
     return {"erc": folder}, misses
@@ -224,9 +222,9 @@ def run_score(tmp_path, capsys, files, listed=""):
 
 def test_a_catch_by_the_wrong_rule_is_no_catch(tmp_path, capsys):
     code, out, _ = run_score(tmp_path, capsys, {
-        "weak_as_weak": ("* expect N weak 11\n", NETLIST, "0.13u"),
-        "weak_as_fight": ("* expect N fight 11\n", NETLIST, "0.13u"),
-        "weak_elsewhere": ("* expect Y weak 11\n", NETLIST, "0.13u"),
+        "weak_as_weak": ("* expect N weak 11\n", NETLIST, "sg13_lv_nmos"),
+        "weak_as_fight": ("* expect N fight 11\n", NETLIST, "sg13_lv_nmos"),
+        "weak_elsewhere": ("* expect Y weak 11\n", NETLIST, "sg13_lv_nmos"),
     })
     assert code == 0
     assert "miss erc/weak_as_fight: expected erc.fight N 11, found erc.weak N 11" in out
@@ -237,13 +235,14 @@ def test_a_catch_by_the_wrong_rule_is_no_catch(tmp_path, capsys):
 
 def test_a_crash_is_a_miss_and_on_a_clean_case_a_false_alarm(tmp_path, capsys):
     code, out, _ = run_score(tmp_path, capsys, {
-        "faulty_crash": ("* expect N weak 11\n", NETLIST, "0.135u"),
-        "clean_crash": ("", INVERTER, "0.135u"),
-        "clean": ("", INVERTER, "0.13u"),
+        "faulty_crash": ("* expect N weak 11\n", NETLIST, "nokit_nmos"),
+        "clean_crash": ("", INVERTER, "nokit_nmos"),
+        "clean": ("", INVERTER, "sg13_lv_nmos"),
     })
     assert code == 0
-    assert "miss erc/faulty_crash: the deck could not run: faulty_crash: L = 0.135 um" in out
-    assert "false alarm erc/clean_crash: the deck could not run: clean_crash: L = 0.135 um" in out
+    assert "miss erc/faulty_crash: the deck could not run: faulty_crash: a device that is not a kit low-voltage MOS" in out
+    assert ("false alarm erc/clean_crash: the deck could not run: clean_crash: a device that is not a kit "
+            "low-voltage MOS") in out
     assert out.splitlines()[-4:] == ["caught_pct = 0", "false_alarm_pct = 50", "faulty = 1", "clean = 2"]
     report = json.loads((tmp_path / "out" / cases.REPORT).read_text())
     assert report["caught_pct"] == 0 and report["false_alarm_pct"] == 50
@@ -253,8 +252,8 @@ def test_a_crash_is_a_miss_and_on_a_clean_case_a_false_alarm(tmp_path, capsys):
 
 def test_a_listed_miss_is_scored_all_the_same(tmp_path, capsys):
     code, out, _ = run_score(tmp_path, capsys, {
-        "weak_as_fight": ("* expect N fight 11\n", NETLIST, "0.13u"),
-        "weak_as_weak": ("* expect N weak 11\n", NETLIST, "0.13u"),
+        "weak_as_fight": ("* expect N fight 11\n", NETLIST, "sg13_lv_nmos"),
+        "weak_as_weak": ("* expect N weak 11\n", NETLIST, "sg13_lv_nmos"),
     }, listed='"erc/weak_as_fight" = "the fight rule is not asked for here"\n')
     assert code == 0
     assert "(listed: the fight rule is not asked for here)" in out and "caught_pct = 50" in out
@@ -265,8 +264,8 @@ def test_a_listed_miss_is_scored_all_the_same(tmp_path, capsys):
                                   "* expect clean\n* expect N weak 11\n", "* nothing expected\n"])
 def test_a_garbled_erc_case_exits_2_naming_it(tmp_path, capsys, head):
     code, out, err = run_score(tmp_path, capsys, {
-        "fine": ("* expect N weak 11\n", NETLIST, "0.13u"),
-        "garbled": (head, NETLIST, "0.13u"),
+        "fine": ("* expect N weak 11\n", NETLIST, "sg13_lv_nmos"),
+        "garbled": (head, NETLIST, "sg13_lv_nmos"),
     })
     assert code == 2 and "garbled.sp" in err and out == ""
     assert not (tmp_path / "out" / cases.REPORT).exists()
@@ -290,7 +289,7 @@ def test_a_garbled_block_or_layout_case_exits_2_naming_it(tmp_path, capsys):
 @pytest.mark.parametrize("listed, words", [("erc/weak = \n", "misses.toml"), ('"erc/gone" = "a reason"\n', "erc/gone"),
                                            ('"erc/weak" = ""\n', "its reason")])
 def test_a_garbled_list_of_misses_exits_2(tmp_path, capsys, listed, words):
-    code, _, err = run_score(tmp_path, capsys, {"weak": ("* expect N weak 11\n", NETLIST, "0.13u")}, listed)
+    code, _, err = run_score(tmp_path, capsys, {"weak": ("* expect N weak 11\n", NETLIST, "sg13_lv_nmos")}, listed)
     assert code == 2 and words in err
 
 

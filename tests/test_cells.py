@@ -101,6 +101,13 @@ def test_schematic_devices_are_allowed_at_kit_length(built):
         assert values["L"] == f"{length}u", line
 
 
+def test_every_device_of_the_flat_schematic_is_at_kit_length(built):
+    name, _, _ = built
+    length = spec.current()["template"]["l_um"] * 1e-6
+    for device in read_netlist(cells.flat_schematic(name), name).devices:
+        assert abs(device.length - length) < 1e-12, f"{name}: {device.name} is {device.length * 1e6:g} um long"
+
+
 def test_every_shape_is_on_the_grid(built):
     name, layout, cell = built
     step = round(spec.current().grid * 1000)

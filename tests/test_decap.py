@@ -89,9 +89,8 @@ def test_either_device_the_right_way_round_is_a_decap(device):
     ("X0 VSS C VSS VSS sg13_lv_nmos w=0.9u l=0.13u\nCw0 VDD VSS 5e-15", "no device has its gate on one rail"),
     ("X0 VSS VDD C VSS sg13_lv_nmos w=0.9u l=0.13u", "no device has its gate on one rail"),
     ("X0 VDD VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u", "no device has its gate on one rail"),
-    ("X0 VSS VDD VSS VSS sg13_lv_nmos w=0.9u l=0.5u", "L = 0.5 um"),
     ("Q0 VDD VSS VSS npn13G2", "unreadable line"),
-], ids=["capacitor only", "gate on the carry", "source on the carry", "diode", "long gate", "bipolar"])
+], ids=["capacitor only", "gate on the carry", "source on the carry", "diode", "bipolar"])
 def test_netlist_without_a_decap_fails(tmp_path, capsys, body, words):
     path = netlist(tmp_path, body)
     assert decap.main(CELL, environment=environment(tmp_path, path)) != 0

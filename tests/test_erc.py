@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 import sys
 
@@ -12,9 +13,11 @@ CASES = sorted((spec.ROOT / "tests" / "cases" / "erc").glob("*.sp"))
 
 
 @pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
-def test_cases_raise_exactly_their_flags(path):
+def test_cases_raise_exactly_their_flags_and_hold_exactly_their_nodes(path):
     case = erc.read_case(path)
-    assert erc.found_flags(erc.run_case(case)) == case.expected
+    report = erc.run_case(case)
+    assert erc.found_flags(report) == case.expected
+    assert erc.found_held(report) == case.held
 
 
 def test_xor3t_is_flagged_at_zero_zero():
@@ -48,9 +51,9 @@ def netlist_text(device_line):
 
 @pytest.mark.parametrize("line, words", [
     ("MN Y A VSS VSS nokit_nmos W=0.5u L=0.13u", "not a kit low-voltage MOS"),
-    ("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.135u", "L = 0.135 um"),
+    ("XR1 Y A rppd w=0.5u l=2u", "not a kit low-voltage MOS"),
     ("MN Y A VSS VSS sg13_lv_nmos W=0.5u", "without w or l"),
-    ("D1 Y VSS diodevss", "unreadable line"),
+    ("Q1 Y A VSS npn13G2", "unreadable line"),
     ("MN Y A VSS VSS sg13_lv_nmos W=0.5q L=0.13u", "unreadable number"),
 ])
 def test_unreadable_netlists_fail_with_the_line(line, words):
@@ -122,7 +125,8 @@ def test_the_static_cases_are_not_simulated():
 
 @pytest.mark.parametrize("head, words", [
     ("* expect out_of_band\n", "garbled expectation"),
-    ("* expect Y weak\n", "garbled expectation"),
+    ("* expect Y\n", "garbled expectation"),
+    ("* expect Y weak\n", "length is not that of the inputs A S"),
     ("* expect Y strong 11\n", "strong is not a kind of flag"),
     ("* expect Y weak 1z\n", "not of 0 and 1"),
     ("* expect Y weak 111\n", "length is not that of the inputs A S"),
@@ -231,3 +235,206 @@ def test_the_library_cells_state_no_legal_vectors_and_a_garbled_statement_is_ref
         cells.legal_statement("x", config)
     config.write_text('[library]\ncells = ["x"]\n[[cell]]\nname = "x"\nlegal = "A ^ A_N"\n')
     assert cells.legal_statement("x", config) == "A ^ A_N"
+
+
+# Storage loops
+
+def case_report(stem):
+    return erc.run_case(erc.read_case(spec.ROOT / f"tests/cases/erc/{stem}.sp"))
+
+
+def test_a_latch_holds_its_loop_in_either_state_and_says_so():
+    report = case_report("latch")
+    assert report.held == {"M": [(0, 0), (1, 0)], "Q": [(0, 0), (1, 0)]}
+    assert report.states[(1, 0)]["M"] == erc.HELD and report.states[(1, 1)]["M"] == erc.STRONG1
+    assert report.expected("M", (1, 0)) is None and not report.findings
+    assert report.to_json()["held"] == {"M": ["00", "10"], "Q": ["00", "10"]}
+
+
+def test_a_weak_held_state_is_flagged_with_the_state_that_leaves_it_weak():
+    report = case_report("latch_nmos_feedback")
+    flag = report.flags["M"]
+    assert flag.by_kind == {"weak": [(0, 0), (1, 0)]}
+    assert flag.loop_states == {(0, 0): "M = 1", (1, 0): "M = 1"}
+    finding = report.to_json()["findings"][0]
+    assert finding["loop_states"] == {"00": "M = 1", "10": "M = 1"}
+    assert finding["message"].endswith("; in 00 with M = 1; in 10 with M = 1")
+
+
+@pytest.mark.parametrize("netlist, loops", [
+    (RING, {"N1", "M", "N2", "Y"}),
+    (FLOATING_GATE, set()),
+    (netlist_text("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u"), set()),
+])
+def test_loop_nodes_lie_on_a_cycle_through_a_gate(netlist, loops):
+    name = netlist.split()[1]
+    parsed = read_netlist(netlist, name)
+    inputs = [port for port in parsed.ports if port in ("A", "EN")]
+    assert erc.loop_nodes(parsed, {"VDD", "VSS", *inputs}) == loops
+
+
+@pytest.mark.parametrize("diode, state", [
+    ("MD G G VSS VSS sg13_lv_nmos", erc.WEAK0), ("MD VSS G G VSS sg13_lv_nmos", erc.WEAK0),
+    ("MD G G VDD VSS sg13_lv_nmos", erc.FLOATING),
+    ("MD G G VDD VDD sg13_lv_pmos", erc.WEAK1), ("MD G G VSS VDD sg13_lv_pmos", erc.FLOATING),
+])
+def test_a_diode_connected_device_conducts_only_towards_its_gate_end(diode, state):
+    text = (".SUBCKT tie Y VDD VSS\n*.PININFO Y:O VDD:B VSS:B\n"
+            f"{diode} W=0.3u L=0.13u\nMN Y G VSS VSS sg13_lv_nmos W=0.5u L=0.13u\n"
+            "MP Y G VDD VDD sg13_lv_pmos W=0.74u L=0.13u\n.ENDS\n")
+    assert analysed(text, "tie").states[()]["G"] == state
+
+
+def test_a_diode_connected_device_holds_its_node_weak_and_a_gate_on_a_rail_does_not():
+    report = case_report("tie_high")
+    assert report.states[()]["G"] == erc.WEAK0
+    assert {report.states[()][node] for node in ("H", "L", "HI")} == {erc.STRONG1, erc.STRONG0}
+    off = netlist_text("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u\nMOFF Y VSS VSS VSS sg13_lv_nmos W=0.5u L=0.13u")
+    assert not analysed(off, "bad").findings
+
+
+# Three-state outputs
+
+TRISTATE = (spec.ROOT / "tests/cases/erc/tristate_output.sp").read_text()
+
+
+def test_a_declared_three_state_output_may_float_only_while_disabled():
+    report = case_report("tristate_output")
+    assert not report.findings and report.disabled == {"Y": [(0, 0), (1, 0)]}
+    assert report.to_json()["three_state"] == {"Y": {"enable": "EN", "disabled": ["00", "10"]}}
+    undeclared = analysed(TRISTATE, "tristate_output")
+    assert erc.found_flags(undeclared) == {("Y", "floating"): ((0, 0), (1, 0))}
+
+
+@pytest.mark.parametrize("text, found", [
+    ("* three_state Y EN\n.SUBCKT cell Y\n.ENDS\n* three_state Z A\n.SUBCKT other Z\n.ENDS\n", {"Y": "EN"}),
+    ("* three_state Y EN\n.SUBCKT other Y\n* three_state Z A\n.ENDS\n.SUBCKT cell Y\n.ENDS\n", {}),
+    (".SUBCKT cell Y\n* three_state Y !EN & A\n.ENDS\n", {"Y": "!EN & A"}),
+    ("* nothing here\n", {}),
+])
+def test_three_state_lines_belong_to_their_cell(text, found):
+    assert erc.declared_three_state(text, "cell", "cell.sp") == found
+
+
+@pytest.mark.parametrize("text, words", [
+    ("* three_state Y\n", "names a pin and the condition"),
+    ("* three_state Y EN\n* three_state Y A\n", "declared twice"),
+])
+def test_a_garbled_three_state_line_is_refused(text, words):
+    with pytest.raises(erc.ErcError, match=words):
+        erc.declared_three_state(text, "cell", "cell.sp")
+
+
+@pytest.mark.parametrize("declared, words", [
+    ({"A": "EN"}, "three-state pin A is not an output"),
+    ({"Y": "EN &"}, "enable of three-state pin Y can't be read"),
+    ({"Y": "OE"}, "enable of three-state pin Y can't be read"),
+])
+def test_a_three_state_declaration_that_cannot_serve_is_refused(declared, words):
+    with pytest.raises(erc.ErcError, match=words):
+        erc.analyse(read_netlist(TRISTATE, "tristate_output"),
+                    Schematic("tristate_output", *ports_and_directions(TRISTATE)), three_state=declared)
+
+
+def test_sources_of_three_state_must_agree_on_the_enable():
+    inputs = ("A", "EN")
+    assert erc.merged_three_state("c", inputs, ("line", {"Y": "EN"}), ("Liberty", {"Y": "!(!EN)"})) == {"Y": "EN"}
+    for first, second in (("EN", "!EN"), ("!EN", "EN")):
+        with pytest.raises(erc.ErcError, match=f"line drives Y while {re.escape(first)}, Liberty while"):
+            erc.merged_three_state("c", inputs, ("line", {"Y": first}), ("Liberty", {"Y": second}))
+
+
+LIBERTY = """library (small) {
+  cell (tristate_output) {
+    pin (A) { direction : input; }
+    pin (EN) { direction : input; }
+    pin (Y) { direction : output; function : "!A"; three_state : "!EN"; }
+  }
+}
+"""
+
+
+def test_the_liberty_three_state_attribute_gives_the_enable_by_negation(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(LIBERTY)
+    library = erc.read_liberty(path)
+    assert erc.liberty_three_state(library, "tristate_output") == {"Y": "!(!EN)"}
+    netlist = tmp_path / "tristate_output.sp"
+    netlist.write_text(TRISTATE.replace("* three_state Y EN\n", ""))
+    report = erc.check_cell("tristate_output", netlist, netlist, library)
+    assert not report.findings and report.disabled == {"Y": [(0, 0), (1, 0)]}
+    with pytest.raises(erc.ErcError, match="no cell other"):
+        erc.liberty_three_state(library, "other")
+    path.write_text(LIBERTY.replace("library (small) {", "library (small) "))
+    with pytest.raises(erc.ErcError):
+        erc.read_liberty(path)
+
+
+def test_a_generator_declares_three_state_outputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(cells, "CELLS", tmp_path)
+    (tmp_path / "made").mkdir()
+    (tmp_path / "made" / "layout.py").write_text('THREE_STATE = {"Y": "EN"}\n')
+    assert erc.generator_three_state("made") == {"Y": "EN"}
+    assert erc.generator_three_state("absent") == {}
+    (tmp_path / "made" / "layout.py").write_text('THREE_STATE = ["Y"]\n')
+    with pytest.raises(erc.ErcError, match="THREE_STATE is not a table"):
+        erc.generator_three_state("made")
+
+
+def test_our_cells_declare_no_three_state_output():
+    assert all(erc.generator_three_state(name) == {} for name in cells.cell_names())
+
+
+# Netlists of any library
+
+def test_a_netlist_without_devices_is_clean_and_noted():
+    report = case_report("no_device")
+    assert not report.findings and report.gate_nodes == () and list(report.states) == [()]
+    assert report.notes == ("the netlist holds no MOS device, so no node feeds a gate",)
+
+
+def test_diodes_and_capacitors_are_read_ignored_and_noted():
+    report = case_report("antenna_diodes")
+    assert not report.findings
+    assert report.notes[-1] == "diodes conduct nothing at switch level and are read and ignored: DN DP"
+    text = netlist_text("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=0.13u\nC1 Y VSS 1f\nC2 A VSS 1f")
+    assert analysed(text, "bad").notes == ("capacitors conduct nothing at switch level and are read and ignored: "
+                                           "2 in all",)
+
+
+def test_any_gate_length_is_judged():
+    netlist = read_netlist(netlist_text("MN Y A VSS VSS sg13_lv_nmos W=0.5u L=1u"), "bad")
+    assert [round(device.length * 1e9) for device in netlist.devices] == [1000, 130]
+    assert not case_report("long_channel_inverter").findings
+
+
+def library_text(*cells_text):
+    return "".join(cells_text)
+
+
+def test_a_library_is_judged_cell_by_cell(tmp_path):
+    path = tmp_path / "library.cdl"
+    bad = ".SUBCKT broken A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\nQ1 Y A VSS npn13G2\n.ENDS\n"
+    path.write_text(TRISTATE.replace("tristate_output", "first") + bad
+                    + (spec.ROOT / "tests/cases/erc/latch.sp").read_text())
+    verdicts = erc.check_library(path)
+    assert list(verdicts) == ["first", "broken", "latch"]
+    assert not verdicts["first"].findings and verdicts["first"].three_state == {"Y": "EN"}
+    assert isinstance(verdicts["broken"], erc.ErcError) and "unreadable line" in str(verdicts["broken"])
+    assert verdicts["latch"].held
+    with pytest.raises(erc.ErcError, match="is missing"):
+        erc.check_library(tmp_path / "none.cdl")
+
+
+def test_the_command_reads_three_state_from_a_liberty_and_refuses_what_it_cannot_read(tmp_path):
+    liberty = tmp_path / "small.lib"
+    liberty.write_text(LIBERTY)
+    netlist = tmp_path / "tristate_output.sp"
+    netlist.write_text(TRISTATE.replace("* three_state Y EN\n", ""))
+    arguments = ("tristate_output", "--netlist", str(netlist), "--schematic", str(netlist), "--out", str(tmp_path))
+    assert run_cli(*arguments, cwd=spec.ROOT).returncode == 1
+    declared = run_cli(*arguments, "--liberty", str(liberty), cwd=spec.ROOT)
+    assert declared.returncode == 0 and "three-state Y: undriven while !(!EN) is off (00 10)" in declared.stdout
+    netlist.write_text(TRISTATE.replace("MNA M A VSS", "XNA M A VSS VSS rppd"))
+    unknown = run_cli(*arguments, cwd=spec.ROOT)
+    assert unknown.returncode == 2 and "not a kit low-voltage MOS" in unknown.stderr

@@ -3,6 +3,7 @@ import pytest
 from onpitch import corners, kit
 from onpitch.bench import schematic as converter
 from onpitch.bench import sweep
+from onpitch.decks import erc
 from onpitch.studies import held
 
 LEVELS = {"vol_max": 0.1, "voh_min": 0.9}
@@ -11,21 +12,12 @@ LOW, HIGH = (0, 0), (1, 0)
 
 
 def reading(node, vector, volts, previous=(1, 1)):
-    return sweep.Reading(node, previous, vector, volts, None, "X")
+    return sweep.Reading(node, previous, vector, volts, None, erc.HELD)
 
 
 def outcome(rows, others=()):
     corner = corners.Corner("tt", "tt", VDD, 25)
     return held.Outcome(corner, held.WORK / "run", rows, list(others), 12, 1.0)
-
-
-# Bands
-
-@pytest.mark.parametrize("volts, good", [
-    (0.1199, True), (0.1201, False), (1.0799, False), (1.0801, True), (0.6, False), (0.0, True), (VDD, True),
-])
-def test_a_held_reading_is_good_in_either_band(volts, good):
-    assert held.in_band(volts, VDD, LEVELS) is good
 
 
 def test_table_counts_each_reading_past_a_band_limit():
@@ -83,8 +75,8 @@ def test_deck_that_brings_the_kit_latch_first_fails(tmp_path):
 def test_latch_schematic_holds_its_loop_in_band_at_tt(tmp_path):
     schematic = held.kit_schematic()
     netlist = tmp_path / f"{held.LATCH}.spice"
-    netlist.write_text(converter.convert(held.kit_cdl().read_text(), held.LATCH))
-    nodes = held.held_nodes(held.read_report(netlist, schematic))
+    netlist.write_text(converter.convert(kit.stdcell_cdl().read_text(), held.LATCH))
+    nodes = held.read_report(netlist, schematic).held
     assert nodes == {"Q": [LOW, HIGH], "qint": [LOW, HIGH], "qint_b": [LOW, HIGH]}
     found = held.run_corner(corners.read()["tt"], netlist, schematic, nodes, tmp_path)
     assert [row.node for row in found.rows] == ["Q", "qint", "qint_b"]

@@ -231,3 +231,14 @@ def test_the_walk_keeps_to_the_legal_vectors_and_takes_every_pair_of_them():
     assert pairs == {(a, b) for a in allowed for b in allowed if a != b}
     with pytest.raises(sweep.SweepError, match="fewer than two"):
         sweep.walk_for(4, [(0, 1, 0, 1)])
+
+
+@pytest.mark.parametrize("volts, between", [
+    (0.1199, False), (0.1201, True), (1.0799, True), (1.0801, False), (0.6, True), (0.0, False), (1.2, False),
+])
+def test_a_held_reading_is_good_in_either_band(volts, between):
+    levels = {"vol_max": 0.1, "voh_min": 0.9}
+    assert sweep.between_bands(volts, 1.2, levels) is between
+    held = sweep.Reading("Q", (0,), (1,), volts, None, erc.HELD)
+    assert sweep.reads_out_of_band(held, 1.2, levels) is between
+    assert sweep.count({}, [held], 1.2, levels).missed == (["Q"] if between else [])

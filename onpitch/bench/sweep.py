@@ -166,10 +166,20 @@ def out_of_band(volts: float, expected: int, vdd: float, levels: dict | None = N
     raise SweepError(f"expected level {expected!r} is neither 0 nor 1")
 
 
+def between_bands(volts: float, vdd: float, levels: dict | None = None) -> bool:
+    """A level in neither band, which a held node must never read, whichever state its loop holds."""
+    return out_of_band(volts, 0, vdd, levels) and out_of_band(volts, 1, vdd, levels)
+
+
+def reads_out_of_band(reading: Reading, vdd: float, levels: dict | None = None) -> bool:
+    if reading.state == erc.HELD:
+        return between_bands(reading.volts, vdd, levels)
+    return reading.expected is not None and out_of_band(reading.volts, reading.expected, vdd, levels)
+
+
 def count(flags: dict, readings: list[Reading], vdd: float, levels: dict | None = None) -> Counts:
     """A flagged node counts as confirmed when it reads out of band, or when it floats in some vector."""
-    bad = {reading.node for reading in readings
-           if reading.expected is not None and out_of_band(reading.volts, reading.expected, vdd, levels)}
+    bad = {reading.node for reading in readings if reads_out_of_band(reading, vdd, levels)}
     floating = {node for node, flag in flags.items() if "floating" in flag.kinds}
     return Counts(sorted(flags), sorted((bad & set(flags)) | floating), sorted(bad - set(flags)))
 
@@ -433,6 +443,8 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
 # Report
 
 def verdict(reading: Reading, vdd: float, levels: dict) -> str:
+    if reading.state == erc.HELD:
+        return f"held, {'out of band' if between_bands(reading.volts, vdd, levels) else 'good'}"
     if reading.expected is None:
         return f"not judged, {erc.FLAG_OF.get(reading.state, 'unknown')} at switch level"
     return "out of band" if out_of_band(reading.volts, reading.expected, vdd, levels) else "good"

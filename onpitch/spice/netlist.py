@@ -1,13 +1,13 @@
 """SPICE and CDL netlists: subcircuits, their pins and directions, and their MOS devices."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from onpitch import spec
 
 VDD, VSS = "VDD", "VSS"
 SUPPLIES = (VDD, VSS)
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+IGNORED = {"c": "capacitor", "d": "diode"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$")
@@ -186,6 +186,7 @@ class Netlist:
     name: str
     ports: tuple[str, ...]
     devices: list[Device]
+    ignored: dict[str, tuple[str, ...]] = field(default_factory=dict)
 
     def channel_groups(self) -> list[set[str]]:
         """Nets joined by device channels, with the supplies cut out."""
@@ -230,11 +231,13 @@ class Netlist:
 
 
 def read_netlist(text: str, name: str) -> Netlist:
-    """The subcircuit `name`: its MOS devices, with parasitic resistors joining the pieces of a net."""
-    length = spec.current()["template"]["l_um"] * 1e-6
+    """The subcircuit `name`: its MOS devices, with parasitic resistors joining the pieces of a net.
+
+    Capacitors and diodes conduct nothing at switch level, so they are read and kept by name only."""
     ports = None
     devices = []
     joins = []
+    ignored: dict[str, list[str]] = {}
     inside = False
     for line in logical_lines(text):
         if not line or line.startswith("*"):
@@ -250,7 +253,8 @@ def read_netlist(text: str, name: str) -> Netlist:
             continue
         if not inside:
             continue
-        if head.startswith("c"):
+        if head[0] in IGNORED and len(words) >= 3:
+            ignored.setdefault(IGNORED[head[0]], []).append(words[0])
             continue
         if head.startswith("r") and len(words) >= 4:
             joins.append((words[1], words[2]))
@@ -263,16 +267,12 @@ def read_netlist(text: str, name: str) -> Netlist:
             if "w" not in parameters or "l" not in parameters:
                 raise NetlistError(f"{name}: a device without w or l: {line}")
             width, channel = value(parameters["w"], line), value(parameters["l"], line)
-            if abs(channel - length) > 1e-12:
-                raise NetlistError(f"{name}: L = {channel * 1e6:g} um, not {length * 1e6:g} um: {line}")
             drain, gate, source, _, model = positional
             devices.append(Device(words[0], KINDS[model], drain, gate, source, width, channel))
             continue
         raise NetlistError(f"{name}: unreadable line: {line}")
     if ports is None:
         raise NetlistError(f"{name}: no .subckt {name} in the netlist")
-    if not devices:
-        raise NetlistError(f"{name}: the netlist holds no device")
 
     # Join the pieces of each net that parasitic resistors split
     parent: dict[str, str] = {}
@@ -289,4 +289,4 @@ def read_netlist(text: str, name: str) -> Netlist:
             parent[drop] = keep
     devices = [Device(device.name, device.kind, root(device.drain), root(device.gate), root(device.source),
                       device.width, device.length) for device in devices]
-    return Netlist(name, ports, devices)
+    return Netlist(name, ports, devices, {kind: tuple(names) for kind, names in ignored.items()})

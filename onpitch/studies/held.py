@@ -58,13 +58,9 @@ class Outcome:
 
 # Inputs
 
-def kit_cdl() -> Path:
-    return kit.stdcell_dir() / "cdl" / "sg13g2_stdcell.cdl"
-
-
 def kit_schematic(name: str = LATCH, path: Path | None = None) -> Schematic:
     """A kit cell's pins and their directions, from the *.PININFO line of the kit's CDL."""
-    path = path or kit_cdl()
+    path = path or kit.stdcell_cdl()
     if not path.is_file():
         raise HeldError(f"kit CDL {shown(path)} is missing")
     try:
@@ -85,24 +81,7 @@ def read_report(netlist: Path, schematic: Schematic) -> erc.Report:
         raise HeldError(str(error)) from None
 
 
-def held_nodes(report: erc.Report) -> dict[str, list[tuple[int, ...]]]:
-    """Each gate-feeding node that a storage loop holds, with the vectors in which it is held.
-
-    The ERC leaves a loop's nodes unknown where no input decides them, and those are the nodes held."""
-    held: dict[str, list[tuple[int, ...]]] = {}
-    for vector, states in report.states.items():
-        for node in report.gate_nodes:
-            if states[node] == erc.UNKNOWN:
-                held.setdefault(node, []).append(vector)
-    return held
-
-
 # Levels
-
-def in_band(volts: float, vdd: float, levels: dict | None = None) -> bool:
-    """A held node may hold either level, so a reading in either band is good."""
-    return not sweep.out_of_band(volts, 0, vdd, levels) or not sweep.out_of_band(volts, 1, vdd, levels)
-
 
 def held_readings(corner: str, held: dict[str, list[tuple[int, ...]]], readings: list[sweep.Reading],
                   vdd: float, levels: dict | None = None) -> list[Held]:
@@ -114,7 +93,7 @@ def held_readings(corner: str, held: dict[str, list[tuple[int, ...]]], readings:
             if not found:
                 raise HeldError(f"the sweep at {corner} read no level of {node} in vector {sweep.describe(vector)}")
             volts += found
-        outside = sum(not in_band(value, vdd, levels) for value in volts)
+        outside = sum(sweep.between_bands(value, vdd, levels) for value in volts)
         rows.append(Held(corner, node, tuple(vectors), tuple(volts), outside))
     return rows
 
@@ -255,7 +234,7 @@ def report(outcomes: list[Outcome], schematic: Schematic, netlist: Path, command
 
 def build(work: Path = WORK, netlist: Path = sweep.EXTRACTED / f"{LATCH}.spice") -> tuple[str, list[Outcome]]:
     schematic = kit_schematic()
-    held = held_nodes(read_report(netlist, schematic))
+    held = read_report(netlist, schematic).held
     if not held:
         raise HeldError(f"the ERC holds no node of {schematic.name} in any vector")
     try:

@@ -1,8 +1,9 @@
-* expect M unknown 00 10
-* expect Q unknown 00 10
+* expect clean
+* expect M held 00 10
+* expect Q held 00 10
 * A static latch: while CLK is high a transmission gate passes D into M, and while it is low a
-* second one closes the loop of M, Q and the feedback inverter. Judged from no earlier state, the
-* held nodes M and Q are both unknown in the vectors with CLK low.
+* second one closes the loop of M, Q and the feedback inverter. With CLK low, M = 0 and M = 1 are
+* both consistent states of the loop, and each drives M, Q and F full swing, so M and Q are held.
 .SUBCKT latch D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
 MCN CN CLK VSS VSS sg13_lv_nmos W=0.5u L=0.13u

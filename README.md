@@ -77,7 +77,13 @@ The ERC (`onpitch erc CELL`) reads the extracted netlist and flags every gate-fe
     erc.weak Y: Y is weak in 1 of 4 vectors (00)
     onp_xor2pt3_1: 1 of 1 gate-feeding nodes flagged, report build/reports/erc/onp_xor2pt3_1.json
 
-and its stated swing is what the sign-off then holds it to. A node that a loop leaves undecided, such as a latch's, is reported unknown, and a vector in which conducting channels join VDD to VSS is a finding of its own, erc.short. A cell whose pins are complementary in use, such as a CPL or DCVSL gate with A and A_N, states its legal vectors with the sign-off's `legal` key in its [[cell]] entry, and the ERC and the sweep then take only those. The abutment deck, given onp_fa28's eight-slice array with its fifth slice placed 5 nm left of its place (the case array_slice_left), prints
+and its stated swing is what the sign-off then holds it to. A vector in which conducting channels join VDD to VSS is a finding of its own, erc.short. A cell whose pins are complementary in use, such as a CPL or DCVSL gate with A and A_N, states its legal vectors with the sign-off's `legal` key in its [[cell]] entry, and the ERC and the sweep then take only those.
+
+The ERC reads any library's netlists, not only ours. Where a storage loop leaves nodes undecided, as a latch's do while its clock is off, it tries each consistent state of the loop. It cuts a loop node, assumes it at 0 and at 1 for the devices it gates, settles the rest, and keeps the states in which the cut node settles back to its assumed level. A node that every consistent state drives full swing is held. It is listed as held in the report and the sweep reads it in band when it lies in either band. A node that some consistent state leaves weak, fought or floating is flagged, with that state in the message. A loop with no consistent state, such as an enabled ring oscillator, leaves its nodes unknown. A device whose gate joins its own channel at a node that no input or rail fixes, as in a tie cell, conducts as a diode, only towards its gate end and never at full swing, so a node that it alone holds is weak. A three-state output may float in the vectors in which its enable is off. A cell declares it with its enable, the condition that drives the pin in Liberty's syntax, by THREE_STATE in its generator, by a line such as `* three_state Z !TE_B` in the netlist, or by the three_state attribute of a Liberty file given with `--liberty`. It is still flagged when it is weak or fought, or when it floats while enabled. Diodes and capacitors conduct nothing at switch level and are read, ignored and noted, and a cell with no device is clean with no gate-feeding node. A device of another kind, a line the ERC can't read and a missing file end the run with exit 2. The ERC judges MOS devices of any length. Our own cells' rule of one gate length is a test of every generator instead.
+
+tests/cases/erc/kit_library.toml gives the verdict that each of the kit's 84 standard cells must get, read from its schematic. tests/test_kit_library.py runs the ERC on every cell of the kit's CDL and holds each to its verdict, and `onpitch cases` counts those cells with its other cases. The tie cells are the only ones flagged, each on the node that its diode-connected device holds weak by design. `make held` sweeps the kit's latch sg13g2_dlhq_1 from its extracted netlist at tt and ss and shows in results/held_states.md that the nodes the ERC calls held are in band.
+
+The abutment deck, given onp_fa28's eight-slice array with its fifth slice placed 5 nm left of its place (the case array_slice_left), prints
 
     abut.origin onp_fa28_x8 (44.155, 0; 54.715, 3.78): onp_fa28 #5 starts at (44.155, 0) um, the template's place is (44.16, 0) um
     abut.array_rail onp_fa28_x8 (54.715, 3.56; 54.72, 4): VDD rail is not one polygon from end to end: (54.715, 3.56; 54.72, 4) um is undrawn
