@@ -185,6 +185,21 @@ def test_missing_kit_template_fails(tmp_path, monkeypatch, name):
         plans.read_grid(corner("tt"))
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ('index_1 ("0.1, 0.2, 0.3, 0.4");', "", "no index_1"),
+    ('index_2 ("0.001, 0.01, 0.02, 0.04");', "", "no index_2"),
+    ('"0.1, 0.2, 0.3, 0.4"', '"0.1, 0.2, 0.3, four"', "index_1 is not numeric"),
+    ('"0.1, 0.2, 0.3, 0.4"', '"0.1, 0.2, 0.2, 0.4"', "index_1 .* does not rise"),
+    ('"0.001, 0.01, 0.02, 0.04"', '"0.001, 0.02, 0.01, 0.04"', "index_2 .* does not rise"),
+], ids=["no index_1", "no index_2", "garbled index_1", "index_1 repeating a point", "index_2 out of order"])
+def test_kit_index_missing_or_garbled_in_both_templates_fails(tmp_path, monkeypatch, old, new, message):
+    kit_file(tmp_path, monkeypatch)
+    path = corners.kit_liberty(corner("tt"))
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(plans.CharError, match=message):
+        plans.read_grid(corner("tt"))
+
+
 # Side states
 
 @pytest.mark.parametrize("order", [1, -1], ids=["slower last", "slower first"])
@@ -243,13 +258,13 @@ def test_arc_conditions():
 MUX = "onp_mux2pt2_1"
 
 
-def schematic_plan(name):
+def schematic_plan(name, row=True):
     """A cell with its schematic's devices, which tell pass pins apart as an extraction's do."""
     path = cells.schematic_path(name)
     schematic = cells.read_schematic(path, name)
     return plans.Plan(name, path, schematic.ports, tuple(schematic.inputs), tuple(schematic.outputs),
                       tuple(cells.functions(name)), 1.0, cells.stated_levels(name), None,
-                      read_netlist(path.read_text(), name))
+                      read_netlist(path.read_text(), name), row)
 
 
 @pytest.mark.parametrize("name, outputs, inputs", [
@@ -384,6 +399,88 @@ def test_cycle_deck_ramps_three_edges_and_keeps_cases_apart():
     single = plans.Case((0, 0), (1, 0), 0.0186, 0.001)
     with pytest.raises(plans.CharError, match="cases of \\[2, 4\\] levels in one deck"):
         transients.transient_deck(plan, where, "mixed", (single, cycle))
+
+
+# Slice grid
+
+SLICE = "onp_fa28"
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_slice_grid_spans_the_kits_range_in_a_constant_ratio(name):
+    kit = plans.read_grid(corner(name))
+    grid = plans.slice_grid(kit)
+    assert grid.transitions == (0.0186, 0.0954, 0.489, 2.5074)
+    assert grid.loads == (0.001, 0.0067, 0.0448, 0.3)
+    for index, kit_index in ((grid.transitions, kit.transitions), (grid.loads, kit.loads)):
+        assert len(index) == plans.SLICE_POINTS
+        assert (index[0], index[-1]) == (kit_index[0], kit_index[-1])
+        assert all(low < high for low, high in zip(index, index[1:]))
+        # Each point within rounding to four decimals of its place at a constant ratio
+        ratio = (index[-1] / index[0]) ** (1 / (len(index) - 1))
+        assert all(abs(value - index[0] * ratio ** step) <= 0.5e-4 for step, value in enumerate(index))
+    assert (grid.delay_template, grid.power_template) == ("slice_TIMING_DELAY_4x4", "slice_POWER_4x4")
+
+
+@pytest.mark.parametrize("transitions, loads, message", [
+    ((0.1, 0.4), (0.0, 0.04), "loads run from 0 to 0.04"),
+    ((0.0001, 0.0002), (0.001, 0.04), "input transitions from 0.0001 to 0.0002 are too close"),
+], ids=["load from zero", "points that round together"])
+def test_kit_range_that_no_slice_grid_spans_fails(transitions, loads, message):
+    with pytest.raises(plans.CharError, match=message):
+        plans.slice_grid(plans.Grid(transitions, loads))
+
+
+@pytest.mark.parametrize("count, index", [(7, 3), (4, 2), (1, 0)])
+def test_middle_point_is_the_upper_of_two_middles(count, index):
+    assert plans.middle_index(count) == index
+
+
+@pytest.mark.parametrize("name, row", [(SLICE, False), ("onp_xnor2_1", True)])
+def test_plan_reads_whether_a_cell_sits_in_a_row(name, row):
+    if not (plans.EXTRACTED / f"{name}.spice").is_file():
+        pytest.fail(f"{name}.spice is missing: run `make extract` first")
+    assert plans.plan(name).row is row
+
+
+@pytest.mark.parametrize("name, row", [(SLICE, False), ("onp_xnor2_1", True)])
+def test_a_slice_takes_the_slice_grid_and_a_row_cell_the_kits(name, row):
+    kit = plans.read_grid(corner("tt"))
+    grid = arcs.cell_grid(schematic_plan(name, row), kit)
+    assert grid == (kit if row else plans.slice_grid(kit))
+
+
+def test_pass_slice_takes_pass_loads_on_the_slice_grid():
+    kit = plans.read_grid(corner("tt"))
+    grid = arcs.cell_grid(schematic_plan(MUX, row=False), kit)
+    assert grid.transitions == plans.slice_grid(kit).transitions
+    assert grid.loads == (0.001, 0.00215, 0.00464, 0.01)
+    assert (grid.delay_template, grid.power_template) == ("pass_slice_TIMING_DELAY_4x4", "pass_slice_POWER_4x4")
+
+
+def test_slice_probes_its_middle_point_and_runs_its_whole_grid_for_the_chosen_state():
+    plan, where = schematic_plan(SLICE, row=False), corner("tt")
+    grid = arcs.cell_grid(plan, plans.read_grid(where))
+    probes = char.probe_tasks(plan, where, grid)
+    assert probes and {(case.transition, case.load) for task in probes for case in task.cases} == {(0.489, 0.0448)}
+
+    # Each arc's later side state is the slower, so the grid runs it
+    chosen = {(arc, edge): arc.side_states[-1] for function in plan.functions for arc in logic.arcs(function)
+              for edge in (RISE, FALL)}
+    found = {}
+    for task in probes:
+        _, _, _, arc, state, _ = task.key
+        delay = (100 + 10 * arc.side_states.index(state)) * 1e-12
+        found[task.key] = [plans.Result({arc.output: delay}, {}, 0.0, {})]
+    assert char.chosen_states(plan, where, found) == chosen
+    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] == "grid"]
+    assert len(tasks) == len(chosen)
+    for task in tasks:
+        _, _, _, arc, edge = task.key
+        assert [(case.transition, case.load) for case in task.cases] == grid.points()
+        assert len(task.cases) == 16
+        assert {case.before for case in task.cases} == {arcs.arc_case(plan, arc, chosen[arc, edge], edge,
+                                                                      *grid.middle).before}
 
 
 # Failures

@@ -9,13 +9,16 @@ import pytest
 from onpitch import cells, logic
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import read_netlist
-from onpitch.views import arcs, char, liberty, plans
+from onpitch.views import arcs, char, lef, liberty, plans
 
 NAME = "onp_xnor2_1"
 PASS_NAME = "onp_xor2pt3_1"
 MUX_NAME = "onp_mux2pt2_1"
+SLICE_NAME = "onp_fa28"
 INTERNAL = 5e-15
 CAPACITANCE = 4.8e-15
+PASS_DELAY_TEMPLATE = f"pass_{liberty.DELAY_TEMPLATE}"
+PASS_POWER_TEMPLATE = f"pass_{liberty.POWER_TEMPLATE}"
 
 
 def corner():
@@ -30,7 +33,7 @@ def plan(name=NAME):
     hold = cells.step_ns(name)
     return plans.Plan(name, Path(f"{name}.spice"), schematic.ports, tuple(schematic.inputs),
                       tuple(schematic.outputs), tuple(cells.functions(name)), 14.5152, stated, hold and hold * 1e-9,
-                      read_netlist(path.read_text(), name))
+                      read_netlist(path.read_text(), name), lef.is_row_cell(name))
 
 
 def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
@@ -45,8 +48,10 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
                 for transition, load in grid.points():
                     delay = (20 + 300 * transition + 4000 * load) * 1e-12
                     slew = (15 + 100 * transition + 6000 * load) * 1e-12
-                    # A rising output draws its load's C V^2 from VDD as well.
-                    energy = rise + load * 1e-12 * where.vdd ** 2 if edge == RISE else fall
+                    # A rising output draws its load's C V^2 from VDD as well, and so may each other output
+                    # that the same edge moves.
+                    charged = len(one.outputs) * load * 1e-12 * where.vdd ** 2
+                    energy = rise + charged if edge == RISE else fall
                     rows.append(plans.Result({function.output: delay}, {function.output: slew}, energy, {}))
                 found["grid", one.name, where.name, arc, edge] = rows
             for state in arc.side_states:
@@ -155,26 +160,65 @@ def test_templates_are_written_once_and_referenced():
     models = [one_cell(name) for name in (NAME, PASS_NAME, MUX_NAME)]
     text = liberty.text(char.library_model(corner(), kit_grid(), models))
     for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE),
-                       ("lu_table_template", liberty.PASS_DELAY_TEMPLATE),
-                       ("power_lut_template", liberty.PASS_POWER_TEMPLATE)):
+                       ("lu_table_template", PASS_DELAY_TEMPLATE),
+                       ("power_lut_template", PASS_POWER_TEMPLATE)):
         assert text.count(f"{kind} ({name}) {{") == 1
     for model_cell in models:
         block = cell_block(text, model_cell.name)
-        delay, power = ((liberty.PASS_DELAY_TEMPLATE, liberty.PASS_POWER_TEMPLATE) if model_cell.name != NAME
+        delay, power = ((PASS_DELAY_TEMPLATE, PASS_POWER_TEMPLATE) if model_cell.name != NAME
                         else (liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE))
         arcs = len(output_pin(model_cell).timings)
         assert len(re.findall(rf"\b(cell|rise|fall)_\w+ \({delay}\) {{", block)) == 4 * arcs
         assert len(re.findall(rf"\b(rise|fall)_power \({power}\) {{", block)) == 2 * arcs
-        others = {liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE, liberty.PASS_DELAY_TEMPLATE,
-                  liberty.PASS_POWER_TEMPLATE} - {delay, power}
+        others = {liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE, PASS_DELAY_TEMPLATE,
+                  PASS_POWER_TEMPLATE} - {delay, power}
         assert not any(f"({other})" in block for other in others)
 
 
-def test_full_swing_cell_text_is_the_same_beside_pass_cells():
+def test_full_swing_cell_text_is_the_same_beside_pass_cells_and_slices():
     full = one_cell()
     alone = liberty.text(char.library_model(corner(), kit_grid(), [full]))
-    beside = liberty.text(char.library_model(corner(), kit_grid(), [one_cell(PASS_NAME), full, one_cell(MUX_NAME)]))
+    beside = liberty.text(char.library_model(corner(), kit_grid(), [one_cell(PASS_NAME), full, one_cell(MUX_NAME),
+                                                                     one_cell(SLICE_NAME)]))
     assert cell_block(beside, NAME) == cell_block(alone, NAME)
+
+
+# Slices
+
+def test_slice_takes_the_slice_templates_and_a_row_cell_the_kits():
+    models = [one_cell(NAME), one_cell(SLICE_NAME)]
+    library = char.library_model(corner(), kit_grid(), models)
+    text = liberty.text(library)
+    kit, grid = kit_grid(), plans.slice_grid(kit_grid())
+    for kind, name, index in (("lu_table_template", liberty.DELAY_TEMPLATE, kit),
+                              ("power_lut_template", liberty.POWER_TEMPLATE, kit),
+                              ("lu_table_template", liberty.SLICE_DELAY_TEMPLATE, grid),
+                              ("power_lut_template", liberty.SLICE_POWER_TEMPLATE, grid)):
+        assert text.count(f"{kind} ({name}) {{") == 1
+        group = text[text.index(f"{kind} ({name}) {{"):]
+        assert group.index(f"index_1 ({liberty.index(index.transitions)});") < group.index("}")
+        assert group.index(f"index_2 ({liberty.index(index.loads)});") < group.index("}")
+    assert 'index_1 ("0.0186, 0.0954, 0.489, 2.5074");' in text
+    assert 'index_2 ("0.001, 0.0067, 0.0448, 0.3");' in text
+
+    for model_cell, delay, power in ((models[0], liberty.DELAY_TEMPLATE, liberty.POWER_TEMPLATE),
+                                     (models[1], liberty.SLICE_DELAY_TEMPLATE, liberty.SLICE_POWER_TEMPLATE)):
+        block = cell_block(text, model_cell.name)
+        timings = sum(len(pin.timings) for pin in model_cell.pins)
+        assert timings and len(re.findall(rf"\b(cell|rise|fall)_\w+ \({delay}\) {{", block)) == 4 * timings
+        assert len(re.findall(rf"\b(rise|fall)_power \({power}\) {{", block)) == 2 * timings
+        assert len(re.findall(r"\b(cell|rise|fall)_\w+ \(", block)) == 6 * timings
+
+    # The slice's limits end its own indices, which end where the kit's do
+    slice_cell = models[1]
+    for pin in slice_cell.pins:
+        if pin.direction == "output":
+            assert pin.max_capacitance == grid.loads[-1] == kit.loads[-1]
+            assert all(table.loads == grid.loads and table.transitions == grid.transitions
+                       for table in liberty.tables(pin))
+        else:
+            assert pin.max_transition == grid.transitions[-1] == kit.transitions[-1]
+    assert "default_max_capacitance : 0.3;" in text and "default_max_transition : 2.5074;" in text
 
 
 @pytest.mark.parametrize("share", [1.00001, 0.99999], ids=["just above", "just below"])
@@ -273,13 +317,14 @@ def test_text_is_undated_and_repeatable():
     assert not re.search(r"\bdate\b|revision", text, re.IGNORECASE)
 
 
-@pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (NAME, PASS_NAME, MUX_NAME)],
-                         ids=["full swing", "pass", "both grids"])
+@pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (NAME, PASS_NAME, MUX_NAME), (NAME, SLICE_NAME)],
+                         ids=["full swing", "pass", "both grids", "row cell and slice"])
 def test_opensta_reads_the_library(tmp_path, names):
     program = shutil.which("sta")
     if program is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
-    library = char.library_model(corner(), kit_grid(), [one_cell(name) for name in names])
+    models = [one_cell(name) for name in names]
+    library = char.library_model(corner(), kit_grid(), models)
     path = tmp_path / f"{library.name}.lib"
     path.write_text(liberty.text(library))
     script = tmp_path / "read.tcl"
@@ -291,4 +336,4 @@ def test_opensta_reads_the_library(tmp_path, names):
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
     for name in names:
         assert f"Cell {name}" in output
-    assert output.count("combinational") == 4 * len(names)
+    assert output.count("combinational") == sum(len(pin.timings) for model_cell in models for pin in model_cell.pins)

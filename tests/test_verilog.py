@@ -9,24 +9,28 @@ from onpitch.views import verilog
 
 INDEX = "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"
 PASS_LOADS = "0.001, 0.00147, 0.00215, 0.00316, 0.00464, 0.00681, 0.01"
+SLICE_TRANSITIONS = "0.0186, 0.0954, 0.489, 2.5074"
+SLICE_LOADS = "0.001, 0.0067, 0.0448, 0.3"
 
 
-def table(kind, middle, loads=INDEX):
-    values = [["0.1"] * 7 for _ in range(7)]
-    values[3][3] = f"{middle}"
-    rows = ", ".join(f'"{", ".join(row)}"' for row in values)
-    return f'{kind} (T) {{ index_1 ("{INDEX}"); index_2 ("{loads}"); values ({rows}); }}'
+def table(kind, middle, loads=INDEX, transitions=INDEX):
+    """0.1 everywhere but the middle point, the upper of two middles of an even count."""
+    rows, columns = transitions.count(",") + 1, loads.count(",") + 1
+    values = [["0.1"] * columns for _ in range(rows)]
+    values[rows // 2][columns // 2] = f"{middle}"
+    text = ", ".join(f'"{", ".join(row)}"' for row in values)
+    return f'{kind} (T) {{ index_1 ("{transitions}"); index_2 ("{loads}"); values ({text}); }}'
 
 
-def timing(pin, when, sense, rise, fall, loads=INDEX):
+def timing(pin, when, sense, rise, fall, loads=INDEX, transitions=INDEX):
     return (f'timing () {{ related_pin : "{pin}"; when : "{when}"; timing_sense : {sense}; '
-            f'{table("cell_rise", rise, loads)} {table("cell_fall", fall, loads)} }}')
+            f'{table("cell_rise", rise, loads, transitions)} {table("cell_fall", fall, loads, transitions)} }}')
 
 
-def library(skip=None):
+def library(skip=None, loads=INDEX, transitions=INDEX):
     arcs = [("A", "B", "positive_unate", 0.21, 0.22), ("A", "!B", "negative_unate", 0.23, 0.24),
             ("B", "A", "positive_unate", 0.25, 0.26), ("B", "!A", "negative_unate", 0.27, 0.28)]
-    groups = " ".join(timing(*arc) for arc in arcs if arc[:2] != skip)
+    groups = " ".join(timing(*arc, loads, transitions) for arc in arcs if arc[:2] != skip)
     return libparse.parse(f'library (test) {{ cell (onp_xnor2_1) {{ pin (Y) {{ direction : output; '
                           f'function : "!(A^B)"; {groups} }} }} }}')
 
@@ -37,6 +41,13 @@ def test_paths_take_the_middle_point_of_their_own_arc():
     assert "if (!B) (A -=> Y) = (0.2300, 0.2400);" in text
     assert "if (!A) (B -=> Y) = (0.2700, 0.2800);" in text
     assert "(0.04 ns input transition, 0.04 pF load)" in text
+
+
+def test_paths_on_a_slice_grid_take_the_third_of_four_points():
+    text = verilog.module_text("onp_xnor2_1", library(loads=SLICE_LOADS, transitions=SLICE_TRANSITIONS))
+    assert "if (B) (A +=> Y) = (0.2100, 0.2200);" in text
+    assert "if (!A) (B -=> Y) = (0.2700, 0.2800);" in text
+    assert "(0.489 ns input transition, 0.0448 pF load)" in text
 
 
 def pass_library(loads):

@@ -5,7 +5,7 @@ from onpitch import logic, spec
 from onpitch.decks import erc
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, Device
-from onpitch.views import liberty
+from onpitch.views import plans
 from onpitch.views.plans import Case, CharError, Grid, Plan
 
 
@@ -62,7 +62,7 @@ def pass_load() -> float:
 
 
 def pass_grid(grid: Grid) -> Grid:
-    """The kit's transitions, and as many loads as the kit's in equal ratios from its first up to pass_load.
+    """The grid's transitions, and as many loads as its own in equal ratios from its first up to pass_load.
 
     Inner loads take three significant figures, as the kit's own index does."""
     first, last = grid.loads[0], pass_load()
@@ -72,13 +72,15 @@ def pass_grid(grid: Grid) -> Grid:
     if steps < 1 or any(low >= high for low, high in zip(loads, loads[1:])):
         raise CharError(f"no rising index of {len(grid.loads)} loads runs from the kit's first load "
                         f"{first * 1e3:g} fF to pass_max_capacitance_ff {last * 1e3:g} fF")
-    return Grid(grid.transitions, loads, liberty.PASS_DELAY_TEMPLATE, liberty.PASS_POWER_TEMPLATE)
+    return Grid(grid.transitions, loads, f"pass_{grid.delay_template}", f"pass_{grid.power_template}")
 
 
-def cell_grid(plan: Plan, grid: Grid) -> Grid:
-    """The kit's grid, or the pass grid for a cell whose outputs all pass a channel from an input.
+def cell_grid(plan: Plan, kit: Grid) -> Grid:
+    """The kit's grid for a row cell and the slice grid for a slice, with pass loads for a cell whose
+    outputs all pass a channel from an input.
 
     A cell's tables share one grid, which can't end at both limits of a cell with pass and driven outputs."""
+    grid = kit if plan.row else plans.slice_grid(kit)
     passed = set(plan.pass_outputs)
     if not passed:
         return grid

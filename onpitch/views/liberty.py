@@ -6,8 +6,8 @@ HEADER = "/* Written by onpitch char (make views) from the netlists that signoff
 
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
-PASS_DELAY_TEMPLATE = f"pass_{DELAY_TEMPLATE}"
-PASS_POWER_TEMPLATE = f"pass_{POWER_TEMPLATE}"
+SLICE_DELAY_TEMPLATE = "slice_TIMING_DELAY_4x4"
+SLICE_POWER_TEMPLATE = "slice_POWER_4x4"
 
 
 class ModelError(Exception):

@@ -13,6 +13,9 @@ LEF_DIR = cells.BUILD / "lef"
 # The kit's middle grid point, index_1[3] and index_2[3] of its seven
 MIDDLE = 3
 
+# Points along each index of a slice's tables
+SLICE_POINTS = 4
+
 
 class CharError(Exception):
     pass
@@ -29,7 +32,7 @@ class Grid:
 
     @property
     def middle(self) -> tuple[float, float]:
-        return self.transitions[MIDDLE], self.loads[MIDDLE]
+        return self.transitions[middle_index(len(self.transitions))], self.loads[middle_index(len(self.loads))]
 
     def points(self) -> list[tuple[float, float]]:
         return [(transition, load) for transition in self.transitions for load in self.loads]
@@ -53,6 +56,7 @@ class Plan:
     stated: dict
     hold: float | None
     channels: Netlist
+    row: bool = True
 
     def levels(self, inputs: tuple[int, ...]) -> dict[str, int]:
         values = dict(zip(self.inputs, inputs))
@@ -98,6 +102,11 @@ class Result:
 
 # Corners, grids and cells
 
+def middle_index(count: int) -> int:
+    """The middle of count points, the upper of the two middles of an even count."""
+    return count // 2
+
+
 def read_corners() -> list[corners.Corner]:
     try:
         return list(corners.read().values())
@@ -127,7 +136,33 @@ def read_grid(corner: corners.Corner) -> Grid:
     transitions, loads = indices[0]
     if len(transitions) <= MIDDLE or len(loads) <= MIDDLE:
         raise CharError(f"{path.name}: {liberty.DELAY_TEMPLATE} has too few points")
+    for name, values in (("index_1", transitions), ("index_2", loads)):
+        if any(low >= high for low, high in zip(values, values[1:])):
+            raise CharError(f"{path.name}: {name} {liberty.index(values)} of {liberty.DELAY_TEMPLATE} does not "
+                            f"rise point by point")
     return Grid(transitions, loads)
+
+
+def slice_grid(kit: Grid) -> Grid:
+    """SLICE_POINTS input transitions and loads, each from the kit's first to its last in equal ratios."""
+    return Grid(geometric(kit.transitions, "input transitions"), geometric(kit.loads, "loads"),
+                liberty.SLICE_DELAY_TEMPLATE, liberty.SLICE_POWER_TEMPLATE)
+
+
+def geometric(values: tuple[float, ...], name: str) -> tuple[float, ...]:
+    first, last = values[0], values[-1]
+    if not 0 < first < last:
+        raise CharError(f"the kit's {name} run from {first:g} to {last:g}, which no constant ratio spans")
+    steps = SLICE_POINTS - 1
+
+    # Round inner points to four decimals in ns and pF, not to significant figures, as every
+    # point of the kit's indices is written
+    inner = [round(first * (last / first) ** (step / steps), 4) for step in range(1, steps)]
+    found = (first, *inner, last)
+    if any(low >= high for low, high in zip(found, found[1:])):
+        raise CharError(f"the kit's {name} from {first:g} to {last:g} are too close for {SLICE_POINTS} rising "
+                        f"points of four decimals")
+    return found
 
 
 def netlist_ports(name: str, path: Path) -> tuple[str, ...]:
@@ -223,5 +258,9 @@ def plan(name: str, extracted: Path | None = None) -> Plan:
         raise CharError(f"{name}: levels are stated for {', '.join(sorted(unknown))}, which are not outputs")
     if stated and hold is None:
         raise CharError(f"{name}: a cell with stated levels needs step_ns in its [[cell]] entry")
+    try:
+        row = lef.is_row_cell(name)
+    except lef.LefError as error:
+        raise CharError(f"{name}: {error}") from None
     return Plan(name, path, ports, tuple(schematic.inputs), tuple(schematic.outputs), functions, lef_area(name),
-                stated, hold and hold * 1e-9, read_channels(name, path))
+                stated, hold and hold * 1e-9, read_channels(name, path), row)

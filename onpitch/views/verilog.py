@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from onpitch import cells, libparse, logic
-from onpitch.views.plans import MIDDLE
+from onpitch.views.plans import middle_index
 
 HEADER = ("// Written by onpitch verilog (make views) from the cell's declared logic and the\n"
           "// typical Liberty. Each path delay is the Liberty table's value at its middle point\n"
@@ -34,8 +34,9 @@ def delays(cell: libparse.Group, output: str) -> dict[tuple[str, str], tuple[flo
                 first, second, grid = timing.child(table_kind).grid()
             except libparse.LibertyError as error:
                 raise VerilogError(f"{cell.name}: {table_kind} of {related}: {error}") from None
-            values.append(grid[MIDDLE * len(second) + MIDDLE])
-        found[(related, when)] = (*values, first[MIDDLE], second[MIDDLE])
+            row, column = middle_index(len(first)), middle_index(len(second))
+            values.append(grid[row * len(second) + column])
+        found[(related, when)] = (*values, first[row], second[column])
     return found
 
 
