@@ -1,11 +1,12 @@
+import dataclasses
 import itertools
 import re
 from types import SimpleNamespace
 
 import pytest
 
-from onpitch import corners, kit, libparse, spec
-from onpitch.bench import sweep
+from onpitch import cells, corners, kit, libparse, spec
+from onpitch.bench import schematic, sweep
 from onpitch.decks import erc
 from onpitch.spice.netlist import KINDS, value
 
@@ -242,3 +243,33 @@ def test_a_held_reading_is_good_in_either_band(volts, between):
     held = sweep.Reading("Q", (0,), (1,), volts, None, erc.HELD)
     assert sweep.reads_out_of_band(held, 1.2, levels) is between
     assert sweep.count({}, [held], 1.2, levels).missed == (["Q"] if between else [])
+
+
+# Loads and edges of a comparison
+
+def test_a_stuck_output_has_no_delay_where_edges_are_not_required():
+    period = sweep.Period(1, (0,), (1,), 0.0, 2e-9, True)
+    time = [index * 0.1e-9 for index in range(21)]
+    columns = {"time": time, "v(a)": [0.0 if moment < 1e-9 else VDD for moment in time], "v(y)": [0.0] * 21}
+
+    def expected(pin, vector):
+        return vector[0]
+
+    with pytest.raises(sweep.SweepError, match="output Y never rises"):
+        sweep.period_delays(period, ("A",), ("Y",), expected, columns, VDD)
+    assert sweep.period_delays(period, ("A",), ("Y",), expected, columns, VDD, edges_required=False) == {}
+
+
+def test_a_pass_output_carries_the_stimulus_load_without_the_pass_load(tmp_path):
+    case = erc.read_case(spec.ROOT / "tests/cases/erc/xor3t.sp")
+    netlist = tmp_path / "xor3t.spice"
+    netlist.write_text(schematic.convert(case.path.read_text(), case.name))
+    found = {}
+    for pass_load in (True, False):
+        conditions = sweep.conditions_for(case.name, "tt", environment={}, folder=tmp_path / str(pass_load))
+        conditions = dataclasses.replace(conditions, netlist=netlist)
+        result = sweep.simulate(case.name, conditions, cells.read_schematic(case.path, case.name), functions=[],
+                                timed=False, pass_load=pass_load)
+        found[pass_load] = result.wires_ff["Y"]
+    liberty, stimulus = spec.current()["liberty"], spec.current()["stimulus"]
+    assert found == {True: liberty["pass_max_capacitance_ff"], False: stimulus["load_wire_ff"]}

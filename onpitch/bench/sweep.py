@@ -308,8 +308,12 @@ def describe(vector: tuple[int, ...]) -> str:
     return "".join(map(str, vector))
 
 
-def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float) -> dict[str, float]:
-    """From the earliest input that moves to each output's last 50% crossing, at the cell's pins."""
+def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float,
+                  edges_required: bool = True) -> dict[str, float]:
+    """From the earliest input that moves to each output's last 50% crossing, at the cell's pins.
+
+    Without edges_required, an output that should move and never crosses 50% has no delay in the period,
+    where it would otherwise stop the run."""
     level = vdd * spec.current()["stimulus"]["delay_pct"] / 100
     time = columns["time"]
     starts = []
@@ -327,7 +331,7 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
         before, after = expected(pin, period.previous), expected(pin, period.vector)
         edge = RISE if after else FALL
         moment = last_crossing(time, columns[f"v({node(pin)})"], level, edge, period)
-        if moment is None and before != after:
+        if moment is None and before != after and edges_required:
             raise SweepError(f"output {pin} never {edge}s through {level:.3g} V from {describe(period.previous)} "
                              f"to {describe(period.vector)}")
         # An output that keeps its level is measured only where a glitch takes it through 50%
@@ -338,12 +342,13 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
 
 def simulate(name: str, conditions: Conditions, schematic: Schematic | None = None,
              functions: list | None = None, timed: bool = True, legal: str | None = None,
-             shown: bool = False) -> Result:
+             shown: bool = False, pass_load: bool = True, edges_required: bool = True) -> Result:
     """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.
 
     Untimed, it measures levels and energy alone, so an output that never moves is read out of band
     rather than stopping the run for want of a delay. A cell's legal statement, from its [[cell]] entry
-    unless given, keeps the walk to legal vectors."""
+    unless given, keeps the walk to legal vectors. Without pass_load, an unbuffered pass output carries
+    the stimulus load as any other output does, which is how adders are compared on energy and delay."""
     stimulus = spec.current()["stimulus"]
     levels = spec.current()["levels"]
     vdd = conditions.vdd
@@ -384,7 +389,7 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
     path = folder / f"{name}_sweep.sp"
-    pass_outputs = netlist.pass_outputs(inputs, outputs)
+    pass_outputs = netlist.pass_outputs(inputs, outputs) if pass_load else ()
     path.write_text(deck(name, ports, inputs, outputs, periods, probes, conditions, inverter, pass_outputs))
     with simulated(f"sweep {name} at {conditions.corner}", periods[-1].end, shown) as progress:
         ngspice.run(path, folder, progress=progress)
@@ -418,7 +423,7 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
         energy = {supply: -vdd * integral(time, columns[column], period.start, period.end)
                   for supply, column in supply_probes.items()}
         energies.append({**energy, "total": sum(energy.values())})
-        delays.append(period_delays(period, inputs, outputs, expected, columns, vdd) if timed else {})
+        delays.append(period_delays(period, inputs, outputs, expected, columns, vdd, edges_required) if timed else {})
     every_delay = [value for found in delays for value in found.values()]
     if timed and not every_delay:
         raise SweepError("no output crossed 50% in any transition, so there is no delay")

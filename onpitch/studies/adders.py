@@ -359,18 +359,23 @@ def row(adder: Adder, result: sweep.Result) -> Row:
                {pin: delays[pin] for pin in outputs}, counts, shown(result.conditions.folder))
 
 
-def sweep_adder(adder: Adder, corner: corners.Corner, folder: Path) -> Row:
+def sweep_result(adder: Adder, corner: corners.Corner, folder: Path, **options) -> sweep.Result:
+    """The sweep of one adder at one corner in its own run folder, with the options that sweep.simulate takes."""
     run_folder = folder / f"{adder.run}_{corner.name}"
     run_folder.mkdir(parents=True, exist_ok=True)
     conditions = sweep.Conditions(corner.name, corner.vdd, corner.temp, sweep.own_header(corner, run_folder),
                                   adder.netlist, run_folder)
     try:
-        result = sweep.simulate(adder.name, conditions, adder.schematic, list(adder.functions))
+        result = sweep.simulate(adder.name, conditions, adder.schematic, list(adder.functions), **options)
         sweep.write_report(result)
     except (sweep.SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
             spec.SpecError) as error:
         raise AddersError(f"{adder.name} at {corner.name}: {error}") from None
-    return row(adder, result)
+    return result
+
+
+def sweep_adder(adder: Adder, corner: corners.Corner, folder: Path) -> Row:
+    return row(adder, sweep_result(adder, corner, folder))
 
 
 # Report
