@@ -28,8 +28,8 @@ LIBERTY := build/lib/characterised
 VERILOG := $(LOGIC_CELLS:%=build/verilog/%.v)
 BLOCK := build/block
 
-.PHONY: all venv gds extract decks cases mutate plots deck-times views lib review xor3t compare select adders held block signoff \
-	pending test update-views clean
+.PHONY: all venv gds extract decks cases mutate plots deck-times views lib review xor3t compare select adders held fa8-study \
+	block signoff pending test update-views clean
 
 all: signoff pending
 
@@ -136,6 +136,15 @@ build/held/held_states.md: $(SOURCES) $(CONFIG) | venv
 	signoff extract $(CONFIG) sg13g2_dlhq_1
 	$(PYTHON) -m onpitch.studies.held --out $@
 
+# The lead paper's 3T adders and their restored forms, swept from their schematics before any is drawn
+
+FA8_FORMS := $(wildcard onpitch/studies/adder3t_forms/*.cdl) tests/cases/erc/fa8_plain.sp tests/cases/erc/fa8n_plain.sp
+
+fa8-study: build/fa8study/adder3t_study.md
+
+build/fa8study/adder3t_study.md: $(FA8_FORMS) $(SOURCES) $(CONFIG) | venv
+	$(PYTHON) -m onpitch.studies.adder3t --out $@
+
 # Select delay of the pass cells with real data drivers
 # The weakest kit cell on a data input of a pass cell in the routed dp8, which `make block` checks
 SELECT_DRIVER := sg13g2_nand2_1
@@ -162,7 +171,7 @@ $(BLOCK)/6_final.odb: $(wildcard blocks/dp8/*) build/select/derate.tcl $(CONFIG)
 # Sign-off
 
 STUDIES := build/review/review_cases.md build/xor3t/xor3t.md build/compare/xor_vs_kit.md build/select/select_delay.md \
-	build/adders/adders.md build/held/held_states.md
+	build/adders/adders.md build/held/held_states.md build/fa8study/adder3t_study.md
 
 signoff: decks $(GDS) $(EXTRACTED) $(LEF) $(LIBERTY) $(VERILOG) $(STUDIES) block
 	signoff run $(CONFIG)
