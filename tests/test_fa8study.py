@@ -35,6 +35,10 @@ def outcome(name, transistors, tt=None, ss=None, adder="onp_fa8"):
                            energy)
 
 
+def form_entry(name: str) -> adder3t.Listed:
+    return next(entry for entry in adder3t.FORMS if entry.path.stem == name)
+
+
 # Bounds
 
 BOUNDS = [
@@ -107,6 +111,28 @@ def test_a_pick_is_made_for_each_adder_alone():
     assert adder3t.pick(forms, "onp_fa8n").name == "fa8n_ten"
 
 
+def test_the_picks_name_the_fewest_forms_that_chain_and_that_reach_full_swing():
+    stated = {"S": (0.3, VDD), "CO": (0.0, VDD)}
+    holding = {"ss": run("ss", 1.08, S1=(0.0, 1.08), CO=(0.0, 1.08), C1=(0.0, 1.08)),
+               "tt": run("tt", S1=(0.0, VDD), CO=(0.0, VDD), C1=(0.0, VDD))}
+    twelve, fourteen = outcome("fa8_twelve", 12, tt=stated), outcome("fa8_fourteen", 14, tt=stated)
+    sixteen, dual = outcome("fa8_sixteen", 16), outcome("fa8n_sixteen", 16, adder="onp_fa8n")
+    twelve.chains = {"ss": run("ss", 1.08, S1=(0.0, 1.08), CO=(0.6, 1.08), C1=(0.0, 1.08))}
+    fourteen.chains = sixteen.chains = dual.chains = holding
+    text = adder3t.report([twelve, fourteen, sixteen, dual], KNOWN)
+    assert ("For onp_fa8 we take fa8_twelve" in text and "fa8_fourteen, with 14 transistors, has the fewest devices "
+            "that hold the bound in a chain of two, and fa8_sixteen, with 16, the fewest that reach full swing" in text)
+    assert "fa8n_sixteen, with 16 transistors, has the fewest devices both of those that hold" in text
+    text = adder3t.report([twelve], KNOWN)
+    assert "no form holds the bound in a chain of two, and no form reaches full swing on S and CO" in text
+
+
+def test_the_design_says_whether_a_swapped_form_holds_the_bound():
+    swapped = outcome("fa8_twelve_swapped", 12, tt={"S": (0.0, VDD), "CO": (0.6, VDD)})
+    assert "No swapped form keeps S and CO inside the stated bound" in adder3t.report([swapped], KNOWN)
+    assert "The swapped forms, named" not in adder3t.report([outcome("fa8_twelve", 12)], KNOWN)
+
+
 def test_a_chain_holds_where_each_corner_it_ran_at_holds():
     form = outcome("fa8_twelve", 12)
     assert adder3t.chained(form) is None
@@ -118,6 +144,37 @@ def test_a_chain_holds_where_each_corner_it_ran_at_holds():
     assert adder3t.chained(form) is True
 
 
+# Runs
+
+def test_a_chain_starts_only_once_its_form_holds_alone_and_goes_on_only_where_it_holds():
+    good, bad = (0.0, 1.08), (0.6, 1.08)
+    levels = {corner: adder3t.Job("fa8_x", adder3t.LEVELS, corner) for corner in adder3t.CORNERS}
+    chains = {corner: adder3t.Job("fa8_x", adder3t.CHAIN, corner) for corner in adder3t.CHAIN_CORNERS}
+    runs = {levels["ss"]: run("ss", 1.08, S=good, CO=bad)}
+    assert adder3t.follow_ups(levels["ss"], runs) == []
+    runs[levels["tt"]] = run("tt", S=(0.0, VDD), CO=(0.0, VDD))
+    assert adder3t.follow_ups(levels["tt"], runs) == []
+    runs[levels["ss"]] = run("ss", 1.08, S=good, CO=good)
+    assert adder3t.follow_ups(levels["ss"], runs) == [chains["ss"]]
+    runs[chains["ss"]] = run("ss", 1.08, S1=good, CO=bad)
+    assert adder3t.follow_ups(chains["ss"], runs) == []
+    runs[chains["ss"]] = run("ss", 1.08, S1=good, CO=good)
+    assert adder3t.follow_ups(chains["ss"], runs) == [chains["tt"]]
+    runs[chains["tt"]] = run("tt", S1=(0.0, VDD), CO=(0.0, VDD))
+    assert adder3t.follow_ups(chains["tt"], runs) == []
+
+
+def test_a_form_without_a_pass_output_takes_its_tt_levels_from_its_energy_run():
+    shared, alone = adder3t.read_form(form_entry("fa8_co_restored")), adder3t.read_form(form_entry("fa8_s_restored"))
+    assert shared.pass_outputs == () and alone.pass_outputs == ("CO",)
+    assert adder3t.jobs(shared) == [adder3t.Job(shared.name, adder3t.LEVELS, "ss"),
+                                    adder3t.Job(shared.name, adder3t.ENERGY, "tt")]
+    assert len(adder3t.jobs(alone)) == 3
+    energy = adder3t.Job(shared.name, adder3t.ENERGY, "tt")
+    assert adder3t.rank(energy, shared)[0] == adder3t.ORDER[adder3t.LEVELS]
+
+
+
 # Inputs
 
 def write(folder: Path, name: str, text: str) -> adder3t.Listed:
@@ -126,7 +183,7 @@ def write(folder: Path, name: str, text: str) -> adder3t.Listed:
     return adder3t.Listed("onp_fa8", path, "a test form")
 
 
-PLAIN = adder3t.FORMS[0].path.read_text()
+PLAIN = form_entry("fa8_plain").path.read_text()
 
 
 def test_a_missing_schematic_fails_before_any_sweep(tmp_path):
@@ -169,7 +226,7 @@ def test_every_listed_form_reads_as_a_full_adder():
 
 
 def test_the_chain_adds_like_two_bits():
-    form = adder3t.read_form(adder3t.FORMS[2])
+    form = adder3t.read_form(form_entry("fa8_co_restored"))
     text, schematic, functions = adder3t.chain(form)
     netlist = read_netlist(text, schematic.name)
     assert len(netlist.devices) == 2 * form.transistors

@@ -32,6 +32,7 @@ LEVELS, ENERGY, CHAIN = "levels", "energy", "chain"
 # A chain takes as long as several other sweeps, so it starts as soon as its form allows
 ORDER = {CHAIN: 0, LEVELS: 1, ENERGY: 2}
 GATES = {"onp_fa8": "XOR", "onp_fa8n": "XNOR"}
+SWAPPED = "_swapped"
 
 FULL, STATED, OUT_OF_BOUND = "full", "stated", "out"
 PARTS = ("total", "cell", "drivers", "loads")
@@ -54,24 +55,41 @@ class Listed:
 FORMS = (
     Listed("onp_fa8", CASES / "fa8_plain.sp",
            "the lead paper's adder, H = A ^ B and S = CI ^ H from 3T XORs and CO from a 2T mux that H selects"),
+    Listed("onp_fa8", INPUTS / "fa8_plain_swapped.cdl",
+           "fa8_plain with H on the sum XOR's A pin and CI on its B pin"),
     Listed("onp_fa8", INPUTS / "fa8_h_restored.cdl",
            "an inverter restores H to HN, which selects the 2T mux"),
+    Listed("onp_fa8", INPUTS / "fa8_h_restored_swapped.cdl",
+           "fa8_h_restored with H on the sum XOR's A pin and CI on its B pin"),
     Listed("onp_fa8", INPUTS / "fa8_s_restored.cdl",
            "HN selects the 2T mux and feeds the sum XOR, and an inverter restores the XOR's output to S"),
+    Listed("onp_fa8", INPUTS / "fa8_s_restored_swapped.cdl",
+           "fa8_s_restored with HN on the sum XOR's A pin and CI on its B pin"),
     Listed("onp_fa8", INPUTS / "fa8_tg_carry.cdl",
            "HN and its inverse HR, a transmission-gate mux on H and HN for CO, and a 3T XOR of CI and HR for S"),
+    Listed("onp_fa8", INPUTS / "fa8_co_restored.cdl",
+           "fa8_s_restored with two inverters that restore the mux's output CM through CN to CO"),
     Listed("onp_fa8n", CASES / "fa8n_plain.sp",
            "the dual adder, H and S from 3T XNORs and CO from a 2T mux that H selects"),
+    Listed("onp_fa8n", INPUTS / "fa8n_plain_swapped.cdl",
+           "fa8n_plain with H on the sum XNOR's A pin and CI on its B pin"),
     Listed("onp_fa8n", INPUTS / "fa8n_h_restored.cdl",
            "an inverter restores H to HN, which selects the 2T mux"),
+    Listed("onp_fa8n", INPUTS / "fa8n_h_restored_swapped.cdl",
+           "fa8n_h_restored with H on the sum XNOR's A pin and CI on its B pin"),
     Listed("onp_fa8n", INPUTS / "fa8n_s_restored.cdl",
            "HN selects the 2T mux and feeds the sum XNOR, and an inverter restores the XNOR's output to S"),
+    Listed("onp_fa8n", INPUTS / "fa8n_s_restored_swapped.cdl",
+           "fa8n_s_restored with HN on the sum XNOR's A pin and CI on its B pin"),
+    Listed("onp_fa8n", INPUTS / "fa8n_co_restored.cdl",
+           "fa8n_s_restored with two inverters that restore the mux's output CM through CN to CO"),
 )
 
 
 @dataclass(frozen=True)
 class Form:
-    """A form's schematic, the logic of each of its gate-feeding nodes and the ERC's report on it."""
+    """A form's schematic, the logic of each of its gate-feeding nodes, the ERC's report on it and its pass
+    outputs, which an input drives through a channel with no gate between."""
 
     name: str
     adder: str
@@ -82,6 +100,7 @@ class Form:
     logic: dict[str, str]
     transistors: int
     report: erc.Report
+    pass_outputs: tuple[str, ...]
 
 
 def logic_lines(text: str, where: str) -> dict[str, str]:
@@ -136,7 +155,8 @@ def read_form(listed: Listed) -> Form:
             logic.parse(node, function, tuple(found.inputs))
         except logic.LogicError as error:
             raise StudyError(f"{where}: {error}") from None
-    return Form(name, listed.adder, path, listed.circuit, text, found, functions, len(netlist.devices), report)
+    return Form(name, listed.adder, path, listed.circuit, text, found, functions, len(netlist.devices), report,
+                netlist.pass_outputs(report.inputs, report.outputs))
 
 
 def parsed(functions: dict[str, str], inputs) -> tuple[logic.Function, ...]:
@@ -323,10 +343,15 @@ def chained(outcome: Outcome) -> bool | None:
     return all(chain_holds(run) for run in outcome.chains.values())
 
 
+def fewest(outcomes: list[Outcome], adder: str, test) -> Outcome | None:
+    """The form of an adder with the fewest devices among those that pass a test."""
+    candidates = [outcome for outcome in outcomes if outcome.adder == adder and test(outcome)]
+    return min(candidates, key=lambda outcome: (outcome.transistors, outcome.name), default=None)
+
+
 def pick(outcomes: list[Outcome], adder: str) -> Outcome | None:
     """The form of the fewest devices that keeps S and CO inside the stated bound at every corner."""
-    candidates = [outcome for outcome in outcomes if outcome.adder == adder and inside_bound(outcome)]
-    return min(candidates, key=lambda outcome: (outcome.transistors, outcome.name), default=None)
+    return fewest(outcomes, adder, inside_bound)
 
 
 # Runs
@@ -362,6 +387,35 @@ def sweep_job(job: Job, form: Form, corner: corners.Corner, work: Path) -> tuple
         raise StudyError(str(error)) from None
 
 
+def shares_energy_run(form: Form) -> bool:
+    """Whether the levels bench at the energy corner is the energy bench, as it is without a pass output."""
+    return not form.pass_outputs
+
+
+def jobs(form: Form) -> list[Job]:
+    """The levels runs and the energy run of a form, the levels at the energy corner coming from the energy run
+    where the two benches are the same."""
+    skipped = ENERGY_CORNER if shares_energy_run(form) else None
+    return [*(Job(form.name, LEVELS, corner) for corner in CORNERS if corner != skipped),
+            Job(form.name, ENERGY, ENERGY_CORNER)]
+
+
+def rank(job: Job, form: Form) -> tuple:
+    # An energy run that gives levels may decide a chain, so it goes with the levels runs
+    kind = LEVELS if job.kind == ENERGY and shares_energy_run(form) else job.kind
+    return ORDER[kind], -form.transistors, job.form, job.corner
+
+
+def figures_of(job: Job, form: Form, adder: adders.Adder, result: sweep.Result) -> dict[Job, object]:
+    """The Run or Energy that a sweep gives, and the levels at the energy corner where its energy run gives them."""
+    if job.kind != ENERGY:
+        return {job: run_of(result)}
+    given = {job: energy_of(adder, result)}
+    if shares_energy_run(form):
+        given[Job(job.form, LEVELS, job.corner)] = run_of(result)
+    return given
+
+
 def follow_ups(job: Job, runs: dict[Job, Run]) -> list[Job]:
     """A chain's first run once its form holds the bound alone, and its next once it holds at the one before."""
     if job.kind == LEVELS:
@@ -379,25 +433,24 @@ def run_all(forms: list[Form], known: dict[str, corners.Corner], work: Path, wor
 
     Chains wait for the runs that decide them and go ahead of the rest when they may start."""
     by_name = {form.name: form for form in forms}
-    queue = ([Job(form.name, LEVELS, corner) for form in forms for corner in CORNERS]
-             + [Job(form.name, ENERGY, ENERGY_CORNER) for form in forms])
+    queue = [job for form in forms for job in jobs(form)]
     figures: dict[Job, object] = {}
     with Progress("adder3t", len(queue), "sweeps") as progress, ThreadPoolExecutor(max_workers=workers) as pool:
         running = {}
         try:
             while queue or running:
                 # Larger forms first, as they are likelier to hold the bound and go on to a chain
-                queue.sort(key=lambda job: (ORDER[job.kind], -by_name[job.form].transistors, job.form, job.corner))
+                queue.sort(key=lambda job: rank(job, by_name[job.form]))
                 while queue and len(running) < workers:
                     job = queue.pop(0)
                     running[pool.submit(sweep_job, job, by_name[job.form], known[job.corner], work)] = job
                 finished, _ = wait(running, return_when=FIRST_COMPLETED)
                 for future in finished:
                     job = running.pop(future)
-                    adder, result = future.result()
-                    figures[job] = energy_of(adder, result) if job.kind == ENERGY else run_of(result)
-                    following = follow_ups(job, {key: value for key, value in figures.items()
-                                                 if isinstance(value, Run)})
+                    given = figures_of(job, by_name[job.form], *future.result())
+                    figures.update(given)
+                    runs = {key: value for key, value in figures.items() if isinstance(value, Run)}
+                    following = [after for done in given for after in follow_ups(done, runs)]
                     queue += following
                     progress.extend(len(following))
                     progress.advance(note=f"{job.form} {job.kind} at {job.corner}")
@@ -462,6 +515,28 @@ def flag_text(flags: dict[tuple[str, str], tuple], node: str) -> str:
                      if name == node)
 
 
+def swapped_text(outcomes: list[Outcome]) -> list[str]:
+    swapped = [outcome for outcome in outcomes if outcome.name.endswith(SWAPPED)]
+    if not swapped:
+        return []
+    holding = [outcome.name for outcome in swapped if inside_bound(outcome)]
+    if holding:
+        verdict = (f"Of the swapped forms, {listing(holding)} {'keeps' if len(holding) == 1 else 'keep'} S and CO "
+                   f"inside the stated bound at {listing(list(CORNERS))}.")
+    else:
+        verdict = ("No swapped form keeps S and CO inside the stated bound at "
+                   f"{listing(list(CORNERS))}, so the study keeps CI on the A pin.")
+    return [
+        f"The swapped forms, named with {SWAPPED}, put H, or HN where H is restored, on the sum gate's A pin and "
+        "CI on its B pin. The sum gate then draws its fight current through the gate that drives its A pin rather "
+        "than from CI's driver. In the plain and 10-transistor forms that is the first 3T gate, whose output is "
+        "already weak or fought, and in the 12-transistor forms it is the restoring inverter, where the ERC finds "
+        "VDD shorted to VSS through the inverter and the sum gate. HN sags in those vectors, and CO follows it "
+        f"through the mux that HN selects. {verdict}",
+        "",
+    ]
+
+
 def design_text(outcomes: list[Outcome]) -> list[str]:
     body = [[outcome.name, outcome.adder, str(outcome.transistors), outcome.circuit, shown(outcome.path)]
             for outcome in outcomes]
@@ -478,25 +553,30 @@ def design_text(outcomes: list[Outcome]) -> list[str]:
         "output weak in one vector and fought in another, and the plain adders pass that level on to the sum "
         "gate and to the gates of the mux.",
         "",
-        "Before onp_fa8 and onp_fa8n are drawn, we sweep each plain adder and every restored form of it that we "
+        "Before onp_fa8 and onp_fa8n are drawn, we sweep each plain adder and every other form of it that we "
         "tried from its schematic, at tt and ss. onp_fa8 is built on 3T XORs and onp_fa8n on 3T XNORs. Each "
         "form keeps its adder's two 3T gates and adds restoring inverters or a transmission-gate mux where the "
-        "levels need them. H is the first gate's output, HN its inverse from an inverter, HR the inverse of HN, "
-        "and SN the sum gate's output where an inverter restores it to S.",
+        "levels need them, and a swapped form changes only the order of its sum gate's inputs. H is the first "
+        "gate's output, HN its inverse from an inverter, HR the inverse of HN, SN the sum gate's output where an "
+        "inverter restores it to S, CM the mux's output where two inverters restore it to CO, and CN the node "
+        "between those inverters.",
         "",
         *table(["form", "adder", "transistors", "circuit", "schematic"], body),
-        "In every form CI drives the sum gate's A pin, which is the inverter's gates and the pass device's "
-        "channel, and H or its restored form drives the B pin, which is the inverter's source and the pass "
-        "device's gate. A restored H then only charges the sum node and gates the pass device, and the sum "
+        "In the forms we keep, CI drives the sum gate's A pin, which is the inverter's gates and the pass "
+        "device's channel, and H or its restored form drives the B pin, which is the inverter's source and the "
+        "pass device's gate. A restored H then only charges the sum node and gates the pass device, and the sum "
         "gate's fight current comes from CI's driver rather than through the restoring inverter.",
         "",
+        *swapped_text(outcomes),
         "Every device is sized for SG13G2 at 1.2 V with L = 0.13 um, and each schematic gives its widths. The 3T "
         "XORs start from the sizes of onp_xor2pt3_1, the 3T XNORs from the same widths in the dual places, and "
         "the 2T muxes from those of onp_mux2pt2_1. In fa8_tg_carry the sum XOR drives S straight into the "
-        "largest pass load, so its two PMOS devices are widened to hold its weak 0 inside the stated bound at ss.",
+        "largest pass load, so its two PMOS devices are widened to hold its weak 0 inside the stated bound at ss. "
+        "A swapped form keeps the widths of the form it swaps, and the two inverters on CO take those of the "
+        "other restoring inverters.",
         "",
         f"The plain adders are faulty cases of the ERC's corpus in {shown(CASES)}, which the ERC must flag and "
-        "the sweep must read out of band, and the study reads them there. The restored forms are inputs of "
+        "the sweep must read out of band, and the study reads them there. The other forms are inputs of "
         f"this study alone, with no verdict for a deck to reach, so they live beside it in {shown(INPUTS)}. "
         "Each schematic gives the logic of its internal gate-feeding nodes on `* logic NODE FUNCTION` lines, "
         "against which the sweep judges their levels, and S and CO are judged against a full adder's logic.",
@@ -538,6 +618,9 @@ def bench_text(known: dict[str, corners.Corner]) -> list[str]:
         "cores that the study may use.",
         "",
         *table(["run", "corners", "load on an unbuffered pass output", "transitions", "gives"], runs),
+        "A form whose outputs are all driven by inverters has no unbuffered pass output, so its levels bench at "
+        f"{ENERGY_CORNER} is its energy bench. One run gives both, and its levels rows name the energy run.",
+        "",
         "A level is judged against the logic of its node. It has full swing when the highest reading where 0 is "
         f"expected is at most {levels['vol_max']:g} vdd and the lowest where 1 is expected at least "
         f"{levels['voh_min']:g} vdd, and it lies inside the stated bound when they are at most "
@@ -662,27 +745,37 @@ def chains_text(outcomes: list[Outcome]) -> list[str]:
     return text + (table(LEVEL_HEADER, body) if body else ["No form holds the stated bound alone.", ""])
 
 
+def stronger_text(outcomes: list[Outcome], adder: str, gate: str) -> str:
+    """The fewest-device forms that hold the bound in a chain of two and that reach full swing alone."""
+    chaining = fewest(outcomes, adder, chained)
+    swinging = fewest(outcomes, adder, full_swing)
+    if chaining is not None and chaining is swinging:
+        return (f"Of the forms on 3T {gate}s, {chaining.name}, with {chaining.transistors} transistors, has the "
+                "fewest devices both of those that hold the bound in a chain of two and of those that reach full "
+                "swing on S and CO.")
+    chain_part = (f"{chaining.name}, with {chaining.transistors} transistors, has the fewest devices that hold the "
+                  "bound in a chain of two" if chaining else "no form holds the bound in a chain of two")
+    swing_part = (f"{swinging.name}, with {swinging.transistors}, the fewest that reach full swing on S and CO"
+                  if swinging else "no form reaches full swing on S and CO")
+    return f"Of the forms on 3T {gate}s, {chain_part}, and {swing_part}."
+
+
 def picks_text(outcomes: list[Outcome]) -> list[str]:
-    sentences = []
+    paragraphs = []
     for adder, gate in GATES.items():
         chosen = pick(outcomes, adder)
         if chosen is None:
-            sentences.append(f"No form of {adder} keeps S and CO inside the stated bound at both corners, so we "
-                             f"have no form to draw it from.")
+            paragraphs.append(f"No form of {adder} keeps S and CO inside the stated bound at both corners, so we "
+                              f"have no form to draw it from. {stronger_text(outcomes, adder, gate)}")
             continue
         failing = [corner for corner, run in chosen.chains.items() if not chain_holds(run)]
         chaining = (f"but two of it chained CO to CI leave the bound at {listing(failing)}, so its CO must not "
                     "drive another adder's CI directly" if failing else "and two of it chained CO to CI hold the "
                     "bound too")
-        sentences.append(f"For {adder} we take {chosen.name}, the form of the fewest devices ({chosen.transistors} "
-                         f"transistors) on 3T {gate}s whose S and CO stay inside the stated bound at "
-                         f"{listing(list(CORNERS))}, {chaining}.")
-        chaining_forms = [outcome for outcome in outcomes if outcome.adder == adder and chained(outcome)]
-        fewest = min(chaining_forms, key=lambda outcome: (outcome.transistors, outcome.name), default=None)
-        if fewest is not None and fewest is not chosen:
-            sentences.append(f"The fewest devices that also hold the bound in a chain of two are {fewest.name}'s, "
-                             f"{fewest.transistors} transistors.")
-    return ["## Picks", "", " ".join(sentences), ""]
+        paragraphs.append(f"For {adder} we take {chosen.name}, the form of the fewest devices "
+                          f"({chosen.transistors} transistors) on 3T {gate}s whose S and CO stay inside the stated "
+                          f"bound at {listing(list(CORNERS))}, {chaining}. {stronger_text(outcomes, adder, gate)}")
+    return ["## Picks", "", *(line for paragraph in paragraphs for line in (paragraph, ""))]
 
 
 def claim(outcomes: list[Outcome], name: str) -> Outcome | None:

@@ -1,0 +1,31 @@
+* fa8_co_restored: fa8_s_restored with the carry mux's output restored to CO by two inverters
+* logic H A^B
+* logic HN !(A^B)
+* logic SN !(A^B^CI)
+* logic CM A&B|A&CI|B&CI
+* logic CN !(A&B|A&CI|B&CI)
+.SUBCKT fa8_co_restored A B CI S CO VDD VSS
+*.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
+* H = A ^ B, an inverter on A whose PMOS source is B and a PMOS that passes A while B is low
+MN_H H A VSS VSS sg13_lv_nmos W=0.3u L=0.13u
+MP_H H A B VDD sg13_lv_pmos W=0.75u L=0.13u
+MP_H_PASS H B A VDD sg13_lv_pmos W=0.96u L=0.13u
+* HN = !H
+MN_HN HN H VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP_HN HN H VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+* SN = CI ^ HN, which is !S
+MN_SN SN CI VSS VSS sg13_lv_nmos W=0.3u L=0.13u
+MP_SN SN CI HN VDD sg13_lv_pmos W=0.75u L=0.13u
+MP_SN_PASS SN HN CI VDD sg13_lv_pmos W=0.96u L=0.13u
+* S = !SN
+MN_S S SN VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP_S S SN VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+* CM = HN ? A : CI
+MN_CM CM HN A VSS sg13_lv_nmos W=1.5u L=0.13u
+MP_CM CM HN CI VDD sg13_lv_pmos W=2.0u L=0.13u
+* CN = !CM and CO = !CN
+MN_CN CN CM VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP_CN CN CM VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+MN_CO CO CN VSS VSS sg13_lv_nmos W=0.5u L=0.13u
+MP_CO CO CN VDD VDD sg13_lv_pmos W=0.75u L=0.13u
+.ENDS
