@@ -420,7 +420,9 @@ worked from the plan's and the measured figures.
      - The adder table's bench with its load beside each figure, and a test
        that two adders differing only in a pass output get the same load.
      - Open, part 12 (build:bench:energy_per_add and build:table:adders in
-       the open items).
+       the open items). The 3T adder study of part 10 already takes its
+       energy and delays with every output at the stimulus load, in a run
+       of its own beside the levels run (results/adder3t_study.md).
    * - 20
      - The chain rule judged pairs. A transmission-gate carry reaches the ss
        band 0.87 ns after the edge over two stages but 6.41 ns over eight,
@@ -460,6 +462,10 @@ worked from the plan's and the measured figures.
      - Open, part 13. The run that closed the repairs before the second
        release, on a clean clone held to two cores with nothing else on
        the machine, took 25.4 minutes, 10.6 of them in characterisation.
+       Slices now take their own 4 by 4 grid, and onp_fa28's
+       characterisation on two cores fell from 1884 transients in 314 s
+       to 696 in 137 s (``onpitch char onp_fa28 --jobs 2`` before and
+       after the change).
    * - 23
      - The table's area column read the LEF, which is the bit pitch times
        the row height for every adder slice, so a 14-transistor adder and
