@@ -28,6 +28,7 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_xor2_1 | static CMOS XOR2, a NOR2 driving an AOI21 | 8 | full |
 | onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 | full |
 | onp_xor2pt3_1 | three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A | 5 | stated, 0.47 V and 0.77 V |
+| onp_xnor2pt3_1 | three-transistor XNOR2, an inverter on A sourced from B and an NMOS passing A | 4 | stated, 0.12 V and vdd - 0.45 V |
 | onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
 | onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
 | onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
