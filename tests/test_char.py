@@ -125,6 +125,15 @@ def test_held_charge_of_a_cycle_starts_at_its_second_edge():
         transients.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.5 * NS)
 
 
+def test_held_charge_of_a_ramped_level_counts_the_ramp_into_it():
+    # Taken off from 0.25 ns on, the fight's standing current leaves 2.5 fC of its ramp beside the 1 fC
+    edges = [(0.15 * NS, 0.25 * NS)]
+    assert transients.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6], ramped=[False, True]) == pytest.approx(
+        3.5e-15, rel=0.02)
+    with pytest.raises(MeasureError, match="1 ramped marks for 2 levels"):
+        transients.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6], ramped=[True])
+
+
 @pytest.mark.parametrize("time, amperes, standing", [
     (FIGHT_TIME, FIGHT[:-1], [2e-6, 50e-6]),
     (FIGHT_TIME, FIGHT, [2e-6]),
@@ -255,6 +264,7 @@ def schematic_plan(name):
 @pytest.mark.parametrize("name, outputs, inputs", [
     (MUX, ("Y",), ("D0", "D1")),
     ("onp_xor2pt3_1", ("Y",), ("A", "B")),
+    ("onp_xnor2pt3_1", ("Y",), ("A", "B")),
     # B passes through a transmission gate to an inverter, which drives Y
     ("onp_xor2tg_1", (), ()),
     ("onp_xnor2_1", (), ()),
@@ -281,8 +291,8 @@ def test_pass_load_not_above_the_kits_first_load_fails(monkeypatch, share):
         arcs.pass_grid(kit)
 
 
-@pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xor2tg_1", False),
-                                             ("onp_xnor2_1", False)])
+@pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xnor2pt3_1", True),
+                                             ("onp_xor2tg_1", False), ("onp_xnor2_1", False)])
 def test_cells_whose_outputs_all_pass_take_the_pass_grid(name, pass_cell):
     kit = plans.read_grid(corner("tt"))
     grid = arcs.cell_grid(schematic_plan(name), kit)
@@ -345,12 +355,29 @@ def test_pass_input_that_no_state_holds_on_fails():
     # A reaches Y through the pass device while the inverter on A pulls Y to VSS
     ("onp_xor2pt3_1", (1, 0), ("A",)),
     ("onp_xor2pt3_1", (0, 1), ("B",)),
+    # Both NMOS pass a 1, and at (0,0) the inverter's PMOS alone charges Y
+    ("onp_xnor2pt3_1", (1, 1), ("A", "B")),
+    ("onp_xnor2pt3_1", (0, 0), ()),
     ("onp_xnor2_1", (1, 1), ()),
 ])
 def test_the_input_at_the_outputs_level_charges_a_pass_output(name, vector, feeding):
     plan = schematic_plan(name)
     assert plan.levels(vector)["Y"] == 1
     assert arcs.feeding_inputs(plan, "Y", vector) == feeding
+
+
+@pytest.mark.parametrize("name, fighting", [
+    # The inverter's PMOS and the pass NMOS join VDD to A at (0,1)
+    ("onp_xnor2pt3_1", [(0, 1)]),
+    # The 3T XOR fights between A and VSS, and VDD only biases its wells
+    ("onp_xor2pt3_1", []),
+    (MUX, []),
+    ("onp_xnor2_1", []),
+])
+def test_supply_fights_where_vdd_reaches_an_input_at_0(name, fighting):
+    plan = schematic_plan(name)
+    vectors = [tuple(values.values()) for values in logic.vectors(plan.inputs)]
+    assert [vector for vector in vectors if arcs.supply_fights(plan, vector)] == fighting
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["largest last", "largest first"])

@@ -4,7 +4,7 @@ decide which loads a pass cell's tables take."""
 from onpitch import logic, spec
 from onpitch.decks import erc
 from onpitch.spice.measure import FALL, RISE
-from onpitch.spice.netlist import SUPPLIES, Device
+from onpitch.spice.netlist import SUPPLIES, VDD, Device
 from onpitch.views import liberty
 from onpitch.views.plans import Case, CharError, Grid, Plan
 
@@ -118,6 +118,13 @@ def held_outputs(plan: Plan, pin: str, state) -> tuple[str, ...]:
     held = conducting(plan, state_levels(plan, pin, state, 0)) & conducting(plan, state_levels(plan, pin, state, 1))
     reached = joined(held, pin, set(SUPPLIES) | set(plan.inputs))
     return tuple(output for output in plan.pass_outputs if output in reached)
+
+
+def supply_fights(plan: Plan, vector: tuple[int, ...]) -> bool:
+    """Whether conducting channels join VDD to an input at 0, so that VDD's standing current flows into that input."""
+    levels = dict(zip(plan.inputs, vector))
+    reached = joined(conducting(plan, vector), VDD, set(SUPPLIES) | set(plan.inputs))
+    return any(pin in reached and not levels[pin] for pin in plan.inputs)
 
 
 def feeding_inputs(plan: Plan, output: str, vector: tuple[int, ...]) -> tuple[str, ...]:
