@@ -102,11 +102,11 @@ review: build/review/review_cases.md
 build/review/review_cases.md: $(wildcard tests/cases/review/*.sp) $(SOURCES) | venv
 	$(ONPITCH) review --out $@
 
-# Threshold drop and fight of the 3T XOR
+# Threshold drops and fights of the 3T XOR and XNOR
 
 xor3t: build/xor3t/xor3t.md
 
-build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
+build/xor3t/xor3t.md: build/extracted/onp_xor2pt3_1.spice build/extracted/onp_xnor2pt3_1.spice $(SOURCES) $(CONFIG) | venv
 	$(PYTHON) -m onpitch.studies.threshold $@
 
 # Our row cells against the kit's, characterised the same way

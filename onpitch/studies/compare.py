@@ -548,8 +548,8 @@ def reduced_swing(name: str) -> str:
         "Its leakage counts the power drawn from the inputs as well as from VDD, and so holds the static current "
         "of any state in which its devices fight.",
     ]
-    if name == threshold.CELL:
-        sentences.append("The report Threshold drop of onp_xor2pt3_1 measures that current.")
+    if name in threshold.CELLS:
+        sentences.append(f"The report {threshold.TITLE} measures that current.")
     return " ".join(sentences)
 
 
