@@ -635,6 +635,8 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     ("onp_fa28", (1, 1, 1), (1, 1, 0), 1),
     ("onp_xnor2_1", (0, 0), (1, 0), 1),
     ("onp_mux2pt2_1", (0, 0, 1), (0, 1, 1), 0),
+    ("onp_xnor2pt3_1", (1, 0), (0, 0), 1),
+    ("onp_xnor2pt3_1", (1, 0), (1, 1), 0),
 ])
 def test_every_output_that_the_supply_charges_is_counted(name, before, after, outputs):
     plan = plans.plan(name)

@@ -13,8 +13,11 @@ from onpitch.views import arcs, char, liberty, plans
 
 NAME = "onp_xnor2_1"
 PASS_NAME = "onp_xor2pt3_1"
+XNOR_NAME = "onp_xnor2pt3_1"
 MUX_NAME = "onp_mux2pt2_1"
 INTERNAL = 5e-15
+# A stated cell's whole cycle, more than the C V^2 of the largest pass load that an arc charged from VDD gives up
+CYCLE = 20e-15
 CAPACITANCE = 4.8e-15
 
 
@@ -33,7 +36,7 @@ def plan(name=NAME):
                       read_netlist(path.read_text(), name))
 
 
-def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=2 * INTERNAL):
+def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=CYCLE):
     """Made-up measurements in SI units: delays grow with transition and load, energy is flat.
 
     rise and fall are the supply's energy besides the load's, and cycle that of a whole cycle."""
@@ -97,8 +100,9 @@ def test_tables_are_in_the_kits_units():
 
 # Pass cells
 
-def test_pass_output_takes_the_pass_load_and_a_stated_swing_cell_is_dont_use():
-    cell, library = model(PASS_NAME)
+@pytest.mark.parametrize("name", [PASS_NAME, XNOR_NAME])
+def test_pass_output_takes_the_pass_load_and_a_stated_swing_cell_is_dont_use(name):
+    cell, library = model(name)
     output = next(pin for pin in cell.pins if pin.name == "Y")
     assert output.max_capacitance == pytest.approx(arcs.pass_load()) == pytest.approx(0.01)
     assert cell.dont_use
@@ -127,7 +131,7 @@ def cell_block(text, name):
     return text[start:following if following > 0 else text.rindex("\n}")]
 
 
-@pytest.mark.parametrize("name", [PASS_NAME, MUX_NAME])
+@pytest.mark.parametrize("name", [PASS_NAME, XNOR_NAME, MUX_NAME])
 def test_pass_cell_tables_end_at_its_max_capacitance(name):
     cell, library = model(name)
     output = output_pin(cell)
@@ -152,7 +156,7 @@ def test_full_swing_cell_keeps_the_kit_grid():
 
 
 def test_templates_are_written_once_and_referenced():
-    models = [one_cell(name) for name in (NAME, PASS_NAME, MUX_NAME)]
+    models = [one_cell(name) for name in (NAME, PASS_NAME, XNOR_NAME, MUX_NAME)]
     text = liberty.text(char.library_model(corner(), kit_grid(), models))
     for kind, name in (("lu_table_template", liberty.DELAY_TEMPLATE), ("power_lut_template", liberty.POWER_TEMPLATE),
                        ("lu_table_template", liberty.PASS_DELAY_TEMPLATE),
@@ -173,7 +177,8 @@ def test_templates_are_written_once_and_referenced():
 def test_full_swing_cell_text_is_the_same_beside_pass_cells():
     full = one_cell()
     alone = liberty.text(char.library_model(corner(), kit_grid(), [full]))
-    beside = liberty.text(char.library_model(corner(), kit_grid(), [one_cell(PASS_NAME), full, one_cell(MUX_NAME)]))
+    beside = liberty.text(char.library_model(corner(), kit_grid(), [one_cell(PASS_NAME), full, one_cell(XNOR_NAME),
+                                                                    one_cell(MUX_NAME)]))
     assert cell_block(beside, NAME) == cell_block(alone, NAME)
 
 
@@ -245,6 +250,17 @@ def test_input_charged_pair_keeps_the_loads_energy():
         assert power.fall_power.values[0][6] == pytest.approx(0.2e-3)
 
 
+def test_xnor_pair_loses_the_loads_energy_only_where_vdd_charges_y():
+    # VDD charges Y through the inverter's PMOS at (0,0), and A and B charge it through the NMOS at (1,1)
+    load = arcs.pass_load() * 1e-12 * corner().vdd ** 2
+    found = {power.when: power for power in powers(model(XNOR_NAME)[0])}
+    assert sorted(found) == ["!A", "!B", "A", "B"]
+    for when, power in found.items():
+        expected = CYCLE / 2 if when in ("A", "B") else (CYCLE - load) / 2
+        assert power.rise_power.values[0][6] == pytest.approx(expected * 1e12)
+        assert power.fall_power.values[6][6] == pytest.approx(expected * 1e12)
+
+
 def test_pair_that_gives_back_energy_fails():
     # The simulator's charge tolerance at 1.2 V is 0.12 fJ.
     with pytest.raises(plans.CharError, match="give back 0.13 fJ"):
@@ -273,8 +289,8 @@ def test_text_is_undated_and_repeatable():
     assert not re.search(r"\bdate\b|revision", text, re.IGNORECASE)
 
 
-@pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (NAME, PASS_NAME, MUX_NAME)],
-                         ids=["full swing", "pass", "both grids"])
+@pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (XNOR_NAME,), (NAME, PASS_NAME, XNOR_NAME, MUX_NAME)],
+                         ids=["full swing", "pass", "pass with a supply", "both grids"])
 def test_opensta_reads_the_library(tmp_path, names):
     program = shutil.which("sta")
     if program is None:

@@ -11,6 +11,7 @@ from onpitch.spice.measure import FALL, RISE
 from onpitch.studies import select as study
 
 XOR = "onp_xor2pt3_1"
+XNOR = "onp_xnor2pt3_1"
 MUX = "onp_mux2pt2_1"
 OURS = spec.ROOT / "lib" / f"{corners.typical().library}.lib"
 
@@ -39,6 +40,13 @@ def test_xor_select_arcs_charge_the_output_through_the_other_input():
     assert summary(cell) == {("A", (("B", 1),), FALL, RISE, ("B",)), ("B", (("A", 1),), FALL, RISE, ("A",))}
 
 
+def test_xnor_select_arcs_discharge_the_output_through_the_other_input():
+    # Y's 1 at (0,0) comes from VDD, so only the falling outputs run through a data input
+    cell = select.read_cell(XNOR, extracted(XNOR))
+    assert cell.data_inputs == ("A", "B") and cell.pass_outputs == ("Y",)
+    assert summary(cell) == {("A", (("B", 0),), RISE, FALL, ("B",)), ("B", (("A", 0),), RISE, FALL, ("A",))}
+
+
 @pytest.mark.parametrize("source", ["extracted", "schematic"])
 def test_mux_select_arcs(tmp_path, source):
     cell = select.read_cell(MUX, extracted(MUX) if source == "extracted" else schematic(MUX, tmp_path))
@@ -62,7 +70,7 @@ def test_missing_netlist_is_refused(tmp_path):
 
 def test_library_pass_cells_are_found_from_their_schematics():
     found = select.pass_cells()
-    assert XOR in found and MUX in found
+    assert XOR in found and XNOR in found and MUX in found
     assert not {"onp_xor2_1", "onp_xnor2_1", "onp_xor2tg_1"} & set(found)
 
 

@@ -23,11 +23,11 @@ def timing(pin, when, sense, rise, fall, loads=INDEX):
             f'{table("cell_rise", rise, loads)} {table("cell_fall", fall, loads)} }}')
 
 
-def library(skip=None):
+def library(skip=None, name="onp_xnor2_1"):
     arcs = [("A", "B", "positive_unate", 0.21, 0.22), ("A", "!B", "negative_unate", 0.23, 0.24),
             ("B", "A", "positive_unate", 0.25, 0.26), ("B", "!A", "negative_unate", 0.27, 0.28)]
     groups = " ".join(timing(*arc) for arc in arcs if arc[:2] != skip)
-    return libparse.parse(f'library (test) {{ cell (onp_xnor2_1) {{ pin (Y) {{ direction : output; '
+    return libparse.parse(f'library (test) {{ cell ({name}) {{ pin (Y) {{ direction : output; '
                           f'function : "!(A^B)"; {groups} }} }} }}')
 
 
@@ -70,16 +70,17 @@ def test_a_missing_liberty_fails(tmp_path):
         verilog.write_cell_verilog("onp_xnor2_1", tmp_path / "none.lib", tmp_path)
 
 
-def test_the_model_computes_its_function(tmp_path):
+@pytest.mark.parametrize("name", ["onp_xnor2_1", "onp_xnor2pt3_1"])
+def test_the_model_computes_its_function(tmp_path, name):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    model = tmp_path / "onp_xnor2_1.v"
-    model.write_text(verilog.module_text("onp_xnor2_1", library()))
+    model = tmp_path / f"{name}.v"
+    model.write_text(verilog.module_text(name, library(name=name)))
     checks = "\n".join(
         f"    A = {a}; B = {b}; #1 if (Y !== {1 - (a ^ b)}) $display(\"wrong %b%b\", A, B);"
         for a, b in itertools.product((0, 1), repeat=2))
     bench = tmp_path / "bench.v"
     bench.write_text(f"`timescale 1ns/1ps\nmodule bench; reg A, B; wire Y;\n"
-                     f"  onp_xnor2_1 dut (.A(A), .B(B), .Y(Y));\n  initial begin\n{checks}\n"
+                     f"  {name} dut (.A(A), .B(B), .Y(Y));\n  initial begin\n{checks}\n"
                      f"    $display(\"done\"); end\nendmodule\n")
     binary = tmp_path / "sim"
     subprocess.run(["iverilog", "-o", str(binary), str(model), str(bench)], check=True)
