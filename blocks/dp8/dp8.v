@@ -33,26 +33,26 @@ module dp8 (
         end
 
     // Propagate and equality from our row cells
-    // Every output feeds kit gates only, which restore the 3T XOR's stated swing.
+    // Every output feeds kit gates only, which restore the stated swings of the 3T XOR and XNOR.
     wire [7:0] different, same;
 
-    onp_xor2_1    xor_0  (.A(a_q[0]), .B(b_q[0]), .Y(different[0]));
-    onp_xor2tg_1  xor_1  (.A(a_q[1]), .B(b_q[1]), .Y(different[1]));
-    onp_xor2pt3_1 xor_2  (.A(a_q[2]), .B(b_q[2]), .Y(different[2]));
-    onp_xor2_1    xor_3  (.A(a_q[3]), .B(b_q[3]), .Y(different[3]));
-    onp_xor2tg_1  xor_4  (.A(a_q[4]), .B(b_q[4]), .Y(different[4]));
-    onp_xor2pt3_1 xor_5  (.A(a_q[5]), .B(b_q[5]), .Y(different[5]));
-    onp_xor2_1    xor_6  (.A(a_q[6]), .B(b_q[6]), .Y(different[6]));
-    onp_xor2tg_1  xor_7  (.A(a_q[7]), .B(b_q[7]), .Y(different[7]));
+    onp_xor2_1     xor_0  (.A(a_q[0]), .B(b_q[0]), .Y(different[0]));
+    onp_xor2tg_1   xor_1  (.A(a_q[1]), .B(b_q[1]), .Y(different[1]));
+    onp_xor2pt3_1  xor_2  (.A(a_q[2]), .B(b_q[2]), .Y(different[2]));
+    onp_xor2_1     xor_3  (.A(a_q[3]), .B(b_q[3]), .Y(different[3]));
+    onp_xor2tg_1   xor_4  (.A(a_q[4]), .B(b_q[4]), .Y(different[4]));
+    onp_xor2pt3_1  xor_5  (.A(a_q[5]), .B(b_q[5]), .Y(different[5]));
+    onp_xor2_1     xor_6  (.A(a_q[6]), .B(b_q[6]), .Y(different[6]));
+    onp_xor2tg_1   xor_7  (.A(a_q[7]), .B(b_q[7]), .Y(different[7]));
 
-    onp_xnor2_1   xnor_0 (.A(a_q[0]), .B(b_q[0]), .Y(same[0]));
-    onp_xnor2_1   xnor_1 (.A(a_q[1]), .B(b_q[1]), .Y(same[1]));
-    onp_xnor2_1   xnor_2 (.A(a_q[2]), .B(b_q[2]), .Y(same[2]));
-    onp_xnor2_1   xnor_3 (.A(a_q[3]), .B(b_q[3]), .Y(same[3]));
-    onp_xnor2_1   xnor_4 (.A(a_q[4]), .B(b_q[4]), .Y(same[4]));
-    onp_xnor2_1   xnor_5 (.A(a_q[5]), .B(b_q[5]), .Y(same[5]));
-    onp_xnor2_1   xnor_6 (.A(a_q[6]), .B(b_q[6]), .Y(same[6]));
-    onp_xnor2_1   xnor_7 (.A(a_q[7]), .B(b_q[7]), .Y(same[7]));
+    onp_xnor2_1    xnor_0 (.A(a_q[0]), .B(b_q[0]), .Y(same[0]));
+    onp_xnor2_1    xnor_1 (.A(a_q[1]), .B(b_q[1]), .Y(same[1]));
+    onp_xnor2pt3_1 xnor_2 (.A(a_q[2]), .B(b_q[2]), .Y(same[2]));
+    onp_xnor2_1    xnor_3 (.A(a_q[3]), .B(b_q[3]), .Y(same[3]));
+    onp_xnor2_1    xnor_4 (.A(a_q[4]), .B(b_q[4]), .Y(same[4]));
+    onp_xnor2pt3_1 xnor_5 (.A(a_q[5]), .B(b_q[5]), .Y(same[5]));
+    onp_xnor2_1    xnor_6 (.A(a_q[6]), .B(b_q[6]), .Y(same[6]));
+    onp_xnor2_1    xnor_7 (.A(a_q[7]), .B(b_q[7]), .Y(same[7]));
 
     // Sum and difference
     // a - b is a + ~b + 1, whose propagate a ^ ~b is the XNOR output.
