@@ -125,15 +125,6 @@ def test_held_charge_of_a_cycle_starts_at_its_second_edge():
         transients.held_charge(FIGHT_TIME, amperes, edges[1:], [3e-6, 1e-6, 3e-6], 0.5 * NS)
 
 
-def test_held_charge_of_a_ramped_level_counts_the_ramp_into_it():
-    # Taken off from 0.25 ns on, the fight's standing current leaves 2.5 fC of its ramp beside the 1 fC
-    edges = [(0.15 * NS, 0.25 * NS)]
-    assert transients.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6], ramped=[False, True]) == pytest.approx(
-        3.5e-15, rel=0.02)
-    with pytest.raises(MeasureError, match="1 ramped marks for 2 levels"):
-        transients.held_charge(FIGHT_TIME, FIGHT, edges, [2e-6, 50e-6], ramped=[True])
-
-
 @pytest.mark.parametrize("time, amperes, standing", [
     (FIGHT_TIME, FIGHT[:-1], [2e-6, 50e-6]),
     (FIGHT_TIME, FIGHT, [2e-6]),

@@ -261,6 +261,37 @@ def test_xnor_pair_loses_the_loads_energy_only_where_vdd_charges_y():
         assert power.fall_power.values[6][6] == pytest.approx(expected * 1e12)
 
 
+def xnor_with_cycles(cycles):
+    """The 3T XNOR with each arc's whole cycle given by its condition."""
+    where, one = corner(), plan(XNOR_NAME)
+    grid = arcs.cell_grid(one, plans.read_grid(where))
+    found = results(one, where, grid)
+    chosen = {}
+    for function in one.functions:
+        for arc in logic.arcs(function):
+            for state in arc.side_states:
+                found["cycle", one.name, where.name, arc, state] = [
+                    plans.Result({}, {}, cycles[arc.when()], {}) for _ in grid.points()]
+            chosen |= {(arc, edge): arc.side_states[0] for edge in (RISE, FALL)}
+    return char.cell_model(one, where, grid, found, chosen)
+
+
+def test_pair_through_a_fight_of_vdd_keeps_its_sign():
+    # VDD fights A at (0,1), which A when B and B when !A pass through
+    load = arcs.pass_load() * 1e-12 * corner().vdd ** 2
+    found = {power.when: power for power in powers(xnor_with_cycles({"B": -2e-15, "!A": -2e-15, "!B": CYCLE,
+                                                                      "A": CYCLE}))}
+    assert found["B"].rise_power.values[6][6] == pytest.approx(-1e-3)
+    assert found["!A"].fall_power.values[0][6] == pytest.approx((-2e-15 - load) / 2 * 1e12)
+    assert found["!B"].rise_power.values[0][0] > 0
+
+
+def test_pair_without_a_fight_that_gives_back_energy_fails():
+    # (0,0) and (1,0) hold no channel from VDD to an input at 0
+    with pytest.raises(plans.CharError, match="A to Y when !B and its other edge give back"):
+        xnor_with_cycles({"B": CYCLE, "!A": CYCLE, "!B": -2e-15, "A": CYCLE})
+
+
 def test_pair_that_gives_back_energy_fails():
     # The simulator's charge tolerance at 1.2 V is 0.12 fJ.
     with pytest.raises(plans.CharError, match="give back 0.13 fJ"):

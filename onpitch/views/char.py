@@ -139,6 +139,18 @@ def supplied_outputs(plan: Plan, case: Case) -> int:
     return count
 
 
+def pair_case(plan: Plan, grid: Grid, arc: logic.Arc, edge: str, chosen: dict) -> Case:
+    """The rise of the arc in the side state whose pair of edges gives the edge's energy."""
+    state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
+    return arcs.arc_case(plan, arc, state, RISE, *grid.middle)
+
+
+def pair_fights(plan: Plan, grid: Grid, arc: logic.Arc, edge: str, chosen: dict) -> bool:
+    """Whether VDD fights an input at either level of the pair's edges."""
+    rise = pair_case(plan, grid, arc, edge, chosen)
+    return any(arcs.supply_fights(plan, levels) for levels in (rise.before, rise.after))
+
+
 def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, edge: str, chosen: dict,
                 results: dict) -> list[float]:
     """Internal energy of a rise and a fall of the arc together at each grid point, in pJ.
@@ -153,7 +165,7 @@ def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, 
     key = (plan.name, corner.name)
     vdd = corner.vdd
     state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
-    rise = arcs.arc_case(plan, arc, state, RISE, *grid.middle)
+    rise = pair_case(plan, grid, arc, edge, chosen)
     charged = supplied_outputs(plan, rise)
     loads = [charged * load * vdd * vdd for _, load in grid.points()]
     if plan.stated:
@@ -189,14 +201,18 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
             # Readers add up the energy of an output's edges, which alternate, so each edge carries
             # half of its pair. A pair that only exchanges charge with the supply comes to zero within
             # the simulator's charge tolerance, and is zero.
+            # A pair through a level in which VDD fights an input keeps its sign. Its standing current
+            # is leakage up to the middle of the input's ramp, as readers book state-dependent leakage,
+            # but a slow ramp closes the fight well before then, and the pair gives that back.
             energy = {}
             for edge in (RISE, FALL):
                 pair = pair_energy(plan, corner, grid, arc, edge, chosen, results)
-                if min(pair) < -transients.CHARGE_TOLERANCE * vdd * 1e12:
+                fought = pair_fights(plan, grid, arc, edge, chosen)
+                if min(pair) < -transients.CHARGE_TOLERANCE * vdd * 1e12 and not fought:
                     raise CharError(f"{plan.name} at {corner.name}: the {edge} of {arc.pin} to {arc.output} "
                                     f"when {arc.when()} and its other edge give back {-min(pair) * 1e3:.3g} fJ "
                                     f"more than they draw")
-                energy[edge] = [max(value, 0.0) / 2 for value in pair]
+                energy[edge] = [value / 2 if fought else max(value, 0.0) / 2 for value in pair]
             powers.append(liberty.Power(arc.pin, arc.when(), table(grid, energy[RISE]), table(grid, energy[FALL])))
         limit = arcs.pass_load() if function.output in plan.pass_outputs else grid.loads[-1]
         pins.append(liberty.Pin(function.output, "output", function=function.text,

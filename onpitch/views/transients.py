@@ -8,7 +8,6 @@ from onpitch import corners, logic, spec
 from onpitch.spice import measure, ngspice
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.ngspice import node
-from onpitch.views import arcs
 from onpitch.views.plans import Case, CharError, Plan, Result
 
 # Each transient holds its inputs for LEAD, then ramps one or more, each followed by a wait for
@@ -141,24 +140,17 @@ def sample_at(time: list[float], values: list[float], moment: float) -> float:
 
 
 def held_charge(time: list[float], amperes: list[float], edges: list[tuple[float, float]],
-                standing: list[float], start: float = 0.0, ramped: list[bool] | None = None) -> float:
+                standing: list[float], start: float = 0.0) -> float:
     """What a source delivered from start on, less the standing current of each level that it holds.
 
     A level holds until the middle of the next edge's ramp. Standing currents are DC figures,
     because a reduced-swing level still creeps at the end of its hold and the current that
     moves it is no leakage. A cell whose inputs fight in one state draws a large standing
-    current there, which must not count before the edge.
-
-    A level marked in ramped holds only between the ramps into and out of it. Its standing
-    current flows from the source through channels that an input's ramp opens and closes
-    gradually, so on a slow ramp it is far from its DC figure at the middle."""
+    current there, which must not count before the edge."""
     if len(time) < 2 or len(time) != len(amperes):
         raise measure.MeasureError("a charge needs two samples or more of time and current")
     if len(standing) != len(edges) + 1:
         raise measure.MeasureError(f"{len(standing)} standing currents for {len(edges)} edges")
-    ramped = ramped or [False] * len(standing)
-    if len(ramped) != len(standing):
-        raise measure.MeasureError(f"{len(ramped)} ramped marks for {len(standing)} levels")
     if not edges or not time[0] <= start <= edges[0][0]:
         raise measure.MeasureError(f"a charge from {start:.4g} s needs an edge after it")
     total = 0.0
@@ -167,15 +159,8 @@ def held_charge(time: list[float], amperes: list[float], edges: list[tuple[float
             continue
         left = max(time[index - 1], start)
         total += (sample_at(time, amperes, left) + amperes[index]) / 2 * (time[index] - left)
-
-    # Each level from the edge before it to the edge after it
-    middles = [(begin + finish) / 2 for begin, finish in edges]
-    held = 0.0
-    for level, (current, whole) in enumerate(zip(standing, ramped)):
-        begin = start if level == 0 else edges[level - 1][1] if whole else middles[level - 1]
-        end = time[-1] if level == len(edges) else edges[level][0] if whole else middles[level]
-        held += current * max(end - begin, 0.0)
-    return total - held
+    bounds = [start, *((begin + finish) / 2 for begin, finish in edges), time[-1]]
+    return total - sum(current * (end - begin) for current, begin, end in zip(standing, bounds, bounds[1:]))
 
 
 def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict, final: dict[str, float]) -> Result:
@@ -219,14 +204,13 @@ def measure_case(plan: Plan, corner: corners.Corner, case: Case, columns: dict, 
     if not set(held) <= {case.path[0], case.path[-1]}:
         raise measure.MeasureError("a cycle holds a level other than its first and last, whose DC point is unknown")
 
-    def delivered(column: str, ramped: list[bool] | None = None) -> float:
+    def delivered(column: str) -> float:
         amperes = [-current for current in columns[column]]
         standing = [amperes[0] if levels == case.path[0] else -final[column] for levels in held]
-        return held_charge(time, amperes, counted, standing, start, ramped)
+        return held_charge(time, amperes, counted, standing, start)
 
     charges = {pin: delivered(f"i(vin_{node(pin)})") for pin in plan.inputs}
-    fights = [arcs.supply_fights(plan, levels) for levels in held]
-    return Result(delays, slews, vdd * delivered("i(vsupply_vdd)", fights), charges)
+    return Result(delays, slews, vdd * delivered("i(vsupply_vdd)"), charges)
 
 
 def reached(pin: str, volts: float, level: int, stated: tuple[float, float] | None, vdd: float,
