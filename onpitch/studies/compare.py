@@ -13,7 +13,7 @@ from onpitch.report import shown, table
 from onpitch.studies import threshold
 from onpitch.views import plans
 
-OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1", "onp_mux2pt2_1")
+OURS = ("onp_xnor2_1", "onp_xor2_1", "onp_xor2tg_1", "onp_xor2pt3_1", "onp_xnor2pt3_1", "onp_mux2pt2_1")
 KIT_CELLS = ("sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 CORNERS = ("tt", "ss")
 
@@ -526,7 +526,7 @@ def middle_corner(data: CornerData) -> list[str]:
     lines += [" ".join(sentences), ""]
     for name, cell in data.ours.items():
         if cells.stated_levels(name):
-            lines += [reduced_swing(name), ""]
+            lines += [reduced_swing(name, figures[name][2] < 0), ""]
         if readings[name].limited:
             lines += [limit_text(name, cell, data.point), ""]
     return lines
@@ -539,7 +539,7 @@ def limit_text(name: str, cell: Cell, point: tuple[float, float]) -> str:
             "that load, the last of its tables, and at the middle input transition.")
 
 
-def reduced_swing(name: str) -> str:
+def reduced_swing(name: str, giving_back: bool = False) -> str:
     slew = thresholds()[1]
     sentences = [
         f"{name} swings short of the rails. Our characteriser takes its transitions between {slew} of its own "
@@ -550,6 +550,10 @@ def reduced_swing(name: str) -> str:
     ]
     if name in threshold.CELLS:
         sentences.append(f"The report {threshold.TITLE} measures that current.")
+    if giving_back:
+        sentences.append("Its internal energy is negative here because VDD fights an input in one state. Liberty "
+                         "books that state's leakage from the middle of the input's ramp, while a slow ramp opens "
+                         "and closes the fight gradually, and the internal energy gives back the difference.")
     return " ".join(sentences)
 
 
