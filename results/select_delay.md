@@ -9,6 +9,7 @@ A pass cell moves its output through a channel from one of its own inputs. Its s
 | cell | netlist | data inputs | pass outputs |
 |---|---|---|---|
 | onp_xor2pt3_1 | build/extracted/onp_xor2pt3_1.spice | A B | Y |
+| onp_xnor2pt3_1 | build/extracted/onp_xnor2pt3_1.spice | A B | Y |
 | onp_mux2pt2_1 | build/extracted/onp_mux2pt2_1.spice | D0 D1 | Y |
 
 The data inputs and pass outputs come from the netlist that is simulated. An input is a data input where it lies on a device's channel. An arc is measured where its moving input reaches the output through no conducting channel, before or after the edge, and the output's new level reaches it through a channel from a data input at that level.
@@ -25,6 +26,10 @@ The moving input ramps from an ideal source in 100 ps from 20% to 80%, after 100
 | onp_xor2pt3_1 | A to Y, B = 1 | rise | ss | 149.1 | 218.7 | 1.467 | build/select/onp_xor2pt3_1/ss/A_B-1_fall |
 | onp_xor2pt3_1 | B to Y, A = 1 | rise | tt | 138.0 | 241.7 | 1.751 | build/select/onp_xor2pt3_1/tt/B_A-1_fall |
 | onp_xor2pt3_1 | B to Y, A = 1 | rise | ss | 178.0 | 319.2 | 1.793 | build/select/onp_xor2pt3_1/ss/B_A-1_fall |
+| onp_xnor2pt3_1 | A to Y, B = 0 | fall | tt | 76.6 | 122.1 | 1.593 | build/select/onp_xnor2pt3_1/tt/A_B-0_rise |
+| onp_xnor2pt3_1 | A to Y, B = 0 | fall | ss | 98.7 | 178.0 | 1.803 | build/select/onp_xnor2pt3_1/ss/A_B-0_rise |
+| onp_xnor2pt3_1 | B to Y, A = 0 | fall | tt | 83.3 | 141.5 | 1.700 | build/select/onp_xnor2pt3_1/tt/B_A-0_rise |
+| onp_xnor2pt3_1 | B to Y, A = 0 | fall | ss | 106.6 | 205.5 | 1.928 | build/select/onp_xnor2pt3_1/ss/B_A-0_rise |
 | onp_mux2pt2_1 | S to Y, D0 = 0, D1 = 1 | rise | tt | 181.1 | 184.7 | 1.020 | build/select/onp_mux2pt2_1/tt/S_D0-0_D1-1_rise |
 | onp_mux2pt2_1 | S to Y, D0 = 0, D1 = 1 | rise | ss | 290.2 | 297.2 | 1.024 | build/select/onp_mux2pt2_1/ss/S_D0-0_D1-1_rise |
 | onp_mux2pt2_1 | S to Y, D0 = 0, D1 = 1 | fall | tt | 205.4 | 210.1 | 1.023 | build/select/onp_mux2pt2_1/tt/S_D0-0_D1-1_fall |
