@@ -71,8 +71,8 @@ First review
        the swing column of every table comes from the ERC.
      - A test that the ERC confirms every cell with stated levels and that
        every stated level lies inside the spec's bound.
-     - Covered for onp_xor2pt3_1 and onp_mux2pt2_1 by the stated-levels
-       tests.
+     - Covered for onp_xor2pt3_1, onp_xnor2pt3_1 and onp_mux2pt2_1 by the
+       stated-levels tests.
    * - 5
      - caught_pct counted clean cases as catches. With 20 clean cases, 10
        faulty cases and 8 catches it read 93 %, and a deck that crashed
