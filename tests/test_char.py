@@ -270,6 +270,7 @@ def schematic_plan(name, row=True):
 @pytest.mark.parametrize("name, outputs, inputs", [
     (MUX, ("Y",), ("D0", "D1")),
     ("onp_xor2pt3_1", ("Y",), ("A", "B")),
+    ("onp_xnor2pt3_1", ("Y",), ("A", "B")),
     # B passes through a transmission gate to an inverter, which drives Y
     ("onp_xor2tg_1", (), ()),
     ("onp_xnor2_1", (), ()),
@@ -296,8 +297,8 @@ def test_pass_load_not_above_the_kits_first_load_fails(monkeypatch, share):
         arcs.pass_grid(kit)
 
 
-@pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xor2tg_1", False),
-                                             ("onp_xnor2_1", False)])
+@pytest.mark.parametrize("name, pass_cell", [(MUX, True), ("onp_xor2pt3_1", True), ("onp_xnor2pt3_1", True),
+                                             ("onp_xor2tg_1", False), ("onp_xnor2_1", False)])
 def test_cells_whose_outputs_all_pass_take_the_pass_grid(name, pass_cell):
     kit = plans.read_grid(corner("tt"))
     grid = arcs.cell_grid(schematic_plan(name), kit)
@@ -360,12 +361,29 @@ def test_pass_input_that_no_state_holds_on_fails():
     # A reaches Y through the pass device while the inverter on A pulls Y to VSS
     ("onp_xor2pt3_1", (1, 0), ("A",)),
     ("onp_xor2pt3_1", (0, 1), ("B",)),
+    # Both NMOS pass a 1, and at (0,0) the inverter's PMOS alone charges Y
+    ("onp_xnor2pt3_1", (1, 1), ("A", "B")),
+    ("onp_xnor2pt3_1", (0, 0), ()),
     ("onp_xnor2_1", (1, 1), ()),
 ])
 def test_the_input_at_the_outputs_level_charges_a_pass_output(name, vector, feeding):
     plan = schematic_plan(name)
     assert plan.levels(vector)["Y"] == 1
     assert arcs.feeding_inputs(plan, "Y", vector) == feeding
+
+
+@pytest.mark.parametrize("name, fighting", [
+    # The inverter's PMOS and the pass NMOS join VDD to A at (0,1)
+    ("onp_xnor2pt3_1", [(0, 1)]),
+    # The 3T XOR fights between A and VSS, and VDD only biases its wells
+    ("onp_xor2pt3_1", []),
+    (MUX, []),
+    ("onp_xnor2_1", []),
+])
+def test_supply_fights_where_vdd_reaches_an_input_at_0(name, fighting):
+    plan = schematic_plan(name)
+    vectors = [tuple(values.values()) for values in logic.vectors(plan.inputs)]
+    assert [vector for vector in vectors if arcs.supply_fights(plan, vector)] == fighting
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["largest last", "largest first"])
@@ -705,6 +723,8 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     ("onp_fa28", (1, 1, 1), (1, 1, 0), 1),
     ("onp_xnor2_1", (0, 0), (1, 0), 1),
     ("onp_mux2pt2_1", (0, 0, 1), (0, 1, 1), 0),
+    ("onp_xnor2pt3_1", (1, 0), (0, 0), 1),
+    ("onp_xnor2pt3_1", (1, 0), (1, 1), 0),
 ])
 def test_every_output_that_the_supply_charges_is_counted(name, before, after, outputs):
     plan = plans.plan(name)
