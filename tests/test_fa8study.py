@@ -251,3 +251,15 @@ def test_the_plain_adder_leaves_the_bound_at_tt(tmp_path):
     assert found.folder.endswith("fa8_plain_levels_tt")
     assert {node: adder3t.swing(value, found.vdd) for node, value in found.levels.items()
             if node in ("S", "CO")} == {"S": adder3t.OUT_OF_BOUND, "CO": adder3t.OUT_OF_BOUND}
+
+
+def test_the_probe_claims_name_the_swing_of_each_output():
+    stated = {"S": (0.3, VDD), "CO": (0.0, VDD)}
+    restored = outcome("fa8_h_restored", 10, tt={"S": (0.6, VDD), "CO": (0.3, 0.8)})
+    carried = outcome("fa8_tg_carry", 14, tt=stated)
+    text = "\n".join(adder3t.probe_text([restored, carried]))
+    assert "fa8_tg_carry reads S inside the stated bound but short of full swing and CO at full swing" in text
+    assert "the claim that it meets only the stated bound holds" in text
+    full = outcome("fa8_tg_carry", 14)
+    assert "the claim that it meets only the stated bound does not hold" in "\n".join(
+        adder3t.probe_text([restored, full]))

@@ -789,6 +789,7 @@ def probe_text(outcomes: list[Outcome]) -> list[str]:
     outputs = {pin: node_swing(restored.levels, pin) for pin in adders.FUNCTIONS}
     first = all(swing_text(found) != FULL for found in outputs.values())
     described = listing([f"{pin} {swing_prose(found)}" for pin, found in outputs.items()])
+    carried_outputs = listing([f"{pin} {swing_prose(node_swing(carried.levels, pin))}" for pin in adders.FUNCTIONS])
     stated_only = inside_bound(carried) and not full_swing(carried)
     verdict = chained(carried)
     failing = [corner for corner, run in carried.chains.items() if not chain_holds(run)]
@@ -805,8 +806,7 @@ def probe_text(outcomes: list[Outcome]) -> list[str]:
         "band, and that a 14-transistor form, fa8_tg_carry here, meets only the stated bound and does not chain.",
         "",
         f"fa8_h_restored reads {described}, so the first claim {'holds' if first else 'does not hold'}. "
-        f"fa8_tg_carry {'keeps' if inside_bound(carried) else 'does not keep'} S and CO inside the stated bound"
-        f"{' without full swing' if stated_only else ''}, and {chain_part}, so the claim that it meets only the "
+        f"fa8_tg_carry reads {carried_outputs}, and {chain_part}, so the claim that it meets only the "
         f"stated bound {'holds' if stated_only else 'does not hold'} and the claim that it does not chain "
         f"{'holds' if verdict is False else 'does not hold' if verdict else 'is not tested'}.",
         "",

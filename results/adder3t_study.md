@@ -344,4 +344,4 @@ For onp_fa8n we take fa8n_s_restored, the form of the fewest devices (12 transis
 
 An earlier probe of ours found that restoring H alone, with 10 transistors, still leaves S and CO out of band, and that a 14-transistor form, fa8_tg_carry here, meets only the stated bound and does not chain.
 
-fa8_h_restored reads S out of the stated bound at tt and ss and CO inside the stated bound but short of full swing, so the first claim holds. fa8_tg_carry keeps S and CO inside the stated bound without full swing, and two of it chained CO to CI hold the bound at ss and tt, so the claim that it meets only the stated bound holds and the claim that it does not chain does not hold.
+fa8_h_restored reads S out of the stated bound at tt and ss and CO inside the stated bound but short of full swing, so the first claim holds. fa8_tg_carry reads S inside the stated bound but short of full swing and CO at full swing, and two of it chained CO to CI hold the bound at ss and tt, so the claim that it meets only the stated bound holds and the claim that it does not chain does not hold.
