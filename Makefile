@@ -136,7 +136,7 @@ build/held/held_states.md: $(SOURCES) $(CONFIG) | venv
 	signoff extract $(CONFIG) sg13g2_dlhq_1
 	$(PYTHON) -m onpitch.studies.held --out $@
 
-# The lead paper's 3T adders and their restored forms, swept from their schematics before any is drawn
+# The 8T adders of 3T gates and their restored forms, swept from their schematics before any is drawn
 
 FA8_FORMS := $(wildcard onpitch/studies/adder3t_forms/*.cdl) tests/cases/erc/fa8_plain.sp tests/cases/erc/fa8n_plain.sp
 

@@ -1,4 +1,4 @@
-"""The lead paper's 8T adders and their restored forms, swept from their schematics before any is drawn."""
+"""The 8T adders of 3T gates and their restored forms, swept from their schematics before any is drawn."""
 
 import argparse
 import os
@@ -54,7 +54,7 @@ class Listed:
 
 FORMS = (
     Listed("onp_fa8", CASES / "fa8_plain.sp",
-           "the lead paper's adder, H = A ^ B and S = CI ^ H from 3T XORs and CO from a 2T mux that H selects"),
+           "the 8T adder of section IV, H = A ^ B and S = CI ^ H from 3T XORs and CO from a 2T mux that H selects"),
     Listed("onp_fa8", INPUTS / "fa8_plain_swapped.cdl",
            "fa8_plain with H on the sum XOR's A pin and CI on its B pin"),
     Listed("onp_fa8", INPUTS / "fa8_h_restored.cdl",
@@ -543,7 +543,7 @@ def design_text(outcomes: list[Outcome]) -> list[str]:
     return [
         "## Design",
         "",
-        'The lead paper, "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates", builds '
+        '"A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" builds '
         "its adder in section IV from two of the 3T XORs of its section II and a 2T mux. One XOR gives H = A ^ B, "
         "the other S = H ^ CI, and the mux passes CI to CO while H is high and A while H is low. A 3T XOR is an "
         "inverter on A whose PMOS source is B and a PMOS that passes A while B is low. The 3T XNOR of "
@@ -853,7 +853,7 @@ def build(work: Path = WORK, listed=FORMS, workers: int | None = None) -> str:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m onpitch.studies.adder3t",
-                                     description="sweep the lead paper's 3T adders and their restored forms")
+                                     description="sweep the 8T adders of 3T gates and their restored forms")
     parser.add_argument("--out", help=f"report to write (default: {shown(OUT)})")
     arguments = parser.parse_args(argv)
     path = Path(arguments.out) if arguments.out else OUT

@@ -1,4 +1,4 @@
-* fa8_h_restored: the lead paper's adder with H restored by an inverter before it selects the carry
+* fa8_h_restored: the 8T adder of 3T XORs with H restored by an inverter before it selects the carry
 * logic H A^B
 * logic HN !(A^B)
 .SUBCKT fa8_h_restored A B CI S CO VDD VSS

@@ -1,4 +1,4 @@
-* fa8_plain_swapped: the lead paper's adder with H on the sum XOR's A pin and CI on its B pin
+* fa8_plain_swapped: the 8T adder of 3T XORs with H on the sum XOR's A pin and CI on its B pin
 * logic H A^B
 .SUBCKT fa8_plain_swapped A B CI S CO VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B

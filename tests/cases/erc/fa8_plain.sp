@@ -4,7 +4,8 @@
 * expect S fight 001 100 111
 * expect S weak 000 110
 * expect out_of_band CO H S
-* The lead paper's eight-transistor adder. A 3T XOR gives H = A ^ B, a second gives S = CI ^ H, and a
+* The eight-transistor adder of "A High Speed 8 Transistor Full Adder Design using Novel 3
+* Transistor XOR Gates" (section IV). A 3T XOR gives H = A ^ B, a second gives S = CI ^ H, and a
 * 2T mux that H selects gives CO, CI while H is high and A while H is low. H leaves its XOR weak at
 * (A, B) = (0, 0) and fought at (1, 0), and reaches the sum XOR and the mux's gates as it is.
 * logic H A^B
