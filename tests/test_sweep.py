@@ -273,3 +273,28 @@ def test_a_pass_output_carries_the_stimulus_load_without_the_pass_load(tmp_path)
         found[pass_load] = result.wires_ff["Y"]
     liberty, stimulus = spec.current()["liberty"], spec.current()["stimulus"]
     assert found == {True: liberty["pass_max_capacitance_ff"], False: stimulus["load_wire_ff"]}
+
+
+# Held current
+
+def test_held_current_is_each_supplys_current_at_the_end_of_each_period(tmp_path):
+    case = erc.read_case(spec.ROOT / "tests/cases/erc/xor3t.sp")
+    netlist = tmp_path / "xor3t.spice"
+    netlist.write_text(schematic.convert(case.path.read_text(), case.name))
+    conditions = dataclasses.replace(sweep.conditions_for(case.name, "tt", environment={}, folder=tmp_path),
+                                     netlist=netlist)
+    result = sweep.simulate(case.name, conditions, cells.read_schematic(case.path, case.name), functions=[],
+                            timed=False, pass_load=False)
+    counted = [period for period in result.periods if period.counted]
+    assert len(result.held) == len(counted) == 12
+    for period, held in zip(counted, result.held):
+        assert set(held) == set(sweep.SUPPLIES)
+        if period.vector == (1, 0):
+            # The pass PMOS fights the inverter's NMOS on A's driver's current
+            assert held["drivers"] > 10e-6, (period, held)
+        else:
+            # A weak 0 on Y may half open the load's PMOS, so the loads' supply is left out
+            assert abs(held["cell"]) < 0.1e-6 and abs(held["drivers"]) < 0.1e-6, (period, held)
+    report = sweep.report_json(result)
+    assert [transition["held_ua"] for transition in report["transitions"]] == pytest.approx(
+        [{supply: current * 1e6 for supply, current in held.items()} for held in result.held])

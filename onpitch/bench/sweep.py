@@ -95,6 +95,8 @@ class Result:
     wires_ff: dict[str, float] = field(default_factory=dict)
     report: Path | None = None
     figures: dict[str, float] = field(default_factory=dict)
+    # Each supply's current at the end of each counted period, once the circuit has settled
+    held: list[dict[str, float]] = field(default_factory=list)
 
 
 # Walk through the input vectors
@@ -414,7 +416,7 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
 
     # Levels, energies and delays of the counted periods
     counted = [period for period in periods if period.counted]
-    readings, energies, delays = [], [], []
+    readings, energies, delays, held = [], [], [], []
     for period in counted:
         for gate_node, column in node_probes.items():
             readings.append(Reading(gate_node, period.previous, period.vector,
@@ -423,6 +425,8 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
         energy = {supply: -vdd * integral(time, columns[column], period.start, period.end)
                   for supply, column in supply_probes.items()}
         energies.append({**energy, "total": sum(energy.values())})
+        held.append({supply: -value_at(time, columns[column], period.end)
+                     for supply, column in supply_probes.items()})
         delays.append(period_delays(period, inputs, outputs, expected, columns, vdd, edges_required) if timed else {})
     every_delay = [value for found in delays for value in found.values()]
     if timed and not every_delay:
@@ -442,7 +446,7 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
     if timed:
         figures["delay_ps"] = max(every_delay) * 1e12
     return Result(name, conditions, inputs, periods, pins, readings, energies, delays, counts, report.flags,
-                  {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures)
+                  {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures, held=held)
 
 
 # Report
@@ -484,9 +488,11 @@ def report_json(result: Result) -> dict:
             {"from": describe(period.previous), "to": describe(period.vector),
              "start_ns": period.start * 1e9, "end_ns": period.end * 1e9,
              "energy_fj": {key: value * 1e15 for key, value in energy.items()},
+             "held_ua": {key: value * 1e6 for key, value in held.items()},
              "delay_ps": {key: value * 1e12 for key, value in delays.items()},
              "pins_v": pins}
-            for period, energy, delays, pins in zip(counted, result.energies, result.delays, result.pins[1:])],
+            for period, energy, held, delays, pins in zip(counted, result.energies, result.held, result.delays,
+                                                          result.pins[1:])],
         "levels": [
             {"node": reading.node, "vector": describe(reading.vector), "from": describe(reading.previous),
              "volts": reading.volts, "expected": reading.expected,
