@@ -119,11 +119,13 @@ build/compare/xor_vs_kit.md: $(LIBERTY) $(SOURCES) $(CONFIG) | venv
 	$(ONPITCH) char --out build/kitlib $$kit_cells
 	$(PYTHON) -m onpitch.studies.compare --out $@
 
-# Our full adders beside the kit's composed one, swept by the same bench
+# Our adder slices beside the kit's composed adder, swept by the same bench at tt and ss, with a schematic form
+# standing in for each slice not drawn yet
 
 adders: build/adders/adders.md
 
-build/adders/adders.md: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard rtl/*) $(SOURCES) $(CONFIG) | venv
+build/adders/adders.md: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(wildcard rtl/*) \
+		$(wildcard onpitch/studies/adder3t_forms/*.cdl) $(SOURCES) $(CONFIG) | venv
 	kit_cells="$$($(PYTHON) -m onpitch.studies.adders --kit-cells)"; \
 	signoff extract $(CONFIG) $$kit_cells
 	$(PYTHON) -m onpitch.studies.adders --out $@

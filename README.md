@@ -36,7 +36,7 @@ The extraction that every bench and characterisation simulates is the one `signo
 
 The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
-Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sets our full adders beside the kit's composed one in results/adders.md. `make fa8-study` sweeps the 8T adder of "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section IV), its dual from 3T XNORs and the restored forms of each from their schematics at tt and ss, before any of them is drawn, and results/adder3t_study.md picks the forms that onp_fa8 and onp_fa8n are to be drawn from. The plain adders are faulty cases in tests/cases/erc, and the restored and swapped forms live beside the study in onpitch/studies/adder3t_forms. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sweeps every adder slice of the library beside the kit's composed adder at tt and ss, with every output at the stimulus load, and results/adders.md gives each one's energy per add and its held share, the part drawn by current that still flows once the circuit has settled, such as a 3T gate's fight current. A schematic form stands in for each adder slice that is not drawn yet. `make fa8-study` sweeps the 8T adder of "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section IV), its dual from 3T XNORs and the restored forms of each from their schematics at tt and ss, before any of them is drawn, and results/adder3t_study.md picks the forms that onp_fa8 and onp_fa8n are to be drawn from. The plain adders are faulty cases in tests/cases/erc, and the restored and swapped forms live beside the study in onpitch/studies/adder3t_forms. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
 
 ## Array
 
