@@ -419,10 +419,14 @@ worked from the plan's and the measured figures.
        energy per bit in use.
      - The adder table's bench with its load beside each figure, and a test
        that two adders differing only in a pass output get the same load.
-     - Open, part 12 (build:bench:energy_per_add and build:table:adders in
-       the open items). The 3T adder study of part 10 already takes its
-       energy and delays with every output at the stimulus load, in a run
-       of its own beside the levels run (results/adder3t_study.md).
+     - Covered for the adder table. ``make adders`` takes the energy and
+       delay of every adder with every output at the stimulus load, and
+       results/adders.md gives the load of each output beside each figure.
+       The sweep test that loads a pass output with and without the pass
+       load covers the load. The 3T adder study of part 10 takes its energy
+       and delays the same way (results/adder3t_study.md). The chain bench
+       and the rest of the table stay open (build:deck:erc_chain and
+       build:table:adders in the open items).
    * - 20
      - The chain rule judged pairs. A transmission-gate carry reaches the ss
        band 0.87 ns after the edge over two stages but 6.41 ns over eight,
