@@ -149,6 +149,8 @@ def test_the_pass_cells_need_full_swing_and_the_static_ones_do_not():
     assert cells.full_swing_inputs("onp_mux2pt2_1") == ("D0", "D1", "S")
     assert cells.full_swing_inputs("onp_xor2pt3_1") == ("A", "B")
     assert cells.full_swing_inputs("onp_xnor2pt3_1") == ("A", "B")
+    # The 3T XNOR adder passes A and CI to CO and takes B on its first XNOR's channel
+    assert cells.full_swing_inputs("onp_fa8n") == ("A", "B", "CI")
     assert cells.full_swing_inputs("onp_xor2_1") == ()
 
 

@@ -31,12 +31,15 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_xnor2pt3_1 | three-transistor XNOR2, an inverter on A sourced from B and an NMOS passing A | 4 | stated, 0.12 V and vdd - 0.45 V |
 | onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
 | onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
+| onp_fa8n | 12T full-adder slice from two 3T XNORs, H restored to HN and the sum restored to S by inverters, and CO from a 2T mux that HN selects | 22 | stated on CO, 0.46 V and vdd - 0.45 V, full on S |
 | onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
 | onp_rca8 | 8-bit ripple-carry adder, eight onp_fa28 between two end-caps | 184 | full |
 
 The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sets our full adders beside the kit's composed one in results/adders.md. `make fa8-study` sweeps the 8T adder of "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section IV), its dual from 3T XNORs and the restored forms of each from their schematics at tt and ss, before any of them is drawn, and results/adder3t_study.md picks the forms that onp_fa8 and onp_fa8n are to be drawn from. The plain adders are faulty cases in tests/cases/erc, and the restored and swapped forms live beside the study in onpitch/studies/adder3t_forms. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
+
+onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. The H inverter's NMOS is 0.75 um wide, so that HN falls within the period against H's weak high at ss, and the mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
 
 ## Array
 
