@@ -256,6 +256,7 @@ def test_arc_conditions():
 # Pass cells
 
 MUX = "onp_mux2pt2_1"
+ADDER = "onp_fa8n"
 
 
 def schematic_plan(name, row=True):
@@ -305,17 +306,50 @@ def test_cells_whose_outputs_all_pass_take_the_pass_grid(name, pass_cell):
     assert grid == (arcs.pass_grid(kit) if pass_cell else kit)
 
 
-def test_cell_with_pass_and_driven_outputs_fails():
+def mixed_plan(row=True):
     # B passes to Y while an inverter on A drives Z
     text = (".subckt mixed A B Y Z VDD VSS\nM0 Y A B VSS sg13_lv_nmos W=1u L=0.13u\n"
             "M1 Z A VSS VSS sg13_lv_nmos W=1u L=0.13u\nM2 Z A VDD VDD sg13_lv_pmos W=1u L=0.13u\n.ends\n")
     ports = ("A", "B", "Y", "Z", "VDD", "VSS")
     functions = (logic.parse("Y", "B", ("A", "B")), logic.parse("Z", "!A", ("A", "B")))
-    plan = plans.Plan("mixed", plans.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
-                      None, read_netlist(text, "mixed"))
+    return plans.Plan("mixed", plans.EXTRACTED / "mixed.spice", ports, ("A", "B"), ("Y", "Z"), functions, 1.0, {},
+                      None, read_netlist(text, "mixed"), row)
+
+
+@pytest.mark.parametrize("row", [True, False], ids=["row cell", "slice"])
+def test_cell_with_pass_and_driven_outputs_takes_pass_loads_on_its_pass_output_alone(row):
+    plan = mixed_plan(row)
     assert plan.pass_outputs == ("Y",)
-    with pytest.raises(plans.CharError, match="mixed: pass outputs Y and driven outputs Z"):
-        arcs.cell_grid(plan, plans.read_grid(corner("tt")))
+    kit = plans.read_grid(corner("tt"))
+    grid = arcs.cell_grid(plan, kit)
+    assert grid == (kit if row else plans.slice_grid(kit))
+    assert arcs.output_grid(plan, grid, "Z") == grid
+    assert arcs.output_grid(plan, grid, "Y") == arcs.pass_grid(grid)
+    assert arcs.output_grid(plan, grid, "Y").loads[-1] == arcs.pass_load()
+
+
+def test_pass_cell_keeps_its_one_grid_for_every_output():
+    plan = schematic_plan(MUX)
+    grid = arcs.cell_grid(plan, plans.read_grid(corner("tt")))
+    assert arcs.output_grid(plan, grid, "Y") == grid
+
+
+def test_grid_of_a_pin_that_is_no_output_fails():
+    plan = mixed_plan()
+    with pytest.raises(plans.CharError, match="mixed: A is not an output"):
+        arcs.output_grid(plan, arcs.cell_grid(plan, plans.read_grid(corner("tt"))), "A")
+
+
+def test_each_output_probes_and_grids_on_its_own_loads():
+    plan, where = mixed_plan(row=False), corner("tt")
+    grid = arcs.cell_grid(plan, plans.read_grid(where))
+    own = {output: arcs.output_grid(plan, grid, output) for output in plan.outputs}
+    chosen = {(arc, edge): arc.side_states[0] for function in plan.functions for arc in logic.arcs(function)
+              for edge in (RISE, FALL)}
+    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] == "grid"]
+    assert {task.key[3].output for task in tasks} == {"Y", "Z"}
+    for task in tasks:
+        assert [(case.transition, case.load) for case in task.cases] == own[task.key[3].output].points()
 
 
 def test_pass_cell_probes_and_grids_on_its_own_loads():
@@ -343,16 +377,48 @@ def test_pass_inputs_carry_the_pass_load_where_the_select_holds_their_channel_on
     assert arcs.pass_load() == pytest.approx(0.01)
 
 
-def test_pass_input_that_no_state_holds_on_fails():
-    # A's only channel to Y is its own diode-connected device.
-    text = (".subckt odd A Y VDD VSS\nM0 Y A A VSS sg13_lv_nmos W=1u L=0.13u\n"
+def test_pass_input_that_no_state_turns_on_fails():
+    # A's only channel to Y is a device whose gate is on VSS
+    text = (".subckt odd A Y VDD VSS\nM0 Y VSS A VSS sg13_lv_nmos W=1u L=0.13u\n"
             "M1 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends\n")
     ports = ("A", "Y", "VDD", "VSS")
     plan = plans.Plan("odd", plans.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
                       1.0, {}, None, read_netlist(text, "odd"))
     assert (plan.pass_outputs, plan.pass_inputs) == (("Y",), ("A",))
-    with pytest.raises(plans.CharError, match="no state of the other inputs holds a channel from pass input A"):
+    with pytest.raises(plans.CharError, match="no state of the other inputs turns on a channel from pass input A"):
         arcs.capacitance_cases(plan, plans.read_grid(corner("tt")))
+
+
+def test_pass_input_whose_edge_switches_its_own_channel_carries_the_pass_load():
+    # A's only channel to Y is its own diode-connected device, on while A is high
+    text = (".subckt odd A Y VDD VSS\nM0 Y A A VSS sg13_lv_nmos W=1u L=0.13u\n"
+            "M1 Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends\n")
+    ports = ("A", "Y", "VDD", "VSS")
+    plan = plans.Plan("odd", plans.EXTRACTED / "odd.spice", ports, ("A",), ("Y",), (logic.parse("Y", "!A", ("A",)),),
+                      1.0, {}, None, read_netlist(text, "odd"))
+    assert {case.load for case in arcs.capacitance_cases(plan, plans.read_grid(corner("tt")))} == {arcs.pass_load()}
+
+
+def test_pass_inputs_end_at_the_first_input_on_the_way_to_a_pass_output():
+    # In the 3T XNOR adder B reaches CO only through A, whose driver holds it
+    plan = schematic_plan(ADDER)
+    assert (plan.pass_outputs, plan.pass_inputs) == (("CO",), ("A", "CI"))
+
+
+def test_adder_inputs_carry_the_pass_load_where_a_channel_joins_them_to_co():
+    plan = schematic_plan(ADDER)
+    grid = arcs.cell_grid(plan, plans.read_grid(corner("tt")))
+    loads = {}
+    for case in arcs.capacitance_cases(plan, grid):
+        pin = next(name for name, old, new in zip(plan.inputs, case.before, case.after) if old != new)
+        side = tuple(value for name, value in zip(plan.inputs, case.before) if name != pin)
+        loads.setdefault(pin, {})[side] = case.load
+    # The mux passes A while A equals B, which one of A's levels always gives, and CI while A and B
+    # differ. At (0, 1) the first XNOR fights, so H and the mux select are undecided at switch level.
+    assert set(loads["A"].values()) == {arcs.pass_load()}
+    assert set(loads["B"].values()) == {grid.loads[0]}
+    assert loads["CI"] == {(0, 0): grid.loads[0], (0, 1): grid.loads[0], (1, 0): arcs.pass_load(),
+                           (1, 1): grid.loads[0]}
 
 
 @pytest.mark.parametrize("name, vector, feeding", [
@@ -725,6 +791,9 @@ def test_pass_transition_energy_against_the_switching_nodes_cv2(mux_capacitance)
     ("onp_mux2pt2_1", (0, 0, 1), (0, 1, 1), 0),
     ("onp_xnor2pt3_1", (1, 0), (0, 0), 1),
     ("onp_xnor2pt3_1", (1, 0), (1, 1), 0),
+    # CI carries CO through the mux while A and B differ, and the S inverter charges S
+    ("onp_fa8n", (1, 0, 0), (1, 0, 1), 1),
+    ("onp_fa8n", (0, 0, 0), (0, 0, 1), 1),
 ])
 def test_every_output_that_the_supply_charges_is_counted(name, before, after, outputs):
     plan = plans.plan(name)

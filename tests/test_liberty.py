@@ -16,9 +16,12 @@ PASS_NAME = "onp_xor2pt3_1"
 XNOR_NAME = "onp_xnor2pt3_1"
 MUX_NAME = "onp_mux2pt2_1"
 SLICE_NAME = "onp_fa28"
+MIXED_NAME = "onp_fa8n"
 INTERNAL = 5e-15
 # A stated cell's whole cycle, more than the C V^2 of the largest pass load that an arc charged from VDD gives up
 CYCLE = 20e-15
+# A slice's whole cycle, more than the C V^2 of both outputs at its largest load
+SLICE_CYCLE = 1e-12
 CAPACITANCE = 4.8e-15
 PASS_DELAY_TEMPLATE = f"pass_{liberty.DELAY_TEMPLATE}"
 PASS_POWER_TEMPLATE = f"pass_{liberty.POWER_TEMPLATE}"
@@ -45,10 +48,11 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=CYCLE):
     rise and fall are the supply's energy besides the load's, and cycle that of a whole cycle."""
     found = {}
     for function in one.functions:
+        points = arcs.output_grid(one, grid, function.output).points()
         for arc in logic.arcs(function):
             for edge in (RISE, FALL):
                 rows = []
-                for transition, load in grid.points():
+                for transition, load in points:
                     delay = (20 + 300 * transition + 4000 * load) * 1e-12
                     slew = (15 + 100 * transition + 6000 * load) * 1e-12
                     # A rising output draws its load's C V^2 from VDD as well, and so may each other output
@@ -59,7 +63,7 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=CYCLE):
                 found["grid", one.name, where.name, arc, edge] = rows
             for state in arc.side_states:
                 found["cycle", one.name, where.name, arc, state] = [
-                    plans.Result({}, {}, cycle, {}) for _ in grid.points()]
+                    plans.Result({}, {}, cycle, {}) for _ in points]
     found["capacitance", one.name, where.name] = [
         plans.Result({}, {}, 0.0, {pin: CAPACITANCE * where.vdd * (1 if new > old else -1)
                                   for pin, old, new in zip(one.inputs, case.before, case.after) if old != new})
@@ -272,6 +276,50 @@ def test_table_off_its_template_fails():
         liberty.text(dataclasses.replace(library, cells=(dataclasses.replace(cell, template=kit),)))
 
 
+# A slice whose pass output sits beside a driven one
+
+def test_pass_output_beside_a_driven_one_takes_its_own_template():
+    cell, library = model(MIXED_NAME, cycle=SLICE_CYCLE)
+    kit = kit_grid()
+    grid, passed = plans.slice_grid(kit), arcs.pass_grid(plans.slice_grid(kit))
+    pins = {pin.name: pin for pin in cell.pins}
+    assert cell.template == grid.template and cell.dont_use
+    assert pins["S"].template is None and pins["S"].max_capacitance == grid.loads[-1] == kit.loads[-1]
+    assert pins["CO"].template == passed.template and pins["CO"].max_capacitance == arcs.pass_load()
+    assert all(table.loads == passed.loads for table in liberty.tables(pins["CO"]))
+    assert all(table.loads == grid.loads for table in liberty.tables(pins["S"]))
+    assert library.templates == (kit.template, grid.template, passed.template)
+
+    text = liberty.text(library)
+    s_block, co_block = cell_block(text, MIXED_NAME).split("pin (CO)")
+    assert f"cell_rise ({liberty.SLICE_DELAY_TEMPLATE})" in s_block and "pass_" not in s_block.split("pin (S)")[1]
+    assert f"cell_rise (pass_{liberty.SLICE_DELAY_TEMPLATE})" in co_block
+    assert f"rise_power (pass_{liberty.SLICE_POWER_TEMPLATE})" in co_block
+
+
+def test_pin_on_a_template_the_library_lacks_fails():
+    cell, library = model(MIXED_NAME, cycle=SLICE_CYCLE)
+    with pytest.raises(liberty.ModelError, match=f"template pass_{liberty.SLICE_DELAY_TEMPLATE} is not among"):
+        liberty.text(dataclasses.replace(library, templates=library.templates[:2]))
+
+
+def test_pin_table_off_its_own_template_fails():
+    cell, library = model(MIXED_NAME, cycle=SLICE_CYCLE)
+    moved = dataclasses.replace(cell, pins=tuple(dataclasses.replace(pin, template=None) if pin.name == "CO" else pin
+                                                 for pin in cell.pins))
+    with pytest.raises(liberty.ModelError, match=f"pin CO: a table's indices are not those of template "
+                                                 f"{liberty.SLICE_DELAY_TEMPLATE}"):
+        liberty.text(dataclasses.replace(library, cells=(moved,)))
+
+
+def test_pass_output_beside_a_driven_one_ends_at_the_pass_load():
+    cell, library = model(MIXED_NAME, cycle=SLICE_CYCLE)
+    moved = dataclasses.replace(cell, pins=tuple(dataclasses.replace(pin, max_capacitance=0.3) if pin.name == "CO"
+                                                 else pin for pin in cell.pins))
+    with pytest.raises(liberty.ModelError, match="pin CO: max_capacitance 0.3 is not the last load 0.01"):
+        liberty.text(dataclasses.replace(library, cells=(moved,)))
+
+
 def test_full_swing_cell_stays_usable():
     cell, library = model()
     assert not cell.dont_use
@@ -364,13 +412,14 @@ def test_text_is_undated_and_repeatable():
 
 
 @pytest.mark.parametrize("names", [(NAME,), (PASS_NAME,), (XNOR_NAME,), (NAME, PASS_NAME, XNOR_NAME, MUX_NAME),
-                                   (NAME, SLICE_NAME)],
-                         ids=["full swing", "pass", "pass with a supply", "both grids", "row cell and slice"])
+                                   (NAME, SLICE_NAME), (NAME, SLICE_NAME, MIXED_NAME)],
+                         ids=["full swing", "pass", "pass with a supply", "both grids", "row cell and slice",
+                              "pass and driven outputs"])
 def test_opensta_reads_the_library(tmp_path, names):
     program = shutil.which("sta")
     if program is None:
         pytest.fail("OpenSTA (sta) is not on PATH")
-    models = [one_cell(name) for name in names]
+    models = [one_cell(name, cycle=SLICE_CYCLE) if name == MIXED_NAME else one_cell(name) for name in names]
     library = char.library_model(corner(), kit_grid(), models)
     path = tmp_path / f"{library.name}.lib"
     path.write_text(liberty.text(library))

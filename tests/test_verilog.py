@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from onpitch import libparse
+from onpitch import cells, libparse, logic
 from onpitch.views import verilog
 
 INDEX = "0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.07"
@@ -67,8 +67,36 @@ def test_pass_cell_paths_take_the_middle_point_of_its_own_loads():
 
 
 def test_arcs_on_two_load_indices_fail():
-    with pytest.raises(verilog.VerilogError, match="do not share one index grid"):
+    with pytest.raises(verilog.VerilogError, match="tables of an output do not share one index grid"):
         verilog.module_text("onp_xor2pt3_1", pass_library([PASS_LOADS] * 3 + [INDEX]))
+
+
+def adder_library(loads, transitions=None):
+    """onp_fa8n with every arc of each output on that output's loads, and every delay 0.4 ns."""
+    pins = []
+    for function in cells.functions("onp_fa8n"):
+        output = function.output
+        groups = " ".join(timing(arc.pin, arc.when(), arc.sense, 0.4, 0.4, loads[output],
+                                 (transitions or {}).get(output, INDEX)) for arc in logic.arcs(function))
+        pins.append(f'pin ({output}) {{ direction : output; function : "{function.text}"; {groups} }}')
+    return libparse.parse(f'library (test) {{ cell (onp_fa8n) {{ {" ".join(pins)} }} }}')
+
+
+def test_outputs_on_their_own_loads_name_each_load():
+    text = verilog.module_text("onp_fa8n", adder_library({"S": SLICE_LOADS, "CO": PASS_LOADS}))
+    assert "(0.04 ns input transition, 0.0448 pF load on S, 0.00316 pF load on CO)" in text
+    assert "(A +=> S) = (0.4000, 0.4000);" in text and "(CI +=> CO) = (0.4000, 0.4000);" in text
+
+
+def test_outputs_on_one_grid_name_one_load():
+    text = verilog.module_text("onp_fa8n", adder_library({"S": PASS_LOADS, "CO": PASS_LOADS}))
+    assert "(0.04 ns input transition, 0.00316 pF load)" in text
+
+
+def test_outputs_on_two_transition_indices_fail():
+    library = adder_library({"S": SLICE_LOADS, "CO": PASS_LOADS}, {"CO": SLICE_TRANSITIONS})
+    with pytest.raises(verilog.VerilogError, match="do not share one input transition index"):
+        verilog.module_text("onp_fa8n", library)
 
 
 def test_a_missing_arc_fails():

@@ -6,7 +6,7 @@ from onpitch.decks import erc
 from onpitch.spice.measure import FALL, RISE
 from onpitch.spice.netlist import SUPPLIES, VDD, Device
 from onpitch.views import plans
-from onpitch.views.plans import Case, CharError, Grid, Plan
+from onpitch.views.plans import Case, CharError, Grid, Plan, joined
 
 
 # Arcs and side states
@@ -79,16 +79,26 @@ def cell_grid(plan: Plan, kit: Grid) -> Grid:
     """The kit's grid for a row cell and the slice grid for a slice, with pass loads for a cell whose
     outputs all pass a channel from an input.
 
-    A cell's tables share one grid, which can't end at both limits of a cell with pass and driven outputs."""
+    A cell with driven outputs as well keeps the grid of its driven outputs, and output_grid gives its
+    pass outputs their own."""
     grid = kit if plan.row else plans.slice_grid(kit)
     passed = set(plan.pass_outputs)
-    if not passed:
-        return grid
-    driven = [output for output in plan.outputs if output not in passed]
-    if driven:
-        raise CharError(f"{plan.name}: pass outputs {' '.join(sorted(passed))} and driven outputs {' '.join(driven)} "
-                        f"need tables on two load indices, and a cell's tables share one")
-    return pass_grid(grid)
+    if passed and passed == set(plan.outputs):
+        return pass_grid(grid)
+    return grid
+
+
+def output_grid(plan: Plan, grid: Grid, output: str) -> Grid:
+    """The grid of one output's tables, from its cell's grid.
+
+    A pass output of a cell with driven outputs too takes pass loads on the cell grid's transitions,
+    so that its tables end at the pass load while the driven outputs' end at the kit's last load."""
+    if output not in plan.outputs:
+        raise CharError(f"{plan.name}: {output} is not an output")
+    passed = plan.pass_outputs
+    if output in passed and len(passed) < len(plan.outputs):
+        return pass_grid(grid)
+    return grid
 
 
 def conducting(plan: Plan, vector: tuple[int, ...]) -> set[Device]:
@@ -100,25 +110,15 @@ def conducting(plan: Plan, vector: tuple[int, ...]) -> set[Device]:
     return {device for device in plan.channels.devices if erc.conducts(device, states[device.gate])}
 
 
-def joined(devices, start: str, stops: set[str]) -> set[str]:
-    """Nets that the channels of devices join to start, going on through no net of stops."""
-    found, frontier = {start}, [start]
-    while frontier:
-        net = frontier.pop()
-        if net in stops and net != start:
-            continue
-        for device in devices:
-            for one, other in ((device.drain, device.source), (device.source, device.drain)):
-                if one == net and other not in found:
-                    found.add(other)
-                    frontier.append(other)
-    return found
+def reached_outputs(plan: Plan, pin: str, state) -> tuple[str, ...]:
+    """Pass outputs that pin reaches through channels on at either of its levels in the side state.
 
-
-def held_outputs(plan: Plan, pin: str, state) -> tuple[str, ...]:
-    """Pass outputs that pin reaches through channels that the side state holds on at either level of pin."""
-    held = conducting(plan, state_levels(plan, pin, state, 0)) & conducting(plan, state_levels(plan, pin, state, 1))
-    reached = joined(held, pin, set(SUPPLIES) | set(plan.inputs))
+    Where pin's own edge switches the channel, as the mux select of an adder's carry follows A, the
+    driver still charges the output through it before the edge or after."""
+    stops = set(SUPPLIES) | set(plan.inputs)
+    reached = set()
+    for level in (0, 1):
+        reached |= joined(conducting(plan, state_levels(plan, pin, state, level)), pin, stops)
     return tuple(output for output in plan.pass_outputs if output in reached)
 
 
@@ -143,23 +143,23 @@ def feeding_inputs(plan: Plan, output: str, vector: tuple[int, ...]) -> tuple[st
 def capacitance_cases(plan: Plan, grid: Grid) -> tuple[Case, ...]:
     """Each input rising and falling in every state of the others, at the first grid point.
 
-    Where the others hold a channel from a pass input to a pass output on, the input charges the
-    output's load, so the outputs carry the largest load that Liberty allows a pass output."""
+    Where a channel from a pass input to a pass output is on at either level of the input, the input
+    charges the output's load, so the outputs carry the largest load that Liberty allows a pass output."""
     cases = []
     for pin in plan.inputs:
         others = tuple(name for name in plan.inputs if name != pin)
-        held = 0
+        reaching = 0
         for side in logic.vectors(others):
             state = tuple(side.items())
             load = grid.loads[0]
-            if pin in plan.pass_inputs and held_outputs(plan, pin, state):
-                load, held = pass_load(), held + 1
+            if pin in plan.pass_inputs and reached_outputs(plan, pin, state):
+                load, reaching = pass_load(), reaching + 1
             for level in (0, 1):
                 cases.append(Case(state_levels(plan, pin, state, level), state_levels(plan, pin, state, 1 - level),
                                   grid.transitions[0], load))
-        if pin in plan.pass_inputs and not held:
-            raise CharError(f"{plan.name}: no state of the other inputs holds a channel from pass input {pin} "
-                            f"to a pass output on")
+        if pin in plan.pass_inputs and not reaching:
+            raise CharError(f"{plan.name}: no state of the other inputs turns on a channel from pass input {pin} "
+                            f"to a pass output")
     return tuple(cases)
 
 

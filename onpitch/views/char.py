@@ -55,8 +55,8 @@ def run_all(tasks: list[Task], work: Path, workers: int, progress: Progress | No
 
 def probe_tasks(plan: Plan, corner: corners.Corner, grid: Grid) -> list[Task]:
     tasks = []
-    transition, load = grid.middle
     for function in plan.functions:
+        transition, load = arcs.output_grid(plan, grid, function.output).middle
         for arc in logic.arcs(function):
             if len(arc.side_states) < 2:
                 continue
@@ -86,14 +86,16 @@ def chosen_states(plan: Plan, corner: corners.Corner, probes: dict) -> dict:
 def grid_tasks(plan: Plan, corner: corners.Corner, grid: Grid, chosen: dict) -> list[Task]:
     tasks = []
     for (arc, edge), state in chosen.items():
-        cases = tuple(arcs.arc_case(plan, arc, state, edge, transition, load) for transition, load in grid.points())
+        points = arcs.output_grid(plan, grid, arc.output).points()
+        cases = tuple(arcs.arc_case(plan, arc, state, edge, transition, load) for transition, load in points)
         tasks.append(Task(("grid", plan.name, corner.name, arc, edge), plan, corner,
                           arcs.job_name("grid", arc, state, edge), cases))
     # A reduced-swing level creeps for long after its hold, so a rise from the DC level does not
     # start where the fall ends. Its pair of edges runs as one cycle that ends where it starts.
     if plan.stated:
         for arc, state in sorted({(arc, state) for (arc, _), state in chosen.items()}, key=repr):
-            cases = tuple(arcs.cycle_case(plan, arc, state, transition, load) for transition, load in grid.points())
+            points = arcs.output_grid(plan, grid, arc.output).points()
+            cases = tuple(arcs.cycle_case(plan, arc, state, transition, load) for transition, load in points)
             tasks.append(Task(("cycle", plan.name, corner.name, arc, state), plan, corner,
                               f"cycle_{arc.pin}_{arc.output}_{arcs.state_tag(state)}", cases))
     tasks.append(Task(("capacitance", plan.name, corner.name), plan, corner, "capacitance",
@@ -142,7 +144,7 @@ def supplied_outputs(plan: Plan, case: Case) -> int:
 def pair_case(plan: Plan, grid: Grid, arc: logic.Arc, edge: str, chosen: dict) -> Case:
     """The rise of the arc in the side state whose pair of edges gives the edge's energy."""
     state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
-    return arcs.arc_case(plan, arc, state, RISE, *grid.middle)
+    return arcs.arc_case(plan, arc, state, RISE, *arcs.output_grid(plan, grid, arc.output).middle)
 
 
 def pair_fights(plan: Plan, grid: Grid, arc: logic.Arc, edge: str, chosen: dict) -> bool:
@@ -167,7 +169,7 @@ def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, 
     state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
     rise = pair_case(plan, grid, arc, edge, chosen)
     charged = supplied_outputs(plan, rise)
-    loads = [charged * load * vdd * vdd for _, load in grid.points()]
+    loads = [charged * load * vdd * vdd for _, load in arcs.output_grid(plan, grid, arc.output).points()]
     if plan.stated:
         totals = [result.energy * 1e12 for result in results[("cycle", *key, arc, state)]]
     else:
@@ -189,14 +191,15 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
     # Output pins
     for function in plan.functions:
         timings, powers = [], []
+        own = arcs.output_grid(plan, grid, function.output)
         for arc in logic.arcs(function):
             runs = {edge: results[("grid", *key, arc, edge)] for edge in (RISE, FALL)}
             delay = {edge: [result.delays[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             slew = {edge: [result.slews[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             timings.append(liberty.Timing(
                 arc.pin, arc.sense, arc.when(), arcs.sdf_condition(arc),
-                table(grid, delay[RISE]), table(grid, slew[RISE]),
-                table(grid, delay[FALL]), table(grid, slew[FALL])))
+                table(own, delay[RISE]), table(own, slew[RISE]),
+                table(own, delay[FALL]), table(own, slew[FALL])))
 
             # Readers add up the energy of an output's edges, which alternate, so each edge carries
             # half of its pair. A pair that only exchanges charge with the supply comes to zero within
@@ -213,10 +216,11 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
                                     f"when {arc.when()} and its other edge give back {-min(pair) * 1e3:.3g} fJ "
                                     f"more than they draw")
                 energy[edge] = [value / 2 if fought else max(value, 0.0) / 2 for value in pair]
-            powers.append(liberty.Power(arc.pin, arc.when(), table(grid, energy[RISE]), table(grid, energy[FALL])))
+            powers.append(liberty.Power(arc.pin, arc.when(), table(own, energy[RISE]), table(own, energy[FALL])))
         limit = arcs.pass_load() if function.output in plan.pass_outputs else grid.loads[-1]
-        pins.append(liberty.Pin(function.output, "output", function=function.text,
-                                max_capacitance=limit, timings=tuple(timings), powers=tuple(powers)))
+        pins.append(liberty.Pin(function.output, "output", function=function.text, max_capacitance=limit,
+                                timings=tuple(timings), powers=tuple(powers),
+                                template=None if own == grid else own.template))
 
     leakage = results[("leakage", *key)]
     states = tuple((when_of(tuple(zip(plan.inputs, state))), watts * 1e12) for state, watts in leakage.items())
@@ -224,10 +228,12 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
 
 
 def library_model(corner: corners.Corner, grid: Grid, models: list[liberty.Cell]) -> liberty.Library:
-    """The kit's grid gives the library's defaults, and each other grid of a cell adds its templates."""
+    """The kit's grid gives the library's defaults, and each other grid of a cell or of its pins adds its templates."""
     stimulus = spec.current()["stimulus"]
     low, high = stimulus["slew_pct"]
-    templates = tuple(dict.fromkeys([grid.template, *(model.template for model in models)]))
+    own = [template for model in models for template in (model.template, *(pin.template for pin in model.pins))
+           if template is not None]
+    templates = tuple(dict.fromkeys([grid.template, *own]))
     return liberty.Library(corner.library, corner.vdd, corner.temp, templates,
                            stimulus["delay_pct"], (low, high), tuple(models))
 

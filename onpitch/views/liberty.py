@@ -65,6 +65,8 @@ class Pin:
     max_capacitance: float | None = None
     timings: tuple[Timing, ...] = ()
     powers: tuple[Power, ...] = ()
+    # The template of the pin's tables where it is not its cell's
+    template: Template | None = None
 
 
 @dataclass(frozen=True)
@@ -201,7 +203,7 @@ def cell_text(writer: Writer, cell: Cell) -> None:
         writer.quoted("when", when)
         writer.close()
     for pin in cell.pins:
-        pin_text(writer, pin, cell.template)
+        pin_text(writer, pin, pin.template or cell.template)
     writer.close()
 
 
@@ -252,15 +254,15 @@ def tables(pin: Pin) -> list[Table]:
 
 
 def check_cell(cell: Cell, library: Library) -> None:
-    """Tables on their cell's template, and each output's tables ending at its max_capacitance.
+    """Tables on their pin's template or else their cell's, and each output's tables ending at its max_capacitance.
 
     Indices and limits compare as written, so a difference that the file does not show is none."""
-    template = cell.template
-    if template not in library.templates:
-        raise ModelError(f"cell {cell.name}: template {template.delay} is not among the library's templates")
-    grid = (index(template.transitions), index(template.loads))
-    last = number(template.loads[-1])
     for pin in cell.pins:
+        template = pin.template or cell.template
+        if template not in library.templates:
+            raise ModelError(f"cell {cell.name}: template {template.delay} is not among the library's templates")
+        grid = (index(template.transitions), index(template.loads))
+        last = number(template.loads[-1])
         found = tables(pin)
         if any((index(table.transitions), index(table.loads)) != grid for table in found):
             raise ModelError(f"cell {cell.name}, pin {pin.name}: a table's indices are not those of "

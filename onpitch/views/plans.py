@@ -68,10 +68,11 @@ class Plan:
 
     @property
     def pass_inputs(self) -> tuple[str, ...]:
-        """Inputs that a channel joins to a pass output, so that they drive its load."""
+        """Inputs that channels join to a pass output with no other input between, so that they drive its load."""
         outputs = set(self.pass_outputs)
-        joined = set().union(*[group for group in self.channels.pass_groups(self.inputs) if group & outputs])
-        return tuple(pin for pin in self.channels.pass_inputs(self.inputs) if pin in joined)
+        stops = set(SUPPLIES) | set(self.inputs)
+        return tuple(pin for pin in self.channels.pass_inputs(self.inputs)
+                     if joined(self.channels.devices, pin, stops) & outputs)
 
 
 @dataclass(frozen=True)
@@ -98,6 +99,21 @@ class Result:
     slews: dict[str, float]
     energy: float
     charges: dict[str, float]
+
+
+def joined(devices, start: str, stops: set[str]) -> set[str]:
+    """Nets that the channels of devices join to start, going on through no net of stops."""
+    found, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        if net in stops and net != start:
+            continue
+        for device in devices:
+            for one, other in ((device.drain, device.source), (device.source, device.drain)):
+                if one == net and other not in found:
+                    found.add(other)
+                    frontier.append(other)
+    return found
 
 
 # Corners, grids and cells

@@ -7,7 +7,7 @@ from onpitch.views.plans import middle_index
 
 HEADER = ("// Written by onpitch verilog (make views) from the cell's declared logic and the\n"
           "// typical Liberty. Each path delay is the Liberty table's value at its middle point\n"
-          "// ({transition} ns input transition, {load} pF load).")
+          "// ({transition} ns input transition, {load}).")
 
 
 class VerilogError(Exception):
@@ -50,7 +50,7 @@ def module_text(name: str, library: libparse.Group) -> str:
     ports = schematic.inputs + schematic.outputs
 
     body = []
-    points = set()
+    points = {}
     for function in functions:
         table = delays(cell, function.output)
         body.append(f"  assign {function.output} = {function.verilog()};")
@@ -60,16 +60,25 @@ def module_text(name: str, library: libparse.Group) -> str:
             if key not in table:
                 raise VerilogError(f"{name}: Liberty has no arc {arc.pin} to {arc.output} when {arc.when()}")
             rise, fall, transition, load = table[key]
-            points.add((transition, load))
+            points.setdefault(function.output, set()).add((transition, load))
             polarity = "+" if arc.sense == "positive_unate" else "-"
             paths.append(f"    if ({condition(arc.when())}) ({arc.pin} {polarity}=> {arc.output}) "
                          f"= ({rise:.4f}, {fall:.4f});")
         body += ["", "  specify", *paths, "  endspecify"]
-    if len(points) != 1:
-        raise VerilogError(f"{name}: the tables do not share one index grid")
-    transition, load = points.pop()
+    # A pass output of a cell with driven outputs has tables of its own loads
+    if any(len(found) != 1 for found in points.values()):
+        raise VerilogError(f"{name}: the tables of an output do not share one index grid")
+    middles = {output: found.pop() for output, found in points.items()}
+    transitions = {transition for transition, _ in middles.values()}
+    if len(transitions) != 1:
+        raise VerilogError(f"{name}: the outputs' tables do not share one input transition index")
+    loads = {output: load for output, (_, load) in middles.items()}
+    if len(set(loads.values())) == 1:
+        load_text = f"{loads.popitem()[1]:g} pF load"
+    else:
+        load_text = ", ".join(f"{load:g} pF load on {output}" for output, load in loads.items())
 
-    lines = [HEADER.format(transition=f"{transition:g}", load=f"{load:g}"),
+    lines = [HEADER.format(transition=f"{transitions.pop():g}", load=load_text),
              "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(ports)});"]
     lines += [f"  input {port};" for port in schematic.inputs]
     lines += [f"  output {port};" for port in schematic.outputs]

@@ -41,6 +41,8 @@ Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells
 
 onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. The H inverter's NMOS is 0.75 um wide, so that HN falls within the period against H's weak high at ss, and the mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
 
+Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state.
+
 ## Array
 
 onp_rca8 is the demonstrator. The array generator (`CellBuilder.tile`, used by cells/onp_rca8/layout.py) places the end-cap, eight onp_fa28 at the bit pitch and the end-cap mirrored, with their origins taken from the template, and keeps each slice a cell of its own. The array's pins A[7:0], B[7:0] and S[7:0] lie on the slices' Metal2 buses, CI and CO on the end-caps' Metal3 carry at the outer edges, and the rail pins over the end-caps. Its schematic is eight onp_fa28 instances and the two end-caps. The sign-off judges it as a cell, which is how slices count as abutting, and its LEF macro is a block.
