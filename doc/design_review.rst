@@ -243,7 +243,14 @@ the second release, so its rule stands in their rows of the pending list.
        drawn.
      - Case 2 of ``onpitch review`` at tt and ss. The schematic sweep of each
        restored slice, then its sweep bench under signoff.
-     - Second release, with onp_fa8 and onp_fa8n.
+     - Covered for onp_fa8n, open for onp_fa8 (part 10). onp_fa8n restores
+       H by an inverter before HN gates the mux, and the sum XNOR's output
+       by another. After extraction its CO reads 0.459 V where 0 is expected
+       and 0.751 V where 1 is at tt, and 0.449 V and 0.638 V at ss, into
+       10 fF (``onpitch sweep onp_fa8n``, build/sweep/onp_fa8n_tt and
+       onp_fa8n_ss). That lies inside its stated swing of 0.46 V and
+       vdd - 0.45 V, and the fa8n_flagged row passes at tt and ss with CO,
+       H and SN confirmed.
    * - 3
      - Liberty hides the load behind a pass input. With 50 fF on the mux
        output, its data input takes the charge of 27.6 fF against a pin
@@ -480,7 +487,7 @@ worked from the plan's and the measured figures.
 Found in use
 ------------
 
-A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults.
+A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults. Drawing onp_fa8n found a third.
 
 .. list-table::
    :header-rows: 1
@@ -551,3 +558,27 @@ A cell tried as a new user would try it, and the kit's library tried as a librar
        ``pytest --durations`` reports it. Our latch case is now clean, with M and Q held
        while CLK is low. results/held_states.md reads every held node of
        sg13g2_dlhq_1 in band at tt and ss.
+   * - 26
+     - The characteriser could not give onp_fa8n a Liberty. It refused a
+       cell whose pass output sits beside a driven output, because a cell's
+       tables shared one grid. It took every input that shares a channel
+       group with a pass output for a pass input, so it asked for a state
+       that holds a channel on from B, which reaches CO only through A.
+       And it refused A, whose own edge moves the mux's select through HN,
+       so that no state holds its channel to CO on at both of its levels.
+     - high
+     - A pass output beside a driven one takes tables of its own on the
+       pass loads, under a template of its own, and the driven output keeps
+       the cell's grid. A pass input is one that channels join to a pass
+       output with no other input between, and it carries the pass load in
+       every state in which its channel to that output is on at either of
+       its levels.
+     - Tests of each output's grid, of a pin's own template and of the
+       Verilog model's load on each output, with cases of a pin on a
+       template the library lacks, a table off its pin's template, a pass
+       input that no state turns on and a pass input whose edge switches its
+       own channel.
+     - Covered by tests/test_char.py, tests/test_liberty.py and
+       tests/test_verilog.py. onp_fa8n's Liberty (``make views``) gives CO
+       tables on loads from 1 fF to 10 fF beside S's on the slice grid, and
+       the Liberty of every other cell is unchanged.
