@@ -657,3 +657,11 @@ def test_hand_calculation_of_the_3t_xor_fight_agrees_with_the_sweep(tmp_path):
     assert calculation.level == pytest.approx(calculation.reading, abs=0.01)
     assert not dataclasses.replace(calculation, current=calculation.current * 2).agrees
     assert not dataclasses.replace(calculation, current=calculation.current / 2).agrees
+
+
+def test_fingers_of_one_device_count_once(tmp_path):
+    path = tmp_path / "fingers.spice"
+    path.write_text(".subckt fingers A B Y VDD VSS\n"
+                    "X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nX1 VSS A Y VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                    "X2 Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nX3 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u\n.ends\n")
+    assert adders.transistors(path, "fingers") == 3

@@ -427,7 +427,9 @@ def kit_adder(folder: Path) -> tuple[Adder, Structure]:
 # Sweep
 
 def transistors(path: Path, name: str) -> int:
-    return len(read_netlist(path.read_text(errors="replace"), name).devices)
+    """MOS devices of a netlist, with the fingers of one device, in parallel on the same gate, counted once."""
+    devices = read_netlist(path.read_text(errors="replace"), name).devices
+    return len({(device.kind, device.gate, frozenset((device.drain, device.source))) for device in devices})
 
 
 def row(adder: Adder, result: sweep.Result) -> Row:
@@ -690,7 +692,8 @@ def design_text(rows: list[Row], structure: Structure, swept: list[corners.Corne
         "",
         "The ERC flags the gate nodes that are weak, fight or float at switch level in some vector. A flagged "
         "node is confirmed when the sweep reads it out of band or it floats, and a node out of band that the ERC "
-        "did not flag is missed. The transistors are the MOS devices of the netlist that is swept. The area of "
+        "did not flag is missed. The transistors are the MOS devices of the netlist that is swept, with the fingers "
+        "of one device counted once. The area of "
         "our adders is the SIZE of their LEF, and that of the kit adder the sum of its cells' areas in the kit's "
         "typical Liberty.",
         "",
