@@ -393,10 +393,9 @@ def read_kit_table(path: Path = KIT_TABLE) -> dict[str, KitVerdict]:
 
 def same_enable(first: str, second: str, inputs: tuple[str, ...]) -> bool:
     try:
-        one, other = logic.parse("enable", first, inputs), logic.parse("enable", second, inputs)
+        return logic.equivalent(first, second, inputs)
     except logic.LogicError:
         return False
-    return all(one.value(values) == other.value(values) for values in logic.vectors(inputs))
 
 
 def kit_text(flags, held, three_state) -> tuple[str, ...]:

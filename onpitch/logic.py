@@ -117,6 +117,12 @@ def parse(output: str, text: str, inputs: tuple[str, ...]) -> Function:
     return Function(output, text, tuple(inputs))
 
 
+def equivalent(first: str, second: str, inputs: tuple[str, ...]) -> bool:
+    """Whether two functions of the same inputs agree on every vector."""
+    one, other = parse("first", first, inputs), parse("second", second, inputs)
+    return all(one.value(values) == other.value(values) for values in vectors(inputs))
+
+
 def vectors(inputs: tuple[str, ...]):
     """Every input vector, the first input as the most significant bit."""
     for bits in itertools.product((0, 1), repeat=len(inputs)):

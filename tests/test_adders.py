@@ -590,10 +590,10 @@ def test_fight_of_the_3t_xor_is_its_pass_pmos_against_its_nmos():
     text, netlist, schematic = xor3t()
     found = fight.find(netlist, schematic, (1, 0), fight.bodies(text, "xor3t"))
     assert found.node == "Y"
-    assert [(device.name, device.kind, device.gate, device.end, device.body) for device in found.up] == [
-        ("MP3", "pmos", "B", "A", "VDD")]
-    assert [(device.name, device.kind, device.gate, device.end, device.body) for device in found.down] == [
-        ("MN1", "nmos", "A", "VSS", "VSS")]
+    assert [(device.name, device.model, device.gate, device.end, device.body) for device in found.up] == [
+        ("MP3", "sg13_lv_pmos", "B", "A", "VDD")]
+    assert [(device.name, device.model, device.gate, device.end, device.body) for device in found.down] == [
+        ("MN1", "sg13_lv_nmos", "A", "VSS", "VSS")]
     assert found.supply == "drivers"
     assert found.nets == ["A", "B", "VSS"]
 

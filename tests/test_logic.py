@@ -43,3 +43,14 @@ def test_carry_arcs_skip_states_that_do_not_switch():
 
 def test_verilog_form():
     assert logic.parse("Y", "!(A^B)", ("A", "B")).verilog() == "~(A^B)"
+
+
+@pytest.mark.parametrize("first, second, same", [("!TE_B", "!(TE_B)", True), ("A & B", "!(!A | !B)", True),
+                                                ("A", "!A", False), ("!A", "A", False), ("A & B", "A", False)])
+def test_equivalent_functions_agree_on_every_vector(first, second, same):
+    assert logic.equivalent(first, second, ("A", "B", "TE_B")) is same
+
+
+def test_an_unreadable_function_is_refused():
+    with pytest.raises(logic.LogicError):
+        logic.equivalent("A &", "A", ("A",))

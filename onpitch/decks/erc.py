@@ -524,8 +524,7 @@ def merged_three_state(name: str, inputs: tuple[str, ...], *sources: tuple[str, 
                 continue
             first_where, first = merged[pin]
             try:
-                same = all(logic.parse(pin, first, inputs).value(values) == logic.parse(pin, enable, inputs).value(values)
-                           for values in logic.vectors(inputs))
+                same = logic.equivalent(first, enable, inputs)
             except logic.LogicError as error:
                 raise ErcError(f"{name}: enable of three-state pin {pin} can't be read: {error}") from None
             if not same:

@@ -28,17 +28,13 @@ class Fighter:
     """A device that conducts onto the fought node, with its gate and the far end of its channel."""
 
     name: str
-    kind: str
+    model: str
     width: float
     length: float
     gate: str
     end: str
     body: str
     drain_on_node: bool
-
-    @property
-    def model(self) -> str:
-        return f"sg13_lv_{self.kind}"
 
 
 @dataclass(frozen=True)
@@ -143,7 +139,7 @@ def find(netlist: Netlist, schematic: Schematic, vector: tuple[int, ...], body_o
         body = body_of.get(device.name)
         if body not in SUPPLIES:
             raise FightError(f"{where}: {device.name} has its body on {body}, not on a rail")
-        fighter = Fighter(device.name, device.kind, device.width, device.length, device.gate, end, body,
+        fighter = Fighter(device.name, device.model, device.width, device.length, device.gate, end, body,
                           device.drain == fought_node)
         (up if levels[end] else down).append(fighter)
     if not up or not down:
