@@ -130,7 +130,7 @@ def command_plots(arguments) -> int:
 def command_sweep(arguments) -> int:
     from onpitch.bench import sweep
 
-    return sweep.main(arguments.cell, arguments.corner)
+    return sweep.main(arguments.cell, arguments.corner, timed=not arguments.untimed)
 
 
 def command_decap(arguments) -> int:
@@ -233,6 +233,8 @@ def main(argv=None) -> int:
                                 "and delay")
     bench.add_argument("cell")
     bench.add_argument("--corner", help="corner of signoff/slices.limits.toml, when run outside signoff")
+    bench.add_argument("--untimed", action="store_true",
+                       help="levels and energy alone, with an output that never reaches its level read as wrong")
     bench.set_defaults(handler=command_sweep)
 
     decoupling = commands.add_parser("decap", help="simulate the capacitance and DC current between a cell's rails")

@@ -43,6 +43,48 @@ def test_level_is_judged_against_its_expected_value(bound, offset, expected, bad
     assert sweep.out_of_band(share * VDD, expected, VDD) is bad
 
 
+@pytest.mark.parametrize("bound, offset, expected, wrong", [
+    ("vol_max", AT, 0, False), ("vol_max", JUST_ABOVE, 0, True),
+    ("voh_min", AT, 1, False), ("voh_min", JUST_BELOW, 1, True),
+])
+def test_a_full_swing_output_is_wrong_outside_its_band(bound, offset, expected, wrong):
+    share = spec.current()["levels"][bound] + offset
+    assert sweep.wrong_level(share * VDD, expected, VDD, stated=False) is wrong
+
+
+@pytest.mark.parametrize("offset, expected, wrong", [
+    (JUST_BELOW, 0, False), (AT, 0, True), (JUST_ABOVE, 0, True),
+    (JUST_BELOW, 1, True), (AT, 1, True), (JUST_ABOVE, 1, False),
+])
+def test_a_stated_swing_output_is_wrong_on_the_far_side_of_half_vdd(offset, expected, wrong):
+    assert sweep.wrong_level(VDD / 2 + offset, expected, VDD, stated=True) is wrong
+
+
+@pytest.mark.parametrize("stated", [False, True])
+def test_a_wrong_level_needs_a_known_expected_value(stated):
+    with pytest.raises(sweep.SweepError, match="neither 0 nor 1"):
+        sweep.wrong_level(0.0, 2, VDD, stated)
+
+
+def test_wrong_levels_are_outputs_read_against_their_own_swing():
+    readings = [
+        sweep.Reading("S", (0, 0), (0, 1), 0.20, 0),
+        sweep.Reading("S", (0, 1), (1, 1), 1.15, 1),
+        sweep.Reading("CO", (0, 0), (0, 1), 0.20, 0),
+        sweep.Reading("CO", (0, 1), (1, 1), 0.59, 1),
+        sweep.Reading("CO", (1, 1), (1, 0), 0.61, 0),
+        sweep.Reading("h", (0, 0), (1, 1), 0.10, 1),
+        sweep.Reading("CO", (1, 0), (0, 0), 0.60, None, erc.FIGHT),
+    ]
+    wrong = sweep.wrong_levels(readings, ("S", "CO"), {"CO"}, VDD)
+    assert [(reading.node, reading.vector) for reading in wrong] == [("S", (0, 1)), ("CO", (1, 1)), ("CO", (1, 0))]
+    assert len(sweep.wrong_levels(readings, ("S", "CO"), set(), VDD)) == 4
+
+
+def test_the_fa8n_carry_is_its_one_stated_output():
+    assert set(cells.stated_levels("onp_fa8n")) == {"CO"}
+
+
 # Walk
 
 @pytest.mark.parametrize("inputs, transitions", [(2, 12), (3, 56)])
@@ -217,6 +259,16 @@ def test_failed_simulation_fails_with_the_cells_name(tmp_path, capsys):
     environment = signoff_environment(tmp_path, path, models=tmp_path / "nokit.lib")
     assert sweep.main(CELL, environment=environment) != 0
     assert f"{CELL} at tt" in capsys.readouterr().err
+
+
+def test_untimed_it_prints_every_figure_but_the_delay(capsys):
+    path = sweep.EXTRACTED / f"{CELL}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run `make extract` first")
+    assert sweep.main(CELL, "tt", environment={}, timed=False) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == set(sweep.FIGURES) - {"delay_ps"}
+    assert printed["wrong_levels"] == "0"
 
 
 def test_corner_is_needed_outside_signoff(capsys):

@@ -24,8 +24,8 @@ DATA = "sweep.data"
 REPORT = "sweep.json"
 SIGNOFF = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
 SUPPLIES = ("cell", "drivers", "loads")
-FIGURES = ("flagged", "confirmed", "missed", "out_of_band", "energy_fj", "energy_worst_fj", "energy_cell_fj",
-           "delay_ps")
+FIGURES = ("flagged", "confirmed", "missed", "out_of_band", "wrong_levels", "energy_fj", "energy_worst_fj",
+           "energy_cell_fj", "delay_ps")
 
 # A 10 ps largest step keeps the 50% crossings well resolved between edges
 LARGEST_STEP = 10e-12
@@ -97,6 +97,7 @@ class Result:
     figures: dict[str, float] = field(default_factory=dict)
     # Each supply's current at the end of each counted period, once the circuit has settled
     held: list[dict[str, float]] = field(default_factory=list)
+    stated: list[str] = field(default_factory=list)
 
 
 # Walk through the input vectors
@@ -177,6 +178,28 @@ def reads_out_of_band(reading: Reading, vdd: float, levels: dict | None = None) 
     if reading.state == erc.HELD:
         return between_bands(reading.volts, vdd, levels)
     return reading.expected is not None and out_of_band(reading.volts, reading.expected, vdd, levels)
+
+
+def wrong_level(volts: float, expected: int, vdd: float, stated: bool, levels: dict | None = None) -> bool:
+    """A full-swing output outside the full-swing band, or a stated-swing output not on its side of half vdd.
+
+    A stated swing is held at the sign-off corners alone, so away from them a stated-swing output is judged
+    by the side on which its receiver reads it. A level at exactly half vdd reads as neither."""
+    if not stated:
+        return out_of_band(volts, expected, vdd, levels)
+    if expected == 0:
+        return volts >= vdd / 2
+    if expected == 1:
+        return volts <= vdd / 2
+    raise SweepError(f"expected level {expected!r} is neither 0 nor 1")
+
+
+def wrong_levels(readings: list[Reading], outputs: tuple[str, ...], stated: set[str], vdd: float,
+                 levels: dict | None = None) -> list[Reading]:
+    """Every reading of an output pin that wrong_level judges wrong."""
+    return [reading for reading in readings
+            if reading.node in outputs and reading.expected is not None
+            and wrong_level(reading.volts, reading.expected, vdd, reading.node in stated, levels)]
 
 
 def count(flags: dict, readings: list[Reading], vdd: float, levels: dict | None = None) -> Counts:
@@ -344,13 +367,15 @@ def period_delays(period: Period, inputs, outputs, expected, columns, vdd: float
 
 def simulate(name: str, conditions: Conditions, schematic: Schematic | None = None,
              functions: list | None = None, timed: bool = True, legal: str | None = None,
-             shown: bool = False, pass_load: bool = True, edges_required: bool = True) -> Result:
+             shown: bool = False, pass_load: bool = True, edges_required: bool = True,
+             stated: set[str] | None = None) -> Result:
     """Sweep the subcircuit `name`, with the pins and logic of its cell folder unless they are given.
 
     Untimed, it measures levels and energy alone, so an output that never moves is read out of band
     rather than stopping the run for want of a delay. A cell's legal statement, from its [[cell]] entry
     unless given, keeps the walk to legal vectors. Without pass_load, an unbuffered pass output carries
-    the stimulus load as any other output does, which is how adders are compared on energy and delay."""
+    the stimulus load as any other output does, which is how adders are compared on energy and delay.
+    The outputs of stated swing come from the cell's [[cell]] levels unless given."""
     stimulus = spec.current()["stimulus"]
     levels = spec.current()["levels"]
     vdd = conditions.vdd
@@ -366,6 +391,8 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
             functions = cells.functions(name)
         if legal is None and cells.schematic_path(name).is_file():
             legal = cells.legal_statement(name)
+        if stated is None:
+            stated = set(cells.stated_levels(name))
     except cells.CellError as error:
         raise SweepError(str(error)) from None
     netlist = read_netlist(text, name)
@@ -439,6 +466,7 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
         "confirmed": len(counts.confirmed),
         "missed": len(counts.missed),
         "out_of_band": len(counts.out_of_band),
+        "wrong_levels": len(wrong_levels(readings, outputs, stated, vdd, levels)),
         "energy_fj": sum(totals) / len(totals) * 1e15,
         "energy_worst_fj": max(totals) * 1e15,
         "energy_cell_fj": sum(energy["cell"] for energy in energies) / len(energies) * 1e15,
@@ -446,7 +474,8 @@ def simulate(name: str, conditions: Conditions, schematic: Schematic | None = No
     if timed:
         figures["delay_ps"] = max(every_delay) * 1e12
     return Result(name, conditions, inputs, periods, pins, readings, energies, delays, counts, report.flags,
-                  {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures, held=held)
+                  {pin: wire_ff(pin, pass_outputs) for pin in outputs}, figures=figures, held=held,
+                  stated=sorted(stated))
 
 
 # Report
@@ -479,6 +508,7 @@ def report_json(result: Result) -> dict:
         "settling": {"from": describe(result.periods[0].previous), "to": describe(result.periods[0].vector),
                      "pins_v": result.pins[0]},
         "figures": result.figures,
+        "stated_outputs": result.stated,
         "flagged": result.counts.flagged,
         "confirmed": result.counts.confirmed,
         "missed": result.counts.missed,
@@ -547,13 +577,14 @@ def conditions_for(name: str, corner: str | None, environment=None, folder: Path
     return Conditions(corner, chosen.vdd, chosen.temp, own_header(chosen, folder), EXTRACTED / f"{name}.spice", folder)
 
 
-def run(name: str, corner: str | None = None, environment=None, folder: Path | None = None) -> Result:
+def run(name: str, corner: str | None = None, environment=None, folder: Path | None = None,
+        timed: bool = True) -> Result:
     """Simulate, write the report and return the result. Every failure is a SweepError naming the cell."""
     where = name if corner is None else f"{name} at {corner}"
     try:
         conditions = conditions_for(name, corner, environment, folder)
         where = f"{name} at {conditions.corner}"
-        result = simulate(name, conditions, shown=True)
+        result = simulate(name, conditions, timed=timed, shown=True)
         write_report(result)
         return result
     except (SweepError, erc.ErcError, NetlistError, ngspice.NgspiceError, measure.MeasureError, kit.KitError,
@@ -564,10 +595,12 @@ def run(name: str, corner: str | None = None, environment=None, folder: Path | N
         raise SweepError(f"{where}: {message}") from None
 
 
-def main(name: str, corner: str | None = None, environment=None) -> int:
-    """Print the figures as signoff reads them, and the nodes behind the counts."""
+def main(name: str, corner: str | None = None, environment=None, timed: bool = True) -> int:
+    """Print the figures as signoff reads them, and the nodes behind the counts.
+
+    Untimed, an output that never reaches its level is a wrong level rather than a missing delay."""
     try:
-        result = run(name, corner, environment)
+        result = run(name, corner, environment, timed=timed)
     except SweepError as error:
         print(f"onpitch sweep: {error}", file=sys.stderr)
         return 2
@@ -585,8 +618,11 @@ def main(name: str, corner: str | None = None, environment=None) -> int:
     for kind in ("confirmed", "missed"):
         for gate_node in getattr(result.counts, kind):
             print(f"{kind}: {gate_node}", file=sys.stderr)
+    for reading in wrong_levels(result.readings, tuple(result.wires_ff), set(result.stated), vdd, levels):
+        print(f"wrong level: {reading.node} at {describe(reading.vector)} from {describe(reading.previous)}: "
+              f"{reading.volts:.3f} V", file=sys.stderr)
     print(f"report: {result.report}", file=sys.stderr)
-    for figure in FIGURES:
+    for figure in (figure for figure in FIGURES if timed or figure != "delay_ps"):
         value = result.figures[figure]
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     return 0
