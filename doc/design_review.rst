@@ -245,11 +245,11 @@ the second release, so its rule stands in their rows of the pending list.
        restored slice, then its sweep bench under signoff.
      - Covered for onp_fa8n, open for onp_fa8 (part 10). onp_fa8n restores
        H by an inverter before HN gates the mux, and the sum XNOR's output
-       by another. After extraction its CO reads 0.459 V where 0 is expected
-       and 0.751 V where 1 is at tt, and 0.449 V and 0.638 V at ss, into
+       by another. After extraction its CO reads 0.463 V where 0 is expected
+       and 0.749 V where 1 is at tt, and 0.461 V and 0.634 V at ss, into
        10 fF (``onpitch sweep onp_fa8n``, build/sweep/onp_fa8n_tt and
-       onp_fa8n_ss). That lies inside its stated swing of 0.46 V and
-       vdd - 0.45 V, and the fa8n_flagged row passes at tt and ss with CO,
+       onp_fa8n_ss). That lies inside its stated swing of 0.47 V and
+       vdd - 0.46 V, and the fa8n_flagged row passes at tt and ss with CO,
        H and SN confirmed.
    * - 3
      - Liberty hides the load behind a pass input. With 50 fF on the mux
@@ -491,7 +491,7 @@ worked from the plan's and the measured figures.
 Found in use
 ------------
 
-A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults. Drawing onp_fa8n found a third.
+A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults. Drawing onp_fa8n found a third, and sweeping it on a slow die at 25 C a fourth.
 
 .. list-table::
    :header-rows: 1
@@ -586,3 +586,10 @@ A cell tried as a new user would try it, and the kit's library tried as a librar
        tests/test_verilog.py. onp_fa8n's Liberty (``make views``) gives CO
        tables on loads from 1 fF to 10 fF beside S's on the slice grid, and
        the Liberty of every other cell is unchanged.
+   * - 27
+     - onp_fa8n gave wrong sums and carries at ss, 1.08 V and 25 C, as
+       its inverters read H's and SN's weak highs too late.
+     - high
+     - Series NMOS pairs pull HN and S down in those vectors.
+     - The row onp_fa8n_crossings.
+     - Covered, the row passes.

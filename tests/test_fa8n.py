@@ -25,7 +25,9 @@ def test_as_drawn_it_builds():
 @pytest.mark.parametrize("constants, words", [
     ({"H_XNOR_SPANS": (340, 450, 480)}, "first XNOR's PMOS H contact"),
     ({"SUM_SPANS": (340, 430, 340)}, "sum XNOR's PMOS SN contact"),
-    ({"S_INVERTER_X": 7775}, "not under the S bus"),
+    ({"S_STACK_X": 6955}, "not under the S bus"),
+    ({"S_PMOS_X": 7775}, "S inverter's PMOS is not over its NMOS"),
+    ({"H_PMOS_X": 9615}, "H inverter's PMOS is not over its NMOS"),
 ])
 def test_a_diffusion_one_step_off_its_contact_fails(monkeypatch, constants, words):
     with pytest.raises(ValueError, match=words):

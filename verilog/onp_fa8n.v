@@ -13,19 +13,19 @@ module onp_fa8n (A, B, CI, S, CO);
   assign S = A^B^CI;
 
   specify
-    if ((!B & !CI) | (B & CI)) (A +=> S) = (1.0896, 2.0060);
-    if ((!B & CI) | (B & !CI)) (A -=> S) = (1.0840, 1.8271);
-    if ((!A & !CI) | (A & CI)) (B +=> S) = (1.1473, 1.9655);
-    if ((!A & CI) | (A & !CI)) (B -=> S) = (1.0398, 1.9440);
-    if ((!A & !B) | (A & B)) (CI +=> S) = (0.6132, 0.5187);
-    if ((!A & B) | (A & !B)) (CI -=> S) = (0.8458, 1.4674);
+    if ((!B & !CI) | (B & CI)) (A +=> S) = (0.9609, 0.9511);
+    if ((!B & CI) | (B & !CI)) (A -=> S) = (1.1338, 0.7794);
+    if ((!A & !CI) | (A & CI)) (B +=> S) = (1.0908, 0.9043);
+    if ((!A & CI) | (A & !CI)) (B -=> S) = (1.0906, 0.9096);
+    if ((!A & !B) | (A & B)) (CI +=> S) = (0.6476, 0.5339);
+    if ((!A & B) | (A & !B)) (CI -=> S) = (0.8543, 0.5435);
   endspecify
   assign CO = A&B | CI&(A|B);
 
   specify
-    if ((!B & CI) | (B & !CI)) (A +=> CO) = (0.4536, 0.4388);
-    if ((!A & CI) | (A & !CI)) (B +=> CO) = (0.5593, 0.4216);
-    if ((!A & B) | (A & !B)) (CI +=> CO) = (0.0366, 0.1413);
+    if ((!B & CI) | (B & !CI)) (A +=> CO) = (0.3801, 0.5867);
+    if ((!A & CI) | (A & !CI)) (B +=> CO) = (0.6390, 0.4592);
+    if ((!A & B) | (A & !B)) (CI +=> CO) = (0.0373, 0.1421);
   endspecify
 endmodule
 `endcelldefine

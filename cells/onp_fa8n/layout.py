@@ -1,8 +1,9 @@
-"""onp_fa8n: 12T full adder slice from two 3T XNORs, with H restored to HN and the sum restored to S.
+"""onp_fa8n: 16T full adder slice from two 3T XNORs, with H restored to HN and the sum restored to S.
 
 The first XNOR gives H = !(A ^ B), an inverter restores it to HN, the sum XNOR gives SN = !(CI ^ HN) and an
 inverter restores SN to S. A 2T mux that HN selects passes CI or A to CO, the slice's one output of stated
-swing."""
+swing. Each XNOR's high passes through NMOS devices alone, so each inverter has a series NMOS pair that pulls
+its output down in the vector in which that weak high is due."""
 
 import math
 
@@ -19,11 +20,10 @@ SIDES = (OPEN, OPEN)
 # B (or HN) high, which is most of the adder's energy, so it takes the kit's least width
 XNOR_PMOS_W = 0.15
 XNOR_NMOS_W = 0.50
-# The H inverter's NMOS pulls HN down within the period against H's weak high at ss
-H_INVERTER_NMOS_W = 0.75
-H_INVERTER_PMOS_W = 0.30
-S_INVERTER_NMOS_W = 0.30
-S_INVERTER_PMOS_W = 0.30
+# H and SN rise only to vdd less an NMOS threshold, which a slow die at 25 C reads late, so HN is pulled
+# down while A and B are high and S while CI and HN are high, by series pairs beside the inverters' NMOS
+INVERTER_NMOS_W = 0.30
+INVERTER_PMOS_W = 0.30
 # The mux passes a weak level into the largest pass load, so its devices fill the rows beside the
 # HN gate's pad
 MUX_NMOS_W = 1.70
@@ -43,12 +43,24 @@ TRACK_4 = (2240, 2400)
 TRACK_5 = (2605, 2765)
 TRACK_HIGH = (3150, 3310)
 
-# Activ left edges (nm): the mux, the first XNOR, the sum XNOR, the H inverter's NMOS and the S inverter
+# Metal2 over the rows, clear of the S bus's top: SN, H, then HN
+SN_Y = 2320
+H_Y = 2760
+HN_Y = 3190
+
+# Metal3 under the carry: A and B from their buses to the pull-down pair of HN
+A_Y = 420
+B_Y = 1260
+
+# Activ left edges (nm): the mux, the first XNOR, the sum XNOR, the S stack, the S inverter's PMOS, the HN
+# stack and the H inverter's PMOS
 MUX_X = 700
 H_XNOR_X = 2600
 SUM_X = 5000
-H_INVERTER_X = 6590
-S_INVERTER_X = 7770
+S_STACK_X = 6950
+S_PMOS_X = 7770
+HN_STACK_X = 8790
+H_PMOS_X = 9610
 
 # Diffusion spans (nm)
 MUX_SPANS = (340, 380, 340)
@@ -56,15 +68,17 @@ MUX_SPANS = (340, 380, 340)
 H_XNOR_SPANS = (340, 440, 480)
 # CI | HN gate | SN | CI gate | HN, with SN centred under its PMOS contact
 SUM_SPANS = (340, 440, 340)
-# The H inverter, HN | H gate | VSS under VDD | H gate | HN, with the PMOS's HN clear of the H gate's pad
-# on track 5 and its VDD diffusion reaching back to the sum XNOR PMOS's
-H_INVERTER_NMOS_SPANS = (340, 480)
-H_INVERTER_PMOS_HN_SPAN = 480
-S_INVERTER_SPANS = (340, 340)
+# VSS | HN gate | open | CI gate | S | SN gate | VSS, with S centred under its bus
+S_STACK_SPANS = (340, 180, 380, 340)
+# VSS | B gate | open | A gate | HN | H gate | VSS
+HN_STACK_SPANS = (340, 180, 380, 340)
+# The inverters' PMOS, output | gate | VDD over the NMOS's output and gate
+INVERTER_PMOS_SPANS = (340, 340)
 
 # Via positions (nm)
 CI_VIA_X = 600
 HN_HOP_X = 2400
+H_HOP_X = 6750
 
 WIRE = rule_nm("M1_a")
 HALF = WIRE // 2
@@ -120,6 +134,21 @@ def metal2_vertical(paint, x, y1, y2):
 def metal2_horizontal(paint, y, x1, x2):
     half = rule_nm("Mn_a") // 2
     paint.box("Metal2", min(x1, x2) - reach(), y - half, max(x1, x2) + reach(), y + half)
+
+
+def metal2_drop(paint, x, y1, y2):
+    """A short Metal2 wire between vias, as wide as a via's landing and lengthened upwards to the Metal2 area
+    rule, away from the bottom edge."""
+    width = rule_nm("V1_a") + 2 * rule_nm("Vn_c1")
+    step = 2 * round(spec.current().grid * 1000)
+    length = max(abs(y2 - y1) + 2 * reach(), math.ceil(kit.rule("Mn_d") * 1e6 / width / step) * step)
+    bottom = min(y1, y2) - reach()
+    paint.box("Metal2", x - width // 2, bottom, x + width // 2, bottom + length)
+
+
+def metal3_horizontal(paint, y, x1, x2):
+    half = rule_nm("Mn_a") // 2
+    paint.box("Metal3", min(x1, x2) - reach(), y - half, max(x1, x2) + reach(), y + half)
 
 
 def contact(paint, x, y):
@@ -196,37 +225,50 @@ def draw(cell):
     if sn_pmos != sn_x:
         raise ValueError(f"the sum XNOR's PMOS SN contact at {sn_pmos} nm is not over its NMOS SN at {sn_x} nm")
 
-    # H inverter, its PMOS's VDD diffusion the sum XNOR PMOS's
-    inverter_pmos_y = PMOS_TOP - width_nm(H_INVERTER_PMOS_W)
-    h_inverter_n = cell.stack(H_INVERTER_X, NMOS_TOP - width_nm(H_INVERTER_NMOS_W), "sg13_lv_nmos",
-                              H_INVERTER_NMOS_W, 1, "cc", H_INVERTER_NMOS_SPANS,
-                              gate_above=inverter_pmos_y - NMOS_TOP)
-    hn_inverter, vss_x = h_inverter_n.diffusion_centre
-    h_gate = h_inverter_n.gate_centre(0)
-    end = rule_nm("Cnt_c") + rule_nm("Cnt_a") // 2
-    pmos_x = shared_vdd - end
-    h_p = cell.stack(pmos_x, inverter_pmos_y, "sg13_lv_pmos", H_INVERTER_PMOS_W, 1, "cc",
-                     (h_inverter_n.gate_left[0] - pmos_x, H_INVERTER_PMOS_HN_SPAN))
-    hn_pmos = h_p.diffusion_centre[1]
-
-    # S inverter, S | SN gate | VSS in both rows, S under its bus
-    s_n = cell.stack(S_INVERTER_X, NMOS_TOP - width_nm(S_INVERTER_NMOS_W), "sg13_lv_nmos", S_INVERTER_NMOS_W,
-                     1, "cc", S_INVERTER_SPANS, gate_above=PMOS_TOP - width_nm(S_INVERTER_PMOS_W) - NMOS_TOP)
-    s_p = cell.stack(S_INVERTER_X, PMOS_TOP - width_nm(S_INVERTER_PMOS_W), "sg13_lv_pmos", S_INVERTER_PMOS_W,
-                     1, "cc", S_INVERTER_SPANS)
-    s_x, s_vss = s_n.diffusion_centre
+    # S stack, VSS | HN gate | open | CI gate | S | SN gate | VSS: the pull-down pair of S beside the S
+    # inverter's NMOS, S under its bus, with the S inverter's PMOS S | SN gate | VDD over it
+    inverter_nmos_y = NMOS_TOP - width_nm(INVERTER_NMOS_W)
+    inverter_pmos_y = PMOS_TOP - width_nm(INVERTER_PMOS_W)
+    low = centre(TRACK_LOW)
+    s_n = cell.stack(S_STACK_X, inverter_nmos_y, "sg13_lv_nmos", INVERTER_NMOS_W, 3, "cocc", S_STACK_SPANS,
+                     gate_below=(endcap, inverter_nmos_y - low, endcap),
+                     gate_above=(SN_Y - NMOS_TOP, endcap, inverter_pmos_y - NMOS_TOP))
+    s_p = cell.stack(S_PMOS_X, inverter_pmos_y, "sg13_lv_pmos", INVERTER_PMOS_W, 1, "cc", INVERTER_PMOS_SPANS)
+    s_pull_vss, _, s_x, s_vss = s_n.diffusion_centre
+    s_hn_gate, s_ci_gate, sn_gate = (s_n.gate_centre(finger) for finger in range(3))
     if s_x != tracks.bus_x("S"):
         raise ValueError(f"the S inverter's output at {s_x} nm is not under the S bus at {tracks.bus_x('S')} nm")
+    if s_p.diffusion_centre[0] != s_x or s_p.gate_left[0] != s_n.gate_left[2]:
+        raise ValueError("the S inverter's PMOS is not over its NMOS")
+
+    # HN stack, VSS | B gate | open | A gate | HN | H gate | VSS: the pull-down pair of HN beside the H
+    # inverter's NMOS, with the H inverter's PMOS HN | H gate | VDD over it
+    hn_n = cell.stack(HN_STACK_X, inverter_nmos_y, "sg13_lv_nmos", INVERTER_NMOS_W, 3, "cocc", HN_STACK_SPANS,
+                      gate_below=(endcap, inverter_nmos_y - low, endcap),
+                      gate_above=(centre(TRACK_3) - NMOS_TOP, endcap, inverter_pmos_y - NMOS_TOP))
+    h_p = cell.stack(H_PMOS_X, inverter_pmos_y, "sg13_lv_pmos", INVERTER_PMOS_W, 1, "cc", INVERTER_PMOS_SPANS)
+    hn_pull_vss, _, hn_inverter, h_vss = hn_n.diffusion_centre
+    hn_b_gate, hn_a_gate, h_gate = (hn_n.gate_centre(finger) for finger in range(3))
+    hn_pmos, h_pmos_vdd = h_p.diffusion_centre
+    if hn_pmos != hn_inverter or h_p.gate_left[0] != hn_n.gate_left[2]:
+        raise ValueError("the H inverter's PMOS is not over its NMOS")
 
     # Supplies
-    for x, stack in ((vss_x, h_inverter_n), (s_vss, s_n)):
+    for x, stack in ((s_vss, s_n), (hn_pull_vss, hn_n), (h_vss, hn_n)):
         paint.vertical(x, 0, contact_y(stack))
-    for x in (h_vdd, shared_vdd, s_p.diffusion_centre[1]):
+    for x in (h_vdd, shared_vdd, s_p.diffusion_centre[1], h_pmos_vdd):
         paint.vertical(x, pmos_contact_y, rail)
+    # The S stack's left VSS crosses the CI track on Metal2 to a Via1 on the rail, low enough that the
+    # Metal2 stays inside the slice
+    rail_via_y = rule_nm("Vn_c") + rule_nm("V1_a") // 2 + rule_nm("Vn_c")
+    via1_alone(paint, s_pull_vss, contact_y(s_n))
+    paint.centred("Via1", s_pull_vss, rail_via_y, rule_nm("V1_a"), rule_nm("V1_a"))
+    landing = landing_half()
+    paint.box("Metal2", s_pull_vss - landing[0], rail_via_y - rule_nm("V1_a") // 2 - rule_nm("Vn_c"),
+              s_pull_vss + landing[0], contact_y(s_n) + reach())
 
     # CI: down from the carry by Via2 and Via1 to the low track, which joins the mux's CI diffusions,
-    # the sum XNOR's CI diffusion and its CI gate, contacted under the NMOS row
-    low = centre(TRACK_LOW)
+    # the sum XNOR's CI diffusion and its CI gate and the S stack's CI gate, contacted under the NMOS row
     via2(paint, CI_VIA_X, tracks.carry_y)
     metal2_vertical(paint, CI_VIA_X, low, tracks.carry_y)
     via1(paint, CI_VIA_X, low)
@@ -235,7 +277,8 @@ def draw(cell):
     for x, stack in ((ci_left, mux_n), (ci_right, mux_n), (ci_x, sum_n)):
         paint.vertical(x, TRACK_LOW[0], contact_y(stack))
     paint.gate_contact(ci_gate, TRACK_LOW)
-    paint.track(TRACK_LOW, CI_VIA_X, ci_gate)
+    paint.gate_contact(s_ci_gate, TRACK_LOW)
+    paint.track(TRACK_LOW, CI_VIA_X, s_ci_gate)
 
     # A: the mux's PMOS diffusions joined on the high track, up to its bus, and from the bus along
     # track 2 to the first XNOR's A diffusion and A gate
@@ -258,39 +301,58 @@ def draw(cell):
     paint.track(TRACK_3, b_gate, b_bus)
     via1(paint, b_bus, centre(TRACK_3))
 
-    # H: the first XNOR's rows joined on Metal2, then along track 5 to the H gate
+    # A and B: from their buses along Metal3 under the carry to the HN stack, A contacted under its NMOS
+    # and B over it
+    for bus, y, gate, pad_y in ((a_bus, A_Y, hn_a_gate, low), (b_bus, B_Y, hn_b_gate, centre(TRACK_3))):
+        via2(paint, bus, y)
+        metal3_horizontal(paint, y, bus, gate)
+        via2(paint, gate, y)
+        metal2_drop(paint, gate, y, pad_y)
+        paint.gate_pad(gate, pad_y)
+        via1_alone(paint, gate, pad_y)
+
+    # H: the first XNOR's rows joined on Metal2, then along track 5, up to Metal2 over the S stack, and
+    # down to a pad of the H gate beyond the H inverter's VSS diffusion
     via1_alone(paint, h_x, contact_y(h_n))
     via1(paint, h_x, pmos_contact_y)
     metal2_vertical(paint, h_x, contact_y(h_n), pmos_contact_y)
     paint.vertical(h_x, TRACK_5[0], pmos_contact_y)
-    paint.gate_contact(h_gate, TRACK_5)
-    paint.track(TRACK_5, h_x, h_gate)
-
-    # HN: from the mux's gates on track 3, hopping up to track 4 past the A via, to the HN gate and
-    # both HN diffusions
-    mux_gates = mux_n.gate_left
+    paint.track(TRACK_5, h_x, H_HOP_X)
+    via1(paint, H_HOP_X, H_Y)
+    metal2_horizontal(paint, H_Y, H_HOP_X, h_vss)
+    metal2_vertical(paint, h_vss, SN_Y, H_Y)
     pad = rule_nm("Cnt_a") + 2 * rule_nm("Cnt_d")
+    paint.box("GatPoly", hn_n.gate_left[2], SN_Y - pad // 2, h_vss + pad // 2, SN_Y + pad // 2)
+    paint.gate_pad(h_vss, SN_Y)
+    via1_alone(paint, h_vss, SN_Y)
+
+    # HN: from the mux's gates on track 3, hopping up to track 4 past the A via, to the sum XNOR's HN gate
+    # and diffusion and the S stack's HN gate, then up to Metal2 over the S inverter to the H inverter's rows
+    mux_gates = mux_n.gate_left
     paint.box("GatPoly", mux_gates[0], centre(TRACK_3) - pad // 2, mux_gates[-1] + mux_n.length,
               centre(TRACK_3) + pad // 2)
     paint.gate_contact(co_x, TRACK_3)
     paint.track(TRACK_3, co_x, HN_HOP_X + HALF)
     paint.vertical(HN_HOP_X, TRACK_3[0], TRACK_4[1])
     paint.gate_contact(hn_gate, TRACK_4)
-    paint.track(TRACK_4, HN_HOP_X - HALF, hn_pmos + HALF)
-    for x, stack in ((hn_x, sum_n), (hn_inverter, h_inverter_n)):
-        paint.vertical(x, contact_y(stack), TRACK_4[1])
-    paint.vertical(hn_pmos, TRACK_4[0], pmos_contact_y)
+    paint.gate_contact(s_hn_gate, TRACK_4)
+    paint.track(TRACK_4, HN_HOP_X - HALF, s_hn_gate)
+    paint.vertical(hn_x, contact_y(sum_n), TRACK_4[1])
+    paint.vertical(s_hn_gate, TRACK_4[0], HN_Y)
+    via1(paint, s_hn_gate, HN_Y)
+    metal2_horizontal(paint, HN_Y, s_hn_gate, hn_inverter)
+    via1(paint, hn_inverter, HN_Y)
+    paint.vertical(hn_inverter, contact_y(hn_n), pmos_contact_y)
 
-    # SN: the sum XNOR's rows joined on Metal2, then along Metal2 over track 4 to a gate pad of the S
-    # inverter beyond its VSS diffusion, clear of S
+    # SN: the sum XNOR's rows joined on Metal2, then along Metal2 to a gate pad of the S inverter beyond
+    # its VSS diffusion, clear of S
     via1_alone(paint, sn_x, contact_y(sum_n))
     via1_alone(paint, sn_x, pmos_contact_y)
     metal2_vertical(paint, sn_x, contact_y(sum_n), pmos_contact_y)
-    sn_y = centre(TRACK_4)
-    metal2_horizontal(paint, sn_y, sn_x, s_vss)
-    paint.box("GatPoly", s_n.gate_left[0], sn_y - pad // 2, s_vss + pad // 2, sn_y + pad // 2)
-    paint.gate_pad(s_vss, sn_y)
-    via1_alone(paint, s_vss, sn_y)
+    metal2_horizontal(paint, SN_Y, sn_x, s_vss)
+    paint.box("GatPoly", s_n.gate_left[2], SN_Y - pad // 2, s_vss + pad // 2, SN_Y + pad // 2)
+    paint.gate_pad(s_vss, SN_Y)
+    via1_alone(paint, s_vss, SN_Y)
 
     # S: both rows joined and down to its bus
     paint.vertical(s_x, contact_y(s_n), pmos_contact_y)

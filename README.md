@@ -31,7 +31,7 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_xnor2pt3_1 | three-transistor XNOR2, an inverter on A sourced from B and an NMOS passing A | 4 | stated, 0.12 V and vdd - 0.45 V |
 | onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
 | onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
-| onp_fa8n | 12T full-adder slice from two 3T XNORs, H restored to HN and the sum restored to S by inverters, and CO from a 2T mux that HN selects | 22 | stated on CO, 0.46 V and vdd - 0.45 V, full on S |
+| onp_fa8n | 16T full-adder slice from two 3T XNORs, H restored to HN and the sum restored to S by inverters, each with a series NMOS pair that pulls its output down where its input's high is weak, and CO from a 2T mux that HN selects | 22 | stated on CO, 0.47 V and vdd - 0.46 V, full on S |
 | onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
 | onp_rca8 | 8-bit ripple-carry adder, eight onp_fa28 between two end-caps | 184 | full |
 
@@ -39,7 +39,7 @@ The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes f
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sweeps every adder slice of the library beside the kit's composed adder at tt and ss, with every output at the stimulus load, and results/adders.md gives each one's energy per add and its held share, the part drawn by current that still flows once the circuit has settled, such as a 3T gate's fight current. A schematic form stands in for each adder slice that is not drawn yet. `make fa8-study` sweeps the 8T adder of "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section IV), its dual from 3T XNORs and the restored forms of each from their schematics at tt and ss, before any of them is drawn, and results/adder3t_study.md picks the forms that onp_fa8 and onp_fa8n are to be drawn from. The plain adders are faulty cases in tests/cases/erc, and the restored and swapped forms live beside the study in onpitch/studies/adder3t_forms. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
 
-onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. The H inverter's NMOS is 0.75 um wide, so that HN falls within the period against H's weak high at ss, and the mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
+onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction, with two pull-down pairs added. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. While A and B are high, H rises through NMOS devices alone to vdd less a threshold, and so does SN while CI and HN are high. On a slow die at 25 C that threshold is high enough that the inverters read these levels too late for a 2 ns period. Each inverter therefore has a series pair of NMOS beside it that pulls its output down in that vector, A and B on HN and CI and HN on S. The inverters and both pairs are 0.3 um wide, and with them the slice adds right at the end of every period at tt and ss, at 1.08 V and 1.2 V and at 25 C and 125 C, which the sign-off's row onp_fa8n_crossings holds. Its bench is the sweep with `--untimed`, which measures levels and energy alone and counts as wrong_levels every S read outside the full-swing band and every CO read on the wrong side of half vdd at the end of its period. The stated swing of CO holds at the two sign-off corners only, so away from them the bench judges CO by the side on which its receiver reads it. A and B reach the pair on HN along Metal3 under the carry. The mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
 
 Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state.
 

@@ -25,7 +25,7 @@ Each row's figures come from the sweep in its run folder, which holds the deck a
 | adder | netlist | transistors | area (um^2) |
 |---|---|---|---|
 | onp_fa28 | extracted | 28 | 39.9 |
-| onp_fa8n | extracted | 12 | 39.9 |
+| onp_fa8n | extracted | 16 | 39.9 |
 | fa8_s_restored | schematic, for onp_fa8 | 12 | none |
 | kit_fa | kit cells, extracted | 34 | 50.8 |
 
@@ -33,8 +33,8 @@ Each row's figures come from the sweep in its run folder, which holds the deck a
 |---|---|---|---|---|---|---|---|---|
 | onp_fa28 | tt | S 1, CO 1 | 343 | 227 | 0 | 0 | 0 | build/adders/onp_fa28_tt |
 | onp_fa28 | ss | S 1, CO 1 | 561 | 371 | 0 | 0 | 0 | build/adders/onp_fa28_ss |
-| onp_fa8n | tt | S 1, CO 1 | 597 | 473 | 4 | 3 | 0 | build/adders/onp_fa8n_tt |
-| onp_fa8n | ss | S 1, CO 1 | 1170 | 905 | 4 | 3 | 0 | build/adders/onp_fa8n_ss |
+| onp_fa8n | tt | S 1, CO 1 | 536 | 398 | 4 | 3 | 0 | build/adders/onp_fa8n_tt |
+| onp_fa8n | ss | S 1, CO 1 | 851 | 720 | 4 | 3 | 0 | build/adders/onp_fa8n_ss |
 | fa8_s_restored | tt | S 1, CO 1 | 529 | 456 | 4 | 3 | 0 | build/adders/fa8_s_restored_tt |
 | fa8_s_restored | ss | S 1, CO 1 | 955 | 836 | 4 | 3 | 0 | build/adders/fa8_s_restored_ss |
 | kit_fa | tt | S 1, CO 1 | 240 | 244 | 0 | 0 | 0 | build/adders/kit_fa_tt |
@@ -44,14 +44,14 @@ Each row's figures come from the sweep in its run folder, which holds the deck a
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | onp_fa28 | tt | S 1, CO 1 | 11.5 | 10.2 | 1.72 | 23.4 | 0.188 | 000 to 111 | 12.0 | 39.6 | -2.67 | 49.0 | build/adders/onp_fa28_tt |
 | onp_fa28 | ss | S 1, CO 1 | 9.19 | 8.15 | 1.37 | 18.7 | 0.293 | 000 to 111 | 9.99 | 31.0 | -1.93 | 39.1 | build/adders/onp_fa28_ss |
-| onp_fa8n | tt | S 1, CO 1 | 59.9 | 11.8 | 5.15 | 76.9 | 68.6 | 101 to 010 | 203 | 8.07 | 2.84 | 214 | build/adders/onp_fa8n_tt |
-| onp_fa8n | ss | S 1, CO 1 | 30.2 | 9.64 | 3.58 | 43.4 | 55.9 | 001 to 010 | 95.1 | 5.38 | 3.88 | 104 | build/adders/onp_fa8n_ss |
+| onp_fa8n | tt | S 1, CO 1 | 61.1 | 13.3 | 5.19 | 79.6 | 66.3 | 101 to 010 | 203 | 11.1 | 2.89 | 217 | build/adders/onp_fa8n_tt |
+| onp_fa8n | ss | S 1, CO 1 | 31.1 | 10.9 | 3.56 | 45.6 | 52.6 | 001 to 010 | 95.5 | 7.16 | 4.24 | 107 | build/adders/onp_fa8n_ss |
 | fa8_s_restored | tt | S 1, CO 1 | 10.2 | 96.4 | 5.06 | 112 | 82.7 | 100 to 101 | 1.40 | 359 | 4.74 | 365 | build/adders/fa8_s_restored_tt |
 | fa8_s_restored | ss | S 1, CO 1 | 7.08 | 50.2 | 3.42 | 60.7 | 74.5 | 100 to 101 | -1.06 | 179 | 3.64 | 181 | build/adders/fa8_s_restored_ss |
 | kit_fa | tt | S 1, CO 1 | 26.0 | 11.3 | 2.17 | 39.5 | 0.230 | 000 to 111 | 23.5 | 45.4 | -2.79 | 66.1 | build/adders/kit_fa_tt |
 | kit_fa | ss | S 1, CO 1 | 20.9 | 9.00 | 1.77 | 31.6 | 0.363 | 000 to 111 | 19.4 | 35.4 | -1.96 | 52.9 | build/adders/kit_fa_ss |
 
-At tt, onp_fa28 has 0.824 times the transistors of kit_fa, 0.786 times its area, 1.41 times its worst delay, 0.592 times its mean energy per add with drivers and loads and 0.441 times the part drawn by the adder alone. onp_fa8n has 0.353 times the transistors of kit_fa, 0.786 times its area, 2.45 times its worst delay, 1.95 times its mean energy per add with drivers and loads and 2.31 times the part drawn by the adder alone. fa8_s_restored has 0.353 times the transistors of kit_fa, 2.17 times its worst delay, 2.83 times its mean energy per add with drivers and loads and 0.392 times the part drawn by the adder alone. The shortest worst delay is kit_fa's, 244 ps, and the least mean energy per add is onp_fa28's, 23.4 fJ. The largest held share is fa8_s_restored's, 82.7%, and the smallest onp_fa28's, 0.188%.
+At tt, onp_fa28 has 0.824 times the transistors of kit_fa, 0.786 times its area, 1.41 times its worst delay, 0.592 times its mean energy per add with drivers and loads and 0.441 times the part drawn by the adder alone. onp_fa8n has 0.471 times the transistors of kit_fa, 0.786 times its area, 2.20 times its worst delay, 2.02 times its mean energy per add with drivers and loads and 2.35 times the part drawn by the adder alone. fa8_s_restored has 0.353 times the transistors of kit_fa, 2.17 times its worst delay, 2.83 times its mean energy per add with drivers and loads and 0.392 times the part drawn by the adder alone. The shortest worst delay is kit_fa's, 244 ps, and the least mean energy per add is onp_fa28's, 23.4 fJ. The largest held share is fa8_s_restored's, 82.7%, and the smallest onp_fa28's, 0.188%.
 
 onp_fa8n has gate nodes out of band in some transition, 3 at tt and 3 at ss. The readings are in build/adders/onp_fa8n_tt/sweep.json and build/adders/onp_fa8n_ss/sweep.json.
 
