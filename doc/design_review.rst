@@ -137,9 +137,8 @@ First review
        minutes on 2 cores for 12 cells at 0.93 s a point.
      - high
      - We plan for 45 minutes on 2 cores. Benches run once, under signoff,
-       and the tables read its values. The characteriser probes the side
-       states at one point and runs the full grid only for the slowest
-       state, in one ngspice process for each grid.
+       and the tables read its values. The characteriser runs each grid in
+       one ngspice process.
      - The CI run timed on 2 cores and recorded in each closing note.
      - CI prints the time of each of its steps. On a clean clone held to two
        cores, ``.ci/run`` with the real block and all studies took between
@@ -491,7 +490,7 @@ worked from the plan's and the measured figures.
 Found in use
 ------------
 
-A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults. Drawing onp_fa8n found a third, and sweeping it on a slow die at 25 C a fourth.
+A cell tried as a new user would try it, and the kit's library tried as a library maintainer would try it, found two more faults. Drawing onp_fa8n found a third, sweeping it on a slow die at 25 C a fourth, and simulating its arcs at the corners of their grids a fifth.
 
 .. list-table::
    :header-rows: 1
@@ -593,3 +592,11 @@ A cell tried as a new user would try it, and the kit's library tried as a librar
      - Series NMOS pairs pull HN and S down in those vectors.
      - The row onp_fa8n_crossings.
      - Covered, the row passes.
+   * - 28
+     - onp_fa8n's Liberty took every point from the side state slowest at
+       one point, up to 24% fast elsewhere.
+     - high
+     - Every side state runs the whole grid, and each point takes the
+       slowest there.
+     - tests/test_side_states.py.
+     - Covered, the test passes.

@@ -216,33 +216,86 @@ def three_input_plan():
                       {}, None, Netlist("three", ports, []))
 
 
-@pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])
-def test_probes_choose_the_grid_state(first):
+def grid_results(plan, where, grid, delay):
+    """Grid results whose delay and slew at each point come from delay(arc, state, edge, index)."""
+    found = {}
+    for task in char.grid_tasks(plan, where, grid):
+        if task.key[0] != "grid":
+            continue
+        _, _, _, arc, state, edge = task.key
+        found[task.key] = [plans.Result({arc.output: delay(arc, state, edge, index)},
+                                        {arc.output: 2 * delay(arc, state, edge, index)}, 0.0, {})
+                           for index in range(len(task.cases))]
+    return found
+
+
+def test_grid_runs_every_side_state_of_every_arc():
     plan, where = three_input_plan(), corner("tt")
     grid = plans.read_grid(where)
-    probes = {task.key: task for task in char.probe_tasks(plan, where, grid)}
+    tasks = {task.key: task for task in char.grid_tasks(plan, where, grid) if task.key[0] == "grid"}
+    expected = {("grid", "three", "tt", arc, state, edge) for arc in logic.arcs(plan.functions[0])
+                for state in arc.side_states for edge in (RISE, FALL)}
+    assert set(tasks) == expected
     arc = logic.arcs(plan.functions[0])[0]
     one, other = arc.side_states
-    # Only A's arc has two side states to choose from.
-    assert len(probes) == 2 * 2
-    assert probes["probe", "three", "tt", arc, one, RISE].cases[0].transition == grid.transitions[3]
+    for state in (one, other):
+        rise = tasks["grid", "three", "tt", arc, state, RISE]
+        assert [(case.transition, case.load) for case in rise.cases] == grid.points()
+        assert {dict(zip(plan.inputs, case.before))["B"] for case in rise.cases} == {dict(state)["B"]}
 
-    # The rising output takes its delays in the given order and the falling one the other way round.
-    found = {}
-    for key in probes:
-        _, _, _, probed, state, edge = key
-        delay = first if (state == one) == (edge == RISE) else 120e-12
-        found[key] = [plans.Result({"Y": delay}, {"Y": 50e-12}, 0.0, {})]
-    chosen = char.chosen_states(plan, where, found)
+
+@pytest.mark.parametrize("first", [150e-12, 90e-12], ids=["first slower", "second slower"])
+def test_the_middle_point_chooses_the_energy_state(first):
+    plan, where = three_input_plan(), corner("tt")
+    grid = plans.read_grid(where)
+    arc = logic.arcs(plan.functions[0])[0]
+    one, other = arc.side_states
+    middle = grid.points().index(grid.middle)
+
+    # The rising output takes its delays in the given order and the falling one the other way round,
+    # and every point but the middle says the opposite
+    def delay(probed, state, edge, index):
+        slow = first if (state == one) == (edge == RISE) else 120e-12
+        return slow if index == middle else 240e-12 - slow
+
+    chosen = char.chosen_states(plan, where, grid, grid_results(plan, where, grid, delay))
     slow = one if first > 120e-12 else other
     fast = other if slow == one else one
     assert chosen[arc, RISE] == slow
     assert chosen[arc, FALL] == fast
 
-    grids = {task.key: task for task in char.grid_tasks(plan, where, grid, chosen)}
-    rise = grids["grid", "three", "tt", arc, RISE]
-    assert len(rise.cases) == 49
-    assert {dict(zip(plan.inputs, case.before))["B"] for case in rise.cases} == {dict(slow)["B"]}
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first slower at low load", "second slower at low load"])
+def test_each_point_takes_the_side_state_slowest_there(order):
+    plan, where = three_input_plan(), corner("tt")
+    grid = plans.read_grid(where)
+    arc = logic.arcs(plan.functions[0])[0]
+    states = arc.side_states[::order]
+    light = {index for index, (_, load) in enumerate(grid.points()) if load == grid.loads[0]}
+
+    # One state is slower at the lightest load and the other everywhere else
+    def delay(probed, state, edge, index):
+        if probed != arc:
+            return 100e-12
+        slower = states[0] if index in light else states[1]
+        return (130 if state == slower else 110) * 1e-12 + index * 1e-12
+
+    found = grid_results(plan, where, grid, delay)
+    taken = char.slowest_points(arc, RISE, ("three", "tt"), found)
+    assert len(taken) == len(grid.points())
+    for index, result in enumerate(taken):
+        assert result.delays["Y"] == pytest.approx((130 + index) * 1e-12)
+        assert result.slews["Y"] == pytest.approx(2 * (130 + index) * 1e-12)
+
+
+def test_side_states_with_unequal_grids_fail():
+    plan, where = three_input_plan(), corner("tt")
+    grid = plans.read_grid(where)
+    arc = logic.arcs(plan.functions[0])[0]
+    found = grid_results(plan, where, grid, lambda probed, state, edge, index: 100e-12)
+    found["grid", "three", "tt", arc, arc.side_states[0], RISE].pop()
+    with pytest.raises(plans.CharError, match="grid points"):
+        char.slowest_points(arc, RISE, ("three", "tt"), found)
 
 
 def test_arc_conditions():
@@ -340,27 +393,25 @@ def test_grid_of_a_pin_that_is_no_output_fails():
         arcs.output_grid(plan, arcs.cell_grid(plan, plans.read_grid(corner("tt"))), "A")
 
 
-def test_each_output_probes_and_grids_on_its_own_loads():
+def test_each_output_grids_on_its_own_loads():
     plan, where = mixed_plan(row=False), corner("tt")
     grid = arcs.cell_grid(plan, plans.read_grid(where))
     own = {output: arcs.output_grid(plan, grid, output) for output in plan.outputs}
-    chosen = {(arc, edge): arc.side_states[0] for function in plan.functions for arc in logic.arcs(function)
-              for edge in (RISE, FALL)}
-    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] == "grid"]
+    tasks = [task for task in char.grid_tasks(plan, where, grid) if task.key[0] == "grid"]
     assert {task.key[3].output for task in tasks} == {"Y", "Z"}
     for task in tasks:
         assert [(case.transition, case.load) for case in task.cases] == own[task.key[3].output].points()
 
 
-def test_pass_cell_probes_and_grids_on_its_own_loads():
+def test_pass_cell_grids_and_cycles_on_its_own_loads():
     plan, where = schematic_plan(MUX), corner("tt")
     grid = arcs.cell_grid(plan, plans.read_grid(where))
-    probes = char.probe_tasks(plan, where, grid)
-    assert probes and {case.load for task in probes for case in task.cases} == {grid.loads[3]}
     chosen = {key: arc.side_states[0] for function in plan.functions for arc in logic.arcs(function)
               for key in ((arc, RISE), (arc, FALL))}
-    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] in ("grid", "cycle")]
-    assert tasks and all({case.load for case in task.cases} == set(grid.loads) for task in tasks)
+    tasks = [task for task in char.grid_tasks(plan, where, grid) + char.cycle_tasks(plan, where, grid, chosen)
+             if task.key[0] in ("grid", "cycle")]
+    assert {task.key[0] for task in tasks} == {"grid", "cycle"}
+    assert all({case.load for case in task.cases} == set(grid.loads) for task in tasks)
 
 
 def test_pass_inputs_carry_the_pass_load_where_the_select_holds_their_channel_on():
@@ -542,29 +593,17 @@ def test_pass_slice_takes_pass_loads_on_the_slice_grid():
     assert (grid.delay_template, grid.power_template) == ("pass_slice_TIMING_DELAY_4x4", "pass_slice_POWER_4x4")
 
 
-def test_slice_probes_its_middle_point_and_runs_its_whole_grid_for_the_chosen_state():
+def test_slice_runs_its_whole_grid_for_every_side_state():
     plan, where = schematic_plan(SLICE, row=False), corner("tt")
     grid = arcs.cell_grid(plan, plans.read_grid(where))
-    probes = char.probe_tasks(plan, where, grid)
-    assert probes and {(case.transition, case.load) for task in probes for case in task.cases} == {(0.489, 0.0448)}
-
-    # Each arc's later side state is the slower, so the grid runs it
-    chosen = {(arc, edge): arc.side_states[-1] for function in plan.functions for arc in logic.arcs(function)
-              for edge in (RISE, FALL)}
-    found = {}
-    for task in probes:
-        _, _, _, arc, state, _ = task.key
-        delay = (100 + 10 * arc.side_states.index(state)) * 1e-12
-        found[task.key] = [plans.Result({arc.output: delay}, {}, 0.0, {})]
-    assert char.chosen_states(plan, where, found) == chosen
-    tasks = [task for task in char.grid_tasks(plan, where, grid, chosen) if task.key[0] == "grid"]
-    assert len(tasks) == len(chosen)
+    tasks = [task for task in char.grid_tasks(plan, where, grid) if task.key[0] == "grid"]
+    arcs_of = [arc for function in plan.functions for arc in logic.arcs(function)]
+    assert len(tasks) == sum(2 * len(arc.side_states) for arc in arcs_of)
     for task in tasks:
-        _, _, _, arc, edge = task.key
+        _, _, _, arc, state, edge = task.key
         assert [(case.transition, case.load) for case in task.cases] == grid.points()
         assert len(task.cases) == 16
-        assert {case.before for case in task.cases} == {arcs.arc_case(plan, arc, chosen[arc, edge], edge,
-                                                                      *grid.middle).before}
+        assert {case.before for case in task.cases} == {arcs.arc_case(plan, arc, state, edge, *grid.middle).before}
 
 
 # Failures

@@ -60,7 +60,8 @@ def results(one, where, grid, rise=INTERNAL, fall=INTERNAL, cycle=CYCLE):
                     charged = len(one.outputs) * load * 1e-12 * where.vdd ** 2
                     energy = rise + charged if edge == RISE else fall
                     rows.append(plans.Result({function.output: delay}, {function.output: slew}, energy, {}))
-                found["grid", one.name, where.name, arc, edge] = rows
+                for state in arc.side_states:
+                    found["grid", one.name, where.name, arc, state, edge] = rows
             for state in arc.side_states:
                 found["cycle", one.name, where.name, arc, state] = [
                     plans.Result({}, {}, cycle, {}) for _ in points]

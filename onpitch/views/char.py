@@ -53,55 +53,72 @@ def run_all(tasks: list[Task], work: Path, workers: int, progress: Progress | No
     return ngspice.run_all({task.key: functools.partial(task.run, work) for task in ordered}, workers, finished)
 
 
-def probe_tasks(plan: Plan, corner: corners.Corner, grid: Grid) -> list[Task]:
+def grid_tasks(plan: Plan, corner: corners.Corner, grid: Grid) -> list[Task]:
+    """Every side state of every arc over its output's whole grid, and the cell's capacitance and leakage.
+
+    The slowest side state of an arc may change across its grid, so each point's table value is
+    chosen from all of them."""
     tasks = []
     for function in plan.functions:
-        transition, load = arcs.output_grid(plan, grid, function.output).middle
         for arc in logic.arcs(function):
-            if len(arc.side_states) < 2:
-                continue
+            points = arcs.output_grid(plan, grid, arc.output).points()
             for state in arc.side_states:
                 for edge in (RISE, FALL):
-                    case = arcs.arc_case(plan, arc, state, edge, transition, load)
-                    tasks.append(Task(("probe", plan.name, corner.name, arc, state, edge), plan, corner,
-                                      arcs.job_name("probe", arc, state, edge), (case,)))
-    return tasks
-
-
-def chosen_states(plan: Plan, corner: corners.Corner, probes: dict) -> dict:
-    """(arc, output edge) to the arcs.slowest side state."""
-    chosen = {}
-    for function in plan.functions:
-        for arc in logic.arcs(function):
-            for edge in (RISE, FALL):
-                if len(arc.side_states) == 1:
-                    chosen[arc, edge] = arc.side_states[0]
-                    continue
-                delays = [(state, probes["probe", plan.name, corner.name, arc, state, edge][0].delays[arc.output])
-                          for state in arc.side_states]
-                chosen[arc, edge] = arcs.slowest(delays)
-    return chosen
-
-
-def grid_tasks(plan: Plan, corner: corners.Corner, grid: Grid, chosen: dict) -> list[Task]:
-    tasks = []
-    for (arc, edge), state in chosen.items():
-        points = arcs.output_grid(plan, grid, arc.output).points()
-        cases = tuple(arcs.arc_case(plan, arc, state, edge, transition, load) for transition, load in points)
-        tasks.append(Task(("grid", plan.name, corner.name, arc, edge), plan, corner,
-                          arcs.job_name("grid", arc, state, edge), cases))
-    # A reduced-swing level creeps for long after its hold, so a rise from the DC level does not
-    # start where the fall ends. Its pair of edges runs as one cycle that ends where it starts.
-    if plan.stated:
-        for arc, state in sorted({(arc, state) for (arc, _), state in chosen.items()}, key=repr):
-            points = arcs.output_grid(plan, grid, arc.output).points()
-            cases = tuple(arcs.cycle_case(plan, arc, state, transition, load) for transition, load in points)
-            tasks.append(Task(("cycle", plan.name, corner.name, arc, state), plan, corner,
-                              f"cycle_{arc.pin}_{arc.output}_{arcs.state_tag(state)}", cases))
+                    cases = tuple(arcs.arc_case(plan, arc, state, edge, transition, load)
+                                  for transition, load in points)
+                    tasks.append(Task(("grid", plan.name, corner.name, arc, state, edge), plan, corner,
+                                      arcs.job_name("grid", arc, state, edge), cases))
     tasks.append(Task(("capacitance", plan.name, corner.name), plan, corner, "capacitance",
                       arcs.capacitance_cases(plan, grid)))
     tasks.append(Task(("leakage", plan.name, corner.name), plan, corner, "leakage"))
     return tasks
+
+
+def middle_delay(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, state, edge: str,
+                 results: dict) -> float:
+    own = arcs.output_grid(plan, grid, arc.output)
+    index = own.points().index(own.middle)
+    return results["grid", plan.name, corner.name, arc, state, edge][index].delays[arc.output]
+
+
+def chosen_states(plan: Plan, corner: corners.Corner, grid: Grid, results: dict) -> dict:
+    """(arc, output edge) to the side state that is slowest at the middle of the arc's grid, whose
+    edges give the arc's energy."""
+    chosen = {}
+    for function in plan.functions:
+        for arc in logic.arcs(function):
+            for edge in (RISE, FALL):
+                chosen[arc, edge] = arcs.slowest([(state, middle_delay(plan, corner, grid, arc, state, edge, results))
+                                                  for state in arc.side_states])
+    return chosen
+
+
+def cycle_tasks(plan: Plan, corner: corners.Corner, grid: Grid, chosen: dict) -> list[Task]:
+    """A reduced-swing level creeps for long after its hold, so a rise from the DC level does not
+    start where the fall ends. Its pair of edges runs as one cycle that ends where it starts."""
+    if not plan.stated:
+        return []
+    tasks = []
+    for arc, state in sorted({(arc, state) for (arc, _), state in chosen.items()}, key=repr):
+        points = arcs.output_grid(plan, grid, arc.output).points()
+        cases = tuple(arcs.cycle_case(plan, arc, state, transition, load) for transition, load in points)
+        tasks.append(Task(("cycle", plan.name, corner.name, arc, state), plan, corner,
+                          f"cycle_{arc.pin}_{arc.output}_{arcs.state_tag(state)}", cases))
+    return tasks
+
+
+def slowest_points(arc: logic.Arc, edge: str, key: tuple, results: dict) -> list[Result]:
+    """At each grid point, the result of the side state whose delay is the longest there."""
+    runs = {state: results[("grid", *key, arc, state, edge)] for state in arc.side_states}
+    counts = {len(run) for run in runs.values()}
+    if len(counts) != 1:
+        raise CharError(f"{key[0]} at {key[1]}: the side states of {arc.pin} to {arc.output} give "
+                        f"{sorted(counts)} grid points")
+    chosen = []
+    for index in range(counts.pop()):
+        state = arcs.slowest([(state, run[index].delays[arc.output]) for state, run in runs.items()])
+        chosen.append(runs[state][index])
+    return chosen
 
 
 # Tables and Liberty
@@ -162,8 +179,8 @@ def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, 
     exchanges, which the rise returns and the fall draws again. Every output carries the same
     load, so each output that the arc's edges move takes its own load's C V^2 off, as the sum
     of a full adder's carry-in arc moves its carry too. A cell with reduced-swing outputs takes
-    the pair from the cycle in the edge's own side state, others from the rise and the fall that
-    the delays come from."""
+    the pair from the cycle in the edge's own side state, others from the rise and the fall in the
+    side states that are slowest at the middle of the grid."""
     key = (plan.name, corner.name)
     vdd = corner.vdd
     state = chosen[arc, edge] if plan.stated else chosen[arc, RISE]
@@ -174,7 +191,8 @@ def pair_energy(plan: Plan, corner: corners.Corner, grid: Grid, arc: logic.Arc, 
         totals = [result.energy * 1e12 for result in results[("cycle", *key, arc, state)]]
     else:
         totals = [(rising.energy + falling.energy) * 1e12 for rising, falling
-                  in zip(results[("grid", *key, arc, RISE)], results[("grid", *key, arc, FALL)])]
+                  in zip(results[("grid", *key, arc, chosen[arc, RISE], RISE)],
+                         results[("grid", *key, arc, chosen[arc, FALL], FALL)])]
     return [total - load for total, load in zip(totals, loads)]
 
 
@@ -193,7 +211,7 @@ def cell_model(plan: Plan, corner: corners.Corner, grid: Grid, results: dict, ch
         timings, powers = [], []
         own = arcs.output_grid(plan, grid, function.output)
         for arc in logic.arcs(function):
-            runs = {edge: results[("grid", *key, arc, edge)] for edge in (RISE, FALL)}
+            runs = {edge: slowest_points(arc, edge, key, results) for edge in (RISE, FALL)}
             delay = {edge: [result.delays[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             slew = {edge: [result.slews[arc.output] * 1e9 for result in runs[edge]] for edge in runs}
             timings.append(liberty.Timing(
@@ -272,23 +290,23 @@ def characterise(names: list[str], out: Path | None = None, workers: int | None 
     cell_grids = {(corner.name, one.name): arcs.cell_grid(one, grids[corner.name]) for corner in corner_list
                   for one in cell_plans}
 
-    # The grids' transients join the total once the probes have chosen their side states
-    probes = [task for corner in corner_list for one in cell_plans
-              for task in probe_tasks(one, corner, cell_grids[corner.name, one.name])]
-    with Progress("char", sum(len(task.cases) for task in probes), "transients") as progress:
-        found = run_all(probes, work, workers, progress)
-        tasks = []
-        for corner in corner_list:
-            for one in cell_plans:
-                chosen = chosen_states(one, corner, found)
-                tasks += grid_tasks(one, corner, cell_grids[corner.name, one.name], chosen)
-        progress.extend(sum(len(task.cases) for task in tasks))
-        found |= run_all(tasks, work, workers, progress)
-    points = sum(len(task.cases) for task in probes + tasks)
+    # The cycles join the total once the grids have chosen the side states that give the energy
+    grid_runs = [task for corner in corner_list for one in cell_plans
+                 for task in grid_tasks(one, corner, cell_grids[corner.name, one.name])]
+    with Progress("char", sum(len(task.cases) for task in grid_runs), "transients") as progress:
+        found = run_all(grid_runs, work, workers, progress)
+        chosen = {(corner.name, one.name): chosen_states(one, corner, cell_grids[corner.name, one.name], found)
+                  for corner in corner_list for one in cell_plans}
+        cycles = [task for corner in corner_list for one in cell_plans
+                  for task in cycle_tasks(one, corner, cell_grids[corner.name, one.name],
+                                          chosen[corner.name, one.name])]
+        progress.extend(sum(len(task.cases) for task in cycles))
+        found |= run_all(cycles, work, workers, progress)
+    points = sum(len(task.cases) for task in grid_runs + cycles)
 
     texts = {}
     for corner in corner_list:
-        models = [cell_model(one, corner, cell_grids[corner.name, one.name], found, chosen_states(one, corner, found))
+        models = [cell_model(one, corner, cell_grids[corner.name, one.name], found, chosen[corner.name, one.name])
                   for one in cell_plans]
         library = library_model(corner, grids[corner.name], models)
         try:

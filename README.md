@@ -41,7 +41,7 @@ Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells
 
 onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction, with two pull-down pairs added. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. While A and B are high, H rises through NMOS devices alone to vdd less a threshold, and so does SN while CI and HN are high. On a slow die at 25 C that threshold is high enough that the inverters read these levels too late for a 2 ns period. Each inverter therefore has a series pair of NMOS beside it that pulls its output down in that vector, A and B on HN and CI and HN on S. The inverters and both pairs are 0.3 um wide, and with them the slice adds right at the end of every period at tt and ss, at 1.08 V and 1.2 V and at 25 C and 125 C, which the sign-off's row onp_fa8n_crossings holds. Its bench is the sweep with `--untimed`, which measures levels and energy alone and counts as wrong_levels every S read outside the full-swing band and every CO read on the wrong side of half vdd at the end of its period. The stated swing of CO holds at the two sign-off corners only, so away from them the bench judges CO by the side on which its receiver reads it. A and B reach the pair on HN along Metal3 under the carry. The mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
 
-Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state.
+An arc whose `when` allows several side states, as each arc of a full adder does, has tables that hold at each point the state whose delay is the longest there, with that state's slew. The characteriser runs every side state over the arc's whole grid, because the slowest state of an adder's arc changes across it. The arc's energy comes from the states that are slowest at the middle of its grid. Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state.
 
 ## Array
 
