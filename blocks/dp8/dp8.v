@@ -33,7 +33,8 @@ module dp8 (
         end
 
     // Propagate and equality from our row cells
-    // Every output feeds kit gates only, which restore the stated swings of the 3T XOR and XNOR.
+    // Every output feeds kit gates only, which restore the stated swings of the 3T XOR and XNOR at the
+    // sign-off corners, tt at 25 C and ss at 125 C, and not on a slow die at 1.08 V and 25 C.
     wire [7:0] different, same;
 
     onp_xor2_1     xor_0  (.A(a_q[0]), .B(b_q[0]), .Y(different[0]));

@@ -27,21 +27,21 @@ The extraction that every bench and characterisation simulates is the one `signo
 | onp_xnor2_1 | static CMOS XNOR2, a NAND2 driving an OAI21 | 8 | full |
 | onp_xor2_1 | static CMOS XOR2, a NOR2 driving an AOI21 | 8 | full |
 | onp_xor2tg_1 | transmission-gate XOR2 with select, data and output inverters | 10 | full |
-| onp_xor2pt3_1 | three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A | 5 | stated, 0.47 V and 0.77 V |
-| onp_xnor2pt3_1 | three-transistor XNOR2, an inverter on A sourced from B and an NMOS passing A | 4 | stated, 0.12 V and vdd - 0.45 V |
-| onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated, 0.46 V and vdd - 0.45 V |
+| onp_xor2pt3_1 | three-transistor XOR2, an inverter on A sourced from B and a PMOS passing A | 5 | stated at tt and ss (below the table), 0.47 V and 0.77 V |
+| onp_xnor2pt3_1 | three-transistor XNOR2, an inverter on A sourced from B and an NMOS passing A | 4 | stated at tt and ss (below the table), 0.12 V and vdd - 0.45 V |
+| onp_mux2pt2_1 | 2T carry mux, an NMOS passing D1 while S is high and a PMOS passing D0 while S is low | 4 | stated at tt and ss (below the table), 0.46 V and vdd - 0.45 V |
 | onp_fa28 | 28T complementary full-adder slice, the mirror adder with inverters on S and CO | 22 | full |
-| onp_fa8n | 16T full-adder slice from two 3T XNORs, H restored to HN and the sum restored to S by inverters, each with a series NMOS pair that pulls its output down where its input's high is weak, and CO from a 2T mux that HN selects | 22 | stated on CO, 0.47 V and vdd - 0.46 V, full on S |
+| onp_fa8n | 16T full-adder slice from two 3T XNORs, H restored to HN and the sum restored to S by inverters, each with a series NMOS pair that pulls its output down where its input's high is weak, and CO from a 2T mux that HN selects | 22 | stated on CO at tt and ss (below the table), 0.47 V and vdd - 0.46 V, full on S |
 | onp_endcap | end-cap and tap slice with a 1.8 um NMOS decoupling capacitor, closed on its outer side | 4 | no logic |
 | onp_rca8 | 8-bit ripple-carry adder, eight onp_fa28 between two end-caps | 184 | full |
 
-The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
+The swing of a reduced-swing cell is stated in `signoff/slices.toml` and comes from the sweep bench, which also gives each cell's energy per transition. The sweep loads an unbuffered pass output with the largest load that our Liberty allows it (spec/spec.toml [liberty]), so the stated swing holds wherever timing analysis lets the cell be used. The stated swings are measured at the two sign-off corners, tt at 25 C and ss at 125 C, and on a slow die at 1.08 V and 25 C they are not met. There a kit inverter that reads onp_xor2pt3_1, onp_xnor2pt3_1, onp_mux2pt2_1 or onp_fa8n's CO does not restore full swing, and a sg13g2_nor3_1 that reads onp_xor2pt3_1's Y on its input C fails, reading some lows as highs. A level may be written relative to the corner's supply, as the mux's high level is. Every input that reaches a pass device's gate or channel needs full swing, and each generator declares these inputs in FULL_SWING_INPUTS. The ERC's rule across cells (`onpitch erc --block NETLIST`) reads a block's Verilog or an array's CDL and refuses every net that joins a stated-swing output to an input that needs full swing, and `make block` runs it on dp8's routed netlist. Reduced-swing cells are dont_use in our Liberty, so synthesis never makes such a net. A select edge of a pass cell moves its output's charge through the driver of a data input, which Liberty does not see, so `make select` measures that delay with the weakest kit driver of dp8 against ideal sources, and dp8's SDC derates the pass cells by the worst ratio. The real block in `blocks/dp8/` places and routes every row cell beside the kit's cells.
 
 Row cells sit on the kit's CoreSite (0.48 um by 3.78 um), share its rails, wells and tap strips, and have their pins on Metal1. Slices are blocks one row high, drawn on the slice frame (the SliceFrame PCell): their operand buses run on Metal2 and their carry on Metal3, each at its place in the template, and each side edge is open or closed. `make adders` sweeps every adder slice of the library beside the kit's composed adder at tt and ss, with every output at the stimulus load, and results/adders.md gives each one's energy per add and its held share, the part drawn by current that still flows once the circuit has settled, such as a 3T gate's fight current. A schematic form stands in for each adder slice that is not drawn yet. `make fa8-study` sweeps the 8T adder of "A High Speed 8 Transistor Full Adder Design using Novel 3 Transistor XOR Gates" (section IV), its dual from 3T XNORs and the restored forms of each from their schematics at tt and ss, before any of them is drawn, and results/adder3t_study.md picks the forms that onp_fa8 and onp_fa8n are to be drawn from. The plain adders are faulty cases in tests/cases/erc, and the restored and swapped forms live beside the study in onpitch/studies/adder3t_forms. The end-cap closes NWell and pSD on an array's outer side and carries the carry through to the array's edge, and its decoupling bench stands in for logic and arcs. The template's numbers are in `spec/template.toml`, and the specification is `spec/spec.toml`.
 
-onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction, with two pull-down pairs added. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. While A and B are high, H rises through NMOS devices alone to vdd less a threshold, and so does SN while CI and HN are high. On a slow die at 25 C that threshold is high enough that the inverters read these levels too late for a 2 ns period. Each inverter therefore has a series pair of NMOS beside it that pulls its output down in that vector, A and B on HN and CI and HN on S. The inverters and both pairs are 0.3 um wide, and with them the slice adds right at the end of every period at tt and ss, at 1.08 V and 1.2 V and at 25 C and 125 C, which the sign-off's row onp_fa8n_crossings holds. Its bench is the sweep with `--untimed`, which measures levels and energy alone and counts as wrong_levels every S read outside the full-swing band and every CO read on the wrong side of half vdd at the end of its period. The stated swing of CO holds at the two sign-off corners only, so away from them the bench judges CO by the side on which its receiver reads it. A and B reach the pair on HN along Metal3 under the carry. The mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
+onp_fa8n is the study's pick from 3T XNORs, fa8n_s_restored, drawn on the slice frame and sized again after extraction, with two pull-down pairs added. In every period in which A is low and B high, the first XNOR's PMOS fights its pass NMOS, and so does the sum XNOR's while CI is low and HN high. That standing current is most of the adder's energy, so both PMOS take the kit's least width, 0.15 um, on dogbone Activ whose wide ends hold the contacts. While A and B are high, H rises through NMOS devices alone to vdd less a threshold, and so does SN while CI and HN are high. On a slow die at 25 C that threshold is high enough that the inverters read these levels too late for a 2 ns period. Each inverter therefore has a series pair of NMOS beside it that pulls its output down in that vector, A and B on HN and CI and HN on S. The inverters and both pairs are 0.3 um wide, and with them the slice adds right at the end of every period at tt and ss, at 1.08 V and 1.2 V and at 25 C and 125 C, which the sign-off's row onp_fa8n_crossings holds. Its bench is the sweep with `--untimed`, which measures levels and energy alone and counts as wrong_levels every S read outside the full-swing band and every CO read on the wrong side of half vdd at the end of its period. Away from the sign-off corners CO's stated swing does not hold, so there the bench judges CO by the side on which its receiver reads it. A and B reach the pair on HN along Metal3 under the carry. The mux takes 1.7 um and 2.15 um, as wide as the device rows allow beside its select pad, to hold CO's levels into the pass load. The mux sits at the left, by CI, and CO runs on Metal3 along the carry track to the right edge. CO is the slice's one stated-swing output, and all three inputs need full swing, so one onp_fa8n's CO must not drive the next one's CI directly, which the ERC case fa8n_carry_into_fa8n in tests/cases/erc/blocks holds to.
 
-An arc whose `when` allows several side states, as each arc of a full adder does, has tables that hold at each point the state whose delay is the longest there, with that state's slew. The characteriser runs every side state over the arc's whole grid, because the slowest state of an adder's arc changes across it. The arc's energy comes from the states that are slowest at the middle of its grid. Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state.
+An arc whose `when` allows several side states, as each arc of a full adder does, has tables that hold at each point the state whose delay is the longest there, with that state's slew, so a minimum-delay (hold) figure taken from them can be several times too long for the other states. The characteriser runs every side state over the arc's whole grid, because the slowest state of an adder's arc changes across it. The arc's energy comes from the states that are slowest at the middle of its grid. Our Liberty gives a pass output beside a driven one, as onp_fa8n's CO beside its S, tables of its own on the pass loads, under their own template, while the driven output keeps the slice grid and its last load. A pass input charges the pass output's load in every state of the other inputs in which its channel to the output is on at either of its own levels, so onp_fa8n's A, whose edge moves the mux's select, publishes its capacitance with that load in every state. A reduced-swing output's slew runs from 20% to 80% of its own swing, between its start and end levels, not of the supply.
 
 ## Array
 
