@@ -258,9 +258,9 @@ def draw(cell):
         paint.vertical(x, 0, contact_y(stack))
     for x in (h_vdd, shared_vdd, s_p.diffusion_centre[1], h_pmos_vdd):
         paint.vertical(x, pmos_contact_y, rail)
-    # The S stack's left VSS crosses the CI track on Metal2 to a Via1 on the rail, low enough that the
-    # Metal2 stays inside the slice
-    rail_via_y = rule_nm("Vn_c") + rule_nm("V1_a") // 2 + rule_nm("Vn_c")
+    # The S stack's left VSS crosses the CI track on Metal2 to a Via1 on the rail, placed so that its
+    # Metal2 starts one enclosure above the slice's bottom edge
+    rail_via_y = 2 * rule_nm("Vn_c") + rule_nm("V1_a") // 2
     via1_alone(paint, s_pull_vss, contact_y(s_n))
     paint.centred("Via1", s_pull_vss, rail_via_y, rule_nm("V1_a"), rule_nm("V1_a"))
     landing = landing_half()

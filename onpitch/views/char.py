@@ -88,8 +88,9 @@ def chosen_states(plan: Plan, corner: corners.Corner, grid: Grid, results: dict)
     for function in plan.functions:
         for arc in logic.arcs(function):
             for edge in (RISE, FALL):
-                chosen[arc, edge] = arcs.slowest([(state, middle_delay(plan, corner, grid, arc, state, edge, results))
-                                                  for state in arc.side_states])
+                delays = [(state, middle_delay(plan, corner, grid, arc, state, edge, results))
+                          for state in arc.side_states]
+                chosen[arc, edge] = arcs.slowest(delays)
     return chosen
 
 
@@ -114,11 +115,11 @@ def slowest_points(arc: logic.Arc, edge: str, key: tuple, results: dict) -> list
     if len(counts) != 1:
         raise CharError(f"{key[0]} at {key[1]}: the side states of {arc.pin} to {arc.output} give "
                         f"{sorted(counts)} grid points")
-    chosen = []
+    taken = []
     for index in range(counts.pop()):
         state = arcs.slowest([(state, run[index].delays[arc.output]) for state, run in runs.items()])
-        chosen.append(runs[state][index])
-    return chosen
+        taken.append(runs[state][index])
+    return taken
 
 
 # Tables and Liberty
