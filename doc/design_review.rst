@@ -586,12 +586,12 @@ A cell tried as a new user would try it, and the kit's library tried as a librar
        tables on loads from 1 fF to 10 fF beside S's on the slice grid, and
        the Liberty of every other cell is unchanged.
    * - 27
-     - onp_fa8n gave wrong sums and carries at ss, 1.08 V and 25 C, as
-       its inverters read H's and SN's weak highs too late.
+     - onp_fa8n added wrongly at ss, 1.08 V and 25 C, where its inverters
+       read H's and SN's weak highs too late.
      - high
      - Series NMOS pairs pull HN and S down in those vectors.
      - The row onp_fa8n_crossings.
-     - Covered, the row passes.
+     - Covered, it passes.
    * - 28
      - onp_fa8n's Liberty took every point from the side state slowest at
        one point, up to 24% fast elsewhere.
