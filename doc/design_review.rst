@@ -594,7 +594,7 @@ A cell tried as a new user would try it, and the kit's library tried as a librar
      - Covered, it passes.
    * - 28
      - onp_fa8n's Liberty took every point from the side state slowest at
-       one point, up to 24% fast elsewhere.
+       one point, up to 39% fast elsewhere.
      - high
      - Every side state runs the whole grid, and each point takes the
        slowest there.
